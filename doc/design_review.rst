@@ -1,0 +1,239 @@
+=====================
+tspc_hs Design Review
+=====================
+
+The plan of tspc_hs was reviewed before any design work by reviewers who had only the
+specification and the plan. They worked concrete cases through it at the worst corner, with real
+loads and parasitics, and reported only faults that they could show. The plan was then fixed, and
+no requirement of the specification was eased. Each finding below has its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Section numbers
+refer to the plan. The reference report is Design Techniques for High-Speed Datapaths.
+
+The project currently holds the row template and the layouts of tspc_hs__nlatch_1 and
+tspc_hs__platch_1, with the drawn checks of ``signoff run`` on them (drc, abutment, lvs, pex, lef
+and original). A cover that is not built yet is open in the pending list.
+
+
+1. Findings on the Plan
+=======================
+
+The findings on the plan, R1 to R13, are listed in the table below. Figures from schematic
+stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the real layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - The plan let A and B of nand2_nlatch_1 fall while CLK is high. The NMOS stack discharges
+       the dynamic node within tens of ps after the CLK rise and a later fall of A cannot recharge
+       it, so the latch stores A&B = 1 whenever the operand flops change Q 0.1 to 0.2 ns after the
+       rise, as they do in normal use.
+     - High
+     - A and B are evaluation inputs, stable or rising while CLK is high. The Liberty has a setup
+       of falling A and B against the rising CLK, and the generate stage is fed by p-latches. Only
+       latch3t_1 (D) and precharge_inv_1 (A) have precharged inputs.
+     - Planned: the logic check with the precharge and legal keys, the Liberty setup arc and the
+       structure of the proof block. Not built yet; open in the pending list.
+   * - R2
+     - The sign-off command judges every cell of a configuration with logic, liberty and arcs,
+       kit cells with a cell entry included. The hs cells have no Verilog and no ss Liberty on
+       this machine, so every landing would fail. An area goal naming a kit cell's area had no
+       figure, because the area comes from lvs of a layout.
+     - High
+     - Benches read the kit netlists through the spice include. The blocks use a short hs subset,
+       kept by DONT_USE, whose extracted netlists are characterised at tt and ss. Area goals are
+       numbers taken from the kit LEF.
+     - Planned: logic, liberty and arcs on the hs subset, and the routed check. Not built yet;
+       open in the pending list.
+   * - R3
+     - The central configuration included the full library's limits, while the sign-off command
+       expects the locked limits file of the configuration's own name. It also listed the
+       bus_recovery and kit_compare benches, whose decks instantiate cells that it does not hold,
+       so ngspice stops on an unknown subcircuit and the full library never runs.
+     - High
+     - A central limits file is locked beside the full one. The central configuration has
+       benches of its four cells only, and CI signs it off first.
+     - Partly built. The locked central limits file is copied into the project and the central
+       configuration includes it, which the lock check of ``signoff run`` tests on every CI run.
+       The central benches and the CI order are not built yet and are open in the pending list.
+   * - R4
+     - The hand formula used a 0 to 100 % ramp while Liberty max_transition is a 20 to 80 % slew,
+       so a copied figure admits edges 1.67 times slower than those tested. The row bound every
+       corner at 0.45 ns although tt was estimated at 0.14 to 0.27 ns of full ramp, and the race
+       is worst at the fast corners (window fraction 0.38 at 1.60 V and 0.49 at 1.95 V).
+       nand2_nlatch_1 and latch3t_1 race at the falling edge and were not benched.
+     - High
+     - The bench reports the 20 to 80 % slew. The binding row is at ss with at least 0.25 ns of
+       slew and a stretch of 0.5 ns (the 0.45 ns full ramp of the first plan is 0.27 ns of slew),
+       and tt and ff are reported. The two merged cells are benched. The max_transition rule of
+       this fix was replaced by that of R8 (see S5).
+     - Planned: the clock_race bench and its one-point comparison of R9. Not built yet; open in
+       the pending list.
+   * - R5
+     - 32 constraint tables of 9 points at 16 steps and 400 delay points make about 10,000
+       transients for two corners. A fresh ngspice process takes about 10 s on this machine to
+       load the kit's models for a one-inverter deck, so 12 minutes on 2 cores cannot hold them.
+     - High
+     - Each worker is one ngspice session that loads the models once and runs a whole table or
+       bisection in its control loop. Searches stop at 1 ps after at most 12 steps. The budget is
+       re-timed in step 3 of the issue order (the plan, section 13).
+     - Planned: the timed CI run of that step. Not built yet; open in the pending list.
+   * - R6
+     - CI would route the central block, the proof block at the reported utilisation and the
+       next step, which must fail and so runs every router iteration. At 5 minutes a run the
+       total passed 60 minutes.
+     - Medium
+     - The next step runs only in ``make sweep``, outside CI, and its report names the run. The
+       router's iterations are capped, and the central block has its own target.
+     - Planned: the step times in the CI log and the sweep report. Not built yet; open in the
+       pending list.
+   * - R7
+     - Y of precharge_inv_1 floats low during evaluation and Q of latch3t_1 floats while CLK is
+       low. A 40 um met1 victim between two neighbours has about 5.6 fF of coupling in 10 fF, so
+       two rising neighbours at ss move it by about 0.9 V, which reads high until the next
+       precharge.
+     - Medium
+     - A coupling bench states the largest coupling ratio at ss and ff, and those pins carry a
+       max_capacitance. The proof block's own check reads the routed parasitics and fails any
+       dynamic net over that ratio (see S4).
+     - Planned: the coupling bench and the tests of the block check. Not built yet; open in the
+       pending list.
+   * - R8
+     - Stand-ins of the latch pair held up to a full ramp of 6 ns at ss, 3 ns at tt, 1 ns at ff
+       and 25 C, and only 0.5 ns (0.3 ns of slew) at ff and 125 C, a corner that nothing ran. A
+       CLK max_transition taken from tt or ss lets a block pass timing at tt and race on fast
+       silicon.
+     - High
+     - The bench also runs ff at 1.95 V, 125 C and -40 C. The CLK max_transition of every
+       Liberty file is the least margin over all corners. An ff corner with a binding row follows
+       in step 5 of the issue order.
+     - Planned: the clock_race bench at ff. Not built yet; open in the pending list.
+   * - R9
+     - The window formula predicted 0.35 ns of full ramp at tt against 3 to 4 ns in the
+       stand-ins, 0.61 ns against 6 to 8 ns at ss and 0.13 ns against 0.5 to 0.75 ns at ff and
+       125 C. At 4 to 11 times low it cannot catch a factor of 2. At ss no transition up to 5 ns
+       raced, so the search may find no failing point.
+     - Medium
+     - A second simulation replaces the formula. The race stages are run with CLK held at fixed
+       levels and their currents are integrated over the ramp. A search that finds no race
+       reports its upper bound as a lower bound on the margin.
+     - Planned: the one-point comparison test of the clock_race bench. Not built yet; open in the
+       pending list.
+   * - R10
+     - With the precharge and legal keys the logic model keeps Q = 0 when D of latch3t_1 falls
+       during evaluation, where the circuit gives 1. In a small routed hs block the NAND's
+       precharge reached D at 2.917 ns and the latch's CLK edge arrived at 2.967 ns, so a
+       3-transistor latch needs a positive hold.
+     - High for the proof block
+     - The logic check of latch3t_1 and precharge_inv_1 is driven by the vectors key. latch3t_1
+       has a hold against the precharge edge of D, and the block's hold repair covers the clock
+       skew.
+     - Planned: the hold arc that ``signoff run`` re-simulates, and the block's hold report. Not
+       built yet; open in the pending list.
+   * - R11
+     - Three of the four central cells are latches, but the constraint criterion was written for
+       flops. A latch's closing edge has no clock-to-Q to grow, and a hold needs Q to keep its old
+       value rather than reach a new one.
+     - Medium
+     - The plan, section 6, states a latch setup as a D-to-Q push-out of 10 % with the new value
+       kept after closing, and every hold as a glitch of at most 10 % of VDD with the old value
+       kept.
+     - Planned: the characteriser's tests just past each limit. Not built yet; open in the
+       pending list.
+   * - R12
+     - The platform's DONT_USE list is empty and synthesis reads every Liberty file. With a trial
+       Liberty every generic flop became dff_1 and a & !b became precharge_inv_1 with data on
+       CLK. The kit-neighbour copy of the block would receive TSPC flops as well.
+     - High for the proof block
+     - Every tspc_hs cell is instantiated by hand. DONT_USE names the dynamic cells in the proof
+       block and every tspc_hs cell in its kit-neighbour copy.
+     - Planned: a count of cells by type in the synthesised netlists. Not built yet; open in the
+       pending list.
+   * - R13
+     - Clock-tree synthesis of a trial block chose clkbuf_8 and clkbuf_16, which would stop the
+       routed check with "the kit has no netlist". Magic also writes the ports of an extracted
+       kit cell in its own order (VNB VPB VPWR VGND first).
+     - Medium
+     - The clock buffers are restricted to the hs subset. The build writes the cell entries of
+       the hs cells that the routed DEF holds into an included file, and each entry sets its
+       ports in the LEF's order.
+     - Planned: the routed check of each block. Not built yet; open in the pending list.
+
+
+2. Second Review
+================
+
+A second review of the plan worked the five cases in the table below. The rules of S1 to S4 are
+written into the datasheet, section 5, and their tests are open in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 10 28 21
+
+   * - ID
+     - Case
+     - Status
+     - Rule adopted
+     - Cover
+   * - S1
+     - The clock-race search (the plan, section 7.1) reports the largest CLK slew at which Q of
+       the n-latch is still right when read, and that slew becomes max_transition. Just below it
+       the race at the falling edge has moved the floating node close to the threshold of the
+       static output stage, and if CLK then stays low for 50 ns, which is legal at 10 MHz, a
+       little leakage flips Q. The retention bench (section 7.2) gives no clock slew, so its node
+       starts near full level with 30 % of VDD to lose. Both rows pass while dff_1 loses data at
+       a slew and a frequency that are each within limits.
+     - Not built yet
+     - The clock-race search judges Q at the end of a phase held as long as the reported minimum
+       clock frequency allows. The retention bench runs with the CLK slew at max_transition.
+     - Planned: the clock_race and retention benches under this rule. Not built yet; open in the
+       pending list.
+   * - S2
+     - The Liberty and Verilog views treat precharge_inv_1 as Y = CLK & !A. If a slow bus is
+       still low when CLK rises and reaches high 100 ps later, the models give a short pulse on Y
+       and a capture at the end of the phase passes. In the circuit the low A turns on the PMOS
+       and Y goes high. The precharge NMOS is off while CLK is high and nothing pulls Y low
+       again, so Y holds a false 1 until CLK falls.
+     - Not built yet
+     - precharge_inv_1 has a setup arc of rising A against rising CLK, measured as the latest A
+       edge at which Y stays low through the phase.
+     - Planned: the setup arc in both Liberty files, which ``signoff run`` re-simulates. Not built
+       yet; open in the pending list.
+   * - S3
+     - A of nand2_nlatch_1 is driven by dff_1, with A = 1 and B = 1. CLK rises at 0 and the
+       dynamic node starts to discharge, then the new value of the flip-flop makes A fall at
+       0.15 ns while CLK is high. The node cannot recharge, so Q stays 1 for the whole cycle.
+       The Verilog latch gives Q = 0, and STA checks the falling A against the next CLK rise,
+       one period later, and passes.
+     - Not built yet
+     - The Verilog model of nand2_nlatch_1 makes Q unknown when A or B falls while CLK is high.
+       The block flow has an STA check that rejects a path launched by a rising CLK that reaches
+       A or B without passing a p-latch.
+     - Planned: the Verilog model with this case, and the STA check of the block flow with a
+       path that must fail. Not built yet; open in the pending list.
+   * - S4
+     - latch3t_1 at ss, 1.6 V and 125 C has Q floating low while CLK is low. Retention lets the
+       node move by 30 % of VDD, so Q may reach 0.48 V by the end of the phase. A neighbouring
+       wire at the permitted coupling ratio of 0.25 then rises and adds 0.40 V, and Q reaches
+       0.88 V, above half the supply.
+     - Not built yet
+     - The coupling bench applies the aggressor edge at the end of the longest held phase at the
+       reported minimum clock frequency, with the node already leaked. The routed-block check
+       uses the ratio that this bench reports.
+     - Planned: the coupling bench and the coupling check of the proof block. Not built yet; open
+       in the pending list.
+   * - S5
+     - The plan, section 2.1, set the CLK max_transition at each corner to the cell's margin at
+       that corner, while section 7.1 set it to the least margin over all corners. With the
+       plan's figures the tt margin is 1.8 ns of slew while ff at 125 C holds only 0.3 ns.
+     - Fixed in the plan's restatement
+     - The datasheet states one rule. The CLK max_transition of every Liberty file is the least
+       clock-race margin over all corners, ff included.
+     - Planned: a test that both Liberty files carry this value. Not built yet; open in the
+       pending list.
