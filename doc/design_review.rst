@@ -189,11 +189,14 @@ written into the datasheet, section 5, and their tests are open in the pending l
        little leakage flips Q. The retention bench (section 7.2) gives no clock slew, so its node
        starts near full level with 30 % of VDD to lose. Both rows pass while dff_1 loses data at
        a slew and a frequency that are each within limits.
-     - Not built yet
+     - Not built yet; the case holds for the drawn latches
      - The clock-race search judges Q at the end of a phase held as long as the reported minimum
        clock frequency allows. The retention bench runs with the CLK slew at max_transition.
-     - Planned: the clock_race and retention benches under this rule. Not built yet; open in the
-       pending list.
+     - The case deck race_after_hold (``make case-race``) drives tspc_hs__platch_1 into
+       tspc_hs__nlatch_1 at ff, 1.95 V and 125 C. With a 0.5 ns clock slew Q read 1.95 V 2 ns
+       after the falling edge and 0.08 V at the end of a 50 ns held phase, while 0.4 ns held
+       1.86 V. The clock_race and retention benches under this rule are not built yet and are
+       open in the pending list.
    * - S2
      - The Liberty and Verilog views treat precharge_inv_1 as Y = CLK & !A. If a slow bus is
        still low when CLK rises and reaches high 100 ps later, the models give a short pulse on Y

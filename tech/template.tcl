@@ -170,6 +170,7 @@ namespace eval template {
         lappend props MASKHINTS_NPC [list 0 [unit [lindex $npc_y 0]] [unit $width] [unit [lindex $npc_y 1]]]
         lappend props FIXED_BBOX [list 0 0 [unit $width] [unit $height]]
         lappend props LEFclass CORE LEFsite unit LEFsymmetry {X Y}
+        lappend props generator [list cells/$name/$name.tcl with tech/template.tcl]
 
         label VGND metal1 0 -0.245 $width 0.245 {ground bidirectional}
         label VPWR metal1 0 3.085 $width 3.575 {power bidirectional}
@@ -292,8 +293,10 @@ namespace eval template {
             lappend lines "flabel $type s $x1 $y1 $x2 $y2 0 FreeSans 80 0 0 0 $name"
             lappend lines "port [incr index] nsew [join $use]"
         }
-        if {[llength $order] != [llength $labels]} {
-            error "template: $cell has [llength $labels] port labels for [llength $order] ports"
+        foreach port $order {
+            if {[lsearch -exact -index 0 $labels $port] < 0} {
+                error "template: port $port of $cell has no label"
+            }
         }
         lappend lines "<< properties >>"
         foreach {key value} $props {

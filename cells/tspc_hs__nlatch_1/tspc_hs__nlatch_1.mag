@@ -398,4 +398,5 @@ string FIXED_BBOX 0 0 864 666
 string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y
+string generator cells/tspc_hs__nlatch_1/tspc_hs__nlatch_1.tcl with tech/template.tcl
 << end >>

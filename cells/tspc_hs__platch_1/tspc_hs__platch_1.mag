@@ -397,4 +397,5 @@ string FIXED_BBOX 0 0 864 666
 string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y
+string generator cells/tspc_hs__platch_1/tspc_hs__platch_1.tcl with tech/template.tcl
 << end >>

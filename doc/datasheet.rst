@@ -1,0 +1,212 @@
+=================
+tspc_hs Datasheet
+=================
+
+tspc_hs is a library of true-single-phase-clocked (TSPC) latches, flip-flops and merged dynamic
+cells for SKY130. Every cell is drawn on the row template of sky130_fd_sc_hs, so it abuts the
+kit's cells and is placed in the same 3.33 um rows. The circuits follow the latch family and
+clocking rules of Design Techniques for High-Speed Datapaths, section 2.2. One clock, CLK, is
+distributed. An inverted clock may be made inside a cell for precharge devices only, never for a
+latch. The devices are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 at L = 0.15 um, with
+no threshold-adjust implant.
+
+
+1. Row Template
+===============
+
+The template was measured from the GDS of sky130_fd_sc_hs__inv_1 in the sky130hs platform of the
+flow. The numbers below are in um, with the cell origin at its lower left corner and W its width.
+
+=========================  ===============  ====================================
+Feature                    Layer (GDS)      Extent
+=========================  ===============  ====================================
+cell boundary              areaid.sc 81/4   x 0 to W, y 0 to 3.33
+width                                       a whole number of 0.48 um sites
+VGND rail                  met1 68/20       y -0.245 to 0.245, full width
+VPWR rail                  met1 68/20       y 3.085 to 3.575, full width
+VGND rail                  li1 67/20        y -0.085 to 0.085, full width
+VPWR rail                  li1 67/20        y 3.245 to 3.415, full width
+n-well                     nwell 64/20      x -0.19 to W + 0.19, y 1.66 to 3.52
+n+ implant                 nsdm 93/44       x 0 to W, y -0.19 to 1.66
+p+ implant                 psdm 94/20       x 0 to W, y 1.66 to 3.52
+nitride poly cut           npc 95/20        x 0 to W, y 1.11 to 1.70
+=========================  ===============  ====================================
+
+The tcltest file of the template compares the first nine rows with the kit cell on every test
+run. The npc band is the project's own. Kit cells end their npc between y 1.03 and 1.87 at the
+cell edge, and a band that spans the whole width merges with theirs instead of leaving a notch
+narrower than the npc spacing rule. Implants and npc are written as Magic mask hints, because
+Magic would otherwise draw them only around the devices.
+
+Inside every tspc_hs cell the n-row diffusion lies at y 0.36 to 1.00 (W = 0.64 um) and the p-row
+diffusion at y 2.00 to 3.00 (W = 1.0 um). Poly contacts lie in one row between y 1.21 and 1.55,
+which keeps them 0.19 um from n-diffusion and 0.11 um from psdm. Diffusion, poly, li1 and met1
+stay at least half their spacing rule from the cell edge (0.135, 0.105, 0.085 and 0.07 um), as
+in the kit.
+
+The met1 routing tracks run horizontally at y = 0.185 + 0.37 k. Tracks 0 and 8 lie under the
+rails. Every signal pin is on li1 and must offer an mcon landing on at least two of the tracks 1
+to 7 in both row orientations (N and FS). The cells are tapless. Rows are tapped by
+sky130_fd_sc_hs__tapvpwrvgnd_1 every 14 um.
+
+
+2. Cells
+========
+
+The cells drawn so far are listed below with their kit neighbours. Widths and areas are those
+that the lvs check of ``signoff run signoff/central.toml`` reported for the layouts of this
+release, and the kit areas are those of the sky130hs LEF.
+
+=====================  ===============================  =====  ==========  ===========  ========================  ==========
+Cell                   Function                         Sites  Area (um2)  Transistors  Kit neighbour             Kit area
+=====================  ===============================  =====  ==========  ===========  ========================  ==========
+tspc_hs__nlatch_1      latch, transparent while CLK=1   9      14.386      10           sky130_fd_sc_hs__dlxtp_1  25.574
+tspc_hs__platch_1      latch, transparent while CLK=0   9      14.386      10           sky130_fd_sc_hs__dlxtn_1  22.378
+=====================  ===============================  =====  ==========  ===========  ========================  ==========
+
+Each latch has the pins below, in the port order of its schematic, LEF and layout.
+
+=====  =========  ==============================================
+Pin    Direction  Function
+=====  =========  ==============================================
+D      input      data
+CLK    input      clock
+VGND   inout      ground rail
+VNB    inout      p-well
+VPB    inout      n-well
+VPWR   inout      supply rail
+Q      output     stored data, driven by a static inverter
+=====  =========  ==============================================
+
+2.1 tspc_hs__nlatch_1
+---------------------
+
+The n-latch is the TSPC n-latch of the reference, Figure 2.4 (A). An input inverter drives
+node din. The first stage pulls x up through a PMOS gated by din, and down through an NMOS gated
+by din in series with an NMOS gated by CLK. The second stage is built the same way from x to y.
+A static inverter drives Q from y. While CLK is high both stages invert, so Q follows D. While
+CLK is low the first stage can only pull x up and the second stage cannot pull y down, so y
+holds.
+
+The clocked NMOS of each stage sits at the ground end of its stack, so that the two clocked
+devices share one ground contact and one poly strap under the n-row. The input inverter sets
+the polarity (Q = D) and gives D a static gate load instead of the dynamic first stage.
+
+The dynamic nodes are listed in the schematic. Node x floats while CLK is low and din is high.
+Node y floats while CLK is low. A charge-sharing droop of y onto the inner node n2 can occur when
+x rises during the held phase, and the retention bench of section 5 measures it.
+
+2.2 tspc_hs__platch_1
+---------------------
+
+The p-latch is the dual of the n-latch, Figure 2.4 (B) of the reference. Its stages pull up
+through a PMOS gated by the stage input in series with a PMOS gated by CLK at the supply end,
+and pull down through one NMOS. While CLK is low Q follows D. While CLK is high the stages can
+only pull down, so y holds. Node x floats while CLK is high and din is low, and node y floats
+while CLK is high.
+
+2.3 Pin access
+--------------
+
+In both latches D and CLK are vertical li1 strips from y 1.21 to 1.75, which hold mcon landings
+on tracks 3 and 4 in N rows and on tracks 4 and 5 in FS rows. Q spans y 0.34 to 3.00 and holds
+landings on tracks 1 to 7 in both orientations. These counts come from the LEF coordinates. The
+check by OpenROAD's pin access of section 5 is not built yet.
+
+
+3. Views and Build
+==================
+
+Each cell has a Tcl source that draws its layout by hand coordinates with the procedures of the
+row template. The views are made as listed below. Only sources, LEF and short reports are
+committed.
+
+=================================  ==================================================  =========
+View                               Made by                                             Committed
+=================================  ==================================================  =========
+cells/CELL/CELL.tcl                layout source, hand coordinates                     yes
+cells/CELL/CELL.mag                scripts/draw.tcl from the Tcl source                yes
+cells/CELL/CELL.spice              schematic, written apart from the layout            yes
+build/gds/CELL.gds                 Magic batch Tcl, scripts/views.tcl                  no
+lef/CELL.lef                       Magic batch Tcl, compared with the rebuilt copy     yes
+build/cdl/CELL.cdl                 Magic batch Tcl, an LVS netlist for users' flows    no
+build/ext/CELL.spice               Magic batch Tcl, extraction with capacitance        no
+=================================  ==================================================  =========
+
+The make targets are listed below.
+
+=========  ===================================================================================
+Target     Does
+=========  ===================================================================================
+all        the views of every cell (the default)
+draw       redraws every layout into build/mag and fails where it differs from the committed one
+redraw     writes the layouts into cells/ after a change to their Tcl sources
+views      GDS, LEF, CDL and extraction of every cell
+lef        copies the rebuilt LEF into lef/
+test       the tcltest suite, then ``signoff run`` on each configuration
+=========  ===================================================================================
+
+
+4. Sign-off
+===========
+
+``signoff run signoff/central.toml`` is the sign-off of the central cells. Only a last line of
+SIGNOFF PASS is signed off. The configuration lists all four central cells, names
+sky130_fd_sc_hs__inv_1, sky130_fd_sc_hs__dfxtp_1 and sky130_fd_sc_hs__fill_1 as neighbours for
+the abutment check, and carries the two entries of the planted storage-node fault. Every item
+that fails because its part is not built yet stands in signoff/pending with its reason, and CI
+prints that list.
+
+
+5. Planned Benches and Views
+============================
+
+The benches, views and checks below are not built yet. Their rules are stated here so that each
+is built to them, and each has its row in signoff/pending.
+
+5.1 Clock race and max_transition
+---------------------------------
+
+A p-latch drives an n-latch directly, both clocked by one CLK with equal rise and fall times.
+The bench searches the largest 20 to 80 % clock slew at which the n-latch output keeps its
+value. Q is judged at the end of a held phase as long as the reported minimum clock frequency
+allows, not right after the edge, because a node left near the threshold by the race can be
+flipped by leakage later in the phase. The figure is reported at ss, tt and ff (1.95 V, at
+125 C and -40 C) and the least over the cells names the row.
+
+The CLK max_transition of every Liberty file, at every corner, is the least clock-race margin
+over all corners, ff included, and never that corner's own margin. A test reads both Liberty
+files and fails unless each carries that least margin.
+
+5.2 Retention
+-------------
+
+With CLK stopped in each phase, every dynamic node of the schematics leaks toward a rail. The
+bench reports the time until the node has moved by 30 % of VDD or the output is wrong. The
+clock edge that starts the held phase has the slew of max_transition, and D toggles during the
+held phase. The minimum clock frequency is 1 / (2 t_retention), the worst over nodes and phases,
+at ss and 125 C.
+
+5.3 Precharged inverter
+-----------------------
+
+tspc_hs__precharge_inv_1 has a setup arc of rising A against rising CLK, measured as the latest
+A edge at which Y stays low through the high phase. A bus that is still low when CLK rises turns
+Y on, and nothing can pull Y low again until CLK falls.
+
+5.4 Dynamic NAND2 with n-latch
+------------------------------
+
+A and B of tspc_hs__nand2_nlatch_1 are evaluation inputs, stable or rising while CLK is high.
+Its Verilog model makes Q unknown when A or B falls while CLK is high, and the block flow has an
+STA check that rejects a path launched by a rising CLK that reaches A or B without passing a
+p-latch. A flip-flop that drives A directly would otherwise pass STA and simulation while the
+circuit stores A&B = 1.
+
+5.5 Coupling on dynamic outputs
+-------------------------------
+
+The coupling bench of tspc_hs__latch3t_1 and tspc_hs__precharge_inv_1 applies the aggressor edge
+at the end of the longest held phase at the reported minimum clock frequency, with the victim
+node already leaked. The largest coupling ratio at which the output still holds under that
+condition is the figure that the routed-block check applies to every dynamic net.
