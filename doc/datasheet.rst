@@ -144,6 +144,7 @@ redraw     writes the layouts into cells/ after a change to their Tcl sources
 views      GDS, LEF, CDL and extraction of every cell
 lef        copies the rebuilt LEF into lef/
 test       the tcltest suite, then ``signoff run`` on each configuration
+case-race  the second-review case deck of the clock race (design review S1)
 =========  ===================================================================================
 
 

@@ -1,6 +1,6 @@
 #------------------------------------------------------------------------------
 # template.tcl
-# Row template of tspc_hs and Magic drawing procedures
+# Row template and Magic layout writer
 #------------------------------------------------------------------------------
 
 namespace eval template {
@@ -9,8 +9,6 @@ namespace eval template {
     # Row template, um (cell origin at lower left, W = cell width)
     variable height      3.33
     variable site        0.48
-    variable track_pitch 0.37
-    variable track_start 0.185
 
     # layer         GDS      x1        y1      x2        y2
     variable shapes {
@@ -60,13 +58,6 @@ namespace eval template {
         set result {}
         foreach {shape layer x1 y1 x2 y2} $shapes {lappend result $shape}
         return $result
-    }
-
-    # Met1 routing track k, y in um
-    proc track {k} {
-        variable track_pitch
-        variable track_start
-        return [expr {$track_start + $k * $track_pitch}]
     }
 
     # GDS of the kit library whose rows the template abuts
