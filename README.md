@@ -11,16 +11,16 @@ doc/design_review.rst.
 
 The library is planned to hold the cells below. The first four are the central cells.
 
-| Cell                      | Function                                      | State                     |
-|---------------------------|-----------------------------------------------|---------------------------|
-| tspc_hs__nlatch_1         | n-latch, transparent while CLK is high        | drawn, 9 sites            |
-| tspc_hs__platch_1         | p-latch, transparent while CLK is low         | drawn, 9 sites            |
-| tspc_hs__dff_1            | rising-edge flip-flop, p-latch then n-latch   | not built yet             |
-| tspc_hs__nand2_nlatch_1   | dynamic NAND2 merged with an n-latch          | not built yet             |
-| tspc_hs__dff_2, dff_4     | tspc_hs__dff_1 with stronger output stages    | not built yet             |
-| tspc_hs__dffr_1           | flip-flop with asynchronous reset (RESET_B)   | not built yet             |
-| tspc_hs__precharge_inv_1  | precharged inverter for bus recovery          | not built yet             |
-| tspc_hs__latch3t_1        | three-transistor latch after a precharged gate | not built yet            |
+| Cell                      | Function                                       | State                     |
+|---------------------------|------------------------------------------------|---------------------------|
+| tspc_hs__nlatch_1         | n-latch, transparent while CLK is high         | drawn, 9 sites            |
+| tspc_hs__platch_1         | p-latch, transparent while CLK is low          | drawn, 9 sites            |
+| tspc_hs__dff_1            | rising-edge flip-flop, p-latch then n-latch    | not built yet             |
+| tspc_hs__nand2_nlatch_1   | dynamic NAND2 merged with an n-latch           | not built yet             |
+| tspc_hs__dff_2, dff_4     | tspc_hs__dff_1 with stronger output stages     | not built yet             |
+| tspc_hs__dffr_1           | flip-flop with asynchronous reset (RESET_B)    | not built yet             |
+| tspc_hs__precharge_inv_1  | precharged inverter for bus recovery           | not built yet             |
+| tspc_hs__latch3t_1        | three-transistor latch after a precharged gate | not built yet             |
 
 The widths are those that `signoff run signoff/central.toml` measured on the layouts of this
 release. Everything that is not built yet has its row in signoff/pending.
@@ -43,7 +43,7 @@ The flow uses the tools below, all as installed on the build machine.
 |-----------------|------------------|-----------------------------------------------------------|
 | Magic           | 8.3.629          | layout views, extraction, LEF, GDS and CDL (batch Tcl)    |
 | netgen          | 1.5.321          | LVS, called by signoff                                    |
-| ngspice         | 45               | simulation, called by signoff and by the project's benches |
+| ngspice         | 45               | simulation, by signoff and by the project's benches       |
 | KLayout         | 0.30.8           | the kit's DRC deck, called by signoff                     |
 | Yosys, OpenROAD, OpenSTA | as installed | block flow and timing (later issues)                |
 | tclsh, tcllib   | 8.6, 2.0         | the project's scripts and tests                           |
