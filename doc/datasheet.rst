@@ -33,9 +33,10 @@ nitride poly cut           npc 95/20        x 0 to W, y 1.11 to 1.70
 =========================  ===============  ====================================
 
 The tcltest file of the template compares the first nine rows with the kit cell on every test
-run. The npc band is the project's own. Kit cells end their npc between y 1.03 and 1.87 at the
-cell edge, and a band that spans the whole width merges with theirs instead of leaving a notch
-narrower than the npc spacing rule. Implants and npc are written as Magic mask hints, because
+run. The npc band is the project's own. Kit cells end their npc at the cell edge at various
+heights, and a band that spans the whole width merges with theirs instead of leaving a notch
+narrower than the npc spacing rule, which the abutment check of ``signoff run`` reported against
+sky130_fd_sc_hs__inv_1 before the band was drawn. Implants and npc are written as Magic mask hints, because
 Magic would otherwise draw them only around the devices.
 
 Inside every tspc_hs cell the n-row diffusion lies at y 0.36 to 1.00 (W = 0.64 um) and the p-row

@@ -28,8 +28,8 @@ namespace eval template {
     variable gate_length 0.15
 
     # Nitride poly cut band over the poly contact row. Kit cells end their
-    # own bands between y 1.03 and 1.87 at the cell edge, so a full-width
-    # band here merges with theirs instead of leaving a notch (npc.2).
+    # own bands at the cell edge at various heights, so a full-width band
+    # here merges with theirs instead of leaving a notch (npc.2).
     variable npc_y       {1.11 1.70}
 
     # Template shape as a box {x1 y1 x2 y2} for a cell of the given width

@@ -83,4 +83,10 @@ if {[llength $skipped]} {
     append summary ", [llength $skipped] skipped"
 }
 puts $summary
+
+# A run that read no test result is no pass
+if {![llength $passed] && ![llength $failed]} {
+    puts "no test result was read"
+    incr broken
+}
 exit [expr {$broken > 0}]

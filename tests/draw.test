@@ -377,7 +377,7 @@ test draw-4.10 {port without a label beside a port with two is an error} -setup 
     template::save [file join $draw_test::folder testcell.mag]
 } -cleanup {
     file delete -force $draw_test::folder
-} -returnCodes error -match glob -result {template: *}
+} -returnCodes error -result {template: port B of testcell has no label}
 
 test draw-4.11 {implant hints span two sites} -body {
     draw_test::hint_spans 2
