@@ -1,0 +1,40 @@
+* tspc_hs__dff_1.spice
+* TSPC rising-edge flip-flop schematic, p-latch then n-latch
+*
+* Dynamic nodes:
+*   x1  floats while CLK is high and din is low
+*   y1  floats while CLK is high and x1 is low
+*   x2  floats while CLK is low and y1 is high
+*   y2  floats while CLK is low
+
+.subckt tspc_hs__dff_1 D CLK VGND VNB VPB VPWR Q
+
+* input inverter
+XMN0 din D VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP0 din D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
+
+* p-latch stage one, clocked pull-up at the supply end
+XMN1 x1 din VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP1 x1 din p1 VPB sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
+XMP2 p1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
+
+* p-latch stage two
+XMN3 y1 x1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP3 y1 x1 p2 VPB sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
+XMP4 p2 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
+
+* n-latch stage one, clocked pull-down at the ground end
+XMP5 x2 y1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
+XMN5 x2 y1 n1 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMN6 n1 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+
+* n-latch stage two, clocked pull-down at the output end
+XMP7 y2 x2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMN7 y2 CLK n2 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMN8 n2 x2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+
+* static output stage
+XMN9 Q y2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMP9 Q y2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+
+.ends

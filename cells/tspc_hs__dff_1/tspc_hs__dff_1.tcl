@@ -1,0 +1,121 @@
+#------------------------------------------------------------------------------
+# tspc_hs__dff_1.tcl
+# Layout of the TSPC rising-edge flip-flop, drawn in Magic
+#------------------------------------------------------------------------------
+
+namespace import -force template::*
+
+frame tspc_hs__dff_1 12 {D CLK VGND VNB VPB VPWR Q}
+
+# Contact rows. The p-latch and n-stage-one PMOS are 0.7 um wide so that
+# their poly ends below the clock strap along the top of the cell.
+set nrow  {0.42 0.76}
+set nlow  {0.42}
+set prow  {2.07 2.41}
+set phigh {2.41}
+set pfull {2.07 2.41 2.75}
+set ptop  {2.41 2.75}
+set pnarrow_top 2.70
+
+# Diffusion: input inverter with p-stage one, p-stage two with n-stage one,
+# n-stage two with the output inverter
+ndiff 0.17 1.62
+rect pdiff 0.17 2.00 1.62 $pnarrow_top
+ndiff 1.92 3.62
+rect pdiff 1.92 2.00 3.62 $pnarrow_top
+ndiff 3.89 5.595
+pdiff 4.375 5.595
+
+# Gates: D, CLK (p only), din, x1, CLK, y1, CLK, x2, y2
+poly 0.505 0.23 2.83
+poly 0.925 1.87 3.225
+poly 1.285 0.23 2.83
+poly 2.255 0.23 2.83
+poly 2.675 0.23 3.225
+poly 3.155 0.23 2.83
+poly 4.225 0.23 3.225
+poly 4.71  0.23 3.13
+poly 5.13  0.23 3.13
+
+# Clock strap above the narrow p-row, clear of the rail contacts
+rect poly 0.85 3.075 4.30 3.225
+
+# Supply contacts
+listrip 0.715 -0.085 0.67
+contacts ndiffc 0.715 $nlow
+listrip 0.715 2.33 3.415
+contacts pdiffc 0.715 $phigh
+listrip 2.465 -0.085 0.67
+contacts ndiffc 2.465 $nlow
+listrip 2.915 1.99 3.415
+contacts pdiffc 2.915 $prow
+listrip 4.92 -0.085 0.67
+contacts ndiffc 4.92 $nlow
+listrip 4.92 2.33 3.415
+contacts pdiffc 4.92 $ptop
+
+# D: pin left of its gate
+rect poly 0.16 1.13 0.58 1.46
+polycontact 0.21 1.21
+li 0.13 1.21 0.46 1.38
+pin D input 0.21 1.21 0.38 1.75
+
+# din: inverter output, along the top of the n-row and the foot of the
+# p-row into the poly contact of the stage-one gate
+listrip 0.295 0.34 1.01
+contacts ndiffc 0.295 $nrow
+listrip 0.295 1.99 2.66
+contacts pdiffc 0.295 $prow
+li 0.21 0.84 1.01 1.01
+li 0.21 1.99 1.01 2.16
+li 0.84 0.84 1.01 2.16
+rect poly 0.79 1.13 1.36 1.46
+polycontact 0.84 1.21
+
+# x1: p-stage-one output, poly run under the y1 strip to the stage-two gate
+listrip 1.495 0.34 2.66
+contacts ndiffc 1.495 $nrow
+contacts pdiffc 1.495 $prow
+li 1.41 1.13 1.79 1.46
+rect poly 1.57 1.13 1.84 1.46
+rect poly 1.84 1.16 2.18 1.31
+polycontact 1.62 1.21
+
+# y1: p-latch output, along the top of the n-row to the n-stage-one gate
+listrip 2.045 0.34 2.66
+contacts ndiffc 2.045 $nrow
+contacts pdiffc 2.045 $prow
+li 1.96 0.84 3.24 1.01
+li 3.07 0.84 3.24 1.46
+rect poly 3.02 1.13 3.29 1.46
+polycontact 3.07 1.21
+
+# CLK: pin on the one clock column that crosses both rows
+rect poly 2.54 1.13 2.81 1.46
+polycontact 2.59 1.21
+li 2.51 1.21 2.84 1.38
+pin CLK input 2.59 1.21 2.76 1.75
+
+# x2: n-stage-one output, over the clock column to the stage-two gate
+listrip 3.495 0.34 2.66
+contacts ndiffc 3.495 $nrow
+contacts pdiffc 3.495 $prow
+li 3.41 1.21 4.81 1.38
+rect poly 4.51 1.13 4.785 1.46
+polycontact 4.56 1.21
+
+# y2: n-latch output, n and p contacts meet at the output-stage gate
+listrip 4.015 0.34 1.01
+contacts ndiffc 4.015 $nrow
+listrip 4.50 1.99 3.00
+contacts pdiffc 4.50 $pfull
+li 3.93 0.84 5.215 1.01
+li 4.415 1.99 5.215 2.16
+li 5.045 0.84 5.215 2.16
+rect poly 4.995 1.13 5.265 1.46
+polycontact 5.045 1.21
+
+# Q
+contacts ndiffc 5.47 $nrow
+contacts pdiffc 5.47 $pfull
+pin Q output 5.385 0.34 5.555 3.00
