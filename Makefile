@@ -8,7 +8,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS    := $(sort $(notdir $(wildcard cells/*)))
 CONFIGS  := signoff/central.toml
 
-.PHONY: all draw redraw views lef test signoff case-race clean
+.PHONY: all draw redraw views lef test signoff case-race case-share clean
 
 all: views
 
@@ -45,6 +45,19 @@ signoff:
 case-race:
 	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' tests/cases/race_after_hold.sp > build/race_after_hold.sp
 	cd build && ngspice -b race_after_hold.sp 2>&1 | grep '^slew'
+
+# Charge sharing of the NAND node x, with the m1 precharge device and with its gate tied off
+case-share:
+	signoff extract signoff/central.toml tspc_hs__nand2_nlatch_1
+	mkdir -p build/share
+	sed -E -e 's/^(\.subckt|\.ends) tspc_hs__nand2_nlatch_1/\1 tspc_hs__nand2_nlatch_1_defeated/' \
+	    -e 's/^(X[0-9]+ VPWR) CLK (m1 VPB sky130_fd_pr__pfet_01v8 )/\1 VPWR \2/' \
+	    -e 's/^(X[0-9]+ m1) CLK (VPWR VPB sky130_fd_pr__pfet_01v8 )/\1 VPWR \2/' \
+	    build/extracted/tspc_hs__nand2_nlatch_1.spice > build/share/tspc_hs__nand2_nlatch_1_defeated.spice
+	test "$$(grep -cE '^X[0-9]+ (VPWR VPWR m1|m1 VPWR VPWR) VPB' build/share/tspc_hs__nand2_nlatch_1_defeated.spice)" = 1 || \
+	    { echo "case-share: no single m1 precharge device in the extracted netlist"; exit 1; }
+	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' tests/cases/nand2_charge_share.sp > build/nand2_charge_share.sp
+	cd build && ngspice -b nand2_charge_share.sp 2>&1 | grep -E '^(droop_x|x_after)'
 
 clean:
 	rm -rf build

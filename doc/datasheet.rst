@@ -58,12 +58,13 @@ The cells drawn so far are listed below with their kit neighbours. Widths and ar
 that the lvs check of ``signoff run signoff/central.toml`` reported for the layouts of this
 release, and the kit areas are those of the sky130hs LEF.
 
-=====================  ===============================  =====  ==========  ===========  ========================  ==========
-Cell                   Function                         Sites  Area (um2)  Transistors  Kit neighbour             Kit area
-=====================  ===============================  =====  ==========  ===========  ========================  ==========
-tspc_hs__nlatch_1      latch, transparent while CLK=1   9      14.386      10           sky130_fd_sc_hs__dlxtp_1  25.574
-tspc_hs__platch_1      latch, transparent while CLK=0   9      14.386      10           sky130_fd_sc_hs__dlxtn_1  22.378
-=====================  ===============================  =====  ==========  ===========  ========================  ==========
+=======================  ======================================  =====  ==========  ===========  =================================  ==========
+Cell                     Function                                Sites  Area (um2)  Transistors  Kit neighbour                      Kit area
+=======================  ======================================  =====  ==========  ===========  =================================  ==========
+tspc_hs__nlatch_1        latch, transparent while CLK=1          9      14.386      10           sky130_fd_sc_hs__dlxtp_1           25.574
+tspc_hs__platch_1        latch, transparent while CLK=0          9      14.386      10           sky130_fd_sc_hs__dlxtn_1           22.378
+tspc_hs__nand2_nlatch_1  latch of A&B, transparent while CLK=1   10     15.984      12           sky130_fd_sc_hs__nand2_1, dlxtp_1  30.370
+=======================  ======================================  =====  ==========  ===========  =================================  ==========
 
 Each latch has the pins below, in the port order of its schematic, LEF and layout.
 
@@ -106,13 +107,59 @@ and pull down through one NMOS. While CLK is low Q follows D. While CLK is high 
 only pull down, so y holds. Node x floats while CLK is high and din is low, and node y floats
 while CLK is high.
 
-2.3 Pin access
+2.3 tspc_hs__nand2_nlatch_1
+---------------------------
+
+The cell is the n-type dynamic NAND followed by the three-transistor latch stage of the
+reference, Figure 2.5. While CLK is low a PMOS precharges node x, and a second PMOS precharges
+the stack node m1 between the A and B devices. While CLK is high x discharges through A, B and a
+clocked foot when A&B = 1. The latch stage pulls y up through a PMOS gated by x and down through
+an NMOS gated by x in series with its own clocked foot, so y = A&B while CLK is high and y holds
+while CLK is low. Two static inverters drive Q from y, which gives Q = A&B with a static output.
+The pins are those of the latches with A and B in place of D, in the order A, B, CLK, VGND, VNB,
+VPB, VPWR, Q.
+
+A and B are evaluation inputs, stable or rising while CLK is high (section 5.4). A may therefore
+rise in the high phase while B is low and m1 is still low from an earlier discharge, and x
+would then share its charge with m1. The m1 precharge device removes that case. The latch stage
+has a foot of its own, because a foot shared with the NAND would join y to the NAND stack while
+CLK is low. Its clocked NMOS sits at the ground end as in the n-latch. The dynamic nodes x, m1,
+m2, y and n2 are listed in the schematic.
+
+The case deck ``make case-share`` runs the extracted cell at ss, 1.60 V and 100 C. A first cycle
+with A = B = 1 discharges x, m1 and m2, and A and B fall with the falling CLK. In the next high
+phase A rises with B low, or A stays high through the precharge with B low. The same vectors run
+on a copy of the netlist whose m1 precharge device has its gate tied to VPWR. The droop below is
+VDD less the lowest v(x) while CLK is high.
+
+========================  ===================  ====================
+Case                      m1 precharged (V)    precharge tied (V)
+========================  ===================  ====================
+A rises, B low            0.111                0.550
+A held high, B low        0.111                0.125
+========================  ===================  ====================
+
+The 0.11 V common to all cases appears at the rising CLK edge, when y falls from a stored 1 and
+pulls x down through the gate capacitance of the latch stage. With m1 precharged, the clock
+edge couples m1 above VDD, and x returns to 1.60 V when A rises. With the device tied off,
+m1 starts at -0.31 V (A and B falling couple it below ground) and the rise of A takes x from
+1.48 V to 1.05 V. The hand estimate VDD C_m1 / (C_x + C_m1), with C_x = 3.5 fF and C_m1 = 1.8 fF
+from the extracted wiring, junction areas and gate areas, gives 0.55 V against the 0.43 V
+simulated. The estimate leaves out the charge that the rising gate of A couples onto x and m1,
+and the threshold of the A device, which stops m1 at 0.97 V while x is still at 1.05 V.
+
+2.4 Pin access
 --------------
 
 In both latches D and CLK are vertical li1 strips from y 1.21 to 1.75, which hold mcon landings
 on tracks 3 and 4 in N rows and on tracks 4 and 5 in FS rows. Q spans y 0.34 to 3.00 and holds
-landings on tracks 1 to 7 in both orientations. These counts come from the LEF coordinates. The
-check by OpenROAD's pin access of section 5 is not built yet.
+landings on tracks 1 to 7 in both orientations.
+
+In tspc_hs__nand2_nlatch_1, A and CLK span y 0.84 to 1.46 and hold landings on tracks 2 and 3 in
+N rows and on tracks 5 and 6 in FS rows. B spans y 1.21 to 3.00 and holds landings on tracks 3 to
+7 in N rows and 1 to 5 in FS rows. Q is drawn as in the latches, with landings on tracks 1 to 7.
+These counts come from the LEF coordinates. The check by OpenROAD's pin access of section 5 is
+not built yet.
 
 
 3. Views and Build
@@ -136,17 +183,18 @@ build/ext/CELL.spice               Magic batch Tcl, extraction with capacitance 
 
 The make targets are listed below.
 
-=========  ===================================================================================
-Target     Does
-=========  ===================================================================================
-all        the views of every cell (the default)
-draw       redraws every layout into build/mag and fails where it differs from the committed one
-redraw     writes the layouts into cells/ after a change to their Tcl sources
-views      GDS, LEF, CDL and extraction of every cell
-lef        copies the rebuilt LEF into lef/
-test       the tcltest suite, then ``signoff run`` on each configuration
-case-race  the second-review case deck of the clock race (design review S1)
-=========  ===================================================================================
+==========  ===================================================================================
+Target      Does
+==========  ===================================================================================
+all         the views of every cell (the default)
+draw        redraws every layout into build/mag and fails where it differs from the committed one
+redraw      writes the layouts into cells/ after a change to their Tcl sources
+views       GDS, LEF, CDL and extraction of every cell
+lef         copies the rebuilt LEF into lef/
+test        the tcltest suite, then ``signoff run`` on each configuration
+case-race   the second-review case deck of the clock race (design review S1)
+case-share  the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.3)
+==========  ===================================================================================
 
 
 4. Sign-off

@@ -9,9 +9,10 @@ no requirement of the specification was eased. Each finding below has its failin
 severity, the fix or the reason for none, and the test or run that covers it. Section numbers
 refer to the plan. The reference report is Design Techniques for High-Speed Datapaths.
 
-The project currently holds the row template and the layouts of tspc_hs__nlatch_1 and
-tspc_hs__platch_1, with the drawn checks of ``signoff run`` on them (drc, abutment, lvs, pex, lef
-and original). A cover that is not built yet is open in the pending list.
+The project currently holds the row template and the layouts of tspc_hs__nlatch_1,
+tspc_hs__platch_1 and tspc_hs__nand2_nlatch_1, with the drawn checks of ``signoff run`` on them
+(drc, abutment, lvs, pex, lef and original). A cover that is not built yet is open in the
+pending list.
 
 
 1. Findings on the Plan
