@@ -63,10 +63,12 @@ Cell                     Function                                Sites  Area (um
 =======================  ======================================  =====  ==========  ===========  =================================  ==========
 tspc_hs__nlatch_1        latch, transparent while CLK=1          9      14.386      10           sky130_fd_sc_hs__dlxtp_1           25.574
 tspc_hs__platch_1        latch, transparent while CLK=0          9      14.386      10           sky130_fd_sc_hs__dlxtn_1           22.378
+tspc_hs__dff_1           flip-flop, rising CLK edge              12     19.181      16           sky130_fd_sc_hs__dfxtp_1           27.173
 tspc_hs__nand2_nlatch_1  latch of A&B, transparent while CLK=1   10     15.984      12           sky130_fd_sc_hs__nand2_1, dlxtp_1  30.370
 =======================  ======================================  =====  ==========  ===========  =================================  ==========
 
-Each latch has the pins below, in the port order of its schematic, LEF and layout.
+The latches and the flip-flop have the pins below, in the port order of their schematics, LEF
+and layouts.
 
 =====  =========  ==============================================
 Pin    Direction  Function
@@ -107,7 +109,32 @@ and pull down through one NMOS. While CLK is low Q follows D. While CLK is high 
 only pull down, so y holds. Node x floats while CLK is high and din is low, and node y floats
 while CLK is high.
 
-2.3 tspc_hs__nand2_nlatch_1
+2.3 tspc_hs__dff_1
+------------------
+
+The flip-flop is the p-latch of tspc_hs__platch_1 followed directly by the two stages of the
+n-latch, with the static output inverter of tspc_hs__nlatch_1. While CLK is low the p-latch is
+transparent and its output y1 follows !D, and the n-latch holds y2. While CLK is high the
+p-latch holds y1 and the n-latch passes it, so Q takes the value that D had at the rising CLK
+edge. The input inverter gives Q = D and a static gate load on D. The cell has 16 transistors:
+the input inverter, four clocked stages of three transistors each and the output inverter.
+
+The layout keeps every connection on li1 and poly, with no met1 inside the cell, so that
+tracks 1 to 7 stay free for routing. The four clocked devices sit on three poly columns in
+different diffusion strips, and the clock reaches all of them through one poly strap along the
+top of the cell, above the p-row. The PMOS of the input inverter, of both p-latch stages and of the first n-latch stage
+are therefore 0.7 um wide, so that their poly ends 0.21 um below the strap. The n-latch's second
+stage has its clocked NMOS at the output end of the stack, next to y2, so that its poly column
+can pass between the two p-row strips up to the strap. With CLK low that device isolates y2
+from the inner node n2, and the falling CLK edge couples a floating low y2 further below
+ground, away from the threshold of the output inverter. The output stage keeps 1.0 um PMOS.
+
+The dynamic nodes are listed in the schematic. Node x1 floats while CLK is high and din is low,
+y1 while CLK is high and x1 is low, x2 while CLK is low and y1 is high, and y2 while CLK is low.
+The planted fault of section 4 cuts the poly contact that joins y1 to the gates of the first
+n-latch stage.
+
+2.4 tspc_hs__nand2_nlatch_1
 ---------------------------
 
 The cell is the n-type dynamic NAND followed by the three-transistor latch stage of the
@@ -148,12 +175,15 @@ from the extracted wiring, junction areas and gate areas, gives 0.55 V against t
 simulated. The estimate leaves out the charge that the rising gate of A couples onto x and m1,
 and the threshold of the A device, which stops m1 at 0.97 V while x is still at 1.05 V.
 
-2.4 Pin access
+2.5 Pin access
 --------------
 
 In both latches D and CLK are vertical li1 strips from y 1.21 to 1.75, which hold mcon landings
 on tracks 3 and 4 in N rows and on tracks 4 and 5 in FS rows. Q spans y 0.34 to 3.00 and holds
 landings on tracks 1 to 7 in both orientations.
+
+In tspc_hs__dff_1, D and CLK are drawn the same way, from y 1.21 to 1.75, and Q spans y 0.34 to
+3.00 with landings on tracks 1 to 7.
 
 In tspc_hs__nand2_nlatch_1, A and CLK span y 0.84 to 1.46 and hold landings on tracks 2 and 3 in
 N rows and on tracks 5 and 6 in FS rows. B spans y 1.21 to 3.00 and holds landings on tracks 3 to
@@ -193,7 +223,7 @@ views       GDS, LEF, CDL and extraction of every cell
 lef         copies the rebuilt LEF into lef/
 test        the tcltest suite, then ``signoff run`` on each configuration
 case-race   the second-review case deck of the clock race (design review S1)
-case-share  the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.3)
+case-share  the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.4)
 ==========  ===================================================================================
 
 
@@ -206,6 +236,12 @@ sky130_fd_sc_hs__inv_1, sky130_fd_sc_hs__dfxtp_1 and sky130_fd_sc_hs__fill_1 as 
 the abutment check, and carries the two entries of the planted storage-node fault. Every item
 that fails because its part is not built yet stands in signoff/pending with its reason, and CI
 prints that list.
+
+The planted fault is tests/faults/cut_dff_storage_node.patch. It deletes the poly contact that
+joins y1, the output of the p-latch in tspc_hs__dff_1, to the gates of the first n-latch stage.
+The entry with fails = "lvs" must turn the lvs item of the flip-flop from pass to fail. The entry
+with fails = "logic" needs the Verilog model and Liberty of the flip-flop, and stays in the
+pending list until they exist.
 
 
 5. Planned Benches and Views

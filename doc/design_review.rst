@@ -9,10 +9,10 @@ no requirement of the specification was eased. Each finding below has its failin
 severity, the fix or the reason for none, and the test or run that covers it. Section numbers
 refer to the plan. The reference report is Design Techniques for High-Speed Datapaths.
 
-The project currently holds the row template and the layouts of tspc_hs__nlatch_1,
-tspc_hs__platch_1 and tspc_hs__nand2_nlatch_1, with the drawn checks of ``signoff run`` on them
-(drc, abutment, lvs, pex, lef and original). A cover that is not built yet is open in the
-pending list.
+The project currently holds the row template and the layouts of the four central cells,
+tspc_hs__nlatch_1, tspc_hs__platch_1, tspc_hs__dff_1 and tspc_hs__nand2_nlatch_1, with the drawn
+checks of ``signoff run`` on them (drc, abutment, lvs, pex, lef and original). A cover that is
+not built yet is open in the pending list.
 
 
 1. Findings on the Plan
@@ -39,8 +39,10 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
      - A and B are evaluation inputs, stable or rising while CLK is high. The Liberty has a setup
        of falling A and B against the rising CLK, and the generate stage is fed by p-latches. Only
        latch3t_1 (D) and precharge_inv_1 (A) have precharged inputs.
-     - Planned: the logic check with the precharge and legal keys, the Liberty setup arc and the
-       structure of the proof block. Not built yet; open in the pending list.
+     - Partly built. The circuit of tspc_hs__nand2_nlatch_1 treats A and B as evaluation inputs
+       and precharges the stack node m1 (datasheet, section 2.4). The logic check with the
+       precharge and legal keys, the Liberty setup arc and the structure of the proof block are
+       not built yet and are open in the pending list.
    * - R2
      - The sign-off command judges every cell of a configuration with logic, liberty and arcs,
        kit cells with a cell entry included. The hs cells have no Verilog and no ss Liberty on

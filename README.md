@@ -15,7 +15,7 @@ The library is planned to hold the cells below. The first four are the central c
 |---------------------------|------------------------------------------------|---------------------------|
 | tspc_hs__nlatch_1         | n-latch, transparent while CLK is high         | drawn, 9 sites            |
 | tspc_hs__platch_1         | p-latch, transparent while CLK is low          | drawn, 9 sites            |
-| tspc_hs__dff_1            | rising-edge flip-flop, p-latch then n-latch    | not built yet             |
+| tspc_hs__dff_1            | rising-edge flip-flop, p-latch then n-latch    | drawn, 12 sites           |
 | tspc_hs__nand2_nlatch_1   | dynamic NAND2 merged with an n-latch           | drawn, 10 sites           |
 | tspc_hs__dff_2, dff_4     | tspc_hs__dff_1 with stronger output stages     | not built yet             |
 | tspc_hs__dffr_1           | flip-flop with asynchronous reset (RESET_B)    | not built yet             |
