@@ -122,12 +122,11 @@ the input inverter, four clocked stages of three transistors each and the output
 The layout keeps every connection on li1 and poly, with no met1 inside the cell, so that
 tracks 1 to 7 stay free for routing. The four clocked devices sit on three poly columns in
 different diffusion strips, and the clock reaches all of them through one poly strap along the
-top of the cell, above the p-row. The PMOS of the input inverter, of both p-latch stages and of the first n-latch stage
-are therefore 0.7 um wide, so that their poly ends 0.21 um below the strap. The n-latch's second
-stage has its clocked NMOS at the output end of the stack, next to y2, so that its poly column
-can pass between the two p-row strips up to the strap. With CLK low that device isolates y2
-from the inner node n2, and the falling CLK edge couples a floating low y2 further below
-ground, away from the threshold of the output inverter. The output stage keeps 1.0 um PMOS.
+top of the cell, above the p-row. The PMOS under the strap are 0.7 um wide, so that their poly
+ends 0.21 um below it: both p-latch stages, the first n-latch stage and the pull-up of y2. The
+input inverter's PMOS shares their diffusion strip and is 0.7 um wide too. The last clock column reaches the strap through a break in
+the p-row of the output stage, whose PMOS stays 1.0 um wide. Every clocked stage keeps its
+clocked device at the supply or ground end of the stack, as in the two latches.
 
 The dynamic nodes are listed in the schematic. Node x1 floats while CLK is high and din is low,
 y1 while CLK is high and x1 is low, x2 while CLK is low and y1 is high, and y2 while CLK is low.
@@ -224,6 +223,7 @@ lef         copies the rebuilt LEF into lef/
 test        the tcltest suite, then ``signoff run`` on each configuration
 case-race   the second-review case deck of the clock race (design review S1)
 case-share  the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.4)
+case-hold   the case deck of a stored 1 of tspc_hs__dff_1 with CLK stopped low (design review D1)
 ==========  ===================================================================================
 
 

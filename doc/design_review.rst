@@ -243,3 +243,39 @@ written into the datasheet, section 5, and their tests are open in the pending l
        clock-race margin over all corners, ff included.
      - Planned: a test that both Liberty files carry this value. Not built yet; open in the
        pending list.
+
+
+3. Review of the Cell Designs
+=============================
+
+The drawn tspc_hs__dff_1 and tspc_hs__nand2_nlatch_1 differ from the plan in device order and
+size, so they were reviewed again in the same way, by a reviewer who had no part in them and
+worked from the specification, the plan, the schematics and the datasheet. The reviewer
+simulated the extracted layouts at tt, ss (100 C and 125 C) and ff (125 C and -40 C). The
+findings are in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 10 28 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - D1
+     - The first layout of tspc_hs__dff_1 put the clocked NMOS of the second n-latch stage at the
+       output end of its stack, next to y2, so that its poly column could reach the clock strap.
+       With D = 1 stored and CLK stopped low, y2 floats low and leaks up through the PMOS gated
+       by x2. In the ground-end order the floating y2 also carries the inner node n2, which
+       slows it. The review measured y2 moving by 30 % of VDD after 18.8 ns at ff, 1.95 V and
+       125 C, against 43.3 ns in the ground-end order, and the clock race at that corner failing
+       at 0.3 ns of slew instead of 0.4 ns.
+     - Medium
+     - The clocked NMOS is back at the ground end. Its poly column reaches the strap through a
+       break in the p-row of the output stage, and the pull-up PMOS of y2 is 0.7 um wide, which
+       also halves its leakage. The cell stays 12 sites wide.
+     - The case deck dff_y2_hold (``make case-hold``) at ff, 1.95 V and 125 C: y2 moved by 30 %
+       of VDD after 23.5 ns and Q fell after 68.6 ns on the first layout, and after 86.1 ns and
+       194.4 ns on the fixed one. The retention bench of the plan is not built yet and is open
+       in the pending list.

@@ -28,10 +28,10 @@ XMP5 x2 y1 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
 XMN5 x2 y1 n1 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 XMN6 n1 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 
-* n-latch stage two, clocked pull-down at the output end
-XMP7 y2 x2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XMN7 y2 CLK n2 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMN8 n2 x2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+* n-latch stage two
+XMP7 y2 x2 VPWR VPB sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
+XMN7 y2 x2 n2 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMN8 n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 
 * static output stage
 XMN9 Q y2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15

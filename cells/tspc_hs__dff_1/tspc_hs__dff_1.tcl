@@ -7,8 +7,8 @@ namespace import -force template::*
 
 frame tspc_hs__dff_1 12 {D CLK VGND VNB VPB VPWR Q}
 
-# Contact rows. The p-latch and n-stage-one PMOS are 0.7 um wide so that
-# their poly ends below the clock strap along the top of the cell.
+# Contact rows. The PMOS under the clock strap along the top of the cell
+# are 0.7 um wide, so that their poly ends below the strap.
 set nrow  {0.42 0.76}
 set nlow  {0.42}
 set prow  {2.07 2.41}
@@ -24,21 +24,23 @@ rect pdiff 0.17 2.00 1.62 $pnarrow_top
 ndiff 1.92 3.62
 rect pdiff 1.92 2.00 3.62 $pnarrow_top
 ndiff 3.89 5.595
-pdiff 4.375 5.595
+rect pdiff 3.89 2.00 4.56 $pnarrow_top
+pdiff 4.86 5.595
 
-# Gates: D, CLK (p only), din, x1, CLK, y1, CLK, x2, y2
+# Gates: D, CLK (p only), din, x1, CLK, y1, x2, CLK (n only), y2
 poly 0.505 0.23 2.83
 poly 0.925 1.87 3.225
 poly 1.285 0.23 2.83
 poly 2.255 0.23 2.83
 poly 2.675 0.23 3.225
 poly 3.155 0.23 2.83
-poly 4.225 0.23 3.225
-poly 4.71  0.23 3.13
-poly 5.13  0.23 3.13
+poly 4.225 0.23 2.83
+poly 4.71  0.23 3.225
+poly 5.195 0.23 3.13
 
-# Clock strap above the narrow p-row, clear of the rail contacts
-rect poly 0.85 3.075 4.30 3.225
+# Clock strap above the narrow p-row, clear of the rail contacts. The last
+# clock column reaches it through the break in the output stage's p-row.
+rect poly 0.85 3.075 4.785 3.225
 
 # Supply contacts
 listrip 0.715 -0.085 0.67
@@ -49,10 +51,12 @@ listrip 2.465 -0.085 0.67
 contacts ndiffc 2.465 $nlow
 listrip 2.915 1.99 3.415
 contacts pdiffc 2.915 $prow
-listrip 4.92 -0.085 0.67
-contacts ndiffc 4.92 $nlow
-listrip 4.92 2.33 3.415
-contacts pdiffc 4.92 $ptop
+listrip 4.435 1.99 3.415
+contacts pdiffc 4.435 $prow
+listrip 4.985 -0.085 0.67
+contacts ndiffc 4.985 $nlow
+listrip 4.985 1.99 3.415
+contacts pdiffc 4.985 $pfull
 
 # D: pin left of its gate
 rect poly 0.16 1.13 0.58 1.46
@@ -96,22 +100,21 @@ polycontact 2.59 1.21
 li 2.51 1.21 2.84 1.38
 pin CLK input 2.59 1.21 2.76 1.75
 
-# x2: n-stage-one output, over the clock column to the stage-two gate
+# x2: n-stage-one output, poly run under the y2 strip to the stage-two gate
 listrip 3.495 0.34 2.66
 contacts ndiffc 3.495 $nrow
 contacts pdiffc 3.495 $prow
-li 3.41 1.21 4.81 1.38
-rect poly 4.51 1.13 4.785 1.46
-polycontact 4.56 1.21
+li 3.41 1.13 3.76 1.46
+rect poly 3.54 1.13 3.81 1.46
+rect poly 3.81 1.16 4.15 1.31
+polycontact 3.59 1.21
 
-# y2: n-latch output, n and p contacts meet at the output-stage gate
-listrip 4.015 0.34 1.01
+# y2: n-latch output, over the clock column to the output-stage gate
+listrip 4.015 0.34 2.66
 contacts ndiffc 4.015 $nrow
-listrip 4.50 1.99 3.00
-contacts pdiffc 4.50 $pfull
-li 3.93 0.84 5.215 1.01
-li 4.415 1.99 5.215 2.16
-li 5.045 0.84 5.215 2.16
+contacts pdiffc 4.015 $prow
+li 3.93 1.21 5.215 1.38
+li 5.045 1.13 5.215 1.46
 rect poly 4.995 1.13 5.265 1.46
 polycontact 5.045 1.21
 
