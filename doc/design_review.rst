@@ -274,7 +274,7 @@ findings are in the table below.
      - Medium
      - The clocked NMOS is back at the ground end. Its poly column reaches the strap through a
        break in the p-row of the output stage, and the pull-up PMOS of y2 is 0.7 um wide, which
-       also halves its leakage. The cell stays 12 sites wide.
+       also lowers its leakage. The cell stays 12 sites wide.
      - The case deck dff_y2_hold (``make case-hold``) at ff, 1.95 V and 125 C: y2 moved by 30 %
        of VDD after 23.5 ns and Q fell after 68.6 ns on the first layout, and after 86.1 ns and
        194.4 ns on the fixed one. The retention bench of the plan is not built yet and is open
