@@ -8,7 +8,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS    := $(sort $(notdir $(wildcard cells/*)))
 CONFIGS  := signoff/central.toml
 
-.PHONY: all draw redraw views lef test signoff case-race case-share case-hold clean
+.PHONY: all draw redraw views lef test signoff case-race case-share case-glitch case-hold clean
 
 all: views
 
@@ -58,6 +58,12 @@ case-share:
 	    { echo "case-share: no single m1 precharge device in the extracted netlist"; exit 1; }
 	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' tests/cases/nand2_charge_share.sp > build/nand2_charge_share.sp
 	cd build && ngspice -b nand2_charge_share.sp 2>&1 | grep -E '^(droop_x|x_after)'
+
+# Rising-edge dip of Q and y with A = B = 1, at ff, 1.95 V and 125 C
+case-glitch:
+	signoff extract signoff/central.toml tspc_hs__nand2_nlatch_1
+	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' tests/cases/nand2_rising_glitch.sp > build/nand2_rising_glitch.sp
+	cd build && ngspice -b nand2_rising_glitch.sp 2>&1 | grep '^slew'
 
 # Stored 1 of tspc_hs__dff_1 with CLK stopped low, at ff, 1.95 V and 125 C
 case-hold:

@@ -40,7 +40,7 @@ rect 65 -17 69 17
 rect 161 -17 223 17
 rect 257 -17 319 17
 rect 353 -17 415 17
-rect 449 -17 454 17
+rect 400 -17 415 17
 rect 449 -17 511 17
 rect 545 -17 607 17
 rect 641 -17 703 17
@@ -49,7 +49,7 @@ rect 782 -17 799 17
 rect 833 -17 895 17
 rect 929 -17 960 17
 rect 35 17 69 84
-rect 420 17 454 84
+rect 400 17 434 84
 rect 782 17 816 84
 rect 193 68 227 84
 rect 289 68 323 84
@@ -60,7 +60,7 @@ rect 626 100 651 118
 rect 35 118 69 134
 rect 193 118 227 152
 rect 289 118 323 152
-rect 420 118 454 134
+rect 400 118 434 134
 rect 592 118 626 134
 rect 592 118 651 134
 rect 617 118 651 414
@@ -68,7 +68,7 @@ rect 696 118 730 152
 rect 782 118 816 134
 rect 891 118 925 152
 rect 35 168 193 186
-rect 35 168 69 414
+rect 35 168 69 550
 rect 357 168 391 242
 rect 453 168 487 242
 rect 730 168 857 186
@@ -80,20 +80,18 @@ rect 696 186 730 202
 rect 696 186 857 202
 rect 891 186 925 414
 rect 549 226 583 242
-rect 162 242 196 276
-rect 189 242 223 276
+rect 162 242 243 276
+rect 209 242 243 600
 rect 617 242 727 276
 rect 761 242 777 276
-rect 196 276 223 310
+rect 196 276 243 310
 rect 357 276 391 292
 rect 453 276 487 292
 rect 549 276 583 360
 rect 823 276 857 432
-rect 162 310 196 350
-rect 189 310 223 600
+rect 162 310 243 350
 rect 289 326 583 360
-rect 420 326 454 414
-rect 121 398 155 414
+rect 400 326 434 414
 rect 506 398 540 414
 rect 592 398 626 414
 rect 592 398 651 414
@@ -101,25 +99,22 @@ rect 696 398 730 414
 rect 696 398 857 414
 rect 626 414 651 432
 rect 730 414 857 432
-rect 35 448 69 482
-rect 121 448 155 482
-rect 420 448 454 482
+rect 400 448 434 482
 rect 506 448 540 482
 rect 592 448 626 482
 rect 696 448 730 482
 rect 891 448 925 482
 rect 782 466 816 482
-rect 35 516 69 550
-rect 121 516 155 550
-rect 420 516 454 550
+rect 141 516 175 550
+rect 400 516 434 550
 rect 506 516 540 550
 rect 592 516 626 550
 rect 696 516 730 550
 rect 782 516 816 550
 rect 891 516 925 550
 rect 35 584 69 600
-rect 121 584 155 649
-rect 420 584 454 600
+rect 141 584 175 649
+rect 400 584 434 600
 rect 506 584 540 649
 rect 592 584 626 600
 rect 696 584 730 600
@@ -127,7 +122,7 @@ rect 782 584 816 649
 rect 891 584 925 600
 rect 0 649 31 683
 rect 65 649 127 683
-rect 121 649 127 683
+rect 161 649 175 683
 rect 161 649 223 683
 rect 257 649 319 683
 rect 353 649 415 683
@@ -140,20 +135,14 @@ rect 782 649 799 683
 rect 833 649 895 683
 rect 929 649 960 683
 << pdiff >>
-rect 27 400 80 414
-rect 110 400 163 414
-rect 412 400 465 414
+rect 392 400 445 414
 rect 495 400 551 414
 rect 581 400 634 414
 rect 688 400 741 414
 rect 771 400 827 414
 rect 857 400 933 414
-rect 27 414 35 448
-rect 69 414 80 448
-rect 110 414 121 448
-rect 155 414 163 448
-rect 412 414 420 448
-rect 454 414 465 448
+rect 392 414 400 448
+rect 434 414 445 448
 rect 495 414 506 448
 rect 540 414 551 448
 rect 581 414 592 448
@@ -163,20 +152,14 @@ rect 730 414 741 448
 rect 771 414 827 448
 rect 857 414 891 448
 rect 925 414 933 448
-rect 27 448 80 482
-rect 110 448 163 482
-rect 412 448 465 482
+rect 392 448 445 482
 rect 495 448 551 482
 rect 581 448 634 482
 rect 688 448 741 482
 rect 771 448 827 482
 rect 857 448 933 482
-rect 27 482 35 516
-rect 69 482 80 516
-rect 110 482 121 516
-rect 155 482 163 516
-rect 412 482 420 516
-rect 454 482 465 516
+rect 392 482 400 516
+rect 434 482 445 516
 rect 495 482 506 516
 rect 540 482 551 516
 rect 581 482 592 516
@@ -188,8 +171,8 @@ rect 816 482 827 516
 rect 857 482 891 516
 rect 925 482 933 516
 rect 27 516 80 550
-rect 110 516 163 550
-rect 412 516 465 550
+rect 130 516 183 550
+rect 392 516 445 550
 rect 495 516 551 550
 rect 581 516 634 550
 rect 688 516 741 550
@@ -197,10 +180,10 @@ rect 771 516 827 550
 rect 857 516 933 550
 rect 27 550 35 584
 rect 69 550 80 584
-rect 110 550 121 584
-rect 155 550 163 584
-rect 412 550 420 584
-rect 454 550 465 584
+rect 130 550 141 584
+rect 175 550 183 584
+rect 392 550 400 584
+rect 434 550 445 584
 rect 495 550 506 584
 rect 540 550 551 584
 rect 581 550 592 584
@@ -212,8 +195,8 @@ rect 816 550 827 584
 rect 857 550 891 584
 rect 925 550 933 584
 rect 27 584 80 600
-rect 110 584 163 600
-rect 412 584 465 600
+rect 130 584 183 600
+rect 392 584 445 600
 rect 495 584 551 600
 rect 581 584 634 600
 rect 688 584 741 600
@@ -224,7 +207,7 @@ rect 27 72 80 84
 rect 110 72 152 84
 rect 182 72 248 84
 rect 278 72 331 84
-rect 412 72 465 84
+rect 392 72 445 84
 rect 495 72 551 84
 rect 581 72 634 84
 rect 688 72 741 84
@@ -237,8 +220,8 @@ rect 182 84 193 118
 rect 227 84 248 118
 rect 278 84 289 118
 rect 323 84 331 118
-rect 412 84 420 118
-rect 454 84 465 118
+rect 392 84 400 118
+rect 434 84 445 118
 rect 495 84 551 118
 rect 581 84 592 118
 rect 626 84 634 118
@@ -252,7 +235,7 @@ rect 27 118 80 152
 rect 110 118 152 152
 rect 182 118 248 152
 rect 278 118 331 152
-rect 412 118 465 200
+rect 392 118 445 200
 rect 495 118 551 200
 rect 581 118 634 200
 rect 688 118 741 152
@@ -280,14 +263,14 @@ rect 857 186 933 200
 rect 80 46 110 72
 rect 152 46 182 72
 rect 248 46 278 72
-rect 465 46 495 72
+rect 445 46 495 72
 rect 551 46 581 72
 rect 741 46 771 72
 rect 827 46 857 72
-rect 80 200 110 400
+rect 80 200 110 516
 rect 152 200 182 276
 rect 248 200 278 292
-rect 465 200 495 242
+rect 445 200 495 242
 rect 551 200 581 242
 rect 741 200 771 242
 rect 827 200 857 242
@@ -299,6 +282,7 @@ rect 813 226 867 242
 rect 248 242 357 276
 rect 391 242 401 276
 rect 443 242 453 276
+rect 445 242 453 276
 rect 487 242 495 276
 rect 487 242 497 276
 rect 539 242 549 276
@@ -312,7 +296,7 @@ rect 152 276 162 310
 rect 196 276 206 310
 rect 248 276 401 292
 rect 443 276 497 292
-rect 465 276 495 400
+rect 445 276 495 400
 rect 539 276 593 292
 rect 551 276 581 400
 rect 717 276 771 292
@@ -321,23 +305,26 @@ rect 813 276 867 292
 rect 827 276 857 400
 rect 152 310 182 326
 rect 152 310 206 326
+rect 80 490 130 516
 rect 80 600 110 645
-rect 465 600 495 645
+rect 80 600 130 645
+rect 445 600 495 645
 rect 551 600 581 626
 rect 741 600 771 626
 rect 827 600 857 626
 rect 80 615 495 645
 << scpmos >>
-rect 80 400 110 600
-rect 465 400 495 600
+rect 445 400 495 600
 rect 551 400 581 600
 rect 741 400 771 600
 rect 827 400 857 600
+rect 80 516 110 600
+rect 80 516 130 600
 << scnmos >>
 rect 80 72 110 200
 rect 152 72 182 200
 rect 248 72 278 200
-rect 465 72 495 200
+rect 445 72 495 200
 rect 551 72 581 200
 rect 741 72 771 200
 rect 827 72 857 200
@@ -363,24 +350,20 @@ rect 703 649 737 683
 rect 799 649 833 683
 rect 895 649 929 683
 << pdiffc >>
-rect 35 414 69 448
-rect 121 414 155 448
-rect 420 414 454 448
+rect 400 414 434 448
 rect 506 414 540 448
 rect 592 414 626 448
 rect 696 414 730 448
 rect 891 414 925 448
-rect 35 482 69 516
-rect 121 482 155 516
-rect 420 482 454 516
+rect 400 482 434 516
 rect 506 482 540 516
 rect 592 482 626 516
 rect 696 482 730 516
 rect 782 482 816 516
 rect 891 482 925 516
 rect 35 550 69 584
-rect 121 550 155 584
-rect 420 550 454 584
+rect 141 550 175 584
+rect 400 550 434 584
 rect 506 550 540 584
 rect 592 550 626 584
 rect 696 550 730 584
@@ -390,7 +373,7 @@ rect 891 550 925 584
 rect 35 84 69 118
 rect 193 84 227 118
 rect 289 84 323 118
-rect 420 84 454 118
+rect 400 84 434 118
 rect 592 84 626 118
 rect 696 84 730 118
 rect 782 84 816 118
@@ -417,7 +400,7 @@ flabel nwell s 0 617 960 666 0 FreeSans 80 0 0 0 VPB
 port 6 nsew power bidirectional
 flabel locali s 357 168 391 292 0 FreeSans 80 0 0 0 A
 port 1 nsew signal input
-flabel locali s 162 242 196 350 0 FreeSans 80 0 0 0 B
+flabel locali s 162 242 243 350 0 FreeSans 80 0 0 0 B
 port 2 nsew signal input
 flabel locali s 453 168 487 292 0 FreeSans 80 0 0 0 CLK
 port 3 nsew signal input

@@ -7,22 +7,28 @@
 *   m2  floats while CLK is low
 *   y   floats while CLK is low
 *   n2  floats while CLK is low, joined to y while x is high
+*
+* On the rising CLK edge the latch foot turns on while x is still high, and
+* y falls until the NAND stack pulls x down. The latch foot and both
+* precharge devices therefore have long channels, and the m1 precharge device
+* is narrow: the stack has less to fight on a slow edge, and y loses little
+* charge before x has fallen.
 
 .subckt tspc_hs__nand2_nlatch_1 A B CLK VGND VNB VPB VPWR Q
 
 * dynamic NAND, clocked foot at the ground end
-XMP0 x CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMP0 x CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.25
 XMN0 x A m1 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 XMN1 m1 B m2 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 XMN2 m2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 
 * m1 precharges with x, so A rising while B = 0 finds no low node to share with
-XMP1 m1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMP1 m1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 
 * latch stage, own clocked foot
 XMP2 y x VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMN3 y x n2 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
-XMN4 n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XMN4 n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.25
 
 * static output stage
 XMN5 yb y VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
