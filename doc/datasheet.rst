@@ -7,8 +7,9 @@ cells for SKY130. Every cell is drawn on the row template of sky130_fd_sc_hs, so
 kit's cells and is placed in the same 3.33 um rows. The circuits follow the latch family and
 clocking rules of Design Techniques for High-Speed Datapaths, section 2.2. One clock, CLK, is
 distributed. An inverted clock may be made inside a cell for precharge devices only, never for a
-latch. The devices are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 at L = 0.15 um, with
-no threshold-adjust implant.
+latch. The devices are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 with no
+threshold-adjust implant, at L = 0.15 um except three clocked devices of
+tspc_hs__nand2_nlatch_1 at L = 0.25 um (section 2.4).
 
 
 1. Row Template
@@ -152,6 +153,45 @@ has a foot of its own, because a foot shared with the NAND would join y to the N
 CLK is low. Its clocked NMOS sits at the ground end as in the n-latch. The dynamic nodes x, m1,
 m2, y and n2 are listed in the schematic.
 
+At the rising CLK edge the latch foot turns on while x is still precharged high, so y falls
+until the NAND stack has pulled x down, even when A&B = 1 and y should stay high. The latch foot
+and both precharge PMOS therefore have L = 0.25 um, and the m1 precharge PMOS is 0.42 um wide.
+The weaker foot slows the fall of y, and the weaker precharge devices let the stack pull x
+down earlier on a slow edge, because they no longer fight it as hard while CLK rises. They only
+have to restore x and m1 within the low phase. The device sizes are listed below.
+
+==============================  ==========  ==========  =========
+Device                          Type        W (um)      L (um)
+==============================  ==========  ==========  =========
+x precharge                     PMOS        1.0         0.25
+m1 precharge                    PMOS        0.42        0.25
+A, B and NAND foot              NMOS        0.64        0.15
+latch pull-up                   PMOS        1.0         0.15
+latch pull-down                 NMOS        0.64        0.15
+latch foot                      NMOS        0.64        0.25
+output inverters                NMOS, PMOS  0.64, 1.0   0.15
+==============================  ==========  ==========  =========
+
+The case deck ``make case-glitch`` holds A = B = 1 at ff, 1.95 V and 125 C, where the dip is
+deepest, and prints the lowest v(Q) and v(y) after a rising CLK edge for clock slews from 0.05
+to 1 ns (20 to 80 % of a straight ramp) with 4 fF on Q. Its results are listed below.
+
+==========  ==========  ==========
+Slew (ns)   Q min (V)   y min (V)
+==========  ==========  ==========
+0.05        1.930       0.823
+0.1         1.939       0.953
+0.2         1.938       0.974
+0.3         1.934       0.939
+0.5         1.906       0.840
+1.0         -0.007      0.580
+==========  ==========  ==========
+
+Q stays within 3 % of VDD up to 0.5 ns and falls through at 1 ns. The CLK max_transition of the
+Liberty files (section 5.1) is expected near 0.3 ns, set by the clock race of the flip-flop at
+ff and 125 C. With the sizes of the first layout, all at L = 0.15 um and a 1.0 um m1 precharge
+device, Q fell below VDD / 2 from 0.2 ns of slew at this corner (design review, D2).
+
 The case deck ``make case-share`` runs the extracted cell at ss, 1.60 V and 100 C. A first cycle
 with A = B = 1 discharges x, m1 and m2, and A and B fall with the falling CLK. In the next high
 phase A rises with B low, or A stays high through the precharge with B low. The same vectors run
@@ -161,18 +201,18 @@ VDD less the lowest v(x) while CLK is high.
 ========================  ===================  ====================
 Case                      m1 precharged (V)    precharge tied (V)
 ========================  ===================  ====================
-A rises, B low            0.111                0.550
-A held high, B low        0.111                0.125
+A rises, B low            0.023                0.383
+A held high, B low        0.022                0.035
 ========================  ===================  ====================
 
-The 0.11 V common to all cases appears at the rising CLK edge, when y falls from a stored 1 and
-pulls x down through the gate capacitance of the latch stage. With m1 precharged, the clock
-edge couples m1 above VDD, and x returns to 1.60 V when A rises. With the device tied off,
-m1 starts at -0.31 V (A and B falling couple it below ground) and the rise of A takes x from
-1.48 V to 1.05 V. The hand estimate VDD C_m1 / (C_x + C_m1), with C_x = 3.5 fF and C_m1 = 1.8 fF
-from the extracted wiring, junction areas and gate areas, gives 0.55 V against the 0.43 V
-simulated. The estimate leaves out the charge that the rising gate of A couples onto x and m1,
-and the threshold of the A device, which stops m1 at 0.97 V while x is still at 1.05 V.
+The 0.02 V common to all cases appears at the rising CLK edge, when y dips and pulls x down
+through the gate capacitance of the latch stage. With m1 precharged, x returns to 1.60 V when A
+rises. With the device tied off, m1 starts at -0.31 V (A and B falling couple it below ground)
+and the rise of A takes x from 1.57 V to 1.22 V, a step of 0.35 V. The hand estimate
+VDD C_m1 / (C_x + C_m1), with C_x = 3.5 fF and C_m1 = 1.5 fF from the extracted wiring (0.90 fF
+on x, 0.45 fF on m1) and the junction and gate areas, gives 0.48 V. The estimate leaves out the
+charge that the rising gate of A couples onto x and m1, and the threshold of the A device, which
+stops m1 below x, so the simulated step is the smaller.
 
 2.5 Pin access
 --------------
@@ -212,19 +252,20 @@ build/ext/CELL.spice               Magic batch Tcl, extraction with capacitance 
 
 The make targets are listed below.
 
-==========  ===================================================================================
-Target      Does
-==========  ===================================================================================
-all         the views of every cell (the default)
-draw        redraws every layout into build/mag and fails where it differs from the committed one
-redraw      writes the layouts into cells/ after a change to their Tcl sources
-views       GDS, LEF, CDL and extraction of every cell
-lef         copies the rebuilt LEF into lef/
-test        the tcltest suite, then ``signoff run`` on each configuration
-case-race   the second-review case deck of the clock race (design review S1)
-case-share  the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.4)
-case-hold   the case deck of a stored 1 of tspc_hs__dff_1 with CLK stopped low (design review D1)
-==========  ===================================================================================
+===========  ===================================================================================
+Target       Does
+===========  ===================================================================================
+all          the views of every cell (the default)
+draw         redraws every layout into build/mag and fails where it differs from the committed one
+redraw       writes the layouts into cells/ after a change to their Tcl sources
+views        GDS, LEF, CDL and extraction of every cell
+lef          copies the rebuilt LEF into lef/
+test         the tcltest suite, then ``signoff run`` on each configuration
+case-race    the second-review case deck of the clock race (design review S1)
+case-share   the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.4)
+case-glitch  the rising-edge dip of Q in tspc_hs__nand2_nlatch_1 (section 2.4)
+case-hold    the case deck of a stored 1 of tspc_hs__dff_1 with CLK stopped low (design review D1)
+===========  ===================================================================================
 
 
 4. Sign-off

@@ -279,3 +279,21 @@ findings are in the table below.
        of VDD after 23.5 ns and Q fell after 68.6 ns on the first layout, and after 86.1 ns and
        194.4 ns on the fixed one. The retention bench of the plan is not built yet and is open
        in the pending list.
+   * - D2
+     - tspc_hs__nand2_nlatch_1 with A = B = 1 held should keep Q = 1. At each rising CLK edge
+       the latch foot turns on while x is still precharged high, and y falls until the NAND
+       stack of three devices has pulled x down. On a slow edge both precharge PMOS are still
+       on and fight that stack. The review measured Q falling below VDD / 2 from about 0.17 ns
+       of clock slew at ff, 1.95 V and 125 C, and a dip of 0.23 V (12 % of VDD) even at 0.05 ns.
+       The Liberty and Verilog latch show no such pulse, and the clock-race bench, which reads Q
+       at the end of the phase, would not see it.
+     - Medium to high
+     - The latch foot and both precharge PMOS have L = 0.25 um, and the m1 precharge PMOS is
+       0.42 um wide (datasheet, section 2.4). A keeper on y, longer latch devices, a wider
+       stack and a low-threshold first inverter were compared; this change holds the widest
+       range of slews with no added device, and the cell stays 10 sites wide.
+     - The case deck nand2_rising_glitch (``make case-glitch``) at ff, 1.95 V and 125 C: Q stays
+       above 1.90 V for slews up to 0.5 ns and falls through at 1 ns; with the first sizes it
+       fell to 0.24 V at 0.2 ns. The other corners (tt, ss at 100 C and 125 C, ff at -40 C)
+       were run once on the extracted cell during the fix, with Q within 3.4 % of VDD for slews
+       up to 0.3 ns, and are not in a committed deck.
