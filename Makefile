@@ -41,10 +41,19 @@ signoff:
 	    signoff run $$config || exit 1; \
 	done
 
+# Case decks: run one deck from tests/cases and require its count of figure lines
+# run-case DECK, PATTERN, LINES
+define run-case
+	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' tests/cases/$(1).sp > build/$(1).sp
+	cd build && ngspice -b $(1).sp > $(1).out 2>&1 || true
+	grep -E '$(2)' build/$(1).out > build/$(1).figures || true
+	cat build/$(1).figures
+	test "$$(wc -l < build/$(1).figures)" = $(3) || { echo "$(1): $(3) figure lines expected"; exit 1; }
+endef
+
 # Second-review case 1 at ff, 1.95 V and 125 C; needs the netlists of a signoff run
 case-race:
-	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' tests/cases/race_after_hold.sp > build/race_after_hold.sp
-	cd build && ngspice -b race_after_hold.sp 2>&1 | grep '^slew'
+	$(call run-case,race_after_hold,^slew [0-9.]+n q_after_edge [-+.0-9eE]+ q_after_hold [-+.0-9eE]+,5)
 
 # Charge sharing of the NAND node x, with the m1 precharge device and with its gate tied off
 case-share:
@@ -56,20 +65,17 @@ case-share:
 	    build/extracted/tspc_hs__nand2_nlatch_1.spice > build/share/tspc_hs__nand2_nlatch_1_defeated.spice
 	test "$$(grep -cE '^X[0-9]+ (VPWR VPWR m1|m1 VPWR VPWR) VPB' build/share/tspc_hs__nand2_nlatch_1_defeated.spice)" = 1 || \
 	    { echo "case-share: no single m1 precharge device in the extracted netlist"; exit 1; }
-	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' tests/cases/nand2_charge_share.sp > build/nand2_charge_share.sp
-	cd build && ngspice -b nand2_charge_share.sp 2>&1 | grep -E '^(droop_x|x_after)'
+	$(call run-case,nand2_charge_share,^(droop_x|x_after_first_evaluation) = [-+.0-9eE]+,5)
 
 # Rising-edge dip of Q and y with A = B = 1, at ff, 1.95 V and 125 C
 case-glitch:
 	signoff extract signoff/central.toml tspc_hs__nand2_nlatch_1
-	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' tests/cases/nand2_rising_glitch.sp > build/nand2_rising_glitch.sp
-	cd build && ngspice -b nand2_rising_glitch.sp 2>&1 | grep '^slew'
+	$(call run-case,nand2_rising_glitch,^slew [0-9.]+n q_min [-+.0-9eE]+ y_min [-+.0-9eE]+,6)
 
 # Stored 1 of tspc_hs__dff_1 with CLK stopped low, at ff, 1.95 V and 125 C
 case-hold:
 	signoff extract signoff/central.toml tspc_hs__dff_1
-	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' tests/cases/dff_y2_hold.sp > build/dff_y2_hold.sp
-	cd build && ngspice -b dff_y2_hold.sp 2>&1 | grep -E '^(q_stored|y2_hold_ns|q_hold_ns) ='
+	$(call run-case,dff_y2_hold,^(q_stored|y2_hold_ns|q_hold_ns) = [-+.0-9eE]+,3)
 
 clean:
 	rm -rf build
