@@ -1,0 +1,972 @@
+#------------------------------------------------------------------------------
+# characterise.tcl
+# Liberty timing, power and leakage of cells by ngspice
+#------------------------------------------------------------------------------
+
+# tclsh scripts/characterise.tcl -corner tt -out build/lib/FILE.lib [-jobs N]
+#     [-netlist build/extracted/{cell}.spice] [-library NAME] CELL ...
+# tclsh scripts/characterise.tcl -worker JOB
+
+set script_folder [file dirname [file normalize [info script]]]
+source [file join $script_folder measure.tcl]
+source [file join $script_folder ngspice.tcl]
+source [file join $script_folder arcs.tcl]
+
+namespace eval char {
+    # Corners of the kit's hs Liberty naming
+    variable corners {
+        tt {process tt vdd 1.80 temp 25  name tt_025C_1v80}
+        ss {process ss vdd 1.60 temp 100 name ss_100C_1v60}
+    }
+
+    # Table indices: slews in ns, loads in pF
+    variable slews       {0.01 0.04 0.15 0.5 1.5}
+    variable loads       {0.0005 0.002 0.007 0.02 0.06}
+    variable data_slews  {0.01 0.15 1.5}
+    variable clock_slews {0.01 0.1 0.5}
+
+    # Thresholds of the kit, as fractions of VDD
+    variable lower  0.2
+    variable middle 0.5
+    variable upper  0.8
+
+    # Edges that only lead up to a measurement, the least time between them,
+    # and the time that a constraint run lasts after its last edge
+    variable quick_slew 0.05e-9
+    variable step       1.0e-9
+    variable light_load 0.0005
+    variable resolve    2.0e-9
+
+    # Constraint searches
+    variable resolution   1e-12
+    variable most_steps   12
+    variable most_bracket 6
+    variable push_out     0.10
+    variable glitch       0.10
+    variable far          1.5e-9
+
+    # Largest internal time step; finer steps moved no delay by 1 ps
+    variable max_step 40e-12
+
+    variable self [file normalize [info script]]
+}
+
+#------------------------------------------------------------------------------
+# Deck and stimulus
+#------------------------------------------------------------------------------
+
+proc char::node {port} {
+    switch -- $port {
+        VPWR - VPB {return vpwr}
+        VGND - VNB {return vgnd}
+        default    {return [string tolower $port]}
+    }
+}
+
+# Port order of the netlist's subcircuit
+proc char::ports {netlist cell} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set text [string map {"\n+" " "} $text]
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "characterise: $netlist holds no subcircuit $cell"
+    }
+    return [string trim $ports]
+}
+
+proc char::deck {cell netlist corner} {
+    variable corners
+    set values [dict get $corners $corner]
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set spec [dict get $arcs::cells $cell]
+    set lines [list "* $cell at $corner" \
+        ".lib \"$models\" [dict get $values process]" \
+        ".include \"[file normalize $netlist]\"" \
+        ".temp [dict get $values temp]" \
+        ".option method=gear reltol=1e-3 trtol=0.05" \
+        "vvpwr vpwr 0 [dict get $values vdd]" \
+        "vvgnd vgnd 0 0"]
+    foreach pin [dict get $spec inputs] {
+        lappend lines "vin_[node $pin] [node $pin] 0 pwl(0 0 1 0)"
+    }
+    foreach pin [dict get $spec outputs] {
+        lappend lines "cload_[node $pin] [node $pin] 0 1f"
+    }
+    set nodes {}
+    foreach port [ports $netlist $cell] {lappend nodes [node $port]}
+    lappend lines "xdut $nodes $cell" ".end"
+    return [join $lines \n]
+}
+
+# Full ramp of an edge whose slew is measured between the lower and upper
+# thresholds
+proc char::ramp {slew} {
+    variable lower
+    variable upper
+    return [expr {$slew / ($upper - $lower)}]
+}
+
+# PWL points of one input: its start level and edges {middle_time level slew}
+proc char::pwl {start edges vdd} {
+    set points [list 0 [expr {$start * $vdd}]]
+    set level $start
+    foreach edge [lsort -real -index 0 $edges] {
+        lassign $edge time new slew
+        if {$new == $level} continue
+        set half [expr {[ramp $slew] / 2.0}]
+        set begin [expr {$time - $half}]
+        if {$begin <= [lindex $points end-1]} {
+            error "characterise: input edges overlap at $time"
+        }
+        lappend points $begin [expr {$level * $vdd}] [expr {$time + $half}] [expr {$new * $vdd}]
+        set level $new
+    }
+    return $points
+}
+
+# Input edges of a sequence: start levels, then one path change each step,
+# then the measured changes {pin level time slew}. The step grows with the
+# load so that each change has settled before the next.
+proc char::edges {sequence measured load} {
+    variable quick_slew
+    set step [expr {max($char::step, [settle $load])}]
+    set edges [dict create]
+    set time 0.0
+    foreach change [dict get $sequence path] {
+        set time [expr {$time + $step}]
+        dict for {pin level} $change {
+            dict lappend edges $pin [list $time $level $quick_slew]
+        }
+    }
+    set origin [expr {$time + $step}]
+    foreach change $measured {
+        set origin [expr {max($origin, $time + $step + [ramp [lindex $change 3]] / 2.0)}]
+    }
+    foreach change $measured {
+        lassign $change pin level at slew
+        dict lappend edges $pin [list [expr {$origin + $at}] $level $slew]
+    }
+    return [list $edges $origin]
+}
+
+#------------------------------------------------------------------------------
+# Transient runs
+#------------------------------------------------------------------------------
+
+# One transient. Returns a dict of waveforms by probe name (v:PIN for nodes,
+# i:vpwr and i:PIN for source currents) and the time origin of the measured
+# changes.
+proc char::transient {session cell corner sequence measured load settle {max_step {}}} {
+    variable corners
+    if {$max_step eq ""} {set max_step $char::max_step}
+    set spec [dict get $arcs::cells $cell]
+    set vdd [dict get $corners $corner vdd]
+    lassign [edges $sequence $measured $load] edges origin
+
+    set commands {}
+    set last 0.0
+    foreach pin [dict get $spec inputs] {
+        set own [expr {[dict exists $edges $pin] ? [dict get $edges $pin] : {}}]
+        set points [pwl [dict get $sequence start $pin] $own $vdd]
+        set last [expr {max($last, [lindex $points end-1])}]
+        lappend commands "alter @vin_[node $pin]\[pwl\] = \[ $points \]"
+    }
+    foreach pin [dict get $spec outputs] {
+        lappend commands "alter cload_[node $pin] = [expr {$load * 1e-12}]"
+    }
+    set stop [expr {$last + $settle}]
+    set file [file join [dict get $session folder] wave.txt]
+    file delete $file
+
+    set probes {}
+    set names {}
+    foreach pin [dict get $spec outputs] {
+        lappend probes "v([node $pin])"
+        lappend names v:$pin
+    }
+    foreach pin [dict get $spec inputs] {
+        lappend probes "v([node $pin])" "i(vin_[node $pin])"
+        lappend names v:$pin i:$pin
+    }
+    lappend probes "i(vvpwr)"
+    lappend names i:vpwr
+    lappend commands "tran 1p $stop 0 $max_step" "wrdata wave.txt [join $probes]" "destroy all"
+    ngspice::command $session [join $commands \n]
+
+    set columns [ngspice::read_table $file [llength $probes]]
+    set times [lindex $columns 0]
+    if {[lindex $times end] < 0.999 * $stop} {
+        error "characterise: the transient of $cell stopped at [lindex $times end] s"
+    }
+    set waves [dict create origin $origin]
+    foreach name $names column [lrange $columns 1 end] {
+        dict set waves $name [list $times $column]
+    }
+    return $waves
+}
+
+# Settling time after the last edge, by load
+proc char::settle {load} {
+    return [expr {0.6e-9 + $load * 1e-12 * 3.0e4}]
+}
+
+# Level of an output at the end of a run, by the sequence's function
+proc char::output_level {waves pin vdd} {
+    set final [lindex [dict get $waves v:$pin] 1 end]
+    if {$final > 0.9 * $vdd} {return 1}
+    if {$final < 0.1 * $vdd} {return 0}
+    return {}
+}
+
+# Energy drawn from VPWR between two times, in J
+proc char::drawn {waves vdd from to} {
+    return [expr {-$vdd * [measure::integral [dict get $waves i:vpwr] $from $to]}]
+}
+
+#------------------------------------------------------------------------------
+# Delay tables
+#------------------------------------------------------------------------------
+
+# Delay, slew and internal energy of one arc edge over the slew and load
+# grid. Each point keeps the slowest side state.
+proc char::delay_table {session cell corner arc edge} {
+    variable corners
+    variable slews
+    variable loads
+    set vdd [dict get $corners $corner vdd]
+    set pin [dict get $arc pin]
+    set result [dict create delay {} slew {} energy {} states {}]
+    foreach slew $slews {
+        set delay_row {}
+        set slew_row {}
+        set energy_row {}
+        set state_row {}
+        foreach load $loads {
+            set found {}
+            set index 0
+            foreach sequence [dict get $arc $edge] {
+                set event [dict get $sequence event]
+                set measured {}
+                dict for {input level} $event {
+                    lappend measured [list $input $level 0.0 [expr {$slew * 1e-9}]]
+                }
+                set settle [expr {[settle $load] + [ramp [expr {$slew * 1e-9}]]}]
+                set waves [transient $session $cell $corner $sequence $measured $load $settle]
+                set origin [dict get $waves origin]
+                if {[catch {measure::edge [dict get $waves v:$pin] $edge $origin $vdd} times]} {
+                    error "characterise: $cell [dict get $arc related] to $pin $edge at slew $slew ns, load $load pF: $times"
+                }
+                lassign $times delay transition
+                set begin [expr {$origin - [ramp [expr {$slew * 1e-9}]] / 2.0}]
+                set energy [drawn $waves $vdd $begin [lindex [dict get $waves v:$pin] 0 end]]
+                if {$edge eq "rise"} {
+                    set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+                }
+                lappend found [list [list $index $transition $energy] $delay]
+                incr index
+            }
+            lassign [measure::worst $found max] chosen delay
+            lassign $chosen index transition energy
+            lappend delay_row $delay
+            lappend slew_row $transition
+            lappend energy_row $energy
+            lappend state_row $index
+        }
+        dict lappend result delay $delay_row
+        dict lappend result slew $slew_row
+        dict lappend result energy $energy_row
+        dict lappend result states $state_row
+    }
+    return $result
+}
+
+#------------------------------------------------------------------------------
+# Constraints
+#------------------------------------------------------------------------------
+
+# Changes of a constraint run at the searched value
+proc char::constraint_changes {check type value data_slew clock_slew} {
+    lassign [dict get $check data] data_pin data_level
+    lassign [dict get $check clock] clock_pin clock_level
+    if {[string match setup* $type]} {
+        set data_time [expr {-$value}]
+    } else {
+        set data_time $value
+    }
+    set offset [expr {-min(0.0, $data_time)}]
+    return [list \
+        [list $data_pin $data_level [expr {$data_time + $offset}] $data_slew] \
+        [list $clock_pin $clock_level $offset $clock_slew]]
+}
+
+# Pass or fail of one constraint run
+proc char::constraint_passes {session cell corner check type data_slew clock_slew nominal value} {
+    variable corners
+    variable resolve
+    variable push_out
+    variable glitch
+    variable light_load
+    set vdd [dict get $corners $corner vdd]
+    set spec [dict get $arcs::cells $cell]
+    set pin [lindex [dict get $spec outputs] 0]
+    set changes [constraint_changes $check $type $value $data_slew $clock_slew]
+    # Near its limit a stage resolves slowly, so the run lasts long after
+    set settle [expr {$resolve + [ramp [expr {max($data_slew, $clock_slew)}]]}]
+    set waves [transient $session $cell $corner [dict get $check sequence] $changes $light_load $settle]
+    set origin [dict get $waves origin]
+    set wave [dict get $waves v:$pin]
+    set criterion [dict get $check criterion]
+    set reference [expr {$origin - [ramp [expr {max($data_slew, $clock_slew)}]] / 2.0 - 10e-12}]
+    if {[lindex $criterion 0] eq "keeps"} {
+        set before [measure::value_at $wave $reference]
+        lassign [measure::extremes $wave $reference] low high
+        set moved [expr {max($high - $before, $before - $low)}]
+        if {$nominal eq ""} {return $moved}
+        return [expr {$moved <= $nominal + $glitch * $vdd}]
+    }
+    set direction [dict get $check output]
+    set from [expr {[lindex $criterion 1] eq "data" ? [lindex $changes 0 2] : [lindex $changes 1 2]}]
+    if {[catch {measure::edge $wave $direction [expr {$origin + $from}] $vdd} times]} {
+        return 0
+    }
+    if {$nominal eq ""} {return [lindex $times 0]}
+    return [expr {[lindex $times 0] <= (1.0 + $push_out) * $nominal}]
+}
+
+# One constraint table: a bisection at each pair of data and clock slews and
+# each start state, keeping the largest. Each search starts from the value
+# of the same start state at the point before in its row, or at the start of
+# the row before.
+proc char::constraint_table {session cell corner constraint edge} {
+    variable data_slews
+    variable clock_slews
+    set checks [dict get $constraint $edge]
+    set guesses [lrepeat [llength $checks] {}]
+    set firsts $guesses
+    set values {}
+    foreach data_slew $data_slews {
+        set row {}
+        set guesses $firsts
+        foreach clock_slew $clock_slews {
+            set found {}
+            set index 0
+            foreach check $checks {
+                set value [constraint_point $session $cell $corner $constraint $check \
+                    $data_slew $clock_slew [lindex $guesses $index]]
+                lset guesses $index $value
+                if {![llength $row]} {lset firsts $index $value}
+                lappend found [list $index $value]
+                incr index
+            }
+            lappend row [expr {[lindex [measure::worst $found max] 1] * 1e9}]
+        }
+        lappend values $row
+    }
+    return $values
+}
+
+# Bisection of one start state at one pair of slews, in s. The bracket is
+# widened from the guess, or from zero with no guess.
+proc char::constraint_point {session cell corner constraint check data_slew clock_slew guess} {
+    variable far
+    variable resolution
+    variable most_steps
+    variable most_bracket
+    set type [dict get $constraint type]
+    dict set check sequence [dict create start [dict get $check start] path [dict get $check path]]
+    set data [expr {$data_slew * 1e-9}]
+    set clock [expr {$clock_slew * 1e-9}]
+    set nominal [constraint_passes $session $cell $corner $check $type $data $clock {} $far]
+    if {$nominal eq "0" && [lindex [dict get $check criterion] 0] eq "arrives"} {
+        error "$type fails even with the data change $far s away, at data slew $data_slew ns, clock slew $clock_slew ns"
+    }
+    set predicate [list char::constraint_passes $session $cell $corner $check $type $data $clock $nominal]
+    if {$guess eq ""} {
+        set start 0.0
+        set width 50e-12
+    } else {
+        set start $guess
+        set width 8e-12
+    }
+    if {[catch {
+        lassign [measure::bracket $predicate $start $width 1 $most_bracket] passing failing
+        measure::bisect $predicate $passing $failing $resolution $most_steps 1
+    } value]} {
+        error "$type at data slew $data_slew ns, clock slew $clock_slew ns: $value"
+    }
+    return $value
+}
+
+#------------------------------------------------------------------------------
+# Pin capacitance, input energy and leakage
+#------------------------------------------------------------------------------
+
+# Energy and charge of each quiet edge of an input over the slew grid. The
+# output must not move; the figures are the mean over the listed states.
+proc char::quiet_table {session cell corner pin edges} {
+    variable corners
+    variable slews
+    variable light_load
+    set vdd [dict get $corners $corner vdd]
+    set spec [dict get $arcs::cells $cell]
+    set output [lindex [dict get $spec outputs] 0]
+    set result [dict create]
+    foreach edge {rise fall} {
+        set energies {}
+        set charges {}
+        foreach slew $slews {
+            set total 0.0
+            set charge 0.0
+            set count 0
+            foreach sequence [dict get $edges $edge] {
+                set measured {}
+                dict for {input level} [dict get $sequence event] {
+                    lappend measured [list $input $level 0.0 [expr {$slew * 1e-9}]]
+                }
+                set ramp [ramp [expr {$slew * 1e-9}]]
+                set waves [transient $session $cell $corner $sequence $measured $light_load [expr {$ramp + 1.0e-9}]]
+                set origin [dict get $waves origin]
+                set begin [expr {$origin - $ramp / 2.0}]
+                set end [lindex [dict get $waves v:$output] 0 end]
+                lassign [measure::extremes [dict get $waves v:$output] $begin] low high
+                if {$high - $low > 0.5 * $vdd} {
+                    error "characterise: $cell $pin $edge at slew $slew ns moves $output"
+                }
+                set total [expr {$total + [drawn $waves $vdd $begin $end]}]
+                set charge [expr {$charge + abs([measure::integral [dict get $waves i:$pin] $begin $end])}]
+                incr count
+            }
+            lappend energies [expr {$total / $count}]
+            lappend charges [expr {$charge / $count}]
+        }
+        dict set result $edge energy $energies
+        dict set result $edge charge $charges
+    }
+    return $result
+}
+
+# Mean power from VPWR over the second half of a 100 ms idle stretch. Dynamic
+# nodes settle to their leakage balance only after tens of ms, so a short run
+# reads the tail of the last edge instead of the leakage.
+proc char::leakage_state {session cell corner state} {
+    variable corners
+    variable light_load
+    set vdd [dict get $corners $corner vdd]
+    set sequence [dict create start [dict get $state start] path [dict get $state path]]
+    set waves [transient $session $cell $corner $sequence {} $light_load 0.1 0.01]
+    set end [lindex [dict get $waves i:vpwr] 0 end]
+    set begin [expr {$end - 0.05}]
+    return [expr {[drawn $waves $vdd $begin $end] / ($end - $begin)}]
+}
+
+#------------------------------------------------------------------------------
+# Worker
+#------------------------------------------------------------------------------
+
+# A job is a dict: cell, corner, netlist, folder and tasks, each task a list
+# {kind index}. The worker writes its results beside the job file.
+proc char::work {job_file} {
+    set channel [open $job_file]
+    set job [read $channel]
+    close $channel
+    set cell [dict get $job cell]
+    set corner [dict get $job corner]
+    set spec [dict get $arcs::cells $cell]
+    set session [ngspice::start [dict get $job folder] [deck $cell [dict get $job netlist] $corner]]
+    set results [dict create]
+    try {
+        foreach task [dict get $job tasks] {
+            lassign $task kind index edge
+            if {[catch {run_task $session $cell $corner $spec $task} result]} {
+                error "$cell at $corner, $task: $result"
+            }
+            dict set results $task $result
+        }
+    } finally {
+        ngspice::stop $session
+    }
+    set channel [open $job_file.result w]
+    puts $channel $results
+    close $channel
+}
+
+proc char::run_task {session cell corner spec task} {
+    lassign $task kind index edge
+    switch -- $kind {
+        delay {
+            set arc [lindex [dict get $spec delays] $index]
+            return [delay_table $session $cell $corner $arc $edge]
+        }
+        constraint {
+            set constraint [lindex [dict get $spec constraints] $index]
+            return [constraint_table $session $cell $corner $constraint $edge]
+        }
+        quiet {
+            return [quiet_table $session $cell $corner $index [dict get $spec quiet $index]]
+        }
+        leakage {
+            set state [lindex [dict get $spec leakage] $index]
+            return [leakage_state $session $cell $corner $state]
+        }
+        default {error "characterise: unknown task $kind"}
+    }
+}
+
+#------------------------------------------------------------------------------
+# Jobs
+#------------------------------------------------------------------------------
+
+# Tasks of a cell, each with a rough count of transients for balancing
+proc char::tasks {cell} {
+    variable slews
+    variable loads
+    variable data_slews
+    variable clock_slews
+    set spec [dict get $arcs::cells $cell]
+    set tasks {}
+    set index 0
+    foreach arc [dict get $spec delays] {
+        foreach edge {rise fall} {
+            if {[dict exists $arc $edge]} {
+                set weight [expr {[llength $slews] * [llength $loads] * [llength [dict get $arc $edge]]}]
+                lappend tasks [list [list delay $index $edge] $weight]
+            }
+        }
+        incr index
+    }
+    set index 0
+    foreach constraint [dict get $spec constraints] {
+        foreach edge {rise fall} {
+            if {[dict exists $constraint $edge]} {
+                set weight [expr {[llength $data_slews] * [llength $clock_slews] * 11 * [llength [dict get $constraint $edge]]}]
+                lappend tasks [list [list constraint $index $edge] $weight]
+            }
+        }
+        incr index
+    }
+    dict for {pin edges} [dict get $spec quiet] {
+        set weight [expr {[llength $slews] * ([llength [dict get $edges rise]] + [llength [dict get $edges fall]])}]
+        lappend tasks [list [list quiet $pin] $weight]
+    }
+    set index 0
+    foreach state [dict get $spec leakage] {
+        lappend tasks [list [list leakage $index] 1]
+        incr index
+    }
+    return $tasks
+}
+
+# Split each cell's tasks into parts of about the same count of transients
+proc char::jobs {cells corner netlist_pattern folder part_size} {
+    set jobs {}
+    foreach cell $cells {
+        set netlist [string map [list \{cell\} $cell] $netlist_pattern]
+        if {![file exists $netlist]} {
+            error "characterise: no netlist $netlist"
+        }
+        set parts {}
+        set tasks {}
+        set weight 0
+        foreach pair [lsort -integer -decreasing -index 1 [tasks $cell]] {
+            lassign $pair task cost
+            if {$weight > 0 && $weight + $cost > $part_size} {
+                lappend parts [list $tasks $weight]
+                set tasks {}
+                set weight 0
+            }
+            lappend tasks $task
+            incr weight $cost
+        }
+        lappend parts [list $tasks $weight]
+        set number 0
+        foreach part $parts {
+            lassign $part tasks weight
+            lappend jobs [dict create cell $cell corner $corner netlist $netlist weight $weight \
+                tasks $tasks folder [file normalize [file join $folder $corner $cell $number]]]
+            incr number
+        }
+    }
+    return [lsort -decreasing -command {apply {{a b} {
+        expr {[dict get $a weight] - [dict get $b weight]}
+    }}} $jobs]
+}
+
+# Run jobs, at most count at a time, each in its own tclsh and ngspice
+proc char::run_jobs {jobs count} {
+    variable running
+    variable failures
+    set running 0
+    set failures {}
+    set queue $jobs
+    set results {}
+    while {[llength $queue] || $running} {
+        while {[llength $queue] && $running < $count} {
+            set job [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            file mkdir [dict get $job folder]
+            set job_file [file join [dict get $job folder] job.tcl]
+            file delete $job_file.result
+            set channel [open $job_file w]
+            puts $channel $job
+            close $channel
+            set pipe [open [list | [info nameofexecutable] $char::self -worker $job_file 2>@1] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list char::job_output $pipe $job_file]
+            incr running
+        }
+        vwait char::running
+    }
+    if {[llength $failures]} {
+        error "characterise: [llength $failures] job(s) failed:\n[join $failures \n]"
+    }
+    foreach job $jobs {
+        set job_file [file join [dict get $job folder] job.tcl]
+        set channel [open $job_file.result]
+        set found [read $channel]
+        close $channel
+        dict set results [dict get $job folder] $found
+    }
+    return $results
+}
+
+proc char::job_output {pipe job_file} {
+    variable running
+    variable failures
+    variable output
+    append output($job_file) [read $pipe]
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} problem] || ![file exists $job_file.result]} {
+        lappend failures "$job_file: [string trim $output($job_file)]"
+    }
+    unset output($job_file)
+    incr running -1
+}
+
+#------------------------------------------------------------------------------
+# Liberty
+#------------------------------------------------------------------------------
+
+# Largest CLK transition, in ns, until the clock race bench gives each cell's
+# least margin over the corners. A throwaway ff 1.95 V 125 C run of the
+# extracted tspc_hs__dff_1 held at 0.3 ns and raced at 0.4 ns.
+namespace eval char {
+    variable clock_transition 0.3
+    variable data_transition  1.5
+}
+
+proc char::number {value} {
+    return [format %.6g $value]
+}
+
+proc char::row {values} {
+    set words {}
+    foreach value $values {lappend words [number $value]}
+    return "\"[join $words {, }]\""
+}
+
+# Table group lines at an indent
+proc char::table {indent name template index_1 index_2 values} {
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$name ($template) \{" "$pad    index_1 ([row $index_1]);"]
+    if {[llength $index_2]} {
+        lappend lines "$pad    index_2 ([row $index_2]);"
+        set rows {}
+        foreach values_row $values {lappend rows [row $values_row]}
+        lappend lines "$pad    values ([join $rows ", \\\n$pad            "]);"
+    } else {
+        lappend lines "$pad    values ([row $values]);"
+    }
+    lappend lines "$pad\}"
+    return $lines
+}
+
+proc char::scaled {rows factor} {
+    set result {}
+    foreach row $rows {
+        set scaled_row {}
+        foreach value $row {lappend scaled_row [expr {$value * $factor}]}
+        lappend result $scaled_row
+    }
+    return $result
+}
+
+# Cell area from the width and height of its LEF SIZE
+proc char::area {lef} {
+    set channel [open $lef]
+    set text [read $channel]
+    close $channel
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
+        error "characterise: $lef has no SIZE"
+    }
+    return [expr {$width * $height}]
+}
+
+proc char::liberty {library corner cells results lef_pattern} {
+    variable corners
+    variable slews
+    variable loads
+    variable data_slews
+    variable clock_slews
+    variable clock_transition
+    variable data_transition
+    set values [dict get $corners $corner]
+    set vdd [dict get $values vdd]
+    set name ${library}__[dict get $values name]
+
+    set lines [list \
+        "/* $name: generated by scripts/characterise.tcl from the netlists of signoff extract; do not edit */" \
+        "library ($name) \{" \
+        "    technology (cmos);" \
+        "    delay_model : table_lookup;" \
+        "    time_unit : \"1ns\";" \
+        "    voltage_unit : \"1V\";" \
+        "    current_unit : \"1mA\";" \
+        "    leakage_power_unit : \"1nW\";" \
+        "    pulling_resistance_unit : \"1kohm\";" \
+        "    capacitive_load_unit (1, pf);" \
+        "    nom_process : 1;" \
+        "    nom_temperature : [dict get $values temp];" \
+        "    nom_voltage : $vdd;" \
+        "    operating_conditions ([dict get $values name]) \{" \
+        "        process : 1;" \
+        "        temperature : [dict get $values temp];" \
+        "        voltage : $vdd;" \
+        "    \}" \
+        "    default_operating_conditions : [dict get $values name];" \
+        "    voltage_map (VPWR, $vdd);" \
+        "    voltage_map (VPB, $vdd);" \
+        "    voltage_map (VGND, 0);" \
+        "    voltage_map (VNB, 0);" \
+        "    input_threshold_pct_rise : 50;" \
+        "    input_threshold_pct_fall : 50;" \
+        "    output_threshold_pct_rise : 50;" \
+        "    output_threshold_pct_fall : 50;" \
+        "    slew_lower_threshold_pct_rise : 20;" \
+        "    slew_lower_threshold_pct_fall : 20;" \
+        "    slew_upper_threshold_pct_rise : 80;" \
+        "    slew_upper_threshold_pct_fall : 80;" \
+        "    slew_derate_from_library : 1;" \
+        "    default_max_transition : $data_transition;" \
+        "    lu_table_template (delay_5x5) \{" \
+        "        variable_1 : input_net_transition;" \
+        "        variable_2 : total_output_net_capacitance;" \
+        "        index_1 ([row $slews]);" \
+        "        index_2 ([row $loads]);" \
+        "    \}" \
+        "    lu_table_template (constraint_3x3) \{" \
+        "        variable_1 : constrained_pin_transition;" \
+        "        variable_2 : related_pin_transition;" \
+        "        index_1 ([row $data_slews]);" \
+        "        index_2 ([row $clock_slews]);" \
+        "    \}" \
+        "    power_lut_template (energy_5x5) \{" \
+        "        variable_1 : input_transition_time;" \
+        "        variable_2 : total_output_net_capacitance;" \
+        "        index_1 ([row $slews]);" \
+        "        index_2 ([row $loads]);" \
+        "    \}" \
+        "    power_lut_template (energy_5) \{" \
+        "        variable_1 : input_transition_time;" \
+        "        index_1 ([row $slews]);" \
+        "    \}"]
+
+    foreach cell $cells {
+        lappend lines {*}[cell_lines $cell $corner [dict get $results $cell] [string map [list \{cell\} $cell] $lef_pattern]]
+    }
+    lappend lines "\}"
+    return [join $lines \n]
+}
+
+proc char::cell_lines {cell corner found lef} {
+    variable corners
+    variable slews
+    variable loads
+    variable data_slews
+    variable clock_slews
+    variable clock_transition
+    variable data_transition
+    set vdd [dict get $corners $corner vdd]
+    set spec [dict get $arcs::cells $cell]
+    set lines [list "    cell ($cell) \{" "        area : [number [area $lef]];"]
+
+    # Leakage, nW
+    set total 0.0
+    set index 0
+    foreach state [dict get $spec leakage] {
+        set watts [dict get $found [list leakage $index]]
+        set total [expr {$total + $watts}]
+        lappend lines "        leakage_power () \{" \
+            "            when : \"[dict get $state when]\";" \
+            "            value : [number [expr {$watts * 1e9}]];" \
+            "        \}"
+        incr index
+    }
+    lappend lines "        cell_leakage_power : [number [expr {$total / $index * 1e9}]];"
+
+    # Supplies
+    foreach {pin type} {VGND primary_ground VNB primary_ground VPB primary_power VPWR primary_power} {
+        lappend lines "        pg_pin ($pin) \{" "            pg_type : $type;" "            voltage_name : $pin;" "        \}"
+    }
+
+    # Storage
+    set storage [dict get $spec storage]
+    lappend lines "        [lindex $storage 0] (IQ, IQ_N) \{"
+    foreach {key value} [lrange $storage 1 end] {
+        lappend lines "            $key : \"$value\";"
+    }
+    lappend lines "        \}"
+    if {[dict exists $spec evaluation]} {
+        lappend lines "        /* evaluation_inputs [dict get $spec evaluation] */"
+    }
+
+    # Inputs
+    foreach pin [dict get $spec inputs] {
+        set quiet [dict get $found [list quiet $pin]]
+        set rise [expr {[lindex [dict get $quiet rise charge] 1] / $vdd * 1e12}]
+        set fall [expr {[lindex [dict get $quiet fall charge] 1] / $vdd * 1e12}]
+        lappend lines "        pin ($pin) \{" "            direction : input;"
+        if {$pin eq [dict get $spec clock]} {
+            lappend lines "            clock : true;" "            max_transition : $clock_transition;"
+        } else {
+            lappend lines "            max_transition : $data_transition;"
+        }
+        lappend lines \
+            "            capacitance : [number [expr {($rise + $fall) / 2.0}]];" \
+            "            rise_capacitance : [number $rise];" \
+            "            fall_capacitance : [number $fall];" \
+            "            related_power_pin : VPWR;" \
+            "            related_ground_pin : VGND;" \
+            "            internal_power () \{"
+        foreach edge {rise fall} {
+            set energy [lindex [scaled [list [dict get $quiet $edge energy]] 1e12] 0]
+            lappend lines {*}[table 16 ${edge}_power energy_5 $slews {} $energy]
+        }
+        lappend lines "            \}"
+        set index 0
+        foreach constraint [dict get $spec constraints] {
+            if {[dict get $constraint pin] eq $pin} {
+                lappend lines "            timing () \{" \
+                    "                related_pin : \"[dict get $constraint related]\";" \
+                    "                timing_type : [dict get $constraint type];"
+                foreach edge {rise fall} {
+                    if {[dict exists $constraint $edge]} {
+                        lappend lines {*}[table 16 ${edge}_constraint constraint_3x3 $data_slews $clock_slews \
+                            [dict get $found [list constraint $index $edge]]]
+                    }
+                }
+                lappend lines "            \}"
+            }
+            incr index
+        }
+        lappend lines "        \}"
+    }
+
+    # Outputs
+    foreach pin [dict get $spec outputs] {
+        lappend lines "        pin ($pin) \{" "            direction : output;" "            function : \"IQ\";" \
+            "            max_capacitance : [number [lindex $loads end]];" \
+            "            related_power_pin : VPWR;" "            related_ground_pin : VGND;"
+        set index 0
+        foreach arc [dict get $spec delays] {
+            if {[dict get $arc pin] eq $pin} {
+                lappend lines "            internal_power () \{" "                related_pin : \"[dict get $arc related]\";"
+                foreach edge {rise fall} {
+                    if {[dict exists $arc $edge]} {
+                        set energy [dict get $found [list delay $index $edge] energy]
+                        lappend lines {*}[table 16 ${edge}_power energy_5x5 $slews $loads [scaled $energy 1e12]]
+                    }
+                }
+                lappend lines "            \}"
+            }
+            incr index
+        }
+        set index 0
+        foreach arc [dict get $spec delays] {
+            if {[dict get $arc pin] eq $pin} {
+                lappend lines "            timing () \{" \
+                    "                related_pin : \"[dict get $arc related]\";" \
+                    "                timing_type : [dict get $arc type];"
+                if {[dict exists $arc sense]} {
+                    lappend lines "                timing_sense : [dict get $arc sense];"
+                }
+                foreach edge {rise fall} {
+                    if {[dict exists $arc $edge]} {
+                        set table [dict get $found [list delay $index $edge]]
+                        lappend lines {*}[table 16 cell_$edge delay_5x5 $slews $loads [scaled [dict get $table delay] 1e9]]
+                        lappend lines {*}[table 16 ${edge}_transition delay_5x5 $slews $loads [scaled [dict get $table slew] 1e9]]
+                    }
+                }
+                lappend lines "            \}"
+            }
+            incr index
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+
+proc char::main {arguments} {
+    variable corners
+    if {[lindex $arguments 0] eq "-worker"} {
+        work [lindex $arguments 1]
+        return
+    }
+    set options [dict create -corners {tt ss} -out build/lib -jobs 2 -library tspc_hs \
+        -netlist build/extracted/{cell}.spice -lef lef/{cell}.lef -folder build/char -part 600]
+    set cells {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {[string match -* $word]} {
+            if {![dict exists $options $word] || ![llength $arguments]} {
+                error "characterise: unknown option or missing value: $word"
+            }
+            set arguments [lassign $arguments value]
+            dict set options $word $value
+        } else {
+            lappend cells $word
+        }
+    }
+    if {![llength $cells]} {error "characterise: no cell given"}
+    foreach cell $cells {
+        if {![dict exists $arcs::cells $cell]} {error "characterise: no sequences for $cell"}
+    }
+    set jobs {}
+    foreach corner [dict get $options -corners] {
+        if {![dict exists $corners $corner]} {error "characterise: unknown corner $corner"}
+        lappend jobs {*}[jobs $cells $corner [dict get $options -netlist] [dict get $options -folder] [dict get $options -part]]
+    }
+    set start [clock milliseconds]
+    set results [run_jobs [lsort -decreasing -command {apply {{a b} {
+        expr {[dict get $a weight] - [dict get $b weight]}
+    }}} $jobs] [dict get $options -jobs]]
+    file mkdir [dict get $options -out]
+    foreach corner [dict get $options -corners] {
+        set found [dict create]
+        foreach job $jobs {
+            if {[dict get $job corner] ne $corner} continue
+            set cell [dict get $job cell]
+            set part [dict get $results [dict get $job folder]]
+            dict set found $cell [dict merge [expr {[dict exists $found $cell] ? [dict get $found $cell] : {}}] $part]
+        }
+        set name [dict get $options -library]__[dict get $corners $corner name]
+        set channel [open [file join [dict get $options -out] $name.lib] w]
+        puts $channel [liberty [dict get $options -library] $corner $cells $found [dict get $options -lef]]
+        close $channel
+    }
+    puts "characterise: [llength $cells] cells at [llength [dict get $options -corners]] corners,\
+          [llength $jobs] jobs, [expr {([clock milliseconds] - $start) / 1000}] s"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq $char::self} {
+    if {[catch {char::main $argv} problem]} {
+        puts stderr $problem
+        exit 1
+    }
+}
