@@ -3,12 +3,13 @@
 # Build, characterisation and sign-off of tspc_hs
 #------------------------------------------------------------------------------
 
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS    := $(sort $(notdir $(wildcard cells/*)))
-CONFIGS  := signoff/central.toml
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS     := $(sort $(notdir $(wildcard cells/*)))
+CONFIGS   := signoff/central.toml
+KIT_CELLS ?= sky130_fd_sc_hs__dfxtp_1 sky130_fd_sc_hs__dlxtp_1
 
-.PHONY: all draw redraw views lef test signoff case-race case-share case-glitch case-hold clean
+.PHONY: all draw redraw views lef kit test signoff case-race case-share case-glitch case-hold clean
 
 all: views
 
@@ -31,6 +32,15 @@ views: draw
 # Take the rebuilt abstracts into lef/ after a layout change
 lef: views
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+
+# SPICE netlists of kit cells, extracted from the kit's GDS as in sign-off
+kit:
+	mkdir -p build
+	KIT_CELLS="$(KIT_CELLS)" $(MAGIC) scripts/kit.tcl </dev/null >build/kit.log 2>&1 || \
+	    { tail -20 build/kit.log; exit 1; }
+	@for cell in $(KIT_CELLS); do \
+	    test -s build/kit/$$cell.spice || { echo "kit: no netlist for $$cell"; exit 1; }; \
+	done
 
 test: views
 	tclsh tests/all.tcl
