@@ -47,6 +47,7 @@ The flow uses the tools below, all as installed on the build machine.
 | KLayout         | 0.30.8           | the kit's DRC deck, called by signoff                     |
 | Yosys, OpenROAD, OpenSTA | as installed | block flow and timing (later issues)                |
 | tclsh, tcllib   | 8.6, 2.0         | the project's scripts and tests                           |
+| Icarus Verilog  | 13.0             | compile and simulation of the Verilog models in the tests |
 | signoff         | 1.6c             | the sign-off                                              |
 
 The sky130A PDK is read from `$PDK_ROOT` and the sky130hs platform from `$FLOW_HOME`. Every tool
