@@ -8,10 +8,14 @@ MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS     := $(sort $(notdir $(wildcard cells/*)))
 CONFIGS   := signoff/central.toml
 KIT_CELLS ?= sky130_fd_sc_hs__dfxtp_1 sky130_fd_sc_hs__dlxtp_1
+KIT_LEF   := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
+JOBS      ?= $(shell nproc)
+CORNERS   := tt_025C_1v80 ss_100C_1v60
+LIBS      := $(foreach corner,$(CORNERS),build/lib/tspc_hs__$(corner).lib)
 
-.PHONY: all draw redraw views lef kit test signoff case-race case-share case-glitch case-hold clean
+.PHONY: all draw redraw views lef kit kitlib extract lib take-lib test signoff case-race case-share case-glitch case-hold clean
 
-all: views
+all: lib
 
 # Layouts: redraw each .mag from its Tcl source and require the committed copy to agree
 draw:
@@ -42,7 +46,28 @@ kit:
 	    test -s build/kit/$$cell.spice || { echo "kit: no netlist for $$cell"; exit 1; }; \
 	done
 
-test: views
+# Netlists that are characterised and simulated by sign-off
+extract: views
+	signoff extract $(CONFIGS)
+
+# Liberty at every corner, and the Verilog models from it
+lib: extract
+	tclsh scripts/characterise.tcl -jobs $(JOBS) -out build/lib $(CELLS)
+	mkdir -p build/verilog
+	tclsh scripts/verilog.tcl $(foreach lib,$(LIBS),-lib $(lib)) -out build/verilog/tspc_hs.v
+
+# Second simulation: the kit flops characterised here at tt
+kitlib: kit
+	tclsh scripts/characterise.tcl -corners tt -jobs $(JOBS) -netlist build/kit/{cell}.spice -lef $(KIT_LEF) \
+	    -out build/kitlib -library kit -folder build/char/kit $(KIT_CELLS)
+
+# Take the rebuilt Liberty and Verilog into lib/ and verilog/
+take-lib:
+	mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp build/verilog/tspc_hs.v verilog/
+
+test: lib kitlib
 	tclsh tests/all.tcl
 	$(MAKE) signoff
 

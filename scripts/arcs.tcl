@@ -214,3 +214,11 @@ dict set arcs::cells tspc_hs__nand2_nlatch_1 {
         {when "A&B&CLK"    start {CLK 0 A 1 B 1} path {{CLK 1}}}
     }
 }
+
+#------------------------------------------------------------------------------
+# Kit cells of the second simulation
+#------------------------------------------------------------------------------
+
+dict set arcs::cells sky130_fd_sc_hs__dfxtp_1 [dict get $arcs::cells tspc_hs__dff_1]
+
+dict set arcs::cells sky130_fd_sc_hs__dlxtp_1 [string map {CLK GATE} [dict get $arcs::cells tspc_hs__nlatch_1]]

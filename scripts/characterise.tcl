@@ -693,12 +693,17 @@ proc char::scaled {rows factor} {
 }
 
 # Cell area from the width and height of its LEF SIZE
-proc char::area {lef} {
+proc char::area {lef cell} {
     set channel [open $lef]
     set text [read $channel]
     close $channel
+    set start [string first "MACRO $cell\n" $text]
+    if {$start < 0} {
+        error "characterise: $lef has no MACRO $cell"
+    }
+    set text [string range $text $start end]
     if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
-        error "characterise: $lef has no SIZE"
+        error "characterise: $lef has no SIZE for $cell"
     }
     return [expr {$width * $height}]
 }
@@ -789,7 +794,7 @@ proc char::cell_lines {cell corner found lef} {
     variable data_transition
     set vdd [dict get $corners $corner vdd]
     set spec [dict get $arcs::cells $cell]
-    set lines [list "    cell ($cell) \{" "        area : [number [area $lef]];"]
+    set lines [list "    cell ($cell) \{" "        area : [number [area $lef $cell]];"]
 
     # Leakage, nW
     set total 0.0
@@ -818,7 +823,7 @@ proc char::cell_lines {cell corner found lef} {
     }
     lappend lines "        \}"
     if {[dict exists $spec evaluation]} {
-        lappend lines "        /* evaluation_inputs [dict get $spec evaluation] */"
+        lappend lines "        evaluation_inputs : \"[dict get $spec evaluation]\";"
     }
 
     # Inputs
