@@ -40,7 +40,7 @@ namespace eval char {
     # Constraint searches
     variable resolution   1e-12
     variable most_steps   12
-    variable most_bracket 6
+    variable most_bracket 8
     variable push_out     0.10
     variable glitch       0.10
     variable far          1.5e-9
