@@ -72,7 +72,7 @@ proc char::ports {netlist cell} {
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
         error "characterise: $netlist holds no subcircuit $cell"
     }
-    return [string trim $ports]
+    return [regexp -all -inline {\S+} $ports]
 }
 
 proc char::deck {cell netlist corner} {
@@ -294,7 +294,7 @@ proc char::constraint_changes {check type value data_slew clock_slew} {
     } else {
         set data_time $value
     }
-    set offset [expr {-min(0.0, $data_time)}]
+    set offset [expr {$data_time < 0.0 ? -$data_time : 0.0}]
     return [list \
         [list $data_pin $data_level [expr {$data_time + $offset}] $data_slew] \
         [list $clock_pin $clock_level $offset $clock_slew]]

@@ -21,108 +21,6 @@
 `default_nettype none
 
 `celldefine
-module tspc_hs__nlatch_1 (
-    D,
-    CLK,
-    Q
-`ifdef USE_POWER_PINS
-  , VPWR,
-    VGND,
-    VPB,
-    VNB
-`endif
-);
-
-    input  wire D;
-    input  wire CLK;
-    output wire Q;
-`ifdef USE_POWER_PINS
-    inout  wire VPWR;
-    inout  wire VGND;
-    inout  wire VPB;
-    inout  wire VNB;
-`endif
-
-    // State
-    reg  IQ;
-    reg  notifier;
-    reg  notifier_seen;
-    wire enable = CLK;
-    wire data   = D;
-
-    // Latch
-    always @(enable or data or notifier)
-        if (notifier !== notifier_seen) begin
-            notifier_seen = notifier;
-            IQ <= 1'bx;
-        end else if (enable === 1'b1)
-            IQ <= data;
-        else if (enable !== 1'b0 && IQ !== data)
-            IQ <= 1'bx;
-
-    // Outputs
-    assign Q = IQ;
-
-    specify
-        (CLK => Q) = (0.137, 0.163);
-        (D => Q)   = (0.204, 0.213);
-        $setuphold(negedge CLK, D, 0.170, -0.123, notifier);
-    endspecify
-endmodule
-`endcelldefine
-
-`celldefine
-module tspc_hs__platch_1 (
-    D,
-    CLK,
-    Q
-`ifdef USE_POWER_PINS
-  , VPWR,
-    VGND,
-    VPB,
-    VNB
-`endif
-);
-
-    input  wire D;
-    input  wire CLK;
-    output wire Q;
-`ifdef USE_POWER_PINS
-    inout  wire VPWR;
-    inout  wire VGND;
-    inout  wire VPB;
-    inout  wire VNB;
-`endif
-
-    // State
-    reg  IQ;
-    reg  notifier;
-    reg  notifier_seen;
-    wire enable = ~CLK;
-    wire data   = D;
-
-    // Latch
-    always @(enable or data or notifier)
-        if (notifier !== notifier_seen) begin
-            notifier_seen = notifier;
-            IQ <= 1'bx;
-        end else if (enable === 1'b1)
-            IQ <= data;
-        else if (enable !== 1'b0 && IQ !== data)
-            IQ <= 1'bx;
-
-    // Outputs
-    assign Q = IQ;
-
-    specify
-        (CLK => Q) = (0.213, 0.163);
-        (D => Q)   = (0.223, 0.234);
-        $setuphold(posedge CLK, D, 0.201, -0.116, notifier);
-    endspecify
-endmodule
-`endcelldefine
-
-`celldefine
 module tspc_hs__dff_1 (
     D,
     CLK,
@@ -231,6 +129,108 @@ module tspc_hs__nand2_nlatch_1 (
         $setuphold(negedge CLK, posedge A, 0.104469, -0.0884063, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60; hold: lowered to the maximum of tspc_hs__ss_100C_1v60
         $setuphold(posedge CLK, negedge B, -0.103, 0.155, notifier);
         $setuphold(negedge CLK, posedge B, 0.138, -0.124, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60; hold: lowered to the maximum of tspc_hs__ss_100C_1v60
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module tspc_hs__nlatch_1 (
+    D,
+    CLK,
+    Q
+`ifdef USE_POWER_PINS
+  , VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+
+    input  wire D;
+    input  wire CLK;
+    output wire Q;
+`ifdef USE_POWER_PINS
+    inout  wire VPWR;
+    inout  wire VGND;
+    inout  wire VPB;
+    inout  wire VNB;
+`endif
+
+    // State
+    reg  IQ;
+    reg  notifier;
+    reg  notifier_seen;
+    wire enable = CLK;
+    wire data   = D;
+
+    // Latch
+    always @(enable or data or notifier)
+        if (notifier !== notifier_seen) begin
+            notifier_seen = notifier;
+            IQ <= 1'bx;
+        end else if (enable === 1'b1)
+            IQ <= data;
+        else if (enable !== 1'b0 && IQ !== data)
+            IQ <= 1'bx;
+
+    // Outputs
+    assign Q = IQ;
+
+    specify
+        (CLK => Q) = (0.137, 0.163);
+        (D => Q)   = (0.204, 0.213);
+        $setuphold(negedge CLK, D, 0.170, -0.123, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module tspc_hs__platch_1 (
+    D,
+    CLK,
+    Q
+`ifdef USE_POWER_PINS
+  , VPWR,
+    VGND,
+    VPB,
+    VNB
+`endif
+);
+
+    input  wire D;
+    input  wire CLK;
+    output wire Q;
+`ifdef USE_POWER_PINS
+    inout  wire VPWR;
+    inout  wire VGND;
+    inout  wire VPB;
+    inout  wire VNB;
+`endif
+
+    // State
+    reg  IQ;
+    reg  notifier;
+    reg  notifier_seen;
+    wire enable = ~CLK;
+    wire data   = D;
+
+    // Latch
+    always @(enable or data or notifier)
+        if (notifier !== notifier_seen) begin
+            notifier_seen = notifier;
+            IQ <= 1'bx;
+        end else if (enable === 1'b1)
+            IQ <= data;
+        else if (enable !== 1'b0 && IQ !== data)
+            IQ <= 1'bx;
+
+    // Outputs
+    assign Q = IQ;
+
+    specify
+        (CLK => Q) = (0.213, 0.163);
+        (D => Q)   = (0.223, 0.234);
+        $setuphold(posedge CLK, D, 0.201, -0.116, notifier);
     endspecify
 endmodule
 `endcelldefine
