@@ -446,18 +446,27 @@ proc char::quiet_table {session cell corner pin edges} {
     return $result
 }
 
-# Mean power from VPWR over the second half of a 100 ms idle stretch. Dynamic
-# nodes settle to their leakage balance only after tens of ms, so a short run
-# reads the tail of the last edge instead of the leakage.
+# Leakage of a state: the mean power from VPWR over the second half of a
+# 100 ms idle stretch, the DC balance that dynamic nodes reach only after
+# tens of ms. Where an output has flipped by then, the DC point belongs to
+# another state, and the mean over 20 to 50 ns after the last edge is taken
+# instead, the end of the longest phase at a 10 MHz clock.
 proc char::leakage_state {session cell corner state} {
     variable corners
     variable light_load
     set vdd [dict get $corners $corner vdd]
+    set spec [dict get $arcs::cells $cell]
     set sequence [dict create start [dict get $state start] path [dict get $state path]]
     set waves [transient $session $cell $corner $sequence {} $light_load 0.1 0.01]
+    set held [expr {[dict get $waves origin] - $char::step + 50e-9}]
     set end [lindex [dict get $waves i:vpwr] 0 end]
-    set begin [expr {$end - 0.05}]
-    return [expr {[drawn $waves $vdd $begin $end] / ($end - $begin)}]
+    foreach pin [dict get $spec outputs] {
+        set wave [dict get $waves v:$pin]
+        if {abs([lindex $wave 1 end] - [measure::value_at $wave $held]) > 0.5 * $vdd} {
+            return [expr {[drawn $waves $vdd [expr {$held - 30e-9}] $held] / 30e-9}]
+        }
+    }
+    return [expr {[drawn $waves $vdd [expr {$end - 0.05}] $end] / 0.05}]
 }
 
 #------------------------------------------------------------------------------
