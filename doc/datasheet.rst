@@ -99,7 +99,7 @@ the polarity (Q = D) and gives D a static gate load instead of the dynamic first
 
 The dynamic nodes are listed in the schematic. Node x floats while CLK is low and din is high.
 Node y floats while CLK is low. A charge-sharing droop of y onto the inner node n2 can occur when
-x rises during the held phase, and the retention bench of section 5 measures it.
+x rises during the held phase, and the retention bench of section 6 measures it.
 
 2.2 tspc_hs__platch_1
 ---------------------
@@ -131,7 +131,7 @@ clocked device at the supply or ground end of the stack, as in the two latches.
 
 The dynamic nodes are listed in the schematic. Node x1 floats while CLK is high and din is low,
 y1 while CLK is high and x1 is low, x2 while CLK is low and y1 is high, and y2 while CLK is low.
-The planted fault of section 4 cuts the poly contact that joins y1 to the gates of the first
+The planted fault of section 5 cuts the poly contact that joins y1 to the gates of the first
 n-latch stage.
 
 2.4 tspc_hs__nand2_nlatch_1
@@ -146,7 +146,7 @@ while CLK is low. Two static inverters drive Q from y, which gives Q = A&B with 
 The pins are those of the latches with A and B in place of D, in the order A, B, CLK, VGND, VNB,
 VPB, VPWR, Q.
 
-A and B are evaluation inputs, stable or rising while CLK is high (section 5.4). A may therefore
+A and B are evaluation inputs, stable or rising while CLK is high (section 6.4). A may therefore
 rise in the high phase while B is low and m1 is still low from an earlier discharge, and x
 would then share its charge with m1. The m1 precharge device removes that case. The latch stage
 has a foot of its own, because a foot shared with the NAND would join y to the NAND stack while
@@ -188,7 +188,7 @@ Slew (ns)   Q min (V)   y min (V)
 ==========  ==========  ==========
 
 Q stays within 3 % of VDD up to 0.5 ns and falls through at 1 ns. The CLK max_transition of the
-Liberty files (section 5.1) is expected near 0.3 ns, set by the clock race of the flip-flop at
+Liberty files (section 6.1) is expected near 0.3 ns, set by the clock race of the flip-flop at
 ff and 125 C. With the sizes of the first layout, all at L = 0.15 um and a 1.0 um m1 precharge
 device, Q fell below VDD / 2 from 0.2 ns of slew at this corner (design review, D2).
 
@@ -227,7 +227,7 @@ In tspc_hs__dff_1, D and CLK are drawn the same way, from y 1.21 to 1.75, and Q 
 In tspc_hs__nand2_nlatch_1, A and CLK span y 0.84 to 1.46 and hold landings on tracks 2 and 3 in
 N rows and on tracks 5 and 6 in FS rows. B spans y 1.21 to 3.00 and holds landings on tracks 3 to
 7 in N rows and 1 to 5 in FS rows. Q is drawn as in the latches, with landings on tracks 1 to 7.
-These counts come from the LEF coordinates. The check by OpenROAD's pin access of section 5 is
+These counts come from the LEF coordinates. The check by OpenROAD's pin access of section 6 is
 not built yet.
 
 
@@ -235,8 +235,8 @@ not built yet.
 ==================
 
 Each cell has a Tcl source that draws its layout by hand coordinates with the procedures of the
-row template. The views are made as listed below. Only sources, LEF and short reports are
-committed.
+row template. The views are made as listed below. Only sources, LEF, Liberty, Verilog and short
+reports are committed.
 
 =================================  ==================================================  =========
 View                               Made by                                             Committed
@@ -248,6 +248,10 @@ build/gds/CELL.gds                 Magic batch Tcl, scripts/views.tcl           
 lef/CELL.lef                       Magic batch Tcl, compared with the rebuilt copy     yes
 build/cdl/CELL.cdl                 Magic batch Tcl, an LVS netlist for users' flows    no
 build/ext/CELL.spice               Magic batch Tcl, extraction with capacitance        no
+build/extracted/CELL.spice         ``signoff extract``, the netlist that is simulated  no
+lib/tspc_hs__CORNER.lib            scripts/characterise.tcl, compared with a rebuild   yes
+verilog/tspc_hs.v                  scripts/verilog.tcl from the Liberty, compared      yes
+reports/second_simulation.txt      scripts/second_simulation.tcl (section 4.5)         yes
 =================================  ==================================================  =========
 
 The make targets are listed below.
@@ -255,12 +259,17 @@ The make targets are listed below.
 ===========  ===================================================================================
 Target       Does
 ===========  ===================================================================================
-all          the views of every cell (the default)
+all          the views, the Liberty at both corners and the Verilog models (the default)
 draw         redraws every layout into build/mag and fails where it differs from the committed one
 redraw       writes the layouts into cells/ after a change to their Tcl sources
 views        GDS, LEF, CDL and extraction of every cell
 lef          copies the rebuilt LEF into lef/
-test         the tcltest suite, then ``signoff run`` on each configuration
+extract      the netlists of ``signoff extract`` for every cell
+lib          Liberty at tt and ss in build/lib and Verilog in build/verilog
+take-lib     copies the rebuilt Liberty and Verilog into lib/ and verilog/
+kit          Magic extractions of the kit cells of KIT_CELLS into build/kit
+kitlib       the kit flops characterised at tt into build/kitlib (section 4.5)
+test         lib and kitlib, the tcltest suite, then ``signoff run`` on each configuration
 case-race    the second-review case deck of the clock race (design review S1)
 case-share   the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.4)
 case-glitch  the rising-edge dip of Q in tspc_hs__nand2_nlatch_1 (section 2.4)
@@ -268,7 +277,167 @@ case-hold    the case deck of a stored 1 of tspc_hs__dff_1 with CLK stopped low 
 ===========  ===================================================================================
 
 
-4. Sign-off
+4. Characterisation
+===================
+
+scripts/characterise.tcl drives ngspice 45 on the netlists that ``signoff extract`` writes, with
+the models of libs.tech/combined, and writes one Liberty file for each corner. The corners follow
+the kit's hs Liberty naming.
+
+======  =======  =======  ===============  ==============================
+Corner  Process  VDD (V)  Temperature (C)  File
+======  =======  =======  ===============  ==============================
+tt      tt       1.80     25               lib/tspc_hs__tt_025C_1v80.lib
+ss      ss       1.60     100              lib/tspc_hs__ss_100C_1v60.lib
+======  =======  =======  ===============  ==============================
+
+Thresholds are those of the kit: delays from 50 % to 50 %, slews from 20 % to 80 %, with
+straight input ramps. The tables and their indices are listed below.
+
+=======================  ===============================  ===============================
+Table                    Index 1                          Index 2
+=======================  ===============================  ===============================
+delay, slew, energy      input slew 0.01 0.04 0.15 0.5     load 0.0005 0.002 0.007 0.02
+                         1.5 ns                           0.06 pF
+setup, hold              data slew 0.01 0.15 1.5 ns       clock slew 0.01 0.1 0.5 ns
+input energy             input slew as above
+=======================  ===============================  ===============================
+
+The characteriser adds no points at bends. The arcs check of ``signoff run`` re-simulates the
+three points about the sharpest bend of each table, and they all agreed with the tables, so the
+grid was kept as it is.
+
+4.1 Method
+----------
+
+Each cell and corner is split into jobs of about 600 transients, and each job is one tclsh
+worker that drives one ngspice session over a pipe in its own folder under build/char, with one
+thread. The session loads the models once, about 7 s on this machine, and then runs every
+transient of its tables by altering the PWL sources and the load and calling tran. A transient
+starts from the input levels of its sequence, applies each change that leads up to the
+measurement 1 ns apart (longer for heavy loads) with 50 ps edges, and then the measured change.
+The options are gear integration, reltol 1e-3, trtol 0.05 and a largest step of 40 ps. In a
+throwaway run at one point (tspc_hs__nlatch_1 at ss, CLK to Q rising, 40 ps of slew, 0.5 fF)
+they put the delay and the slew within 1.3 ps of a run with a 1 ps step, where a trtol of
+0.15 left the slew 2.3 ps off.
+Where a table has several side states, such as the clock-to-Q fall of
+tspc_hs__nand2_nlatch_1 from A = 0, B = 0 or both, it keeps the slowest.
+
+Output internal energy is the energy from VPWR over the measured edge, less the load's C VDD^2
+on a rising output. Input energy is the same over an edge that leaves Q where it is, averaged
+over the listed states. Pin capacitance is the charge from the input source over such an edge,
+at 0.04 ns of slew, over VDD.
+
+Leakage is the mean power from VPWR over the second half of a 100 ms idle run in each input
+state. A dynamic node settles to its leakage balance only after tens of ms, so a run of a few ns
+reads the tail of the last edge instead. Where an output has flipped by the end of that run, the
+DC point belongs to another state, and the mean over 20 to 50 ns after the last edge, the end of
+the longest phase at a 10 MHz clock, is taken instead. With CLK held high and A = B = 0, node x
+of tspc_hs__nand2_nlatch_1 leaks to mid-rail while Q stays low, and the latch stage then draws
+27 uW at tt. The cell's leakage figure of 3.4 uW at tt is dominated by that state, so a block
+must not stop CLK high for long with this cell.
+
+4.2 Setup and hold
+------------------
+
+A constraint is found by bisection of the time between the data change and the clock change,
+from a bracket that is widened from the value of the neighbouring table point. The search stops
+at 1 ps, with at most 8 widenings and 12 bisection steps. The pass criteria are listed below.
+
+==============================  ========================================================================
+Constraint                      Pass criterion
+==============================  ========================================================================
+flip-flop setup                 Q reaches its new level with a clock-to-Q at most 10 % over the value
+                                with the data change 1.5 ns away
+latch setup (closing edge)      Q reaches its new level and keeps it after the closing edge, with a
+                                D-to-Q delay at most 10 % over its value far from the edge
+hold, Q unchanged at the edge   Q keeps its level and moves by at most 10 % of VDD beyond its move with
+                                the data change 1.5 ns away
+hold, Q switching at the edge   Q reaches the level taken at the edge, with a clock-to-Q at most 10 %
+                                over its value with the data change far away
+==============================  ========================================================================
+
+Each hold is the largest over both start states. The state in which Q switches at the edge was
+added after the arcs check of ``signoff run`` found that the hold of tspc_hs__dff_1 at ss,
+measured with Q unchanged only, let the flip-flop capture the wrong value from Q = 1. Each run
+lasts 2 ns after its last edge, because a stage near its limit resolves slowly. The move beyond
+the undisturbed one is counted because Q of tspc_hs__nand2_nlatch_1 dips at every rising CLK by
+itself, by up to 0.19 V (12 % of VDD) at ss with a 10 ps clock edge and A = B = 1. That figure
+comes from a throwaway run of the characteriser's hold sequence with A falling 0.2 and 1.5 ns
+after the edge; no committed deck measures it at ss.
+
+tspc_hs__nand2_nlatch_1 has four constraints on each of A and B. The setup_rising and hold_rising
+fall constraints bound a falling A or B around the rising CLK, and the setup_falling and
+hold_falling rise constraints bound a rising one around the closing edge. A falling A or B later
+in the high phase is outside every table, because the rule of the evaluation inputs forbids it.
+
+4.3 Verilog models
+------------------
+
+scripts/verilog.tcl writes verilog/tspc_hs.v from both Liberty files. Each cell is a behavioural
+latch or register with the function of its Liberty, and its specify block takes each delay and
+limit from the middle grid point of the tt table, moved into the range of the ss table where it
+lies outside. In tspc_hs__nand2_nlatch_1, which names A and B in the Liberty attribute
+evaluation_inputs, a fall of A or B while CLK is high makes Q unknown until the latch opens
+again.
+
+4.4 Figures and run time
+------------------------
+
+The figures below are read from the committed Liberty of this release at one point: 0.04 ns of
+input slew and 7 fF of load for delays, and 0.15 ns of data slew and 0.1 ns of clock slew for
+setup and hold, each the larger of the rise and fall constraints. Delays and constraints are in
+ps, capacitance in fF and leakage (the cell's mean over its states) in nW.
+
+=======================  ======  ==========  ==========  =====  ======  ======  ======  =======
+Cell                     Corner  CLK-Q rise  CLK-Q fall  Setup  Hold    C(D)    C(CLK)  Leakage
+=======================  ======  ==========  ==========  =====  ======  ======  ======  =======
+tspc_hs__nlatch_1        tt      110         136         170    -123    2.64    1.94    0.91
+tspc_hs__platch_1        tt      180         130         201    -116    2.64    2.61    0.95
+tspc_hs__dff_1           tt      110         142         249    -122    2.32    4.69    0.81
+tspc_hs__nand2_nlatch_1  tt      220         139         129    169     0.87    5.46    3420
+tspc_hs__nlatch_1        ss      157         204         240    -163    2.60    1.88    4.80
+tspc_hs__platch_1        ss      250         184         259    -161    2.60    2.60    4.39
+tspc_hs__dff_1           ss      158         212         336    -170    2.28    4.61    4.50
+tspc_hs__nand2_nlatch_1  ss      335         206         189    233     0.85    5.34    116
+=======================  ======  ==========  ==========  =====  ======  ======  ======  =======
+
+For tspc_hs__platch_1 the clock-to-Q arc is from the falling CLK, and the columns give the rise
+and fall of Q. For tspc_hs__nand2_nlatch_1, C(D) is the capacitance of A, the
+setup is that of B against the closing edge, and the hold is that of a falling A after the
+rising edge. The comparison with the kit's cells at equal loads is the kit comparison of
+section 6.
+
+``make lib`` characterises the four cells at both corners in 14 jobs. On this machine, with
+8 cores and JOBS = 8, the characterisation took 85 to 97 s of wall time and about 9 CPU minutes.
+Under ``taskset -c 0,1`` with JOBS = 2 it took 229 s, and the whole ``make lib`` with the views,
+extraction and Verilog 236 s, beside the 6 minutes that the plan's CI budget gives the
+characterisation of the central cells and the hs subset.
+
+The CLK max_transition of every cell is 0.3 ns in both files. It is the figure of a throwaway
+run of the extracted tspc_hs__dff_1 at ff, 1.95 V and 125 C, which held at 0.3 ns and raced at
+0.4 ns, and stands until the clock race bench of section 6.1 gives the least margin over all
+corners.
+
+4.5 Second simulation
+---------------------
+
+The same characteriser runs at tt on Magic's extractions of sky130_fd_sc_hs__dfxtp_1 and
+sky130_fd_sc_hs__dlxtp_1 from the kit GDS (``make kitlib``), and scripts/second_simulation.tcl
+compares clock-to-Q, setup and hold with the kit's own tt Liberty at three points of each table
+(reports/second_simulation.txt). Clock-to-Q agrees within 11 % at all twelve points, most within
+4 %. The setup of dfxtp_1 agrees within 13 % at five of six points. The holds of both cells and
+the setup of dlxtp_1 do not agree within 15 %. The kit's latch setup is 48 to 112 ps longer at
+five of its six points, and its holds differ from this characteriser's by 13 to 126 ps, mostly
+on the safe side. This characteriser finds the edge of function, which the arcs check of
+``signoff run`` confirms on the central cells, while the kit's constraints carry margin or
+another definition. These comparisons stay in the tcltest suite as listed misses. At tt on 2
+cores (``taskset -c 0,1``) the two kit flops take 76 s. The comparison catches a factor of 2 on clock-to-Q and an
+exchange of the setup's rise and fall tables, and misses an exchange of the clock-to-Q rise and
+fall tables of dfxtp_1, which lie within 15 % of each other at the three points.
+
+
+5. Sign-off
 ===========
 
 ``signoff run signoff/central.toml`` is the sign-off of the central cells. Only a last line of
@@ -278,20 +447,23 @@ the abutment check, and carries the two entries of the planted storage-node faul
 that fails because its part is not built yet stands in signoff/pending with its reason, and CI
 prints that list.
 
+The configuration names the committed Liberty of each corner and the Verilog models, and sets
+the precharge key of tspc_hs__nand2_nlatch_1 to !CLK, so that its logic check lets A and B only
+rise while CLK is high. No legal key is set, because every input vector of the cell is allowed.
+
 The planted fault is tests/faults/cut_dff_storage_node.patch. It deletes the poly contact that
 joins y1, the output of the p-latch in tspc_hs__dff_1, to the gates of the first n-latch stage.
-The entry with fails = "lvs" must turn the lvs item of the flip-flop from pass to fail. The entry
-with fails = "logic" needs the Verilog model and Liberty of the flip-flop, and stays in the
-pending list until they exist.
+The entry with fails = "lvs" must turn the lvs item of the flip-flop from pass to fail, and the
+entry with fails = "logic" its logic item. Both pass.
 
 
-5. Planned Benches and Views
+6. Planned Benches and Views
 ============================
 
 The benches, views and checks below are not built yet. Their rules are stated here so that each
 is built to them, and each has its row in signoff/pending.
 
-5.1 Clock race and max_transition
+6.1 Clock race and max_transition
 ---------------------------------
 
 A p-latch drives an n-latch directly, both clocked by one CLK with equal rise and fall times.
@@ -305,7 +477,7 @@ The CLK max_transition of every Liberty file, at every corner, is the least cloc
 over all corners, ff included, and never that corner's own margin. A test reads both Liberty
 files and fails unless each carries that least margin.
 
-5.2 Retention
+6.2 Retention
 -------------
 
 With CLK stopped in each phase, every dynamic node of the schematics leaks toward a rail. The
@@ -314,23 +486,23 @@ clock edge that starts the held phase has the slew of max_transition, and D togg
 held phase. The minimum clock frequency is 1 / (2 t_retention), the worst over nodes and phases,
 at ss and 125 C.
 
-5.3 Precharged inverter
+6.3 Precharged inverter
 -----------------------
 
 tspc_hs__precharge_inv_1 has a setup arc of rising A against rising CLK, measured as the latest
 A edge at which Y stays low through the high phase. A bus that is still low when CLK rises turns
 Y on, and nothing can pull Y low again until CLK falls.
 
-5.4 Dynamic NAND2 with n-latch
+6.4 Dynamic NAND2 with n-latch
 ------------------------------
 
 A and B of tspc_hs__nand2_nlatch_1 are evaluation inputs, stable or rising while CLK is high.
-Its Verilog model makes Q unknown when A or B falls while CLK is high, and the block flow has an
-STA check that rejects a path launched by a rising CLK that reaches A or B without passing a
-p-latch. A flip-flop that drives A directly would otherwise pass STA and simulation while the
+Its Verilog model makes Q unknown when A or B falls while CLK is high (section 4.3). The block
+flow is to have an STA check that rejects a path launched by a rising CLK that reaches A or B
+without passing a p-latch. A flip-flop that drives A directly would otherwise pass STA and simulation while the
 circuit stores A&B = 1.
 
-5.5 Coupling on dynamic outputs
+6.5 Coupling on dynamic outputs
 -------------------------------
 
 The coupling bench of tspc_hs__latch3t_1 and tspc_hs__precharge_inv_1 applies the aggressor edge

@@ -11,8 +11,9 @@ refer to the plan. The reference report is Design Techniques for High-Speed Data
 
 The project currently holds the row template and the layouts of the four central cells,
 tspc_hs__nlatch_1, tspc_hs__platch_1, tspc_hs__dff_1 and tspc_hs__nand2_nlatch_1, with the drawn
-checks of ``signoff run`` on them (drc, abutment, lvs, pex, lef and original). A cover that is
-not built yet is open in the pending list.
+checks of ``signoff run`` on them (drc, abutment, lvs, pex, lef and original), and their Liberty
+at tt and ss and Verilog models with the logic, liberty and arcs checks. A cover that is not
+built yet is open in the pending list.
 
 
 1. Findings on the Plan
@@ -40,9 +41,13 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
        of falling A and B against the rising CLK, and the generate stage is fed by p-latches. Only
        latch3t_1 (D) and precharge_inv_1 (A) have precharged inputs.
      - Partly built. The circuit of tspc_hs__nand2_nlatch_1 treats A and B as evaluation inputs
-       and precharges the stack node m1 (datasheet, section 2.4). The logic check with the
-       precharge and legal keys, the Liberty setup arc and the structure of the proof block are
-       not built yet and are open in the pending list.
+       and precharges the stack node m1 (datasheet, section 2.4). The configuration sets its
+       precharge key to !CLK, so the logic check of ``signoff run`` lets A and B only rise while
+       CLK is high, and passes at tt and ss. The Liberty has a setup_rising fall_constraint of A
+       and B, which the arcs check re-simulates, and the Verilog model makes Q unknown when A or
+       B falls while CLK is high (datasheet, section 4.3). No legal key is set, because every
+       input vector of the cell is allowed. The STA check and the structure of the proof block
+       are not built yet and are open in the pending list.
    * - R2
      - The sign-off command judges every cell of a configuration with logic, liberty and arcs,
        kit cells with a cell entry included. The hs cells have no Verilog and no ss Liberty on
@@ -86,7 +91,11 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
      - Each worker is one ngspice session that loads the models once and runs a whole table or
        bisection in its control loop. Searches stop at 1 ps after at most 12 steps. The budget is
        re-timed in step 3 of the issue order (the plan, section 13).
-     - Planned: the timed CI run of that step. Not built yet; open in the pending list.
+     - Built. Each worker of scripts/characterise.tcl is one ngspice session over a pipe that
+       loads the models once (about 7 s) and runs its tables with alter and tran. A search stops
+       at 1 ps, with at most 8 bracket widenings and 12 bisection steps. The times of the four
+       cells at both corners, on this machine and on 2 cores, are in the datasheet, section
+       4.4.
    * - R6
      - CI would route the central block, the proof block at the reported utilisation and the
        next step, which must fail and so runs every router iteration. At 5 minutes a run the
@@ -147,8 +156,14 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
      - The plan, section 6, states a latch setup as a D-to-Q push-out of 10 % with the new value
        kept after closing, and every hold as a glitch of at most 10 % of VDD with the old value
        kept.
-     - Planned: the characteriser's tests just past each limit. Not built yet; open in the
-       pending list.
+     - Built, with two changes found by ``signoff run``. A hold is the largest of the searches
+       from each start state, so a flip-flop's hold also takes the state in which Q switches at
+       the edge and must reach its new level within 10 % over its delay. A hold glitch is
+       counted beyond the output's move with the data change far away, because Q of
+       tspc_hs__nand2_nlatch_1 dips at every rising CLK by itself (datasheet, section 4.2).
+       Covered by the arcs check, which finds each table's cell working just above its value and
+       disturbed 30 % short of it, and by the bisection tests just past each limit in the
+       tcltest suite.
    * - R12
      - The platform's DONT_USE list is empty and synthesis reads every Liberty file. With a trial
        Liberty every generic flop became dff_1 and a & !b became precharge_inv_1 with data on
@@ -173,7 +188,7 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
 ================
 
 A second review of the plan worked the five cases in the table below. The rules of S1 to S4 are
-written into the datasheet, section 5, and their tests are open in the pending list.
+written into the datasheet, section 6, and their tests are open in the pending list.
 
 .. list-table::
    :header-rows: 1
