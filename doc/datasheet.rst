@@ -425,16 +425,19 @@ corners.
 The same characteriser runs at tt on Magic's extractions of sky130_fd_sc_hs__dfxtp_1 and
 sky130_fd_sc_hs__dlxtp_1 from the kit GDS (``make kitlib``), and scripts/second_simulation.tcl
 compares clock-to-Q, setup and hold with the kit's own tt Liberty at three points of each table
-(reports/second_simulation.txt). Clock-to-Q agrees within 11 % at all twelve points, most within
-4 %. The setup of dfxtp_1 agrees within 13 % at five of six points. The holds of both cells and
-the setup of dlxtp_1 do not agree within 15 %. The kit's latch setup is 48 to 112 ps longer at
-five of its six points, and its holds differ from this characteriser's by 13 to 126 ps, mostly
-on the safe side. This characteriser finds the edge of function, which the arcs check of
+(reports/second_simulation.txt). On 2 cores (``taskset -c 0,1``) the two kit flops take 76 s.
+
+Clock-to-Q agrees within 11 % at all twelve points, most within 4 %, and the setup of dfxtp_1
+within 13 % at five of its six points. The holds of both cells and the setup of dlxtp_1 do not
+agree within 15 %. The kit's latch setup is 48 to 112 ps longer at five of its six points, and
+its holds differ from this characteriser's by 16 to 126 ps, at eight of the twelve points on
+the safe side. This characteriser finds the edge of function, which the arcs check of
 ``signoff run`` confirms on the central cells, while the kit's constraints carry margin or
-another definition. These comparisons stay in the tcltest suite as listed misses. At tt on 2
-cores (``taskset -c 0,1``) the two kit flops take 76 s. The comparison catches a factor of 2 on clock-to-Q and an
-exchange of the setup's rise and fall tables, and misses an exchange of the clock-to-Q rise and
-fall tables of dfxtp_1, which lie within 15 % of each other at the three points.
+another definition. These comparisons stay in the tcltest suite as listed misses.
+
+The comparison catches a factor of 2 on clock-to-Q and an exchange of the setup's rise and fall
+tables. It misses an exchange of the clock-to-Q rise and fall tables of dfxtp_1, which lie
+within 15 % of each other at the three points.
 
 
 5. Sign-off
