@@ -156,11 +156,13 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
      - The plan, section 6, states a latch setup as a D-to-Q push-out of 10 % with the new value
        kept after closing, and every hold as a glitch of at most 10 % of VDD with the old value
        kept.
-     - Built, with two changes found by ``signoff run``. A hold is the largest of the searches
-       from each start state, so a flip-flop's hold also takes the state in which Q switches at
-       the edge and must reach its new level within 10 % over its delay. A hold glitch is
-       counted beyond the output's move with the data change far away, because Q of
-       tspc_hs__nand2_nlatch_1 dips at every rising CLK by itself (datasheet, section 4.2).
+     - Built, with two changes. A hold is the largest of the searches from each start state,
+       so a flip-flop's hold also takes the state in which Q switches at the edge and must reach
+       its new level within 10 % over its delay; the arcs check of ``signoff run`` found the
+       hold of tspc_hs__dff_1 at ss too short without it. A hold glitch is counted beyond the
+       output's move with the data change far away, because Q of tspc_hs__nand2_nlatch_1 dips at
+       every rising CLK by itself, and the hold search of that cell at ss never passed before
+       (datasheet, section 4.2).
        Covered by the arcs check, which finds each table's cell working just above its value and
        disturbed 30 % short of it, and by the bisection tests just past each limit in the
        tcltest suite.
