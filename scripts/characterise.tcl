@@ -723,7 +723,6 @@ proc char::liberty {library corner cells results lef_pattern} {
     variable loads
     variable data_slews
     variable clock_slews
-    variable clock_transition
     variable data_transition
     set values [dict get $corners $corner]
     set vdd [dict get $values vdd]
