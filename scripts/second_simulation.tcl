@@ -248,14 +248,23 @@ namespace eval second {
     # Report
     #--------------------------------------------------------------------------
 
+    # A path with the flow's root written as $FLOW_HOME, so that the report
+    # is the same on every machine
+    proc shown {path} {
+        if {[info exists ::env(FLOW_HOME)] && [string first $::env(FLOW_HOME)/ $path] == 0} {
+            return "\$FLOW_HOME[string range $path [string length $::env(FLOW_HOME)] end]"
+        }
+        return $path
+    }
+
     # Report text; each source is a path and its library name
     proc report {ours kit rows} {
         variable limit
         set lines [list \
             "Kit flops: clock-to-Q, setup and hold from scripts/characterise.tcl against the kit Liberty" \
             "Written by scripts/second_simulation.tcl; do not edit" \
-            "ours: [lindex $ours 0] (library [lindex $ours 1])" \
-            "kit:  [lindex $kit 0] (library [lindex $kit 1])" \
+            "ours: [shown [lindex $ours 0]] (library [lindex $ours 1])" \
+            "kit:  [shown [lindex $kit 0]] (library [lindex $kit 1])" \
             "Pass: |ours - kit| <= [expr {round($limit * 100)}] % of |kit|; points are (slew ns, load pF)\
                 for clock-to-Q and (data slew ns, clock slew ns) for setup and hold" \
             ""]
