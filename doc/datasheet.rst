@@ -303,9 +303,13 @@ setup, hold              data slew 0.01 0.15 1.5 ns       clock slew 0.01 0.1 0.
 input energy             input slew as above
 =======================  ===============================  ===============================
 
-The characteriser adds no points at bends. The arcs check of ``signoff run`` re-simulates the
-three points about the sharpest bend of each table, and they all agreed with the tables, so the
-grid was kept as it is.
+Where the delay of an arc bends sharply along the slew axis, two slews are added at the
+geometric middles of the intervals about the bend, and the arc's delay, slew and energy tables
+all take them. A bend is sharp when a middle point departs from the line through its neighbours
+by more than 0.1 of its delay plus a quarter of its slew and 2 ps, at any load. In this release
+the points 0.274 and 0.866 ns were added to the CLK to Q rise of tspc_hs__dff_1 and
+tspc_hs__nlatch_1 and the CLK to Q fall of tspc_hs__platch_1 at tt, and to the latter at ss.
+Along the load axis no bend passed 0.06.
 
 4.1 Method
 ----------

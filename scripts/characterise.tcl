@@ -229,56 +229,95 @@ proc char::drawn {waves vdd from to} {
 #------------------------------------------------------------------------------
 
 # Delay, slew and internal energy of one arc edge over the slew and load
-# grid. Each point keeps the slowest side state.
+# grid. Each point keeps the slowest side state. Where the delay bends
+# sharply along the slew axis, the geometric middles of the two intervals
+# about the bend are added as rows, once.
 proc char::delay_table {session cell corner arc edge} {
-    variable corners
     variable slews
+    variable loads
+    set rows [dict create]
+    foreach slew $slews {
+        dict set rows $slew [delay_row $session $cell $corner $arc $edge $slew]
+    }
+    set delays [lmap slew $slews {dict get $rows $slew delay}]
+    foreach slew [bend_points $slews $delays] {
+        dict set rows $slew [delay_row $session $cell $corner $arc $edge $slew]
+    }
+    set result [dict create slews [lsort -real [dict keys $rows]]]
+    foreach key {delay slew energy states} {
+        dict set result $key [lmap slew [dict get $result slews] {dict get $rows $slew $key}]
+    }
+    return $result
+}
+
+# Bend of a table along its first axis: the largest departure of a middle
+# point from the line through its neighbours, over the middle value plus a
+# quarter of the slew and 2 ps (all in s). Returns the new slews (in ns) to
+# add about every bend above the limit.
+proc char::bend_points {slews rows {limit 0.1}} {
+    if {[llength $slews] != [llength $rows] || [llength $slews] < 3} {
+        error "characterise: a bend needs one row for each of at least three slews"
+    }
+    set added {}
+    for {set index 1} {$index < [llength $slews] - 1} {incr index} {
+        lassign [lrange $slews [expr {$index - 1}] [expr {$index + 1}]] x0 x1 x2
+        set sharpest 0.0
+        foreach y0 [lindex $rows [expr {$index - 1}]] y1 [lindex $rows $index] y2 [lindex $rows [expr {$index + 1}]] {
+            if {$y0 eq "" || $y1 eq "" || $y2 eq ""} {
+                error "characterise: the rows about slew $x1 ns differ in length"
+            }
+            set line [expr {$y0 + ($y2 - $y0) * ($x1 - $x0) / ($x2 - $x0)}]
+            set bend [expr {abs($y1 - $line) / (abs($y1) + $x1 * 1e-9 / 4.0 + 2e-12)}]
+            set sharpest [expr {max($sharpest, $bend)}]
+        }
+        if {$sharpest > $limit} {
+            foreach middle [list [expr {sqrt($x0 * $x1)}] [expr {sqrt($x1 * $x2)}]] {
+                set middle [format %.3g $middle]
+                if {$middle ni $added && $middle ni $slews} {lappend added $middle}
+            }
+        }
+    }
+    return [lsort -real $added]
+}
+
+# One row of a delay table: the slowest side state at each load
+proc char::delay_row {session cell corner arc edge slew} {
+    variable corners
     variable loads
     set vdd [dict get $corners $corner vdd]
     set pin [dict get $arc pin]
-    set result [dict create delay {} slew {} energy {} states {}]
-    foreach slew $slews {
-        set delay_row {}
-        set slew_row {}
-        set energy_row {}
-        set state_row {}
-        foreach load $loads {
-            set found {}
-            set index 0
-            foreach sequence [dict get $arc $edge] {
-                set event [dict get $sequence event]
-                set measured {}
-                dict for {input level} $event {
-                    lappend measured [list $input $level 0.0 [expr {$slew * 1e-9}]]
-                }
-                set settle [expr {[settle $load] + [ramp [expr {$slew * 1e-9}]]}]
-                set waves [transient $session $cell $corner $sequence $measured $load $settle]
-                set origin [dict get $waves origin]
-                if {[catch {measure::edge [dict get $waves v:$pin] $edge $origin $vdd} times]} {
-                    error "characterise: $cell [dict get $arc related] to $pin $edge at slew $slew ns, load $load pF: $times"
-                }
-                lassign $times delay transition
-                set begin [expr {$origin - [ramp [expr {$slew * 1e-9}]] / 2.0}]
-                set energy [drawn $waves $vdd $begin [lindex [dict get $waves v:$pin] 0 end]]
-                if {$edge eq "rise"} {
-                    set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
-                }
-                lappend found [list [list $index $transition $energy] $delay]
-                incr index
+    set row [dict create delay {} slew {} energy {} states {}]
+    foreach load $loads {
+        set found {}
+        set index 0
+        foreach sequence [dict get $arc $edge] {
+            set measured {}
+            dict for {input level} [dict get $sequence event] {
+                lappend measured [list $input $level 0.0 [expr {$slew * 1e-9}]]
             }
-            lassign [measure::worst $found max] chosen delay
-            lassign $chosen index transition energy
-            lappend delay_row $delay
-            lappend slew_row $transition
-            lappend energy_row $energy
-            lappend state_row $index
+            set settle [expr {[settle $load] + [ramp [expr {$slew * 1e-9}]]}]
+            set waves [transient $session $cell $corner $sequence $measured $load $settle]
+            set origin [dict get $waves origin]
+            if {[catch {measure::edge [dict get $waves v:$pin] $edge $origin $vdd} times]} {
+                error "characterise: $cell [dict get $arc related] to $pin $edge at slew $slew ns, load $load pF: $times"
+            }
+            lassign $times delay transition
+            set begin [expr {$origin - [ramp [expr {$slew * 1e-9}]] / 2.0}]
+            set energy [drawn $waves $vdd $begin [lindex [dict get $waves v:$pin] 0 end]]
+            if {$edge eq "rise"} {
+                set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+            }
+            lappend found [list [list $index $transition $energy] $delay]
+            incr index
         }
-        dict lappend result delay $delay_row
-        dict lappend result slew $slew_row
-        dict lappend result energy $energy_row
-        dict lappend result states $state_row
+        lassign [measure::worst $found max] chosen delay
+        lassign $chosen index transition energy
+        dict lappend row delay $delay
+        dict lappend row slew $transition
+        dict lappend row energy $energy
+        dict lappend row states $index
     }
-    return $result
+    return $row
 }
 
 #------------------------------------------------------------------------------
@@ -887,8 +926,9 @@ proc char::cell_lines {cell corner found lef} {
                 lappend lines "            internal_power () \{" "                related_pin : \"[dict get $arc related]\";"
                 foreach edge {rise fall} {
                     if {[dict exists $arc $edge]} {
-                        set energy [dict get $found [list delay $index $edge] energy]
-                        lappend lines {*}[table 16 ${edge}_power energy_5x5 $slews $loads [scaled $energy 1e12]]
+                        set table [dict get $found [list delay $index $edge]]
+                        lappend lines {*}[table 16 ${edge}_power energy_5x5 [dict get $table slews] $loads \
+                            [scaled [dict get $table energy] 1e12]]
                     }
                 }
                 lappend lines "            \}"
@@ -907,8 +947,9 @@ proc char::cell_lines {cell corner found lef} {
                 foreach edge {rise fall} {
                     if {[dict exists $arc $edge]} {
                         set table [dict get $found [list delay $index $edge]]
-                        lappend lines {*}[table 16 cell_$edge delay_5x5 $slews $loads [scaled [dict get $table delay] 1e9]]
-                        lappend lines {*}[table 16 ${edge}_transition delay_5x5 $slews $loads [scaled [dict get $table slew] 1e9]]
+                        set axis [dict get $table slews]
+                        lappend lines {*}[table 16 cell_$edge delay_5x5 $axis $loads [scaled [dict get $table delay] 1e9]]
+                        lappend lines {*}[table 16 ${edge}_transition delay_5x5 $axis $loads [scaled [dict get $table slew] 1e9]]
                     }
                 }
                 lappend lines "            \}"

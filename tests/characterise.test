@@ -78,6 +78,33 @@ namespace eval characterise_test {
         }
     } -result {{D 5e-11} {CLK 0}}
 
+    # Bends along the slew axis, delays in s
+    test bend-1.1 {a straight table needs no point} -body {
+        char::bend_points {0.1 0.2 0.3} {{1e-10 2e-10} {2e-10 3e-10} {3e-10 4e-10}}
+    } -result {}
+
+    test bend-1.2 {a bend just past the limit adds the middles about it} -body {
+        # Line value 2e-10 at the middle; 2.29e-10 departs by 0.1 of (2.29e-10 + 0.05 ns + 2 ps)
+        char::bend_points {0.1 0.2 0.4} {{1e-10} {2.29e-10} {4e-10}}
+    } -result {0.141 0.283}
+
+    test bend-1.3 {a bend just short of the limit adds nothing} -body {
+        char::bend_points {0.1 0.2 0.4} {{1e-10} {2.27e-10} {4e-10}}
+    } -result {}
+
+    test bend-1.4 {the sharpest load column decides, in either order} -body {
+        list [char::bend_points {0.1 0.2 0.4} {{1e-10 1e-10} {2e-10 3e-10} {4e-10 4e-10}}] \
+             [char::bend_points {0.1 0.2 0.4} {{1e-10 1e-10} {3e-10 2e-10} {4e-10 4e-10}}]
+    } -result {{0.141 0.283} {0.141 0.283}}
+
+    test bend-1.5 {rows of unequal length fail} -body {
+        char::bend_points {0.1 0.2 0.4} {{1e-10 1e-10} {2e-10} {4e-10 4e-10}}
+    } -returnCodes error -match glob -result {*differ in length*}
+
+    test bend-1.6 {fewer than three slews fail} -body {
+        char::bend_points {0.1 0.2} {{1e-10} {2e-10}}
+    } -returnCodes error -match glob -result {*at least three*}
+
     # Cells and jobs
     test cells-1.1 {a cell with no sequences fails} -body {
         char::main {-corners tt sky130_fd_sc_nokit__dfxtp_1}
@@ -142,7 +169,7 @@ namespace eval characterise_test {
         }
         set results [dict create]
         foreach key {{delay 0 rise} {delay 0 fall} {delay 1 rise} {delay 1 fall}} {
-            dict set results $key [dict create delay $grid slew $grid energy $grid states {}]
+            dict set results $key [dict create slews {0.01 0.04 0.15 0.5 1.5} delay $grid slew $grid energy $grid states {}]
         }
         foreach key {{constraint 0 rise} {constraint 0 fall} {constraint 1 rise} {constraint 1 fall}} {
             dict set results $key {{0.1 0.2 0.3} {0.4 0.5 0.6} {0.7 0.8 0.9}}

@@ -62,7 +62,7 @@ module tspc_hs__dff_1 (
     assign Q = IQ;
 
     specify
-        (CLK => Q) = (0.136, 0.169);
+        (CLK => Q) = (0.155, 0.169);
         $setuphold(posedge CLK, D, 0.251125, -0.122, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60
     endspecify
 endmodule
@@ -177,7 +177,7 @@ module tspc_hs__nlatch_1 (
     assign Q = IQ;
 
     specify
-        (CLK => Q) = (0.137, 0.163);
+        (CLK => Q) = (0.156, 0.163);
         (D => Q)   = (0.204, 0.213);
         $setuphold(negedge CLK, D, 0.170, -0.123, notifier);
     endspecify
@@ -228,7 +228,7 @@ module tspc_hs__platch_1 (
     assign Q = IQ;
 
     specify
-        (CLK => Q) = (0.213, 0.163);
+        (CLK => Q) = (0.213, 0.190);
         (D => Q)   = (0.223, 0.234);
         $setuphold(posedge CLK, D, 0.201, -0.116, notifier);
     endspecify
