@@ -309,7 +309,7 @@ all take them. A bend is sharp when a middle point departs from the line through
 by more than 0.1 of its delay plus a quarter of its slew and 2 ps, at any load. In this release
 the points 0.274 and 0.866 ns were added to the CLK to Q rise of tspc_hs__dff_1 and
 tspc_hs__nlatch_1 and the CLK to Q fall of tspc_hs__platch_1 at tt, and to the latter at ss.
-Along the load axis no bend passed 0.06.
+Along the load axis no delay or slew table bends by more than 0.034.
 
 4.1 Method
 ----------
