@@ -413,10 +413,11 @@ rising edge. The comparison with the kit's cells at equal loads is the kit compa
 section 6.
 
 ``make lib`` characterises the four cells at both corners in 14 jobs. On this machine, with
-8 cores and JOBS = 8, the characterisation took 85 to 97 s of wall time and about 9 CPU minutes.
-Under ``taskset -c 0,1`` with JOBS = 2 it took 229 s, and the whole ``make lib`` with the views,
-extraction and Verilog 236 s, beside the 6 minutes that the plan's CI budget gives the
-characterisation of the central cells and the hs subset.
+8 cores and JOBS = 8, the characterisation took 78 s of wall time and the whole ``make lib``
+83 s, with 9.5 CPU minutes. Under ``taskset -c 0,1`` with JOBS = 2 the characterisation took
+288 s and the whole ``make lib`` 294 s, beside the 6 minutes that the plan's CI budget gives the
+characterisation of the central cells and the hs subset together, so about 70 s are left for the
+subset.
 
 The CLK max_transition of every cell is 0.3 ns in both files. It is the figure of a throwaway
 run of the extracted tspc_hs__dff_1 at ff, 1.95 V and 125 C, which held at 0.3 ns and raced at
