@@ -525,7 +525,6 @@ proc char::work {job_file} {
     set results [dict create]
     try {
         foreach task [dict get $job tasks] {
-            lassign $task kind index edge
             if {[catch {run_task $session $cell $corner $spec $task} result]} {
                 error "$cell at $corner, $task: $result"
             }

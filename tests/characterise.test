@@ -11,13 +11,7 @@ namespace eval characterise_test {
     uplevel #0 [list source [file join $root scripts characterise.tcl]]
     uplevel #0 [list source [file join $root scripts liberty.tcl]]
 
-    proc temporary_folder {} {
-        set channel [file tempfile path characterise_test]
-        close $channel
-        file delete $path
-        file mkdir $path
-        return $path
-    }
+    source [file join [file dirname [file normalize [info script]]] common.tcl]
 
     proc rounded {values} {
         set result {}

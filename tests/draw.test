@@ -21,13 +21,7 @@ namespace eval draw_test {
         return $result
     }
 
-    proc temporary_folder {} {
-        set channel [file tempfile path draw_test]
-        close $channel
-        file delete $path
-        file mkdir $path
-        return $path
-    }
+    source [file join [file dirname [file normalize [info script]]] common.tcl]
 
     # Exit code and output of a draw.tcl run
     proc run {script args} {

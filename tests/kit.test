@@ -11,13 +11,7 @@ namespace eval kit_test {
     variable script [file join $root scripts kit.tcl]
     variable latch  sky130_fd_sc_hs__dlxtp_1
 
-    proc temporary_folder {} {
-        set channel [file tempfile path kit_test]
-        close $channel
-        file delete $path
-        file mkdir $path
-        return $path
-    }
+    source [file join [file dirname [file normalize [info script]]] common.tcl]
 
     proc read_text {path} {
         set channel [open $path]

@@ -13,13 +13,7 @@ namespace eval liberty_test {
     variable slow    [file join $cases cells_slow.lib]
     variable script  [file join $root scripts verilog.tcl]
 
-    proc temporary_folder {} {
-        set channel [file tempfile path liberty_test]
-        close $channel
-        file delete $path
-        file mkdir $path
-        return $path
-    }
+    source [file join [file dirname [file normalize [info script]]] common.tcl]
 
     proc read_text {path} {
         set channel [open $path]

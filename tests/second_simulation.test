@@ -20,13 +20,7 @@ namespace eval second_test {
         variable kit_path {$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib}
     }
 
-    proc temporary_folder {} {
-        set channel [file tempfile path second_test]
-        close $channel
-        file delete $path
-        file mkdir $path
-        return $path
-    }
+    source [file join [file dirname [file normalize [info script]]] common.tcl]
 
     proc read_text {path} {
         set channel [open $path]
