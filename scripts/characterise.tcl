@@ -17,6 +17,7 @@ namespace eval char {
     variable corners {
         tt {process tt vdd 1.80 temp 25  name tt_025C_1v80}
         ss {process ss vdd 1.60 temp 100 name ss_100C_1v60}
+        ff {process ff vdd 1.95 temp -40 name ff_n40C_1v95}
     }
 
     # Table indices: slews in ns, loads in pF

@@ -1,0 +1,93 @@
+#------------------------------------------------------------------------------
+# common.tcl
+# Run settings and decks of the margin benches
+#------------------------------------------------------------------------------
+
+set bench_folder [file dirname [file normalize [info script]]]
+source [file join [file dirname $bench_folder] scripts characterise.tcl]
+
+namespace eval bench {
+    variable root [file dirname $::bench_folder]
+}
+
+# Settings of one run as a dict: header, netlist, dir, corner, vdd and temp.
+# Under signoff they come from its environment. Outside it the options
+# -corner, -temp and -dir are given, and the header and the netlist of the
+# cells are written into the run folder from the kit's models and
+# build/extracted.
+proc bench::settings {arguments cells} {
+    variable root
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        foreach key {header netlist dir corner vdd temp} {
+            set name SIGNOFF_[string toupper $key]
+            if {![info exists ::env($name)] || $::env($name) eq ""} {
+                error "bench: signoff set SIGNOFF_HEADER but not $name"
+            }
+            dict set settings $key $::env($name)
+        }
+        return $settings
+    }
+
+    set options [dict create -corner "" -temp "" -dir "" -netlist [file join $root build extracted {cell}.spice]]
+    foreach {word value} $arguments {
+        if {![dict exists $options $word]} {
+            error "bench: unknown option $word"
+        }
+        dict set options $word $value
+    }
+    foreach word {-corner -temp -dir} {
+        if {[dict get $options $word] eq ""} {
+            error "bench: $word is needed outside signoff"
+        }
+    }
+    set corner [dict get $options -corner]
+    if {![dict exists $char::corners $corner]} {
+        error "bench: unknown corner $corner"
+    }
+    set temp [dict get $options -temp]
+    if {![string is double -strict $temp]} {
+        error "bench: temperature $temp is not a number"
+    }
+    set dir [file normalize [dict get $options -dir]]
+    file mkdir $dir
+    set vdd [dict get $char::corners $corner vdd]
+
+    set header [file join $dir header.spice]
+    set channel [open $header w]
+    puts $channel "* $corner at $temp C"
+    puts $channel [join [char::models [dict get $char::corners $corner process]] \n]
+    puts $channel ".temp $temp"
+    puts $channel ".param vdd=$vdd"
+    close $channel
+
+    set netlist [file join $dir cells.spice]
+    set channel [open $netlist w]
+    foreach cell $cells {
+        set path [string map [list \{cell\} $cell] [dict get $options -netlist]]
+        if {![file exists $path]} {
+            close $channel
+            error "bench: no netlist $path"
+        }
+        set source [open $path]
+        puts $channel [read $source]
+        close $source
+    }
+    close $channel
+
+    return [dict create header $header netlist $netlist dir $dir corner $corner vdd $vdd temp $temp]
+}
+
+# Deck text of a bench: the header, the cells and the circuit lines
+proc bench::deck {settings title lines} {
+    return [join [list "* $title" \
+        ".include \"[dict get $settings header]\"" \
+        ".include \"[dict get $settings netlist]\"" \
+        ".option method=gear reltol=1e-3 trtol=0.05" \
+        {*}$lines \
+        ".end"] \n]
+}
+
+# Figure line as signoff reads it
+proc bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
