@@ -28,7 +28,7 @@ proc bench::settings {arguments cells} {
         return $settings
     }
 
-    set options [dict create -corner "" -temp "" -dir "" -netlist [file join $root build extracted {cell}.spice]]
+    set options [dict create -corner "" -temp "" -dir "" -netlist [file join $root build extracted "{cell}.spice"]]
     foreach {word value} $arguments {
         if {![dict exists $options $word]} {
             error "bench: unknown option $word"

@@ -4,9 +4,10 @@
 * Dynamic nodes:
 *   x   floats while CLK is high and A&B is low
 *   m1  floats while CLK is high and B is low
-*   m2  floats while CLK is low
 *   y   floats while CLK is low
-*   n2  floats while CLK is low, joined to y while x is high
+*
+* The stack nodes m2 and n2 keep no value of their own: m2 is discharged by
+* the foot at every rising CLK, and n2 is joined to y while x is precharged.
 *
 * On the rising CLK edge the latch foot turns on while x is still high, and
 * y falls until the NAND stack pulls x down. The latch foot and both
