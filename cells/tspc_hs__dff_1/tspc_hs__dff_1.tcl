@@ -19,59 +19,66 @@ set pnarrow_top 2.70
 
 # Diffusion: input inverter with p-stage one, p-stage two with n-stage one,
 # n-stage two with the output inverter
-ndiff 0.17 1.62
-rect pdiff 0.17 2.00 1.62 $pnarrow_top
+ndiff 0.14 1.62
+rect pdiff 0.14 2.00 1.62 $pnarrow_top
 ndiff 1.92 3.62
 rect pdiff 1.92 2.00 3.62 $pnarrow_top
-ndiff 3.89 5.595
-rect pdiff 3.89 2.00 4.56 $pnarrow_top
-pdiff 4.86 5.595
+ndiff 3.89 5.625
+rect pdiff 3.89 2.00 4.59 $pnarrow_top
+pdiff 4.89 5.625
 
 # Gates: D, CLK (p only), din, x1, CLK, y1, x2, CLK (n only), y2
-poly 0.505 0.23 2.83
+poly 0.475 0.23 2.83
 poly 0.925 1.87 3.225
 poly 1.285 0.23 2.83
 poly 2.255 0.23 2.83
 poly 2.675 0.23 3.225
 poly 3.155 0.23 2.83
 poly 4.225 0.23 2.83
-poly 4.71  0.23 3.225
-poly 5.195 0.23 3.13
+poly 4.74  0.23 3.225
+poly 5.225 0.23 3.13
+
+# Four pull-ups 0.18 um long over the p-row, to cut their leakage into a
+# stored low: both clocked ones of the p-latch and those of x2 and y2
+rect poly 0.82 1.87 0.85 3.225
+rect poly 2.57 1.87 2.60 3.225
+rect poly 3.23 1.87 3.26 2.83
+rect poly 4.30 1.87 4.33 2.83
 
 # Clock strap above the narrow p-row, clear of the rail contacts. The last
 # clock column reaches it through the break in the output stage's p-row.
-rect poly 0.85 3.075 4.785 3.225
+rect poly 0.82 3.075 4.815 3.225
 
 # Supply contacts
-listrip 0.715 -0.085 0.67
-contacts ndiffc 0.715 $nlow
-listrip 0.715 2.33 3.415
-contacts pdiffc 0.715 $phigh
+listrip 0.685 -0.085 0.67
+contacts ndiffc 0.685 $nlow
+listrip 0.685 2.33 3.415
+contacts pdiffc 0.685 $phigh
 listrip 2.465 -0.085 0.67
 contacts ndiffc 2.465 $nlow
 listrip 2.915 1.99 3.415
 contacts pdiffc 2.915 $prow
-listrip 4.435 1.99 3.415
-contacts pdiffc 4.435 $prow
-listrip 4.985 -0.085 0.67
-contacts ndiffc 4.985 $nlow
-listrip 4.985 1.99 3.415
-contacts pdiffc 4.985 $pfull
+listrip 4.465 1.99 3.415
+contacts pdiffc 4.465 $prow
+listrip 5.015 -0.085 0.67
+contacts ndiffc 5.015 $nlow
+listrip 5.015 1.99 3.415
+contacts pdiffc 5.015 $pfull
 
 # D: pin left of its gate
-rect poly 0.16 1.13 0.58 1.46
-polycontact 0.21 1.21
-li 0.13 1.21 0.46 1.38
-pin D input 0.21 1.21 0.38 1.75
+rect poly 0.13 1.13 0.55 1.46
+polycontact 0.18 1.21
+li 0.10 1.21 0.43 1.38
+pin D input 0.18 1.21 0.35 1.75
 
 # din: inverter output, along the top of the n-row and the foot of the
 # p-row into the poly contact of the stage-one gate
-listrip 0.295 0.34 1.01
-contacts ndiffc 0.295 $nrow
-listrip 0.295 1.99 2.66
-contacts pdiffc 0.295 $prow
-li 0.21 0.84 1.01 1.01
-li 0.21 1.99 1.01 2.16
+listrip 0.265 0.34 1.01
+contacts ndiffc 0.265 $nrow
+listrip 0.265 1.99 2.66
+contacts pdiffc 0.265 $prow
+li 0.18 0.84 1.01 1.01
+li 0.18 1.99 1.01 2.16
 li 0.84 0.84 1.01 2.16
 rect poly 0.79 1.13 1.36 1.46
 polycontact 0.84 1.21
@@ -113,12 +120,12 @@ polycontact 3.59 1.21
 listrip 4.015 0.34 2.66
 contacts ndiffc 4.015 $nrow
 contacts pdiffc 4.015 $prow
-li 3.93 1.21 5.215 1.38
-li 5.045 1.13 5.215 1.46
-rect poly 4.995 1.13 5.265 1.46
-polycontact 5.045 1.21
+li 3.93 1.21 5.245 1.38
+li 5.075 1.13 5.245 1.46
+rect poly 5.025 1.13 5.295 1.46
+polycontact 5.075 1.21
 
 # Q
-contacts ndiffc 5.47 $nrow
-contacts pdiffc 5.47 $pfull
-pin Q output 5.385 0.34 5.555 3.00
+contacts ndiffc 5.50 $nrow
+contacts pdiffc 5.50 $pfull
+pin Q output 5.415 0.34 5.585 3.00

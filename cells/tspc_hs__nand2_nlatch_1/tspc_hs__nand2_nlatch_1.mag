@@ -136,16 +136,16 @@ rect 833 649 895 683
 rect 929 649 960 683
 << pdiff >>
 rect 392 400 445 414
-rect 495 400 551 414
-rect 581 400 634 414
+rect 495 400 550 414
+rect 582 400 634 414
 rect 688 400 741 414
 rect 771 400 827 414
 rect 857 400 933 414
 rect 392 414 400 448
 rect 434 414 445 448
 rect 495 414 506 448
-rect 540 414 551 448
-rect 581 414 592 448
+rect 540 414 550 448
+rect 582 414 592 448
 rect 626 414 634 448
 rect 688 414 696 448
 rect 730 414 741 448
@@ -153,16 +153,16 @@ rect 771 414 827 448
 rect 857 414 891 448
 rect 925 414 933 448
 rect 392 448 445 482
-rect 495 448 551 482
-rect 581 448 634 482
+rect 495 448 550 482
+rect 582 448 634 482
 rect 688 448 741 482
 rect 771 448 827 482
 rect 857 448 933 482
 rect 392 482 400 516
 rect 434 482 445 516
 rect 495 482 506 516
-rect 540 482 551 516
-rect 581 482 592 516
+rect 540 482 550 516
+rect 582 482 592 516
 rect 626 482 634 516
 rect 688 482 696 516
 rect 730 482 741 516
@@ -173,8 +173,8 @@ rect 925 482 933 516
 rect 27 516 80 550
 rect 130 516 183 550
 rect 392 516 445 550
-rect 495 516 551 550
-rect 581 516 634 550
+rect 495 516 550 550
+rect 582 516 634 550
 rect 688 516 741 550
 rect 771 516 827 550
 rect 857 516 933 550
@@ -185,8 +185,8 @@ rect 175 550 183 584
 rect 392 550 400 584
 rect 434 550 445 584
 rect 495 550 506 584
-rect 540 550 551 584
-rect 581 550 592 584
+rect 540 550 550 584
+rect 582 550 592 584
 rect 626 550 634 584
 rect 688 550 696 584
 rect 730 550 741 584
@@ -197,8 +197,8 @@ rect 925 550 933 584
 rect 27 584 80 600
 rect 130 584 183 600
 rect 392 584 445 600
-rect 495 584 551 600
-rect 581 584 634 600
+rect 495 584 550 600
+rect 582 584 634 600
 rect 688 584 741 600
 rect 771 584 827 600
 rect 857 584 933 600
@@ -305,16 +305,19 @@ rect 813 276 867 292
 rect 827 276 857 400
 rect 152 310 182 326
 rect 152 310 206 326
+rect 550 374 582 400
 rect 80 490 130 516
 rect 80 600 110 645
 rect 80 600 130 645
 rect 445 600 495 645
+rect 550 600 582 626
 rect 551 600 581 626
 rect 741 600 771 626
 rect 827 600 857 626
 rect 80 615 495 645
 << scpmos >>
 rect 445 400 495 600
+rect 550 400 582 600
 rect 551 400 581 600
 rect 741 400 771 600
 rect 827 400 857 600

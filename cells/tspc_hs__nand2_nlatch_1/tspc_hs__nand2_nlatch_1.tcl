@@ -34,6 +34,10 @@ poly 2.83  0.23 3.13
 poly 3.78  0.23 3.13
 poly 4.21  0.23 3.13
 
+# The pull-up of y is 0.16 um long over the p-row, to cut its leakage into
+# a stored low; the contacts on both sides leave no room for more
+rect poly 2.75 1.87 2.91 3.13
+
 # Clock strap over the p-row joins the two clock columns
 rect poly 0.40 3.075 2.475 3.225
 

@@ -89,21 +89,21 @@ rect 232 448 266 482
 rect 592 448 626 482
 rect 696 448 730 482
 rect 784 448 818 482
-rect 320 466 354 482
-rect 504 466 538 482
+rect 326 466 360 482
+rect 498 466 532 482
 rect 36 516 70 550
 rect 124 516 158 550
 rect 232 516 266 550
-rect 320 516 354 550
-rect 504 516 538 550
+rect 326 516 360 550
+rect 498 516 532 550
 rect 592 516 626 550
 rect 696 516 730 550
 rect 784 516 818 550
 rect 36 584 70 649
 rect 124 584 158 600
 rect 232 584 266 600
-rect 320 584 354 649
-rect 504 584 538 649
+rect 326 584 360 649
+rect 498 584 532 649
 rect 592 584 626 600
 rect 696 584 730 649
 rect 784 584 818 600
@@ -112,10 +112,10 @@ rect 65 649 127 683
 rect 65 649 70 683
 rect 161 649 223 683
 rect 257 649 319 683
-rect 353 649 354 683
+rect 353 649 360 683
 rect 353 649 415 683
 rect 449 649 511 683
-rect 504 649 511 683
+rect 498 649 511 683
 rect 545 649 607 683
 rect 641 649 703 683
 rect 696 649 703 683
@@ -125,8 +125,8 @@ rect 833 649 864 683
 rect 28 400 82 414
 rect 112 400 166 414
 rect 224 400 278 414
-rect 308 400 362 414
-rect 496 400 550 414
+rect 314 400 368 414
+rect 490 400 544 414
 rect 580 400 634 414
 rect 688 400 742 414
 rect 772 400 826 414
@@ -136,8 +136,8 @@ rect 112 414 124 448
 rect 158 414 166 448
 rect 224 414 232 448
 rect 266 414 278 448
-rect 308 414 362 448
-rect 496 414 550 448
+rect 314 414 368 448
+rect 490 414 544 448
 rect 580 414 592 448
 rect 626 414 634 448
 rect 688 414 696 448
@@ -147,8 +147,8 @@ rect 818 414 826 448
 rect 28 448 82 482
 rect 112 448 166 482
 rect 224 448 278 482
-rect 308 448 362 482
-rect 496 448 550 482
+rect 314 448 368 482
+rect 490 448 544 482
 rect 580 448 634 482
 rect 688 448 742 482
 rect 772 448 826 482
@@ -158,10 +158,10 @@ rect 112 482 124 516
 rect 158 482 166 516
 rect 224 482 232 516
 rect 266 482 278 516
-rect 308 482 320 516
-rect 354 482 362 516
-rect 496 482 504 516
-rect 538 482 550 516
+rect 314 482 326 516
+rect 360 482 368 516
+rect 490 482 498 516
+rect 532 482 544 516
 rect 580 482 592 516
 rect 626 482 634 516
 rect 688 482 696 516
@@ -171,8 +171,8 @@ rect 818 482 826 516
 rect 28 516 82 550
 rect 112 516 166 550
 rect 224 516 278 550
-rect 308 516 362 550
-rect 496 516 550 550
+rect 314 516 368 550
+rect 490 516 544 550
 rect 580 516 634 550
 rect 688 516 742 550
 rect 772 516 826 550
@@ -182,10 +182,10 @@ rect 112 550 124 584
 rect 158 550 166 584
 rect 224 550 232 584
 rect 266 550 278 584
-rect 308 550 320 584
-rect 354 550 362 584
-rect 496 550 504 584
-rect 538 550 550 584
+rect 314 550 326 584
+rect 360 550 368 584
+rect 490 550 498 584
+rect 532 550 544 584
 rect 580 550 592 584
 rect 626 550 634 584
 rect 688 550 696 584
@@ -195,8 +195,8 @@ rect 818 550 826 584
 rect 28 584 82 600
 rect 112 584 166 600
 rect 224 584 278 600
-rect 308 584 362 600
-rect 496 584 550 600
+rect 314 584 368 600
+rect 490 584 544 600
 rect 580 584 634 600
 rect 688 584 742 600
 rect 772 584 826 600
@@ -296,13 +296,19 @@ rect 498 276 514 310
 rect 548 276 580 310
 rect 686 276 772 292
 rect 498 310 580 320
+rect 308 374 314 400
+rect 544 374 550 400
 rect 82 600 112 626
 rect 278 600 308 626
+rect 308 600 314 626
+rect 544 600 550 626
 rect 550 600 580 626
 rect 742 600 772 626
 << scpmos >>
 rect 82 400 112 600
 rect 278 400 308 600
+rect 308 400 314 600
+rect 544 400 550 600
 rect 550 400 580 600
 rect 742 400 772 600
 << scnmos >>
@@ -341,16 +347,16 @@ rect 784 414 818 448
 rect 36 482 70 516
 rect 124 482 158 516
 rect 232 482 266 516
-rect 320 482 354 516
-rect 504 482 538 516
+rect 326 482 360 516
+rect 498 482 532 516
 rect 592 482 626 516
 rect 696 482 730 516
 rect 784 482 818 516
 rect 36 550 70 584
 rect 124 550 158 584
 rect 232 550 266 584
-rect 320 550 354 584
-rect 504 550 538 584
+rect 326 550 360 584
+rect 498 550 532 584
 rect 592 550 626 584
 rect 696 550 730 584
 rect 784 550 818 584

@@ -16,8 +16,8 @@ set phigh {2.41 2.75}
 ndiff 0.14 0.83
 pdiff 0.14 0.83
 ndiff 1.12 3.17
-pdiff 1.12 1.81
-pdiff 2.48 3.17
+pdiff 1.12 1.84
+pdiff 2.45 3.17
 ndiff 3.44 4.13
 pdiff 3.44 4.13
 
@@ -28,6 +28,11 @@ poly 1.905 0.135 1.46
 poly 2.345 0.135 1.13
 poly 2.825 0.23 3.13
 poly 3.785 0.23 3.13
+
+# Pull-ups of x and y 0.18 um long over the p-row, to cut their leakage
+# into a stored low. Each supply contact beside them moves out by 0.03 um.
+rect poly 1.54 1.87 1.57 3.13
+rect poly 2.72 1.87 2.75 3.13
 
 # Clock strap under the n-row, clear of the poly contact row
 rect poly 1.83 0.135 2.42 0.285
@@ -54,10 +59,10 @@ listrip 3.565 -0.085 1.01
 contacts ndiffc 3.565 $nrow
 listrip 0.265 1.99 3.415
 contacts pdiffc 0.265 $prow
-listrip 1.685 2.33 3.415
-contacts pdiffc 1.685 $phigh
-listrip 2.605 2.33 3.415
-contacts pdiffc 2.605 $phigh
+listrip 1.715 2.33 3.415
+contacts pdiffc 1.715 $phigh
+listrip 2.575 2.33 3.415
+contacts pdiffc 2.575 $phigh
 listrip 3.565 1.99 3.415
 contacts pdiffc 3.565 $prow
 

@@ -124,9 +124,9 @@ rect 833 649 864 683
 rect 28 400 82 414
 rect 112 400 166 414
 rect 224 400 278 414
-rect 308 400 366 414
+rect 308 400 360 414
 rect 396 400 454 414
-rect 484 400 550 414
+rect 490 400 550 414
 rect 580 400 634 414
 rect 688 400 742 414
 rect 772 400 826 414
@@ -136,10 +136,10 @@ rect 112 414 124 448
 rect 158 414 166 448
 rect 224 414 232 448
 rect 266 414 278 448
-rect 308 414 366 448
+rect 308 414 360 448
 rect 396 414 408 448
 rect 442 414 454 448
-rect 484 414 550 448
+rect 490 414 550 448
 rect 580 414 592 448
 rect 626 414 634 448
 rect 688 414 696 448
@@ -149,9 +149,9 @@ rect 818 414 826 448
 rect 28 448 82 482
 rect 112 448 166 482
 rect 224 448 278 482
-rect 308 448 366 482
+rect 308 448 360 482
 rect 396 448 454 482
-rect 484 448 550 482
+rect 490 448 550 482
 rect 580 448 634 482
 rect 688 448 742 482
 rect 772 448 826 482
@@ -161,10 +161,10 @@ rect 112 482 124 516
 rect 158 482 166 516
 rect 224 482 232 516
 rect 266 482 278 516
-rect 308 482 366 516
+rect 308 482 360 516
 rect 396 482 408 516
 rect 442 482 454 516
-rect 484 482 550 516
+rect 490 482 550 516
 rect 580 482 592 516
 rect 626 482 634 516
 rect 688 482 696 516
@@ -174,9 +174,9 @@ rect 818 482 826 516
 rect 28 516 82 550
 rect 112 516 166 550
 rect 224 516 278 550
-rect 308 516 366 550
+rect 308 516 360 550
 rect 396 516 454 550
-rect 484 516 550 550
+rect 490 516 550 550
 rect 580 516 634 550
 rect 688 516 742 550
 rect 772 516 826 550
@@ -186,10 +186,10 @@ rect 112 550 124 584
 rect 158 550 166 584
 rect 224 550 232 584
 rect 266 550 278 584
-rect 308 550 366 584
+rect 308 550 360 584
 rect 396 550 408 584
 rect 442 550 454 584
-rect 484 550 550 584
+rect 490 550 550 584
 rect 580 550 592 584
 rect 626 550 634 584
 rect 688 550 696 584
@@ -199,9 +199,9 @@ rect 818 550 826 584
 rect 28 584 82 600
 rect 112 584 166 600
 rect 224 584 278 600
-rect 308 584 366 600
+rect 308 584 360 600
 rect 396 584 454 600
-rect 484 584 550 600
+rect 490 584 550 600
 rect 580 584 634 600
 rect 688 584 742 600
 rect 772 584 826 600
@@ -292,19 +292,25 @@ rect 354 276 408 292
 rect 366 276 396 400
 rect 498 276 580 286
 rect 686 276 772 292
+rect 360 374 366 400
 rect 454 374 484 400
+rect 484 374 490 400
 rect 82 600 112 626
 rect 278 600 308 626
+rect 360 600 366 645
 rect 366 600 396 645
 rect 454 600 484 645
+rect 484 600 490 645
 rect 550 600 580 626
 rect 742 600 772 626
-rect 366 615 484 645
+rect 360 615 490 645
 << scpmos >>
 rect 82 400 112 600
 rect 278 400 308 600
+rect 360 400 366 600
 rect 366 400 396 600
 rect 454 400 484 600
+rect 484 400 490 600
 rect 550 400 580 600
 rect 742 400 772 600
 << scnmos >>

@@ -29,8 +29,13 @@ poly 2.345 1.87 3.225
 poly 2.825 0.23 3.13
 poly 3.785 0.23 3.13
 
+# Clocked pull-ups 0.18 um long over the p-row, widened away from the
+# supply contact between them, to cut their leakage into a stored low
+rect poly 1.80 1.87 1.83 3.225
+rect poly 2.42 1.87 2.45 3.225
+
 # Clock strap over the p-row, clear of the poly contact row
-rect poly 1.83 3.075 2.42 3.225
+rect poly 1.80 3.075 2.45 3.225
 
 # Poly contacts
 rect poly 0.13 1.13 0.56 1.46
