@@ -3,14 +3,16 @@
 # Liberty timing, power and leakage of cells by ngspice
 #------------------------------------------------------------------------------
 
-# tclsh scripts/characterise.tcl -corner tt -out build/lib/FILE.lib [-jobs N]
-#     [-netlist build/extracted/{cell}.spice] [-library NAME] CELL ...
+# tclsh scripts/characterise.tcl [-corners "tt ss ff"] [-out build/lib] [-jobs N]
+#     [-netlist build/extracted/{cell}.spice] [-library NAME]
+#     [-max-transition reports/clock_race.txt | -clock-transition NS] CELL ...
 # tclsh scripts/characterise.tcl -worker JOB
 
 set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder measure.tcl]
 source [file join $script_folder ngspice.tcl]
 source [file join $script_folder arcs.tcl]
+source [file join $script_folder max_transition.tcl]
 
 namespace eval char {
     # Corners of the kit's hs Liberty naming
@@ -762,13 +764,9 @@ proc char::job_output {pipe job_file} {
 # Liberty
 #------------------------------------------------------------------------------
 
-# Largest CLK transition, in ns, until the clock race bench gives each cell's
-# least margin over the corners. A throwaway ff 1.95 V 125 C run of the
-# extracted tspc_hs__dff_1 held at 0.3 ns and raced at 0.4 ns.
 namespace eval char {
-    variable clock_transition 0.3
-    variable data_transition  1.5
-    variable source           "the netlists of signoff extract"
+    variable data_transition 1.5
+    variable source          "the netlists of signoff extract"
 }
 
 proc char::number {value} {
@@ -823,7 +821,38 @@ proc char::area {lef cell} {
     return [expr {$width * $height}]
 }
 
-proc char::liberty {library corner cells results lef_pattern} {
+# CLK max_transition of each clocked cell, in ns: its least clock race margin
+# from the report, or one figure for every cell where no report is given
+proc char::clock_limits {cells report figure} {
+    set clocked {}
+    foreach cell $cells {
+        if {[dict exists $arcs::cells $cell clock]} {lappend clocked $cell}
+    }
+    if {![llength $clocked]} {return {}}
+    if {$report ne "" && $figure ne ""} {
+        error "characterise: -max-transition and -clock-transition exclude each other"
+    }
+    set limits [dict create]
+    if {$report ne ""} {
+        set least [max_transition::read_report $report]
+        foreach cell $clocked {
+            if {![dict exists $least $cell]} {
+                error "characterise: the clock race report $report has no margin of $cell"
+            }
+            dict set limits $cell [dict get $least $cell]
+        }
+    } elseif {$figure ne ""} {
+        if {![string is double -strict $figure] || $figure <= 0} {
+            error "characterise: -clock-transition \"$figure\" is not a positive number of ns"
+        }
+        foreach cell $clocked {dict set limits $cell $figure}
+    } else {
+        error "characterise: no -max-transition report names the CLK limit of [join $clocked {, }]"
+    }
+    return $limits
+}
+
+proc char::liberty {library corner cells results lef_pattern clock_limits} {
     variable corners
     variable slews
     variable loads
@@ -892,18 +921,18 @@ proc char::liberty {library corner cells results lef_pattern} {
         "    \}"]
 
     foreach cell $cells {
-        lappend lines {*}[cell_lines $cell $corner [dict get $results $cell] [string map [list \{cell\} $cell] $lef_pattern]]
+        lappend lines {*}[cell_lines $cell $corner [dict get $results $cell] \
+            [string map [list \{cell\} $cell] $lef_pattern] $clock_limits]
     }
     lappend lines "\}"
     return [join $lines \n]
 }
 
-proc char::cell_lines {cell corner found lef} {
+proc char::cell_lines {cell corner found lef clock_limits} {
     variable corners
     variable slews
     variable data_slews
     variable clock_slews
-    variable clock_transition
     variable data_transition
     set vdd [dict get $corners $corner vdd]
     set spec [dict get $arcs::cells $cell]
@@ -951,7 +980,10 @@ proc char::cell_lines {cell corner found lef} {
         set fall [expr {[dict get $quiet fall charge] / $vdd * 1e12}]
         lappend lines "        pin ($pin) \{" "            direction : input;"
         if {[dict exists $spec clock] && $pin eq [dict get $spec clock]} {
-            lappend lines "            clock : true;" "            max_transition : $clock_transition;"
+            if {![dict exists $clock_limits $cell]} {
+                error "characterise: no CLK max_transition for $cell"
+            }
+            lappend lines "            clock : true;" "            max_transition : [dict get $clock_limits $cell];"
         } else {
             lappend lines "            max_transition : $data_transition;"
         }
@@ -1053,8 +1085,9 @@ proc char::main {arguments} {
         work [lindex $arguments 1]
         return
     }
-    set options [dict create -corners {tt ss} -out build/lib -jobs 2 -library tspc_hs \
-        -netlist build/extracted/{cell}.spice -lef lef/{cell}.lef -folder build/char -part 600 -source $char::source]
+    set options [dict create -corners {tt ss ff} -out build/lib -jobs 2 -library tspc_hs \
+        -netlist build/extracted/{cell}.spice -lef lef/{cell}.lef -folder build/char -part 600 -source $char::source \
+        -max-transition "" -clock-transition ""]
     set cells {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
@@ -1073,6 +1106,7 @@ proc char::main {arguments} {
     foreach cell $cells {
         if {![dict exists $arcs::cells $cell]} {error "characterise: no sequences for $cell"}
     }
+    set clock_limits [clock_limits $cells [dict get $options -max-transition] [dict get $options -clock-transition]]
     set jobs {}
     foreach corner [dict get $options -corners] {
         if {![dict exists $corners $corner]} {error "characterise: unknown corner $corner"}
@@ -1093,7 +1127,7 @@ proc char::main {arguments} {
         }
         set name [dict get $options -library]__[dict get $corners $corner name]
         set channel [open [file join [dict get $options -out] $name.lib] w]
-        puts $channel [liberty [dict get $options -library] $corner $cells $found [dict get $options -lef]]
+        puts $channel [liberty [dict get $options -library] $corner $cells $found [dict get $options -lef] $clock_limits]
         close $channel
     }
     puts "characterise: [llength $cells] cells at [llength [dict get $options -corners]] corners,\

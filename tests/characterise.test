@@ -105,8 +105,8 @@ namespace eval characterise_test {
     } -returnCodes error -match glob -result {*no sequences for sky130_fd_sc_nokit__dfxtp_1*}
 
     test cells-1.2 {an unknown corner fails} -body {
-        char::main {-corners ff tspc_hs__dff_1}
-    } -returnCodes error -match glob -result {*unknown corner ff*}
+        char::main {-corners nocorner -clock-transition 0.3 tspc_hs__dff_1}
+    } -returnCodes error -match glob -result {*unknown corner nocorner*}
 
     test cells-1.3 {a missing netlist fails} -body {
         char::jobs tspc_hs__dff_1 tt /nonexistent/{cell}.spice /tmp 600
@@ -185,7 +185,8 @@ namespace eval characterise_test {
             set path [file join $folder test.lib]
             set channel [open $path w]
             puts $channel [char::liberty tspc_hs tt tspc_hs__nlatch_1 \
-                [dict create tspc_hs__nlatch_1 $results] [file join $root lef {{cell}.lef}]]
+                [dict create tspc_hs__nlatch_1 $results] [file join $root lef {{cell}.lef}] \
+                [dict create tspc_hs__nlatch_1 0.412]]
             close $channel
             return [liberty::read $path]
         } finally {
@@ -236,6 +237,61 @@ namespace eval characterise_test {
     test liberty-1.7 {a LEF without the cell fails} -body {
         char::area [file join $root lef tspc_hs__dff_1.lef] tspc_hs__nlatch_1
     } -returnCodes error -match glob -result {*no MACRO tspc_hs__nlatch_1*}
+
+    # CLK max_transition from the clock race report
+    variable report [file join $root tests cases max_transition_race.txt]
+
+    proc clock_pins {cell} {
+        set result {}
+        foreach pin [liberty::groups $cell pin] {
+            lappend result [list [lindex [dict get $pin name] 0] [liberty::attribute $pin clock ""] \
+                [liberty::attribute $pin max_transition ""]]
+        }
+        return $result
+    }
+
+    test clock-1.1 {the clock pin carries the cell's own limit, a data pin the data limit} -body {
+        clock_pins [written_cell]
+    } -result {{D {} 1.5} {CLK true 0.412} {Q {} {}}}
+
+    test clock-1.2 {a clocked cell without a limit fails} -body {
+        char::liberty tspc_hs tt tspc_hs__nlatch_1 [dict create tspc_hs__nlatch_1 [made_up_results]] \
+            [file join $root lef {{cell}.lef}] [dict create tspc_hs__dff_1 0.412]
+    } -returnCodes error -result {characterise: no CLK max_transition for tspc_hs__nlatch_1}
+
+    test clock-1.3 {each clocked cell takes its own least margin from the report} -body {
+        set cells {tspc_test__flop_1 tspc_test__latch_1 sky130_fd_sc_hs__inv_1}
+        dict set arcs::cells tspc_test__flop_1 [dict get $arcs::cells tspc_hs__dff_1]
+        dict set arcs::cells tspc_test__latch_1 [dict get $arcs::cells tspc_hs__nlatch_1]
+        try {
+            char::clock_limits $cells $report ""
+        } finally {
+            dict unset arcs::cells tspc_test__flop_1
+            dict unset arcs::cells tspc_test__latch_1
+        }
+    } -result {tspc_test__flop_1 0.412 tspc_test__latch_1 0.350}
+
+    test clock-1.4 {a clocked cell that the report lacks fails} -body {
+        char::clock_limits {tspc_hs__dff_1 sky130_fd_sc_hs__inv_1} $report ""
+    } -returnCodes error -match glob -result {characterise: the clock race report */max_transition_race.txt has no margin of tspc_hs__dff_1}
+
+    test clock-1.5 {a missing report fails before any simulation} -body {
+        char::main [list -corners tt -max-transition [file join $root tests cases no_such_report.txt] tspc_hs__dff_1]
+    } -returnCodes error -match glob -result {max_transition: cannot read the clock race report */no_such_report.txt}
+
+    test clock-1.6 {a clocked cell with neither option fails, cells without a clock need none} -body {
+        list [catch {char::clock_limits {sky130_fd_sc_hs__inv_1 tspc_hs__dff_1} "" ""} message] $message \
+            [char::clock_limits {sky130_fd_sc_hs__inv_1 sky130_fd_sc_hs__nand2_1} "" ""]
+    } -result {1 {characterise: no -max-transition report names the CLK limit of tspc_hs__dff_1} {}}
+
+    test clock-1.7 {one given figure serves every clocked cell, and must be a positive number} -body {
+        list [char::clock_limits {sky130_fd_sc_hs__dfxtp_1 sky130_fd_sc_hs__dlxtp_1} "" 1.0] \
+            [catch {char::clock_limits {sky130_fd_sc_hs__dfxtp_1} "" 0} message] $message
+    } -result {{sky130_fd_sc_hs__dfxtp_1 1.0 sky130_fd_sc_hs__dlxtp_1 1.0} 1 {characterise: -clock-transition "0" is not a positive number of ns}}
+
+    test clock-1.8 {the report and a figure together fail} -body {
+        char::clock_limits {tspc_hs__dff_1} $report 1.0
+    } -returnCodes error -result {characterise: -max-transition and -clock-transition exclude each other}
 
     # Sequences of combinational cells
     proc arc_summary {cell} {
@@ -358,7 +414,7 @@ namespace eval characterise_test {
             set path [file join $folder test.lib]
             set channel [open $path w]
             puts $channel [char::liberty hs_subset tt $cell [dict create $cell [gate_results $cell]] \
-                [file join $::env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs_merged.lef]]
+                [file join $::env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs_merged.lef] {}]
             close $channel
             return [liberty::cell [liberty::read $path] $cell]
         } finally {
