@@ -6,6 +6,10 @@
 # Each sequence starts from the input levels of start, applies each change of
 # path one step apart with quick edges, and ends in the measured change. The
 # sequences of one table are its side states; the table keeps the slowest.
+# A held phase is always entered through a clock edge of the path, never
+# taken from the DC operating point, which can leave a dynamic node between
+# the rails: at ff, Q of tspc_hs__nlatch_1 started at 0.81 V with CLK low and
+# drew 27 uA, which the input energy of D then counted.
 #
 # A constraint moves the data and clock changes apart by the searched value:
 # for a setup the data change comes that long before the clock change, for a
@@ -47,8 +51,8 @@ dict set arcs::cells tspc_hs__nlatch_1 {
          fall {{start {CLK 1 D 1} path {} data {D 0} clock {CLK 0} criterion keeps}}}
     }
     quiet {
-        D   {rise {{start {CLK 0 D 0} path {} event {D 1}}}
-             fall {{start {CLK 0 D 1} path {} event {D 0}}}}
+        D   {rise {{start {CLK 1 D 0} path {{CLK 0}} event {D 1}}}
+             fall {{start {CLK 1 D 1} path {{CLK 0}} event {D 0}}}}
         CLK {rise {{start {CLK 1 D 0} path {{CLK 0}} event {CLK 1}}
                    {start {CLK 1 D 1} path {{CLK 0}} event {CLK 1}}}
              fall {{start {CLK 1 D 0} path {} event {CLK 0}}
@@ -88,8 +92,8 @@ dict set arcs::cells tspc_hs__platch_1 {
          fall {{start {CLK 0 D 1} path {} data {D 0} clock {CLK 1} criterion keeps}}}
     }
     quiet {
-        D   {rise {{start {CLK 1 D 0} path {} event {D 1}}}
-             fall {{start {CLK 1 D 1} path {} event {D 0}}}}
+        D   {rise {{start {CLK 0 D 0} path {{CLK 1}} event {D 1}}}
+             fall {{start {CLK 0 D 1} path {{CLK 1}} event {D 0}}}}
         CLK {rise {{start {CLK 0 D 0} path {} event {CLK 1}}
                    {start {CLK 0 D 1} path {} event {CLK 1}}}
              fall {{start {CLK 0 D 0} path {{CLK 1}} event {CLK 0}}
@@ -192,12 +196,12 @@ dict set arcs::cells tspc_hs__nand2_nlatch_1 {
          rise {{start {CLK 0 A 1 B 0} path {{CLK 1}} data {B 1} clock {CLK 0} criterion keeps}}}
     }
     quiet {
-        A   {rise {{start {CLK 0 A 0 B 0} path {} event {A 1}}
+        A   {rise {{start {CLK 0 A 0 B 0} path {{CLK 1} {CLK 0}} event {A 1}}
                    {start {CLK 0 A 0 B 0} path {{CLK 1}} event {A 1}}}
-             fall {{start {CLK 0 A 1 B 0} path {} event {A 0}}}}
-        B   {rise {{start {CLK 0 A 0 B 0} path {} event {B 1}}
+             fall {{start {CLK 0 A 1 B 0} path {{CLK 1} {CLK 0}} event {A 0}}}}
+        B   {rise {{start {CLK 0 A 0 B 0} path {{CLK 1} {CLK 0}} event {B 1}}
                    {start {CLK 0 A 0 B 0} path {{CLK 1}} event {B 1}}}
-             fall {{start {CLK 0 A 0 B 1} path {} event {B 0}}}}
+             fall {{start {CLK 0 A 0 B 1} path {{CLK 1} {CLK 0}} event {B 0}}}}
         CLK {rise {{start {CLK 0 A 0 B 0} path {{CLK 1} {CLK 0}} event {CLK 1}}
                    {start {CLK 0 A 1 B 1} path {{CLK 1} {CLK 0}} event {CLK 1}}}
              fall {{start {CLK 0 A 0 B 0} path {{CLK 1}} event {CLK 0}}
