@@ -13,13 +13,19 @@ KIT_CELLS ?= $(KIT_FLOPS) $(SUBSET)
 KIT_LEF   := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
 KIT_LIB   := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 JOBS      ?= $(shell nproc)
-CORNERS   := tt_025C_1v80 ss_100C_1v60
+CORNERS   := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIBS      := $(foreach corner,$(CORNERS),build/lib/tspc_hs__$(corner).lib)
 SUBSET_LIBS := $(foreach corner,$(CORNERS),build/lib/hs_subset__$(corner).lib)
 KIT       := sky130
 PLATFORM  := sky130hs
+MAX_TRANSITION ?= reports/clock_race.txt
+
+# The kit flops of the second simulation have no clock race, so their CLK
+# takes the max_transition of the kit's own Liberty
+KIT_CLOCK_TRANSITION := 1.0
 
 .PHONY: all draw redraw views lef kit kitlib second extract lib take-lib test pin-access block-central block-sta signoff
+.PHONY: max-transition
 .PHONY: case-race case-share case-glitch case-hold clean
 
 all: lib
@@ -60,7 +66,7 @@ extract: views kit
 # Liberty at every corner, and the Verilog models from it, of the tspc_hs
 # cells and of the hs subset that the blocks use
 lib: extract
-	tclsh scripts/characterise.tcl -jobs $(JOBS) -out build/lib $(CELLS)
+	tclsh scripts/characterise.tcl -jobs $(JOBS) -out build/lib -max-transition $(MAX_TRANSITION) $(CELLS)
 	tclsh scripts/characterise.tcl -jobs $(JOBS) -netlist build/kit/{cell}.spice -lef $(KIT_LEF) \
 	    -out build/lib -library hs_subset -folder build/char/subset \
 	    -source "netlists that scripts/kit.tcl extracted from the kit's GDS" $(SUBSET)
@@ -72,7 +78,7 @@ lib: extract
 # subset against the kit's tt Liberty
 kitlib: kit
 	tclsh scripts/characterise.tcl -corners tt -jobs $(JOBS) -netlist build/kit/{cell}.spice -lef $(KIT_LEF) \
-	    -out build/kitlib -library kit -folder build/char/kit $(KIT_FLOPS)
+	    -out build/kitlib -library kit -folder build/char/kit -clock-transition $(KIT_CLOCK_TRANSITION) $(KIT_FLOPS)
 
 second: kitlib lib
 	tclsh scripts/second_simulation.tcl -ours build/kitlib/kit__tt_025C_1v80.lib -kit $(KIT_LIB) \
@@ -88,10 +94,15 @@ take-lib:
 
 test: lib kitlib
 	tclsh tests/all.tcl
+	$(MAKE) max-transition
 	$(MAKE) pin-access
 	$(MAKE) block-central
 	$(MAKE) block-sta
 	$(MAKE) signoff
+
+# CLK max_transition of the committed Liberty against the clock race margins
+max-transition:
+	tclsh scripts/max_transition.tcl -report $(MAX_TRANSITION) lib/tspc_hs__*.lib
 
 # Access points of OpenROAD pin_access on the committed LEF, then their tracks
 pin-access: views
@@ -180,12 +191,14 @@ block-central: views
 	done
 
 # Block STA at each corner, on the routed block and its OpenRCX parasitics.
-# HS_SUBSET_LIB_tt and HS_SUBSET_LIB_ss name the hs Liberty of each corner.
-STA_CORNERS      ?= tt ss
+# HS_SUBSET_LIB_tt, _ss and _ff name the hs Liberty of each corner.
+STA_CORNERS      ?= tt ss ff
 CORNER_tt        := tt_025C_1v80
 CORNER_ss        := ss_100C_1v60
+CORNER_ff        := ff_n40C_1v95
 HS_SUBSET_LIB_tt ?= lib/hs_subset__tt_025C_1v80.lib
 HS_SUBSET_LIB_ss ?= lib/hs_subset__ss_100C_1v60.lib
+HS_SUBSET_LIB_ff ?= lib/hs_subset__ff_n40C_1v95.lib
 KIT_RCX          := $(FLOW_HOME)/platforms/sky130hs/rcx_patterns.rules
 
 block-sta:
