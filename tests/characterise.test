@@ -293,6 +293,63 @@ namespace eval characterise_test {
         char::clock_limits {tspc_hs__dff_1} $report 1.0
     } -returnCodes error -result {characterise: -max-transition and -clock-transition exclude each other}
 
+    # Held phases of clocked cells
+    proc held_levels {spec} {
+        lassign [dict get $spec storage] kind key enable
+        if {$kind eq "ff"} {return {0 1}}
+        return [expr {$enable eq "!CLK" ? 1 : 0}]
+    }
+
+    # Sequences of a cell whose CLK sits at a held level when the measured
+    # change comes, without a CLK edge in their path
+    proc held_from_start {cell} {
+        set spec [dict get $arcs::cells $cell]
+        set sequences {}
+        foreach arc [dict get $spec delays] {
+            foreach edge {rise fall} {
+                if {[dict exists $arc $edge]} {lappend sequences {*}[dict get $arc $edge]}
+            }
+        }
+        foreach constraint [dict get $spec constraints] {
+            foreach edge {rise fall} {
+                if {[dict exists $constraint $edge]} {lappend sequences {*}[dict get $constraint $edge]}
+            }
+        }
+        dict for {pin edges} [dict get $spec quiet] {
+            lappend sequences {*}[dict get $edges rise] {*}[dict get $edges fall]
+        }
+        lappend sequences {*}[dict get $spec leakage]
+        set found {}
+        foreach sequence $sequences {
+            set level [dict get $sequence start CLK]
+            set edges 0
+            foreach change [dict get $sequence path] {
+                if {[dict exists $change CLK]} {
+                    set level [dict get $change CLK]
+                    incr edges
+                }
+            }
+            if {$level in [held_levels $spec] && !$edges} {lappend found $sequence}
+        }
+        return $found
+    }
+
+    test sequences-1.1 {no sequence of a clocked cell takes a held phase from the DC operating point} -body {
+        lmap cell {tspc_hs__nlatch_1 tspc_hs__platch_1 tspc_hs__dff_1 tspc_hs__nand2_nlatch_1} {
+            llength [held_from_start $cell]
+        }
+    } -result {0 0 0 0}
+
+    test sequences-1.2 {a sequence that starts in a held phase is found} -body {
+        set saved [dict get $arcs::cells tspc_hs__nlatch_1]
+        try {
+            dict set arcs::cells tspc_hs__nlatch_1 quiet D rise {{start {CLK 0 D 0} path {} event {D 1}}}
+            held_from_start tspc_hs__nlatch_1
+        } finally {
+            dict set arcs::cells tspc_hs__nlatch_1 $saved
+        }
+    } -result {{start {CLK 0 D 0} path {} event {D 1}}}
+
     # Sequences of combinational cells
     proc arc_summary {cell} {
         set result {}
