@@ -308,22 +308,24 @@ The make targets are listed below.
 =============  ===================================================================================
 Target         Does
 =============  ===================================================================================
-all            the views, the Liberty at both corners and the Verilog models (the default)
+all            the views, the Liberty at every corner and the Verilog models (the default)
 draw           redraws every layout into build/mag and fails where it differs from the committed one
 redraw         writes the layouts into cells/ after a change to their Tcl sources
 views          GDS, LEF, CDL and extraction of every cell
 lef            copies the rebuilt LEF into lef/
 kit            Magic extractions of the kit flops and the hs subset into build/kit
 extract        the netlists of ``signoff extract`` for every cell
-lib            Liberty of the tspc_hs cells and the hs subset at tt and ss, and their Verilog
+lib            Liberty of the tspc_hs cells and the hs subset at tt, ss and ff, and their Verilog
 take-lib       copies the rebuilt Liberty and Verilog into lib/ and verilog/
 kitlib         the kit flops characterised at tt into build/kitlib (section 4.5)
 second         both comparisons with the kit's tt Liberty (sections 4.5 and 4.6)
 pin-access     the pin-access check of section 2.6
 block-central  the central block through the flow on the sky130hs platform (section 5.1)
-block-sta      parasitics and STA of the routed central block at tt and ss (section 5.2)
-test           lib and kitlib, the tcltest suite, pin-access, block-central, block-sta, then
-               ``signoff run`` on each configuration
+block-sta      parasitics and STA of the routed central block at tt, ss and ff (section 5.2)
+max-transition the CLK max_transition of lib/tspc_hs__*.lib against the clock race report
+               (section 4.4)
+test           lib and kitlib, the tcltest suite, max-transition, pin-access, block-central,
+               block-sta, then ``signoff run`` on each configuration
 case-race      the second-review case deck of the clock race (design review S1)
 case-share     the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.4)
 case-glitch    the rising-edge dip of Q in tspc_hs__nand2_nlatch_1 (section 2.4)
@@ -344,6 +346,7 @@ Corner  Process  VDD (V)  Temperature (C)  File
 ======  =======  =======  ===============  ==============================
 tt      tt       1.80     25               lib/tspc_hs__tt_025C_1v80.lib
 ss      ss       1.60     100              lib/tspc_hs__ss_100C_1v60.lib
+ff      ff       1.95     -40              lib/tspc_hs__ff_n40C_1v95.lib
 ======  =======  =======  ===============  ==============================
 
 Thresholds are those of the kit: delays from 50 % to 50 %, slews from 20 % to 80 %, with
@@ -394,12 +397,16 @@ output crossings are sought from the start of the input ramp, and such a delay i
 
 Output internal energy is the energy from VPWR over the measured edge, less the load's C VDD^2
 on a rising output. Input energy is the same over an edge that leaves Q where it is, averaged
-over the listed states. Pin capacitance is the charge from the input source over such an edge,
-at 0.04 ns of slew, over VDD. For the gates of the hs subset the charge is taken over an edge
-that switches the output instead, because a gate input sees the Miller charge of its output.
-In a first characterisation of the subset that took the charge over quiet edges, the NAND2,
-NOR2 and A21OI inputs came out 11 to 33 % below the kit's figures. Over switching edges every
-subset input lies within 8 % of them (section 4.6).
+over the listed states. Each sequence enters a held phase through a clock edge and never starts
+in one, because the DC operating point of a held phase can leave a dynamic node between the
+rails. In the first ff characterisation, whose D edges of tspc_hs__nlatch_1 started with CLK
+low, Q sat at 0.81 V and drew 27 uA, and the D energy came out at 76 fJ where the arcs check of
+``signoff run`` measured 16 to 25 fJ. Pin capacitance is the charge from the input source over
+such an edge, at 0.04 ns of slew, over VDD. For the gates of the hs subset the charge is taken
+over an edge that switches the output instead, because a gate input sees the Miller charge of
+its output. In a first characterisation of the subset that took the charge over quiet edges, the
+NAND2, NOR2 and A21OI inputs came out 11 to 33 % below the kit's figures. Over switching edges
+every subset input lies within 8 % of them (section 4.6).
 
 Leakage is the mean power from VPWR over the second half of a 100 ms idle run in each input
 state. A dynamic node settles to its leakage balance only after tens of ms, so a run of a few ns
@@ -447,12 +454,17 @@ in the high phase is outside every table, because the rule of the evaluation inp
 4.3 Verilog models
 ------------------
 
-scripts/verilog.tcl writes verilog/tspc_hs.v from both Liberty files. Each cell is a behavioural
-latch or register with the function of its Liberty, and its specify block takes each delay and
-limit from the middle grid point of the tt table, moved into the range of the ss table where it
-lies outside. In tspc_hs__nand2_nlatch_1, which names A and B in the Liberty attribute
-evaluation_inputs, a fall of A or B while CLK is high makes Q unknown until the latch opens
-again.
+scripts/verilog.tcl writes verilog/tspc_hs.v from the three Liberty files. Each cell is a
+behavioural latch or register with the function of its Liberty, and its specify block takes each
+delay and limit from the middle grid point of the tt table, moved into the range that the tt, ss
+and ff tables share where it lies outside. Where the three ranges share no part, the tt value is
+kept, because it lies inside all of them together, and its line says so. In this release that
+holds for three limits of tspc_hs__nand2_nlatch_1: the setup of a falling A against the rising
+CLK and the holds of a rising A and B against the falling CLK, whose ff tables lie above those
+of ss. At 1.5 ns of data slew the setup of a falling A is +27 to +44 ps at ff and -100 to -379
+ps at tt and ss. The liberty check of ``signoff run`` accepts these lines. In
+tspc_hs__nand2_nlatch_1, which names A and B in the Liberty attribute evaluation_inputs, a fall
+of A or B while CLK is high makes Q unknown until the latch opens again.
 
 4.4 Figures and run time
 ------------------------
@@ -472,7 +484,11 @@ tspc_hs__nand2_nlatch_1  tt      220         139         129    169     0.87    
 tspc_hs__nlatch_1        ss      157         204         240    -163    2.60    1.88    4.80
 tspc_hs__platch_1        ss      250         184         259    -161    2.60    2.60    4.39
 tspc_hs__dff_1           ss      158         212         336    -170    2.28    4.61    4.50
-tspc_hs__nand2_nlatch_1  ss      335         206         189    233     0.85    5.34    116
+tspc_hs__nand2_nlatch_1  ss      335         206         189    233     0.86    5.34    116
+tspc_hs__nlatch_1        ff      86          99          130    -96     2.67    1.99    0.23
+tspc_hs__platch_1        ff      146         101         167    -84     2.67    2.62    106
+tspc_hs__dff_1           ff      87          101         194    -87     2.36    4.75    10100
+tspc_hs__nand2_nlatch_1  ff      164         104         92     130     0.88    5.55    23500
 =======================  ======  ==========  ==========  =====  ======  ======  ======  =======
 
 For tspc_hs__platch_1 the clock-to-Q arc is from the falling CLK, and the columns give the rise
@@ -481,17 +497,32 @@ setup is that of B against the closing edge, and the hold is that of a falling A
 rising edge. The comparison with the kit's cells at equal loads is the kit comparison of
 section 6.
 
-``make lib`` characterises the four cells at both corners in 14 jobs and the hs subset in 22.
-In one run of ``taskset -c 6,7 make lib JOBS=2`` on a clean clone of this release, the central
-cells took 232 s, the subset 40 s and the whole target 291 s, with the kit extraction and
-``signoff extract`` of the fifteen netlists. That fits the 6 minutes that the plan's CI budget
-gives the characterisation of the central cells and the hs subset together. The same central
-characterisation took 288 s before the legacy models were left out.
+At ff and -40 C the mean leakage of tspc_hs__platch_1, tspc_hs__dff_1 and
+tspc_hs__nand2_nlatch_1 is set by held states that draw 0.17 to 89 uW at the end of the 100 ms
+idle run (one state of platch_1, two of dff_1 and three of nand2_nlatch_1), while their other
+states draw under 1 nW. tspc_hs__dff_1 with D high and CLK low draws 40 uW. Their inner nodes
+were not probed. Stopped clocks are the subject of the retention bench (section 6.2).
 
-The CLK max_transition of every cell is 0.3 ns in both files. It is the figure of a throwaway
-run of the extracted tspc_hs__dff_1 at ff, 1.95 V and 125 C, which held at 0.3 ns and raced at
-0.4 ns, and stands until the clock race bench of section 6.1 gives the least margin over all
-corners.
+``make lib`` characterises the four cells at the three corners in 21 jobs, and the hs subset in
+33 jobs. In one run of ``make lib JOBS=3`` on a clone of this release, on the build machine's 8
+cores shared with other work, the central cells took 181 s, the subset 32 s and the whole target
+222 s, with the kit extraction and ``signoff extract`` of the fifteen netlists. The run on two
+cores for the CI budget, ``taskset -c 6,7 make lib JOBS=2``, was made with tt and ss only (232 s
+for the central cells, 40 s for the subset and 291 s in all) and has not been repeated with ff.
+The same central characterisation took 288 s before the legacy models were left out.
+
+The CLK max_transition of each clocked cell is its own least clock-race margin over every corner
+and temperature of reports/clock_race.txt, the report of the clock race bench (section 6.1),
+rounded down to the ps. Every Liberty file carries that value, never the margin of its own
+corner. ``make lib`` passes the report to scripts/characterise.tcl (option -max-transition),
+which stops when the report is missing or lacks a clocked cell. scripts/max_transition.tcl
+(``make max-transition``, run by ``make test`` before sign-off) reads every lib/tspc_hs__*.lib
+and fails unless the clock pin of each clocked cell carries exactly that value. The report reader
+fails on a garbled margin line, on a report with no margin line, on a repeated point and on a
+cell whose corners and temperatures differ from another cell's. Until the bench writes its
+report, both targets fail. The hs subset has no clock pin and keeps the input max_transition of
+1.5 ns. The kit flops of the second simulation have no clock race and take the 1.0 ns of the
+kit's own Liberty (option -clock-transition).
 
 4.5 Second simulation
 ---------------------
@@ -520,11 +551,12 @@ within 15 % of each other at the three points.
 The central block uses eleven cells of sky130_fd_sc_hs, listed below. This machine has no SPICE
 netlist and no ss Liberty of them, so scripts/kit.tcl (``make kit``) extracts each from the
 kit's GDS with the settings of ``signoff extract``, with its ports in the LEF's order, and the
-characteriser writes lib/hs_subset__tt_025C_1v80.lib and lib/hs_subset__ss_100C_1v60.lib from
-those netlists, and scripts/verilog.tcl verilog/hs_subset.v. The inside of these cells is the
-kit's layout, which is taken as right, as any block LVS takes it. Each has a cell entry in the
-sign-off configuration with its netlist as schematic, no layout and the kit's LEF, so the
-logic, liberty and arcs checks judge it like a tspc_hs cell.
+characteriser writes lib/hs_subset__tt_025C_1v80.lib, lib/hs_subset__ss_100C_1v60.lib and
+lib/hs_subset__ff_n40C_1v95.lib from those netlists, and scripts/verilog.tcl
+verilog/hs_subset.v. The inside of these cells is the kit's layout, which is taken as right, as
+any block LVS takes it. Each has a cell entry in the sign-off configuration with its netlist as
+schematic, no layout and the kit's LEF, so the logic, liberty and arcs checks judge it like a
+tspc_hs cell.
 
 ==========  ===========================  =====================  ============
 Cell        Function                     Use in the block       Load factor
@@ -627,10 +659,10 @@ this release).
 -------------
 
 ``make block-sta`` extracts the routed block's parasitics with OpenRCX and the platform's RC
-rules, runs OpenSTA at tt and at ss with the tspc_hs and hs subset Liberty of each corner, and
+rules, runs OpenSTA at tt, ss and ff with the tspc_hs and hs subset Liberty of each corner, and
 judges its output with scripts/block_sta.tcl. The judge fails on a negative setup or hold slack,
 on a latch input that borrows more time than it may, and on a CLK transition at any tspc_hs cell
-above that cell's CLK max_transition. One extraction serves both corners, because the platform
+above that cell's CLK max_transition. One extraction serves every corner, because the platform
 has RC rules for one corner only. The figures of the run of this release are listed below
 (reports/block_sta.txt).
 
@@ -639,6 +671,7 @@ Corner  Setup slack  Hold slack   Borrowing   Borrow margin   CLK transition
 ======  ===========  ===========  ==========  ==============  =================
 tt      0.000 ns     0.190 ns     8 inputs    4.90 ns         0.102 ns (0.3)
 ss      0.000 ns     0.286 ns     8 inputs    4.89 ns         0.139 ns (0.3)
+ff      0.000 ns     0.141 ns     8 inputs    4.91 ns         0.090 ns (0.3)
 ======  ===========  ===========  ==========  ==============  =================
 
 OpenSTA takes tspc_hs__nand2_nlatch_1 for a latch that is open while CLK is low and closes at
@@ -671,9 +704,12 @@ allows, not right after the edge, because a node left near the threshold by the 
 flipped by leakage later in the phase. The figure is reported at ss, tt and ff (1.95 V, at
 125 C and -40 C) and the least over the cells names the row.
 
-The CLK max_transition of every Liberty file, at every corner, is the least clock-race margin
-over all corners, ff included, and never that corner's own margin. A test reads both Liberty
-files and fails unless each carries that least margin.
+The CLK max_transition of each cell, in every Liberty file, is that cell's least clock-race
+margin over all corners and temperatures, ff included, and never the margin of the file's own
+corner. The bench writes one line ``margin CELL CORNER TEMP SLEW_NS STATE`` for each cell and
+point into reports/clock_race.txt, with the state raced, bound (no race up to the search's upper
+bound) or floor (a race even at its lower bound, with a slew of 0). The characteriser and the
+check of section 4.4 read these lines and are built; they wait for the bench's report.
 
 6.2 Retention
 -------------

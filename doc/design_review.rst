@@ -262,10 +262,12 @@ written into the datasheet, section 6, and their tests are open in the pending l
        that corner, while section 7.1 set it to the least margin over all corners. With the
        plan's figures the tt margin is 1.8 ns of slew while ff at 125 C holds only 0.3 ns.
      - Fixed in the plan's restatement
-     - The datasheet states one rule. The CLK max_transition of every Liberty file is the least
-       clock-race margin over all corners, ff included.
-     - Planned: a test that both Liberty files carry this value. Not built yet; open in the
-       pending list.
+     - The datasheet states one rule. The CLK max_transition of each cell, in every Liberty
+       file, is that cell's least clock-race margin over all corners and temperatures, ff
+       included.
+     - scripts/max_transition.tcl, run by ``make max-transition`` before sign-off, and
+       tests/max_transition.test. The check waits for the report of the clock race bench, open
+       in the pending list.
 
 
 3. Review of the Cell Designs
