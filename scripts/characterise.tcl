@@ -828,7 +828,6 @@ proc char::clock_limits {cells report figure} {
     foreach cell $cells {
         if {[dict exists $arcs::cells $cell clock]} {lappend clocked $cell}
     }
-    if {![llength $clocked]} {return {}}
     if {$report ne "" && $figure ne ""} {
         error "characterise: -max-transition and -clock-transition exclude each other"
     }
@@ -846,7 +845,7 @@ proc char::clock_limits {cells report figure} {
             error "characterise: -clock-transition \"$figure\" is not a positive number of ns"
         }
         foreach cell $clocked {dict set limits $cell $figure}
-    } else {
+    } elseif {[llength $clocked]} {
         error "characterise: no -max-transition report names the CLK limit of [join $clocked {, }]"
     }
     return $limits

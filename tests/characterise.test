@@ -293,6 +293,10 @@ namespace eval characterise_test {
         char::clock_limits {tspc_hs__dff_1} $report 1.0
     } -returnCodes error -result {characterise: -max-transition and -clock-transition exclude each other}
 
+    test clock-1.9 {a missing report fails for cells without a clock as well} -body {
+        char::clock_limits {sky130_fd_sc_hs__inv_1} [file join $root tests cases no_such_report.txt] ""
+    } -returnCodes error -match glob -result {max_transition: cannot read the clock race report */no_such_report.txt}
+
     # Held phases of clocked cells
     proc held_levels {spec} {
         lassign [dict get $spec storage] kind key enable
