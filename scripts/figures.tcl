@@ -1,0 +1,184 @@
+#------------------------------------------------------------------------------
+# figures.tcl
+# Datasheet figures of each cell, read from Liberty
+#------------------------------------------------------------------------------
+
+# tclsh scripts/figures.tcl LIB [-before LIB]
+
+source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+
+namespace eval figures {
+    # Table point of the datasheet: input slew and load of a delay, data and
+    # clock slew of a constraint (ns, pF)
+    variable delay_slew      0.04
+    variable delay_load      0.007
+    variable data_slew       0.15
+    variable clock_slew      0.1
+
+    variable columns {area clk_q_rise clk_q_fall setup hold c_data c_clock leakage}
+
+    proc fail {message} {
+        return -code error -errorcode FIGURES "figures: $message"
+    }
+}
+
+# Larger of the values of the named tables of a timing group, or {} if the
+# group has none of them
+proc figures::largest {timing library names x y} {
+    set found {}
+    foreach name $names {
+        foreach table [liberty::groups $timing $name] {
+            set value [liberty::lookup [liberty::table $table $library] $x $y]
+            if {$found eq "" || $value > $found} {
+                set found $value
+            }
+        }
+    }
+    return $found
+}
+
+# Pins of a cell by direction
+proc figures::pins {cell direction} {
+    set result {}
+    foreach pin [liberty::groups $cell pin] {
+        if {[liberty::attribute $pin direction ""] eq $direction} {
+            lappend result $pin
+        }
+    }
+    return $result
+}
+
+# Figures of one cell as a dict: area in um2, clock-to-Q and the largest
+# setup and hold in ps, the first data pin's and the clock's capacitance in
+# fF, the mean leakage in nW
+proc figures::cell {library cell} {
+    variable delay_slew
+    variable delay_load
+    variable data_slew
+    variable clock_slew
+    set name [join [dict get $cell name]]
+    set scale [expr {[liberty::ns_factor $library] * 1000.0}]
+    set result [dict create area [liberty::attribute $cell area]]
+
+    set clock ""
+    set data ""
+    foreach pin [pins $cell input] {
+        if {[liberty::attribute $pin clock false] eq "true"} {
+            set clock $pin
+        } elseif {$data eq ""} {
+            set data $pin
+        }
+    }
+    if {$clock eq "" || $data eq ""} {
+        fail "$name has no clock pin and data pin"
+    }
+
+    # Clock to Q
+    set edges {}
+    foreach pin [pins $cell output] {
+        foreach timing [liberty::groups $pin timing] {
+            set type [liberty::attribute $timing timing_type combinational]
+            if {[liberty::attribute $timing related_pin] ne [join [dict get $clock name]]
+                    || $type ni {rising_edge falling_edge}} continue
+            foreach edge {rise fall} {
+                set value [largest $timing $library cell_$edge $delay_slew $delay_load]
+                if {$value ne ""} {dict set edges $edge [expr {$value * $scale}]}
+            }
+        }
+    }
+    foreach edge {rise fall} {
+        if {![dict exists $edges $edge]} {
+            fail "$name has no clock-to-Q $edge table"
+        }
+        dict set result clk_q_$edge [dict get $edges $edge]
+    }
+
+    # Largest setup and hold over every constrained pin and edge
+    foreach kind {setup hold} {
+        set found {}
+        foreach pin [pins $cell input] {
+            foreach timing [liberty::groups $pin timing] {
+                if {![string match ${kind}_* [liberty::attribute $timing timing_type ""]]} continue
+                set value [largest $timing $library {rise_constraint fall_constraint} $data_slew $clock_slew]
+                if {$value ne "" && ($found eq "" || $value > $found)} {
+                    set found $value
+                }
+            }
+        }
+        if {$found eq ""} {
+            fail "$name has no $kind constraint"
+        }
+        dict set result $kind [expr {$found * $scale}]
+    }
+
+    dict set result c_data  [expr {[liberty::attribute $data capacitance] * 1000.0}]
+    dict set result c_clock [expr {[liberty::attribute $clock capacitance] * 1000.0}]
+    dict set result leakage [liberty::attribute $cell cell_leakage_power]
+    return $result
+}
+
+# Figures of every cell of a library file, by cell name
+proc figures::library {path} {
+    set library [liberty::read $path]
+    set result [dict create]
+    foreach cell [liberty::cells $library] {
+        dict set result [join [dict get $cell name]] [cell $library $cell]
+    }
+    if {![dict size $result]} {
+        fail "$path holds no cell"
+    }
+    return $result
+}
+
+# Table lines of a library's figures, and of the change from a library
+# before, where one is given
+proc figures::report {path {before ""}} {
+    variable columns
+    set now [library $path]
+    set lines [list [format "%-24s %-11s %10s" Cell Figure Value]]
+    if {$before ne ""} {
+        set old [library $before]
+        set lines [list [format "%-24s %-11s %10s %10s %8s" Cell Figure Before After Change]]
+    }
+    dict for {cell values} $now {
+        foreach column $columns {
+            set value [dict get $values $column]
+            if {$before eq ""} {
+                lappend lines [format "%-24s %-11s %10.4g" $cell $column $value]
+                continue
+            }
+            if {![dict exists $old $cell]} {
+                fail "$before has no cell $cell"
+            }
+            set was [dict get $old $cell $column]
+            set change [expr {$was == 0 ? "" : [format "%+.1f %%" [expr {100.0 * ($value - $was) / abs($was)}]]}]
+            lappend lines [format "%-24s %-11s %10.4g %10.4g %8s" $cell $column $was $value $change]
+        }
+    }
+    return $lines
+}
+
+proc figures::main {arguments} {
+    set before ""
+    set paths {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {$word eq "-before"} {
+            if {![llength $arguments]} {fail "-before needs a Liberty file"}
+            set arguments [lassign $arguments before]
+        } else {
+            lappend paths $word
+        }
+    }
+    if {[llength $paths] != 1} {
+        fail "give one Liberty file"
+    }
+    puts [join [report [lindex $paths 0] $before] \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {figures::main $argv} problem]} {
+        puts stderr $problem
+        exit 1
+    }
+}

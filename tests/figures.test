@@ -1,0 +1,79 @@
+#------------------------------------------------------------------------------
+# figures.test
+# Datasheet figures read from Liberty
+#------------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval figures_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cases [file join $root tests cases]
+    uplevel #0 [list source [file join $root scripts figures.tcl]]
+    source [file join $root tests common.tcl]
+
+    proc figure {cell column} {
+        variable cases
+        return [format %.4g [dict get [figures::library [file join $cases figures.lib]] $cell $column]]
+    }
+
+    # Write a copy of the case with one substitution
+    proc variant {from to} {
+        variable cases
+        set channel [open [file join $cases figures.lib]]
+        set text [read $channel]
+        close $channel
+        set path [file join [temporary_folder] variant.lib]
+        set channel [open $path w]
+        puts $channel [string map [list $from $to] $text]
+        close $channel
+        return $path
+    }
+
+    # Clock-to-Q at 0.04 ns and 7 fF, bilinear by hand:
+    # f = 1/3, g = 2/3, (2/9)0.1 + (1/9)0.3 + (4/9)0.2 + (2/9)0.4 = 0.2333 ns
+    test figures-1.1 {clock-to-Q at the datasheet point} -body {
+        figure first_larger clk_q_rise
+    } -result 233.3
+
+    test figures-1.2 {largest setup when the first group holds it} -body {
+        figure first_larger setup
+    } -result 250
+
+    test figures-1.3 {largest setup when the second group holds it} -body {
+        figure second_larger setup
+    } -result 250
+
+    test figures-1.4 {largest hold with the larger edge first and last} -body {
+        list [figure first_larger hold] [figure second_larger hold]
+    } -result {-120 -120}
+
+    test figures-1.5 {capacitances in fF} -body {
+        list [figure first_larger c_data] [figure first_larger c_clock]
+    } -result {2.3 4.7}
+
+    test figures-1.6 {a cell without a clock pin fails} -body {
+        figures::library [variant "clock : true;" ""]
+    } -returnCodes error -match glob -result {*no clock pin*}
+
+    test figures-1.7 {a cell without a hold fails} -body {
+        figures::library [variant "hold_rising" "setup_falling"]
+    } -returnCodes error -match glob -result {*no hold constraint*}
+
+    test figures-1.8 {change against a library before} -body {
+        set before [variant {values ("0.1, 0.2", "0.3, 0.4")} {values ("0.2, 0.3", "0.4, 0.5")}]
+        set lines [figures::report [file join $cases figures.lib] $before]
+        lsearch -inline -regexp $lines {^first_larger\s+clk_q_rise}
+    } -match regexp -result {first_larger\s+clk_q_rise\s+333.3\s+233.3\s+-30.0 %}
+
+    test figures-1.9 {a cell missing from the library before fails} -body {
+        figures::report [file join $cases figures.lib] [variant second_larger other_cell]
+    } -returnCodes error -match glob -result {*has no cell second_larger*}
+
+    test figures-1.10 {a missing file fails} -body {
+        figures::library [file join $cases no_such.lib]
+    } -returnCodes error -match glob -result {*no_such.lib*}
+
+    cleanupTests
+}
+namespace delete figures_test
