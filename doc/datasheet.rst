@@ -8,8 +8,9 @@ kit's cells and is placed in the same 3.33 um rows. The circuits follow the latc
 clocking rules of Design Techniques for High-Speed Datapaths, section 2.2. One clock, CLK, is
 distributed. An inverted clock may be made inside a cell for precharge devices only, never for a
 latch. The devices are sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 with no
-threshold-adjust implant, at L = 0.15 um except three clocked devices of
-tspc_hs__nand2_nlatch_1 at L = 0.25 um (section 2.4).
+threshold-adjust implant, at L = 0.15 um except the PMOS next to nodes that float low, which are
+0.18 um long (0.16 um in tspc_hs__nand2_nlatch_1) to hold those nodes at 125 C (section 6.6),
+and three clocked devices of tspc_hs__nand2_nlatch_1 at L = 0.25 um (section 2.4).
 
 
 1. Row Template
@@ -99,7 +100,10 @@ the polarity (Q = D) and gives D a static gate load instead of the dynamic first
 
 The dynamic nodes are listed in the schematic. Node x floats while CLK is low and din is high.
 Node y floats while CLK is low. A charge-sharing droop of y onto the inner node n2 can occur when
-x rises during the held phase, and the retention bench of section 6 measures it.
+x rises during the held phase, and the retention bench of section 6.4 measures it. The pull-ups of
+x and y are 0.18 um long, because at 0.15 um their leakage lifts a stored low by 30 % of VDD
+within about 30 ns at ff, 1.95 V and 125 C. Each supply contact beside them sits 0.03 um further
+out, and the cell stays 9 sites wide.
 
 2.2 tspc_hs__platch_1
 ---------------------
@@ -108,7 +112,9 @@ The p-latch is the dual of the n-latch, Figure 2.4 (B) of the reference. Its sta
 through a PMOS gated by the stage input in series with a PMOS gated by CLK at the supply end,
 and pull down through one NMOS. While CLK is low Q follows D. While CLK is high the stages can
 only pull down, so y holds. Node x floats while CLK is high and din is low, and node y floats
-while CLK is high.
+while CLK is high. Both clocked PMOS are 0.18 um long, because at 0.15 um their leakage lifted y
+by 30 % of VDD 25 ns after the clock stopped high, at ff, 1.95 V and 125 C, and flipped Q after
+39 ns. They are widened over the p-row away from the supply contact between them.
 
 2.3 tspc_hs__dff_1
 ------------------
@@ -131,6 +137,10 @@ clocked device at the supply or ground end of the stack, as in the two latches.
 
 The dynamic nodes are listed in the schematic. Node x1 floats while CLK is high and din is low,
 y1 while CLK is high and x1 is low, x2 while CLK is low and y1 is high, and y2 while CLK is low.
+Both clocked PMOS of the p-latch and the pull-ups of x2 and y2 are 0.18 um long, for the reason
+given in section 2.2. To make room, the input inverter sits 0.03 um closer to the left edge and
+the output side 0.03 um closer to the right edge, each at the kit's 0.135 um from the edge, and
+the cell stays 12 sites wide.
 The planted fault of section 5 cuts the poly contact that joins y1 to the gates of the first
 n-latch stage.
 
@@ -150,8 +160,10 @@ A and B are evaluation inputs, stable or rising while CLK is high (section 6.4).
 rise in the high phase while B is low and m1 is still low from an earlier discharge, and x
 would then share its charge with m1. The m1 precharge device removes that case. The latch stage
 has a foot of its own, because a foot shared with the NAND would join y to the NAND stack while
-CLK is low. Its clocked NMOS sits at the ground end as in the n-latch. The dynamic nodes x, m1,
-m2, y and n2 are listed in the schematic.
+CLK is low. Its clocked NMOS sits at the ground end as in the n-latch. The dynamic nodes x, m1
+and y are listed in the schematic. The stack nodes m2 and n2 keep no value of their own, because
+the foot discharges m2 at every rising CLK and n2 is joined to y while x is precharged. The
+pull-up of y is 0.16 um long, as long as the contacts on both sides of it allow in 10 sites.
 
 At the rising CLK edge the latch foot turns on while x is still precharged high, so y falls
 until the NAND stack has pulled x down, even when A&B = 1 and y should stay high. The latch foot
@@ -166,7 +178,7 @@ Device                          Type        W (um)      L (um)
 x precharge                     PMOS        1.0         0.25
 m1 precharge                    PMOS        0.42        0.25
 A, B and NAND foot              NMOS        0.64        0.15
-latch pull-up                   PMOS        1.0         0.15
+latch pull-up                   PMOS        1.0         0.16
 latch pull-down                 NMOS        0.64        0.15
 latch foot                      NMOS        0.64        0.25
 output inverters                NMOS, PMOS  0.64, 1.0   0.15
