@@ -25,8 +25,12 @@ MAX_TRANSITION ?= reports/clock_race.txt
 KIT_CLOCK_TRANSITION := 1.0
 
 .PHONY: all draw redraw views lef kit kitlib second extract lib take-lib test pin-access block-central block-sta signoff
+<<<<<<< HEAD
 .PHONY: max-transition
 .PHONY: case-race case-share case-glitch case-hold clean
+=======
+.PHONY: case-race case-share case-glitch case-hold retention FORCE clean
+>>>>>>> 7cc0be3 (make retention runs tt, ss and ff at 125 C, two at a time, and writes its report; retention bench entry in the central configuration; pending row gives the ff miss)
 
 all: lib
 
@@ -158,6 +162,22 @@ case-glitch:
 case-hold:
 	signoff extract signoff/central.toml tspc_hs__dff_1
 	$(call run-case,dff_y2_hold,^(q_stored|y2_hold_ns|q_hold_ns) = [-+.0-9eE]+,3)
+
+# Retention with CLK stopped at tt, ss and ff, 125 C, two points at a time
+RETENTION := $(foreach corner,tt ss ff,build/margins/retention/$(corner)_125/results.txt)
+
+retention:
+	signoff extract $(CONFIGS) $(CELLS)
+	$(MAKE) -j2 $(RETENTION)
+	tclsh benches/retention.tcl -report reports/retention.txt $(RETENTION)
+
+build/margins/retention/%_125/results.txt: FORCE
+	mkdir -p $(@D)
+	tclsh benches/retention.tcl -corner $* -temp 125 -dir $(@D) $(CELLS) >$(@D)/bench.log 2>&1 || \
+	    { tail -20 $(@D)/bench.log; exit 1; }
+	cat $(@D)/bench.log
+
+FORCE:
 
 # Central block
 BLOCK          := build/block/central
