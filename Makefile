@@ -25,12 +25,8 @@ MAX_TRANSITION ?= reports/clock_race.txt
 KIT_CLOCK_TRANSITION := 1.0
 
 .PHONY: all draw redraw views lef kit kitlib second extract lib take-lib test pin-access block-central block-sta signoff
-<<<<<<< HEAD
-.PHONY: max-transition
+.PHONY: max-transition retention FORCE
 .PHONY: case-race case-share case-glitch case-hold clean
-=======
-.PHONY: case-race case-share case-glitch case-hold retention FORCE clean
->>>>>>> 7cc0be3 (make retention runs tt, ss and ff at 125 C, two at a time, and writes its report; retention bench entry in the central configuration; pending row gives the ff miss)
 
 all: lib
 
