@@ -25,7 +25,7 @@ MAX_TRANSITION ?= reports/clock_race.txt
 KIT_CLOCK_TRANSITION := 1.0
 
 .PHONY: all draw redraw views lef kit kitlib second extract lib take-lib test pin-access block-central block-sta signoff
-.PHONY: max-transition retention FORCE
+.PHONY: max-transition race race-check retention FORCE
 .PHONY: case-race case-share case-glitch case-hold clean
 
 all: lib
@@ -122,6 +122,26 @@ signoff:
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
+
+# Clock race at every corner at -40 C and 125 C, JOBS points at once, and
+# its report
+RACE_POINTS  := $(foreach corner,tt ss ff,$(foreach temp,-40 125,$(corner)_$(temp)))
+RACE_RESULTS := $(foreach point,$(RACE_POINTS),build/margins/clock_race/$(point)/results.txt)
+
+race: extract
+	$(MAKE) -j$(JOBS) $(RACE_RESULTS)
+	tclsh benches/clock_race.tcl -report reports/clock_race.txt $(RACE_RESULTS)
+
+build/margins/clock_race/%/results.txt: benches/clock_race.tcl benches/common.tcl $(wildcard build/extracted/tspc_hs__*.spice)
+	mkdir -p $(@D)
+	tclsh benches/clock_race.tcl -corner $(firstword $(subst _, ,$*)) -temp $(lastword $(subst _, ,$*)) \
+	    -dir $(@D) >$(@D)/bench.log 2>&1 || { tail -20 $(@D)/bench.log; exit 1; }
+	cat $(@D)/bench.log
+
+# Margins of signoff's own clock race runs against the committed report
+race-check:
+	tclsh benches/clock_race.tcl -compare reports/clock_race.txt \
+	    $(wildcard build/signoff/central/spec/clock_race/*/results.txt)
 
 # Case decks: run one deck from tests/cases and require its count of figure lines
 # run-case DECK, PATTERN, LINES
