@@ -99,6 +99,7 @@ test: lib kitlib
 	$(MAKE) block-central
 	$(MAKE) block-sta
 	$(MAKE) signoff
+	$(MAKE) race-check
 
 # CLK max_transition of the committed Liberty against the clock race margins
 max-transition:
