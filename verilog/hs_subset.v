@@ -6,6 +6,7 @@
 // Liberty, the first giving the functions and all giving the value ranges:
 //   hs_subset__tt_025C_1v80  hs_subset__tt_025C_1v80.lib
 //   hs_subset__ss_100C_1v60  hs_subset__ss_100C_1v60.lib
+//   hs_subset__ff_n40C_1v95  hs_subset__ff_n40C_1v95.lib
 //
 // Delays and timing-check limits are in ns. Each is the value of the first
 // library's table at its middle grid point, index (n - 1) / 2 from zero on

@@ -6,6 +6,7 @@
 // Liberty, the first giving the functions and all giving the value ranges:
 //   tspc_hs__tt_025C_1v80  tspc_hs__tt_025C_1v80.lib
 //   tspc_hs__ss_100C_1v60  tspc_hs__ss_100C_1v60.lib
+//   tspc_hs__ff_n40C_1v95  tspc_hs__ff_n40C_1v95.lib
 //
 // Delays and timing-check limits are in ns. Each is the value of the first
 // library's table at its middle grid point, index (n - 1) / 2 from zero on
@@ -62,8 +63,8 @@ module tspc_hs__dff_1 (
     assign Q = IQ;
 
     specify
-        (CLK => Q) = (0.155, 0.169);
-        $setuphold(posedge CLK, D, 0.251125, -0.122, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60
+        (CLK => Q) = (0.156, 0.186);
+        $setuphold(posedge CLK, D, 0.287, -0.131, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60
     endspecify
 endmodule
 `endcelldefine
@@ -122,13 +123,13 @@ module tspc_hs__nand2_nlatch_1 (
     assign Q = IQ;
 
     specify
-        (CLK => Q) = (0.277, 0.171);  // rise: raised to the minimum of tspc_hs__ss_100C_1v60
-        (A => Q)   = (0.219, 0.219);  // fall: rise value, no cell_fall table
-        (B => Q)   = (0.250, 0.250);  // rise: raised to the minimum of tspc_hs__ss_100C_1v60; fall: rise value, no cell_fall table
-        $setuphold(posedge CLK, negedge A, -0.117, 0.169, notifier);
-        $setuphold(negedge CLK, posedge A, 0.104469, -0.0884063, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60; hold: lowered to the maximum of tspc_hs__ss_100C_1v60
-        $setuphold(posedge CLK, negedge B, -0.103, 0.155, notifier);
-        $setuphold(negedge CLK, posedge B, 0.138, -0.124, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60; hold: lowered to the maximum of tspc_hs__ss_100C_1v60
+        (CLK => Q) = (0.285, 0.192);  // rise: raised to the minimum of tspc_hs__ss_100C_1v60
+        (A => Q)   = (0.225, 0.225);  // fall: rise value, no cell_fall table
+        (B => Q)   = (0.258, 0.258);  // rise: raised to the minimum of tspc_hs__ss_100C_1v60; fall: rise value, no cell_fall table
+        $setuphold(posedge CLK, negedge A, -0.118, 0.170, notifier);  // setup: ranges of the libraries do not overlap
+        $setuphold(negedge CLK, posedge A, 0.109, -0.092, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60; hold: ranges of the libraries do not overlap
+        $setuphold(posedge CLK, negedge B, -0.0697813, 0.156, notifier);  // setup: raised to the minimum of tspc_hs__ff_n40C_1v95
+        $setuphold(negedge CLK, posedge B, 0.142313, -0.122, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60; hold: ranges of the libraries do not overlap
     endspecify
 endmodule
 `endcelldefine
@@ -177,9 +178,9 @@ module tspc_hs__nlatch_1 (
     assign Q = IQ;
 
     specify
-        (CLK => Q) = (0.156, 0.163);
-        (D => Q)   = (0.204, 0.213);
-        $setuphold(negedge CLK, D, 0.170, -0.123, notifier);
+        (CLK => Q) = (0.157, 0.177);
+        (D => Q)   = (0.218, 0.228);
+        $setuphold(negedge CLK, D, 0.182, -0.131, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -228,9 +229,9 @@ module tspc_hs__platch_1 (
     assign Q = IQ;
 
     specify
-        (CLK => Q) = (0.213, 0.190);
-        (D => Q)   = (0.223, 0.234);
-        $setuphold(posedge CLK, D, 0.201, -0.116, notifier);
+        (CLK => Q) = (0.232, 0.181);
+        (D => Q)   = (0.231156, 0.240);  // rise: raised to the minimum of tspc_hs__ss_100C_1v60
+        $setuphold(posedge CLK, D, 0.209, -0.124, notifier);
     endspecify
 endmodule
 `endcelldefine
