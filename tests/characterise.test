@@ -518,23 +518,23 @@ namespace eval characterise_test {
     } -result {0.007 0.028 0.098 0.28 0.84}
 
     # Committed Liberty
-    test committed-1.1 {both corners are read and carry every central cell} -body {
+    test committed-1.1 {every corner is read and carries every central cell} -body {
         set found {}
-        foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        foreach corner {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95} {
             set library [liberty::read [file join $root lib tspc_hs__$corner.lib]]
             lappend found [lsort [lmap cell [liberty::cells $library] {lindex [dict get $cell name] 0}]]
         }
         set found
-    } -result {{tspc_hs__dff_1 tspc_hs__nand2_nlatch_1 tspc_hs__nlatch_1 tspc_hs__platch_1} {tspc_hs__dff_1 tspc_hs__nand2_nlatch_1 tspc_hs__nlatch_1 tspc_hs__platch_1}}
+    } -result [lrepeat 3 {tspc_hs__dff_1 tspc_hs__nand2_nlatch_1 tspc_hs__nlatch_1 tspc_hs__platch_1}]
 
-    test committed-1.3 {both subset corners carry the eleven subset cells} -body {
+    test committed-1.3 {every subset corner carries the eleven subset cells} -body {
         set found {}
-        foreach corner {tt_025C_1v80 ss_100C_1v60} {
+        foreach corner {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95} {
             set library [liberty::read [file join $root lib hs_subset__$corner.lib]]
             lappend found [llength [liberty::cells $library sky130_fd_sc_hs__*]]
         }
         set found
-    } -result {11 11}
+    } -result {11 11 11}
 
     test committed-1.2 {the NAND2 latch has a setup of falling A against the rising CLK} -body {
         set library [liberty::read [file join $root lib tspc_hs__tt_025C_1v80.lib]]
