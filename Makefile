@@ -26,7 +26,7 @@ KIT_CLOCK_TRANSITION := 1.0
 
 .PHONY: all draw redraw views lef kit kitlib second extract lib take-lib test pin-access block-central block-sta signoff
 .PHONY: max-transition race race-check retention FORCE
-.PHONY: case-race case-share case-glitch case-hold clean
+.PHONY: case-race case-share case-glitch case-hold case-leak clean
 
 all: lib
 
@@ -174,6 +174,11 @@ case-share:
 case-glitch:
 	signoff extract signoff/central.toml tspc_hs__nand2_nlatch_1
 	$(call run-case,nand2_rising_glitch,^slew [0-9.]+n q_min [-+.0-9eE]+ y_min [-+.0-9eE]+,6)
+
+# On and off current of the pull-ups next to nodes that float low, against length
+case-leak:
+	mkdir -p build
+	$(call run-case,pfet_leakage,^length [0-9.]+ on [-+.0-9eE]+ off [-+.0-9eE]+,3)
 
 # Stored 1 of tspc_hs__dff_1 with CLK stopped low, at ff, 1.95 V and 125 C
 case-hold:

@@ -313,6 +313,9 @@ reports/pin_access.txt             scripts/pin_access_check.tcl (section 2.6)   
 block/central/                     RTL, constraints and flow settings (section 5.1)    yes
 build/block/central/6_final.*      ``make block-central``, the routed block            no
 reports/block_sta.txt              scripts/block_sta.tcl (section 5.2)                 yes
+benches/*.tcl                      the margin benches and their checks (section 6)     yes
+reports/clock_race.txt             benches/clock_race.tcl, ``make race`` (section 6.1) yes
+reports/retention.txt              benches/retention.tcl, ``make retention`` (6.4)     yes
 =================================  ==================================================  =========
 
 The make targets are listed below.
@@ -335,13 +338,18 @@ pin-access     the pin-access check of section 2.6
 block-central  the central block through the flow on the sky130hs platform (section 5.1)
 block-sta      parasitics and STA of the routed central block at tt, ss and ff (section 5.2)
 max-transition the CLK max_transition of lib/tspc_hs__*.lib against the clock race report
-               (section 4.4)
+               (section 6.3)
+race           the clock race bench at every corner at -40 and 125 C, and its report (section 6.1)
+race-check     the clock race runs of the last ``signoff run`` against the committed report
+retention      the retention bench at every corner at 125 C, and its report (section 6.4)
 test           lib and kitlib, the tcltest suite, max-transition, pin-access, block-central,
-               block-sta, then ``signoff run`` on each configuration
-case-race      the second-review case deck of the clock race (design review S1)
+               block-sta, then ``signoff run`` on each configuration and race-check
+case-race      the second-review case deck of the clock race (design review S1), on the netlists
+               of a ``signoff run``
 case-share     the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.4)
 case-glitch    the rising-edge dip of Q in tspc_hs__nand2_nlatch_1 (section 2.4)
 case-hold      the case deck of a stored 1 of tspc_hs__dff_1 with CLK stopped low (design review D1)
+case-leak      on and off current of a pfet_01v8 at three lengths (section 6.6)
 =============  ===================================================================================
 
 
@@ -422,12 +430,19 @@ every subset input lies within 8 % of them (section 4.6).
 
 Leakage is the mean power from VPWR over the second half of a 100 ms idle run in each input
 state. A dynamic node settles to its leakage balance only after tens of ms, so a run of a few ns
-reads the tail of the last edge instead. Where an output has flipped by the end of that run, the
-DC point belongs to another state, and the mean over 20 to 50 ns after the last edge, the end of
-the longest phase at a 10 MHz clock, is taken instead. With CLK held high and A = B = 0, node x
+reads the tail of the last edge instead. A state in which a latch holds can store either value,
+so it is run with each, and its leakage is the mean over the runs whose outputs keep their level
+to the end of the idle run. A run in which an output flips ends at the DC point of another state.
+Where every run flips, the mean over 20 to 50 ns after the last edge of the first run, the end of
+the longest phase at a 10 MHz clock, is taken instead. The arcs check of ``signoff run`` takes
+the DC operating point of each state that keeps its value, and it found the leakage of
+tspc_hs__nlatch_1 and tspc_hs__dff_1 with D high and CLK low at ss 1.8 times lower than its own
+while this characteriser ran only the stored 1, which the new layouts lose at DC. With CLK held high and A = B = 0, node x
 of tspc_hs__nand2_nlatch_1 leaks to mid-rail while Q stays low, and the latch stage then draws
-27 uW at tt. The cell's leakage figure of 3.4 uW at tt is dominated by that state, so a block
-must not stop CLK high for long with this cell.
+21 uW at tt (22 uW with B high). The cell's leakage figure of 6.7 uW at tt is dominated by those
+states. The retention bench (section 6.4) shows that x holds for longer than 5 us at 125 C at
+every corner, so this drift takes far longer than any clock phase that the retention row
+allows.
 
 4.2 Setup and hold
 ------------------
@@ -481,60 +496,49 @@ of A or B while CLK is high makes Q unknown until the latch opens again.
 4.4 Figures and run time
 ------------------------
 
-The figures below are read from the committed Liberty of this release at one point: 0.04 ns of
-input slew and 7 fF of load for delays, and 0.15 ns of data slew and 0.1 ns of clock slew for
-setup and hold, each the larger of the rise and fall constraints. Delays and constraints are in
-ps, capacitance in fF and leakage (the cell's mean over its states) in nW.
+The figures below are read from the committed Liberty of this release by ``tclsh
+scripts/figures.tcl -table`` at one point: 0.04 ns of input slew and 7 fF of load for delays, and 0.15 ns of data slew and
+0.1 ns of clock slew for setup and hold, each the largest over the cell's setup or hold tables
+and their rise and fall constraints. Delays and constraints are in ps, capacitance in fF and
+leakage (the cell's mean over its states) in nW.
 
 =======================  ======  ==========  ==========  =====  ======  ======  ======  =======
 Cell                     Corner  CLK-Q rise  CLK-Q fall  Setup  Hold    C(D)    C(CLK)  Leakage
 =======================  ======  ==========  ==========  =====  ======  ======  ======  =======
-tspc_hs__nlatch_1        tt      110         136         170    -123    2.64    1.94    0.91
-tspc_hs__platch_1        tt      180         130         201    -116    2.64    2.61    0.95
-tspc_hs__dff_1           tt      110         142         249    -122    2.32    4.69    0.81
-tspc_hs__nand2_nlatch_1  tt      220         139         129    169     0.87    5.46    3420
-tspc_hs__nlatch_1        ss      157         204         240    -163    2.60    1.88    4.80
-tspc_hs__platch_1        ss      250         184         259    -161    2.60    2.60    4.39
-tspc_hs__dff_1           ss      158         212         336    -170    2.28    4.61    4.50
-tspc_hs__nand2_nlatch_1  ss      335         206         189    233     0.86    5.34    116
-tspc_hs__nlatch_1        ff      86          99          130    -96     2.67    1.99    0.23
-tspc_hs__platch_1        ff      146         101         167    -84     2.67    2.62    106
-tspc_hs__dff_1           ff      87          101         194    -87     2.36    4.75    10100
-tspc_hs__nand2_nlatch_1  ff      164         104         92     130     0.88    5.55    23500
+tspc_hs__nlatch_1        tt      110         149         182    -131    2.64    1.94    1238
+tspc_hs__platch_1        tt      190         140         209    -124    2.64    2.88    42
+tspc_hs__dff_1           tt      111         158         265    -131    2.31    4.89    3765
+tspc_hs__nand2_nlatch_1  tt      225         140         134    170     0.87    5.45    6683
+tspc_hs__nlatch_1        ss      158         226         259    -173    2.60    1.88    3.97
+tspc_hs__platch_1        ss      266         199         269    -169    2.60    2.85    4.4
+tspc_hs__dff_1           ss      158         235         358    -181    2.27    4.82    4.22
+tspc_hs__nand2_nlatch_1  ss      342         207         193    234     0.86    5.34    60.4
+tspc_hs__nlatch_1        ff      87          103         135    -103    2.68    1.99    10.5
+tspc_hs__platch_1        ff      150         105         171    -91     2.67    2.89    151
+tspc_hs__dff_1           ff      87          111         207    -96     2.35    4.95    15.7
+tspc_hs__nand2_nlatch_1  ff      164         104         97     131     0.88    5.54    10595
 =======================  ======  ==========  ==========  =====  ======  ======  ======  =======
 
 For tspc_hs__platch_1 the clock-to-Q arc is from the falling CLK, and the columns give the rise
-and fall of Q. For tspc_hs__nand2_nlatch_1, C(D) is the capacitance of A, the
-setup is that of B against the closing edge, and the hold is that of a falling A after the
-rising edge. The comparison with the kit's cells at equal loads is the kit comparison of
-section 6.
+and fall of Q. For tspc_hs__nand2_nlatch_1, C(D) is the capacitance of A. The comparison with the
+kit's cells at equal loads is the kit comparison, which is not built yet.
 
-At ff and -40 C the mean leakage of tspc_hs__platch_1, tspc_hs__dff_1 and
-tspc_hs__nand2_nlatch_1 is set by held states that draw 0.17 to 89 uW at the end of the 100 ms
-idle run (one state of platch_1, two of dff_1 and three of nand2_nlatch_1), while their other
-states draw under 1 nW. tspc_hs__dff_1 with D high and CLK low draws 40 uW. Their inner nodes
-were not probed. Stopped clocks are the subject of the retention bench (section 6.2).
+The leakage of a state is the DC balance that its dynamic nodes reach with CLK stopped (section
+4.1). With the pull-ups next to nodes that float low now longer (section 6.6), the off PMOS no
+longer outweigh the off NMOS by orders of magnitude, so in some states a floating node settles
+near mid-rail after the 100 ms idle run and the stage that it drives then draws current. At tt
+these states are D high with CLK low in tspc_hs__nlatch_1 (5.0 uW) and tspc_hs__dff_1 (15 uW),
+D low with CLK high in tspc_hs__platch_1 (0.17 uW), and every held state of
+tspc_hs__nand2_nlatch_1 (2.6 uW with CLK low, 21 and 22 uW with CLK high and A low), while the
+other states draw about 1 nW or less. The previous release, with every such pull-up at 0.15 um,
+gave 0.8 to 0.95 nW at tt for the latches and the flip-flop. A stopped clock loses these cells'
+state anyway (section 6.4), so a block must keep CLK running at 10 MHz or more. The leakage with
+CLK running is not characterised.
 
 ``make lib`` characterises the four cells at the three corners in 21 jobs, and the hs subset in
-33 jobs. In one run of ``make lib JOBS=3`` on a clone of this release, on the build machine's 8
-cores shared with other work, the central cells took 181 s, the subset 32 s and the whole target
-222 s, with the kit extraction and ``signoff extract`` of the fifteen netlists. The run on two
-cores for the CI budget, ``taskset -c 6,7 make lib JOBS=2``, was made with tt and ss only (232 s
-for the central cells, 40 s for the subset and 291 s in all) and has not been repeated with ff.
-The same central characterisation took 288 s before the legacy models were left out.
-
-The CLK max_transition of each clocked cell is its own least clock-race margin over every corner
-and temperature of reports/clock_race.txt, the report of the clock race bench (section 6.1),
-rounded down to the ps. Every Liberty file carries that value, never the margin of its own
-corner. ``make lib`` passes the report to scripts/characterise.tcl (option -max-transition),
-which stops when the report is missing or lacks a clocked cell. scripts/max_transition.tcl
-(``make max-transition``, run by ``make test`` before sign-off) reads every lib/tspc_hs__*.lib
-and fails unless the clock pin of each clocked cell carries exactly that value. The report reader
-fails on a garbled margin line, on a report with no margin line, on a repeated point and on a
-cell whose corners and temperatures differ from another cell's. Until the bench writes its
-report, both targets fail. The hs subset has no clock pin and keeps the input max_transition of
-1.5 ns. The kit flops of the second simulation have no clock race and take the 1.0 ns of the
-kit's own Liberty (option -clock-transition).
+33 jobs. In one run of ``make lib JOBS=8`` on this release, on the build machine's 8 cores, the
+central cells took 43 s, the subset 9 s and the whole target 60 s, with the kit extraction and
+``signoff extract`` of the fifteen netlists. The run on two cores is given in section 5.3.
 
 4.5 Second simulation
 ---------------------
@@ -700,46 +704,258 @@ lib/hs_subset__tt_025C_1v80.lib at 0.0325 ns of input slew and 50.5 fF reads 0.1
 OpenSTA reports 0.102 ns at the pin.
 
 
-6. Planned Benches and Views
+6. Margins
+==========
+
+Two benches judge the dynamic nodes of the central cells. The clock race bench finds the largest
+CLK slew at which the cells still hold, and the retention bench finds the lowest clock frequency
+at which every dynamic node still holds its value. Both are commands of the sign-off
+configuration (``[[bench]]`` entries clock_race and retention), so ``signoff run`` runs them on
+the extracted netlists at every corner and temperature of their rows. ``make race`` and ``make
+retention`` run the same code outside sign-off on build/extracted and write reports/clock_race.txt
+and reports/retention.txt. Each run is one ngspice session that loads the models once and runs
+every transient with alter and tran.
+
+6.1 Clock race
+--------------
+
+A p-latch that drives an n-latch directly is transparent while CLK is low and the n-latch while
+CLK is high, so on a slow falling edge both conduct for a while and new data can pass the pair.
+The bench searches the largest 20 to 80 % slew of a straight CLK ramp, with equal rise and fall,
+at which the receiving stage keeps its value, for the configurations listed below. Each has 4 fF
+on its output and nothing added between the two latches of a pair, which gives the fastest race.
+
+=============  ======================================  ===========  ======================================
+Configuration  Circuit                                 Racing edge  Stimuli
+=============  ======================================  ===========  ======================================
+pair_pn        tspc_hs__platch_1 driving               falling      D changes while CLK is high, once to
+               tspc_hs__nlatch_1                                    each level
+pair_np        tspc_hs__nlatch_1 driving               rising       D changes while CLK is low, once to
+               tspc_hs__platch_1                                    each level
+dff            tspc_hs__dff_1                          falling      D changes while CLK is high, once to
+                                                                    each level
+nand2          tspc_hs__nand2_nlatch_1 with B = 1      falling,     A = B = 1 held through both edges,
+                                                       rising       and A falling at the falling CLK's
+                                                                    50 % point
+=============  ======================================  ===========  ======================================
+
+A stimulus holds when its output never crosses VDD/2 away from the stored value, from the start
+of the racing edge until 50 ns after its 50 % point. The 50 ns are half a period at 10 MHz, the
+lowest clock frequency that the retention row allows. A race that leaves a floating node just
+short of the threshold of the next stage is lost later in the phase, when leakage completes the
+move, so Q is judged at the end of the longest phase and not right after the edge (design
+review, S1). The nand2 stimuli also take the rising-edge dip of Q with A = B = 1 (design review,
+D2), which falls through on slow edges.
+
+The search is a bisection between 0.02 and 3 ns of slew, after checking both ends, with at most
+12 steps, which closes to 1 ps. A configuration that holds at 3 ns has the state bound and the
+bench prints that its margin is larger. One that races even at 0.02 ns has the state floor and
+a margin of 0. The bench prints max_clock_slew_ns, the least over the configurations, which the
+locked row clock_race judges at every corner at -40 C and 125 C (at least 0.25 ns, stretch
+0.5 ns). The run of ``make race`` on this release gave the margins below, in ns.
+
+======  ========  ============  ============  ============  ============
+Corner  Temp (C)  pair_pn       pair_np       dff           nand2
+======  ========  ============  ============  ============  ============
+tt      -40       3.000 bound   3.000 bound   3.000 bound   3.000 bound
+tt      125       1.805         1.571         1.474         0.999
+ss      -40       3.000 bound   3.000 bound   3.000 bound   2.257
+ss      125       3.000 bound   3.000 bound   3.000 bound   1.472
+ff      -40       3.000 bound   2.832         3.000 bound   2.914
+ff      125       0.799         0.650         0.641         0.795
+======  ========  ============  ============  ============  ============
+
+Every configuration races first at ff and 125 C, and the least margin there is 0.641 ns, set by
+tspc_hs__dff_1. Both the row and its stretch hold. On the layouts of the previous release,
+before the changes of section 6.6, the same bench at ff and 125 C gave 0.368 ns for the
+flip-flop, 0.500 ns for pair_pn and 0.869 ns for nand2, and pair_np lost Q within the 50 ns
+phase at every slew, through the leakage of the p-latch alone. The six points took 3 to 37 s
+each, and the whole ``make race`` 44 s with six jobs on 8 cores.
+
+``signoff run`` runs the bench again at the same six points and writes each run's margin lines
+beside its log. ``make race-check``, the last step of ``make test``, fails unless every one of
+them lies within 0.002 ns of reports/clock_race.txt, so a layout change that moves a margin
+stops CI until the report, and with it the Liberty, is rebuilt.
+
+6.2 Second simulation of the race
+---------------------------------
+
+The window formula of the plan, in which both latches conduct while CLK lies between Vtn and
+VDD - |Vtp|, came out 4 to 11 times low on schematic stand-ins, so it cannot test the bench. The
+race figure is checked instead by a second simulation of tspc_hs__dff_1 (benches/race_second.tcl)
+at ff and 125 C, the configuration and point with the least margin. DC sweeps of the extracted
+flip-flop, with CLK held at 27 levels across the swing and each of the chained nodes x1, y1, x2
+and y2 driven by its own source, give the current that each stage drives into its node against
+CLK, its input and its own level. AC runs give the node capacitances. The nodes are then
+integrated over the CLK ramp and the 50 ns held phase, each with its own capacitance through the
+edge and with the full capacitance matrix in the held phase, where y2 rising pulls x2 along.
+The slew at which Q crosses VDD/2 is searched as the bench searches it.
+
+The test of tests/race_second.test runs both at that point on every ``make test`` and fails
+unless they agree within 1.3 times either way. A doubled or halved figure, a slew taken as the
+full ramp (1.67 times) and the margin of the other data polarity (1.8 to 2.1 times on the
+previous layouts) all fall outside, and the test shows each of them failing. In the run of this
+release the figures were as listed below, in ns.
+
+=================  =====  =================  ======
+Stored value       Bench  Second simulation  Ratio
+=================  =====  =================  ======
+1 (sets margin)    0.638  0.635              1.00
+0                  1.175  0.949              0.81
+=================  =====  =================  ======
+
+The bench's figure for the flip-flop alone (0.638 ns) differs from that of the full run
+(0.641 ns) by the numerical noise of sharing a transient with the other configurations, about
+0.5 %. The form of the model, a constant capacitance through the edge and the full matrix while
+held, was chosen by comparing variants with the stored-1 figure of the previous layouts, so the
+stored-0 row is the more independent check.
+
+6.3 CLK max_transition
+----------------------
+
+The CLK max_transition of each cell, in every Liberty file, is its least clock-race margin over
+every corner and temperature of reports/clock_race.txt, rounded down to the ps, and never the
+margin of the file's own corner (design review, S5). Both latches take the lesser of the two pair
+orders, because either may be built in a block. The values of this release are listed below.
+Each is set at ff and 125 C.
+
+=======================  ===================  ==============
+Cell                     max_transition (ns)  Set by
+=======================  ===================  ==============
+tspc_hs__nlatch_1        0.650                pair_np
+tspc_hs__platch_1        0.650                pair_np
+tspc_hs__dff_1           0.641                dff
+tspc_hs__nand2_nlatch_1  0.795                nand2
+=======================  ===================  ==============
+
+``make lib`` passes the report to scripts/characterise.tcl (option -max-transition), which stops
+when the report is missing or lacks a clocked cell. scripts/max_transition.tcl (``make
+max-transition``, run by ``make test`` before sign-off) reads every lib/tspc_hs__*.lib and fails
+unless the clock pin of each clocked cell carries exactly that value. The report reader fails on
+a garbled margin line, on a report with no margin line, on a repeated point and on a cell whose
+corners and temperatures differ from another cell's. The hs subset has no clock pin and keeps the
+input max_transition of 1.5 ns. The kit flops of the second simulation (section 4.5) have no
+clock race and take the 1.0 ns of the kit's own Liberty (option -clock-transition).
+
+6.4 Retention
+-------------
+
+With CLK stopped in either phase, each dynamic node that the schematics list leaks toward a
+rail. The retention bench reads the list from the comment block of each schematic, which names
+every node with the phase and the levels of other nodes under which it floats (for example, x of
+tspc_hs__nlatch_1 floats while CLK is low and din is high). It fails on a schematic without the
+block or with a line that it cannot read.
+
+For each cell, each held phase in which some node can float and each stored value, the state is
+set with quick edges, and then the clock edge that starts the held phase is made with the slew of
+the cell's CLK max_transition, so that the node starts where a race at that slew leaves it. The
+data (D, or A and B) is toggled 1 ns after that edge ends, and the case with the data held is run
+too, because neither is always the worse. Under the rule of the evaluation inputs, A and B of
+tspc_hs__nand2_nlatch_1 only rise while CLK is high, and a toggle that evaluates A&B = 1 is not
+run. CLK then stays stopped for 5 us.
+
+A listed node is judged in a run when its condition holds 1 ns after the toggle. It fails when it
+comes 30 % of VDD away from the rail that it held at that time, and Q fails when it crosses VDD/2
+away from its level before the toggle. The time t runs from the 50 % point of the held phase's
+clock edge to the first failure, and a node that lasts the whole run reports 5 us as a lower
+bound. The minimum clock frequency is 1 / (2 t), the worst over nodes, phases, cases and cells,
+printed as min_clock_mhz, which the locked row retention judges at every corner at 125 C (at most
+10 MHz, stretch 1 MHz). The run of ``make retention`` on this release gave the worst node of each
+cell listed below.
+
+=======================  ======  =====================  ====  =========  ==========
+Cell                     Corner  Phase and case         Node  Time (ns)  Clock (MHz)
+=======================  ======  =====================  ====  =========  ==========
+tspc_hs__nlatch_1        tt      CLK low, Q = 1 held    y     2140       0.234
+tspc_hs__platch_1        tt      CLK high, D rises      y     1210       0.413
+tspc_hs__dff_1           tt      CLK high, D rises      y1    1103       0.453
+tspc_hs__nand2_nlatch_1  tt      CLK low, Q = 0 held    y     394        1.270
+tspc_hs__nlatch_1        ss      none moved             x     > 5000     < 0.1
+tspc_hs__platch_1        ss      none moved             y     > 5000     < 0.1
+tspc_hs__dff_1           ss      CLK high, D rises      y1    3664       0.136
+tspc_hs__nand2_nlatch_1  ss      CLK low, Q = 0 held    y     1673       0.299
+tspc_hs__nlatch_1        ff      CLK low, Q = 1 held    y     374        1.336
+tspc_hs__platch_1        ff      CLK high, D rises      y     241        2.072
+tspc_hs__dff_1           ff      CLK high, D rises      y1    291        1.720
+tspc_hs__nand2_nlatch_1  ff      CLK low, Q = 0 held    y     90.2       5.546
+=======================  ======  =====================  ====  =========  ==========
+
+The row holds at every corner, with 5.5 MHz at ff as the worst, set by y of
+tspc_hs__nand2_nlatch_1, whose pull-up could only be lengthened to 0.16 um (section 6.6). The
+stretch of 1 MHz is met at ss only. Each point took 36 to 41 s. On the layouts of the previous
+release the bench gave 18.8 MHz at ff (y of tspc_hs__platch_1 moving by 30 % of VDD in 26.6 ns,
+with Q wrong at 39.3 ns), 4.4 MHz at tt and 1.1 MHz at ss, so the row failed at ff. Nodes x and
+m1 of tspc_hs__nand2_nlatch_1 held for the whole 5 us at every corner, including x with CLK
+stopped high and A = B = 0, the state of section 4.1 in which x drifts to mid-rail at DC.
+
+6.5 Hand calculation of retention
+---------------------------------
+
+benches/retention_hand.tcl calculates one retention time by hand, t = C_node x 0.3 VDD / I_off,
+for y of tspc_hs__nlatch_1 storing Q = 1 with CLK stopped low, at ff, 1.95 V and 125 C. I_off is
+the current of an operating-point run of the off PMOS from y to VPWR, with its W, L, AD, PD, AS
+and PS from the extracted netlist, gate and source at VDD and drain at 0.15 VDD, the middle of
+the 30 % move (the current falls almost exponentially over the move, so the middle value is close
+to the mean that sets the time). C_node sums the wiring capacitors of the extracted netlist on y
+and on n2, which the NMOS gated by x joins to it, and the junction, overlap and gate capacitances
+of the devices on those nodes from ngspice's operating point. The test hand-2.1 of
+tests/retention.test runs it and the bench's run of that node on every ``make test`` and fails
+unless they agree within 1.4 times either way, which a doubled or halved figure cannot. In the
+run of this release the hand figure was 339.8 ns (C_node 5.01 fF, I_off 8.62 nA) against
+373.6 ns from the bench, 0.91 times.
+
+6.6 Retention sizing
+--------------------
+
+At 0.15 um the pfet_01v8 leaks much more than the nfet_01v8 of the same width, so the nodes that
+fail first are those that float low with only an off PMOS above them. Each such PMOS was made
+longer. The case deck ``make case-leak`` (tests/cases/pfet_leakage.sp) runs a 1 um pfet_01v8 at
+tt and 25 C with the drain at 0 V. It drew 282 pA off and 183 uA on at L = 0.15 um, 57.6 pA and
+171 uA at 0.16 um, and 4.86 pA and 146 uA at 0.18 um, so 0.18 um cuts the leakage about 58 times
+for a fifth of the drive. The devices changed in each cell are listed below.
+
+=======================  ========================================  ======  ==========================
+Cell                     PMOS made longer                          L (um)  Room made in the layout
+=======================  ========================================  ======  ==========================
+tspc_hs__nlatch_1        pull-ups of x and y                       0.18    supply contacts 0.03 um out
+tspc_hs__platch_1        both clocked pull-ups                     0.18    widened into their stacks
+tspc_hs__dff_1           both clocked pull-ups of the p-latch,     0.18    input inverter and output
+                         pull-ups of x2 and y2                             side 0.03 um toward the edges
+tspc_hs__nand2_nlatch_1  pull-up of y                              0.16    none, 0.05 um to each contact
+=======================  ========================================  ======  ==========================
+
+No cell changed width, and the drawn checks, the area goals and the pin-access check still pass.
+The cost at tt, read by scripts/figures.tcl from the Liberty of the previous release and of this
+one at the point of section 4.4, is listed below. Delays are in ps and capacitance in fF.
+
+=======================  ====================  =====================  ====================  ======================
+Cell                     CLK-Q rise            CLK-Q fall             Setup                 C(CLK)
+=======================  ====================  =====================  ====================  ======================
+tspc_hs__nlatch_1        110 to 110 (+0.5 %)   136 to 149 (+9.7 %)    170 to 182 (+7.4 %)   1.94 to 1.94 (+0.1 %)
+tspc_hs__platch_1        180 to 190 (+5.9 %)   130 to 140 (+7.5 %)    201 to 208 (+3.7 %)   2.61 to 2.88 (+10.4 %)
+tspc_hs__dff_1           110 to 111 (+0.5 %)   142 to 158 (+11.4 %)   249 to 265 (+6.6 %)   4.69 to 4.89 (+4.4 %)
+tspc_hs__nand2_nlatch_1  220 to 225 (+2.1 %)   139 to 140 (+0.1 %)    129 to 134 (+3.6 %)   5.46 to 5.45 (-0.1 %)
+=======================  ====================  =====================  ====================  ======================
+
+The areas did not change. The clock-to-Q fall of the n-latch stages and of the flip-flop pays
+most, because y (or y2) now rises through the longer pull-up. The mean leakage rose, because the
+DC balance of some held states moved to mid-rail (section 4.4).
+
+
+7. Planned Benches and Views
 ============================
 
 The benches, views and checks below are not built yet. Their rules are stated here so that each
 is built to them, and each has its row in signoff/pending.
 
-6.1 Clock race and max_transition
----------------------------------
-
-A p-latch drives an n-latch directly, both clocked by one CLK with equal rise and fall times.
-The bench searches the largest 20 to 80 % clock slew at which the n-latch output keeps its
-value. Q is judged at the end of a held phase as long as the reported minimum clock frequency
-allows, not right after the edge, because a node left near the threshold by the race can be
-flipped by leakage later in the phase. The figure is reported at ss, tt and ff (1.95 V, at
-125 C and -40 C) and the least over the cells names the row.
-
-The CLK max_transition of each cell, in every Liberty file, is that cell's least clock-race
-margin over all corners and temperatures, ff included, and never the margin of the file's own
-corner. The bench writes one line ``margin CELL CORNER TEMP SLEW_NS STATE`` for each cell and
-point into reports/clock_race.txt, with the state raced, bound (no race up to the search's upper
-bound) or floor (a race even at its lower bound, with a slew of 0). The characteriser and the
-check of section 4.4 read these lines and are built; they wait for the bench's report.
-
-6.2 Retention
--------------
-
-With CLK stopped in each phase, every dynamic node of the schematics leaks toward a rail. The
-bench reports the time until the node has moved by 30 % of VDD or the output is wrong. The
-clock edge that starts the held phase has the slew of max_transition, and D toggles during the
-held phase. The minimum clock frequency is 1 / (2 t_retention), the worst over nodes and phases,
-at ss and 125 C.
-
-6.3 Precharged inverter
+7.1 Precharged inverter
 -----------------------
 
 tspc_hs__precharge_inv_1 has a setup arc of rising A against rising CLK, measured as the latest
 A edge at which Y stays low through the high phase. A bus that is still low when CLK rises turns
 Y on, and nothing can pull Y low again until CLK falls.
 
-6.4 Dynamic NAND2 with n-latch
+7.2 Dynamic NAND2 with n-latch
 ------------------------------
 
 A and B of tspc_hs__nand2_nlatch_1 are evaluation inputs, stable or rising while CLK is high.
@@ -749,7 +965,7 @@ without passing a p-latch. A flip-flop that drives A directly would otherwise pa
 circuit stores A&B = 1. The block STA of section 5.2 does not make this check, and OpenSTA takes
 the cell for a latch that closes at the rising edge.
 
-6.5 Coupling on dynamic outputs
+7.3 Coupling on dynamic outputs
 -------------------------------
 
 The coupling bench of tspc_hs__latch3t_1 and tspc_hs__precharge_inv_1 applies the aggressor edge

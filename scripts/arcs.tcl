@@ -59,9 +59,11 @@ dict set arcs::cells tspc_hs__nlatch_1 {
                    {start {CLK 1 D 1} path {} event {CLK 0}}}}
     }
     leakage {
-        {when "!D&!CLK" start {CLK 1 D 0} path {{CLK 0}}}
+        {when "!D&!CLK" start {CLK 1 D 0} path {{CLK 0}}
+         others {{start {CLK 1 D 1} path {{CLK 0} {D 0}}}}}
         {when "!D&CLK"  start {CLK 1 D 0} path {}}
-        {when "D&!CLK"  start {CLK 1 D 1} path {{CLK 0}}}
+        {when "D&!CLK"  start {CLK 1 D 1} path {{CLK 0}}
+         others {{start {CLK 1 D 0} path {{CLK 0} {D 1}}}}}
         {when "D&CLK"   start {CLK 1 D 1} path {}}
     }
 }
@@ -101,9 +103,11 @@ dict set arcs::cells tspc_hs__platch_1 {
     }
     leakage {
         {when "!D&!CLK" start {CLK 0 D 0} path {}}
-        {when "!D&CLK"  start {CLK 0 D 0} path {{CLK 1}}}
+        {when "!D&CLK"  start {CLK 0 D 0} path {{CLK 1}}
+         others {{start {CLK 0 D 1} path {{CLK 1} {D 0}}}}}
         {when "D&!CLK"  start {CLK 0 D 1} path {}}
-        {when "D&CLK"   start {CLK 0 D 1} path {{CLK 1}}}
+        {when "D&CLK"   start {CLK 0 D 1} path {{CLK 1}}
+         others {{start {CLK 0 D 0} path {{CLK 1} {D 1}}}}}
     }
 }
 
@@ -142,10 +146,14 @@ dict set arcs::cells tspc_hs__dff_1 {
                    {start {CLK 0 D 1} path {{CLK 1}} event {CLK 0}}}}
     }
     leakage {
-        {when "!D&!CLK" start {CLK 0 D 0} path {{CLK 1} {CLK 0}}}
-        {when "!D&CLK"  start {CLK 0 D 0} path {{CLK 1} {CLK 0} {CLK 1}}}
-        {when "D&!CLK"  start {CLK 0 D 1} path {{CLK 1} {CLK 0}}}
-        {when "D&CLK"   start {CLK 0 D 1} path {{CLK 1} {CLK 0} {CLK 1}}}
+        {when "!D&!CLK" start {CLK 0 D 0} path {{CLK 1} {CLK 0}}
+         others {{start {CLK 0 D 1} path {{CLK 1} {CLK 0} {D 0}}}}}
+        {when "!D&CLK"  start {CLK 0 D 0} path {{CLK 1} {CLK 0} {CLK 1}}
+         others {{start {CLK 0 D 1} path {{CLK 1} {CLK 0} {CLK 1} {D 0}}}}}
+        {when "D&!CLK"  start {CLK 0 D 1} path {{CLK 1} {CLK 0}}
+         others {{start {CLK 0 D 0} path {{CLK 1} {CLK 0} {D 1}}}}}
+        {when "D&CLK"   start {CLK 0 D 1} path {{CLK 1} {CLK 0} {CLK 1}}
+         others {{start {CLK 0 D 0} path {{CLK 1} {CLK 0} {CLK 1} {D 1}}}}}
     }
 }
 
@@ -208,10 +216,14 @@ dict set arcs::cells tspc_hs__nand2_nlatch_1 {
                    {start {CLK 0 A 1 B 1} path {{CLK 1}} event {CLK 0}}}}
     }
     leakage {
-        {when "!A&!B&!CLK" start {CLK 0 A 0 B 0} path {{CLK 1} {CLK 0}}}
-        {when "!A&B&!CLK"  start {CLK 0 A 0 B 1} path {{CLK 1} {CLK 0}}}
-        {when "A&!B&!CLK"  start {CLK 0 A 1 B 0} path {{CLK 1} {CLK 0}}}
-        {when "A&B&!CLK"   start {CLK 0 A 1 B 1} path {{CLK 1} {CLK 0}}}
+        {when "!A&!B&!CLK" start {CLK 0 A 0 B 0} path {{CLK 1} {CLK 0}}
+         others {{start {CLK 0 A 1 B 1} path {{CLK 1} {CLK 0} {A 0 B 0}}}}}
+        {when "!A&B&!CLK"  start {CLK 0 A 0 B 1} path {{CLK 1} {CLK 0}}
+         others {{start {CLK 0 A 1 B 1} path {{CLK 1} {CLK 0} {A 0}}}}}
+        {when "A&!B&!CLK"  start {CLK 0 A 1 B 0} path {{CLK 1} {CLK 0}}
+         others {{start {CLK 0 A 1 B 1} path {{CLK 1} {CLK 0} {B 0}}}}}
+        {when "A&B&!CLK"   start {CLK 0 A 1 B 1} path {{CLK 1} {CLK 0}}
+         others {{start {CLK 0 A 0 B 0} path {{CLK 1} {CLK 0} {A 1 B 1}}}}}
         {when "!A&!B&CLK"  start {CLK 0 A 0 B 0} path {{CLK 1}}}
         {when "!A&B&CLK"   start {CLK 0 A 0 B 1} path {{CLK 1}}}
         {when "A&!B&CLK"   start {CLK 0 A 1 B 0} path {{CLK 1}}}

@@ -555,25 +555,60 @@ proc char::input_edges {session cell corner pin edge sequences slew quiet} {
 
 # Leakage of a state: the mean power from VPWR over the second half of a
 # 100 ms idle stretch, the DC balance that dynamic nodes reach only after
-# tens of ms. Where an output has flipped by then, the DC point belongs to
-# another state, and the mean over 20 to 50 ns after the last edge is taken
-# instead, the end of the longest phase at a 10 MHz clock.
+# tens of ms. A held state may be reached with either stored value (others),
+# and its leakage is the mean over the runs whose outputs keep their level to
+# the end, since a DC point that has flipped an output belongs to another
+# state. Where every run flips, the mean over 20 to 50 ns after the last edge
+# of the first run is taken instead, the end of the longest phase at a
+# 10 MHz clock.
 proc char::leakage_state {session cell corner state} {
+    set held_runs {}
+    set fallback {}
+    foreach sequence [leakage_sequences $state] {
+        lassign [leakage_run $session $cell $corner $sequence] kept watts phase_watts
+        if {$kept} {
+            lappend held_runs $watts
+        } elseif {$fallback eq ""} {
+            set fallback $phase_watts
+        }
+    }
+    if {[llength $held_runs]} {
+        return [expr {[tcl::mathop::+ {*}$held_runs] / [llength $held_runs]}]
+    }
+    return $fallback
+}
+
+# Sequences of a leakage state: its own, then the others listed with it
+proc char::leakage_sequences {state} {
+    set sequences [list [dict create start [dict get $state start] path [dict get $state path]]]
+    if {[dict exists $state others]} {
+        foreach other [dict get $state others] {
+            lappend sequences [dict create start [dict get $other start] path [dict get $other path]]
+        }
+    }
+    return $sequences
+}
+
+# One idle run: whether every output kept its level, the DC power and the
+# power over 20 to 50 ns after the last edge, in W
+proc char::leakage_run {session cell corner sequence} {
     variable corners
     variable light_load
     set vdd [dict get $corners $corner vdd]
     set spec [dict get $arcs::cells $cell]
-    set sequence [dict create start [dict get $state start] path [dict get $state path]]
     set waves [transient $session $cell $corner $sequence {} $light_load 0.1 0.01]
     set held [expr {[dict get $waves origin] - $char::step + 50e-9}]
     set end [lindex [dict get $waves i:vpwr] 0 end]
+    set kept 1
     foreach pin [dict get $spec outputs] {
         set wave [dict get $waves v:$pin]
         if {abs([lindex $wave 1 end] - [measure::value_at $wave $held]) > 0.5 * $vdd} {
-            return [expr {[drawn $waves $vdd [expr {$held - 30e-9}] $held] / 30e-9}]
+            set kept 0
         }
     }
-    return [expr {[drawn $waves $vdd [expr {$end - 0.05}] $end] / 0.05}]
+    return [list $kept \
+        [expr {[drawn $waves $vdd [expr {$end - 0.05}] $end] / 0.05}] \
+        [expr {[drawn $waves $vdd [expr {$held - 30e-9}] $held] / 30e-9}]]
 }
 
 #------------------------------------------------------------------------------
@@ -667,7 +702,7 @@ proc char::tasks {cell} {
     }
     set index 0
     foreach state [dict get $spec leakage] {
-        lappend tasks [list [list leakage $index] 1]
+        lappend tasks [list [list leakage $index] [llength [leakage_sequences $state]]]
         incr index
     }
     return $tasks

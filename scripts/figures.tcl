@@ -4,6 +4,7 @@
 #------------------------------------------------------------------------------
 
 # tclsh scripts/figures.tcl LIB [-before LIB]
+# tclsh scripts/figures.tcl -table LIB ...
 
 source [file join [file dirname [file normalize [info script]]] liberty.tcl]
 
@@ -158,17 +159,47 @@ proc figures::report {path {before ""}} {
     return $lines
 }
 
+# Rows of the datasheet's figure table, one per cell and Liberty file, the
+# corner taken from the library name
+proc figures::table {paths} {
+    set lines {}
+    foreach path $paths {
+        if {![regexp {__([a-z]+)_} [file tail $path] -> corner]} {
+            fail "$path has no corner in its name"
+        }
+        dict for {cell values} [library $path] {
+            set row [format "%-24s %-7s" $cell $corner]
+            foreach column {clk_q_rise clk_q_fall setup hold} width {11 11 6 7} {
+                append row [format " %-${width}.0f" [dict get $values $column]]
+            }
+            set leakage [dict get $values leakage]
+            append row [format " %-7.2f %-7.2f %s" [dict get $values c_data] [dict get $values c_clock] \
+                [format [expr {$leakage >= 100 ? "%.0f" : "%.3g"}] $leakage]]
+            lappend lines $row
+        }
+    }
+    return $lines
+}
+
 proc figures::main {arguments} {
     set before ""
+    set as_table 0
     set paths {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         if {$word eq "-before"} {
             if {![llength $arguments]} {fail "-before needs a Liberty file"}
             set arguments [lassign $arguments before]
+        } elseif {$word eq "-table"} {
+            set as_table 1
         } else {
             lappend paths $word
         }
+    }
+    if {$as_table} {
+        if {![llength $paths]} {fail "give the Liberty files of the table"}
+        puts [join [table $paths] \n]
+        return
     }
     if {[llength $paths] != 1} {
         fail "give one Liberty file"

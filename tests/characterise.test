@@ -322,7 +322,9 @@ namespace eval characterise_test {
         dict for {pin edges} [dict get $spec quiet] {
             lappend sequences {*}[dict get $edges rise] {*}[dict get $edges fall]
         }
-        lappend sequences {*}[dict get $spec leakage]
+        foreach state [dict get $spec leakage] {
+            lappend sequences {*}[char::leakage_sequences $state]
+        }
         set found {}
         foreach sequence $sequences {
             set level [dict get $sequence start CLK]

@@ -74,6 +74,16 @@ namespace eval figures_test {
         figures::library [file join $cases no_such.lib]
     } -returnCodes error -match glob -result {*no_such.lib*}
 
+    test figures-2.1 {a table row per cell, its corner from the file name} -body {
+        set path [file join [temporary_folder] figures__tt_025C_1v80.lib]
+        file copy [file join $cases figures.lib] $path
+        lindex [figures::table [list $path]] 0
+    } -result {first_larger             tt      233         200         250    -120    2.30    4.70    0.8}
+
+    test figures-2.2 {a file name without a corner fails} -body {
+        figures::table [list [file join $cases figures.lib]]
+    } -returnCodes error -match glob -result {*no corner in its name*}
+
     cleanupTests
 }
 namespace delete figures_test

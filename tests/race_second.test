@@ -45,6 +45,10 @@ namespace eval race_second_test {
             dict set found bench $bench
             foreach polarity {1 0} {
                 dict set found second dff_$polarity [second::predict [dict get $models $polarity]]
+                lassign [dict get $found bench dff_$polarity] bench_slew bench_state
+                lassign [dict get $found second dff_$polarity] second_slew second_state
+                puts [format "race_second: dff_%s at ff and 125 C, bench %.3f ns %s, second simulation %.3f ns %s" \
+                    $polarity $bench_slew $bench_state $second_slew $second_state]
             }
         } finally {
             file delete -force $folder

@@ -410,6 +410,7 @@ namespace eval retention_test {
             }
             set bench_ns [lindex $found 0 7]
             set hand_ns [expr {[dict get $hand_result time] * 1e9}]
+            puts [format "retention_hand: y of %s at ff and 125 C, hand %.1f ns, bench %.1f ns" $cell $hand_ns $bench_ns]
             list $count [dict get $hand_result nodes] [dict get $hand_result off] [hand::agrees $hand_ns $bench_ns]
         } finally {
             file delete -force $folder
