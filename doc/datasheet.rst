@@ -156,7 +156,7 @@ while CLK is low. Two static inverters drive Q from y, which gives Q = A&B with 
 The pins are those of the latches with A and B in place of D, in the order A, B, CLK, VGND, VNB,
 VPB, VPWR, Q.
 
-A and B are evaluation inputs, stable or rising while CLK is high (section 6.4). A may therefore
+A and B are evaluation inputs, stable or rising while CLK is high (section 7.2). A may therefore
 rise in the high phase while B is low and m1 is still low from an earlier discharge, and x
 would then share its charge with m1. The m1 precharge device removes that case. The latch stage
 has a foot of its own, because a foot shared with the NAND would join y to the NAND stack while
@@ -199,9 +199,9 @@ Slew (ns)   Q min (V)   y min (V)
 1.0         -0.007      0.580
 ==========  ==========  ==========
 
-Q stays within 3 % of VDD up to 0.5 ns and falls through at 1 ns. The CLK max_transition of the
-Liberty files (section 6.1) is expected near 0.3 ns, set by the clock race of the flip-flop at
-ff and 125 C. With the sizes of the first layout, all at L = 0.15 um and a 1.0 um m1 precharge
+Q stays within 3 % of VDD up to 0.5 ns and falls through at 1 ns. The clock race bench takes
+this dip as one of the cell's stimuli, and it sets the cell's CLK max_transition of 0.795 ns
+(section 6.3). With the sizes of the first layout, all at L = 0.15 um and a 1.0 um m1 precharge
 device, Q fell below VDD / 2 from 0.2 ns of slew at this corner (design review, D2).
 
 The case deck ``make case-share`` runs the extracted cell at ss, 1.60 V and 100 C. A first cycle
@@ -320,37 +320,37 @@ reports/retention.txt              benches/retention.tcl, ``make retention`` (6.
 
 The make targets are listed below.
 
-=============  ===================================================================================
-Target         Does
-=============  ===================================================================================
-all            the views, the Liberty at every corner and the Verilog models (the default)
-draw           redraws every layout into build/mag and fails where it differs from the committed one
-redraw         writes the layouts into cells/ after a change to their Tcl sources
-views          GDS, LEF, CDL and extraction of every cell
-lef            copies the rebuilt LEF into lef/
-kit            Magic extractions of the kit flops and the hs subset into build/kit
-extract        the netlists of ``signoff extract`` for every cell
-lib            Liberty of the tspc_hs cells and the hs subset at tt, ss and ff, and their Verilog
-take-lib       copies the rebuilt Liberty and Verilog into lib/ and verilog/
-kitlib         the kit flops characterised at tt into build/kitlib (section 4.5)
-second         both comparisons with the kit's tt Liberty (sections 4.5 and 4.6)
-pin-access     the pin-access check of section 2.6
-block-central  the central block through the flow on the sky130hs platform (section 5.1)
-block-sta      parasitics and STA of the routed central block at tt, ss and ff (section 5.2)
-max-transition the CLK max_transition of lib/tspc_hs__*.lib against the clock race report
-               (section 6.3)
-race           the clock race bench at every corner at -40 and 125 C, and its report (section 6.1)
-race-check     the clock race runs of the last ``signoff run`` against the committed report
-retention      the retention bench at every corner at 125 C, and its report (section 6.4)
-test           lib and kitlib, the tcltest suite, max-transition, pin-access, block-central,
-               block-sta, then ``signoff run`` on each configuration and race-check
-case-race      the second-review case deck of the clock race (design review S1), on the netlists
-               of a ``signoff run``
-case-share     the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.4)
-case-glitch    the rising-edge dip of Q in tspc_hs__nand2_nlatch_1 (section 2.4)
-case-hold      the case deck of a stored 1 of tspc_hs__dff_1 with CLK stopped low (design review D1)
-case-leak      on and off current of a pfet_01v8 at three lengths (section 6.6)
-=============  ===================================================================================
+==============  ===================================================================================
+Target          Does
+==============  ===================================================================================
+all             the views, the Liberty at every corner and the Verilog models (the default)
+draw            redraws every layout into build/mag and fails where it differs from the committed one
+redraw          writes the layouts into cells/ after a change to their Tcl sources
+views           GDS, LEF, CDL and extraction of every cell
+lef             copies the rebuilt LEF into lef/
+kit             Magic extractions of the kit flops and the hs subset into build/kit
+extract         the netlists of ``signoff extract`` for every cell
+lib             Liberty of the tspc_hs cells and the hs subset at tt, ss and ff, and their Verilog
+take-lib        copies the rebuilt Liberty and Verilog into lib/ and verilog/
+kitlib          the kit flops characterised at tt into build/kitlib (section 4.5)
+second          both comparisons with the kit's tt Liberty (sections 4.5 and 4.6)
+pin-access      the pin-access check of section 2.6
+block-central   the central block through the flow on the sky130hs platform (section 5.1)
+block-sta       parasitics and STA of the routed central block at tt, ss and ff (section 5.2)
+max-transition  the CLK max_transition of lib/tspc_hs__*.lib against the clock race report
+                (section 6.3)
+race            the clock race bench at every corner at -40 and 125 C, and its report (section 6.1)
+race-check      the clock race runs of the last ``signoff run`` against the committed report
+retention       the retention bench at every corner at 125 C, and its report (section 6.4)
+test            lib and kitlib, the tcltest suite, max-transition, pin-access, block-central,
+                block-sta, then ``signoff run`` on each configuration and race-check
+case-race       the second-review case deck of the clock race (design review S1), on the netlists
+                of a ``signoff run``
+case-share      the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.4)
+case-glitch     the rising-edge dip of Q in tspc_hs__nand2_nlatch_1 (section 2.4)
+case-hold       the case deck of a stored 1 of tspc_hs__dff_1 with CLK stopped low (design review D1)
+case-leak       on and off current of a pfet_01v8 at three lengths (section 6.6)
+==============  ===================================================================================
 
 
 4. Characterisation
@@ -372,14 +372,13 @@ ff      ff       1.95     -40              lib/tspc_hs__ff_n40C_1v95.lib
 Thresholds are those of the kit: delays from 50 % to 50 %, slews from 20 % to 80 %, with
 straight input ramps. The tables and their indices are listed below.
 
-=======================  ===============================  ===============================
-Table                    Index 1                          Index 2
-=======================  ===============================  ===============================
-delay, slew, energy      input slew 0.01 0.04 0.15 0.5     load 0.0005 0.002 0.007 0.02
-                         1.5 ns                           0.06 pF
-setup, hold              data slew 0.01 0.15 1.5 ns       clock slew 0.01 0.1 0.5 ns
-input energy             input slew as above
-=======================  ===============================  ===============================
+===================  ==========================================  ==============================================
+Table                Index 1                                     Index 2
+===================  ==========================================  ==============================================
+delay, slew, energy  input slew 0.01, 0.04, 0.15, 0.5 and 1.5 ns  load 0.0005, 0.002, 0.007, 0.02 and 0.06 pF
+setup, hold          data slew 0.01, 0.15 and 1.5 ns             clock slew 0.01, 0.1 and 0.5 ns
+input energy         input slew as above
+===================  ==========================================  ==============================================
 
 The load axis of an hs subset cell is this one multiplied by a factor for its drive, from 1
 (nor2_1, xor2_1, a21oi_1) to 14 (clkbuf_8, up to 0.84 pF). Where the delay of an arc bends sharply along the slew axis, two slews are added at the
@@ -781,7 +780,7 @@ stops CI until the report, and with it the Liberty, is rebuilt.
 ---------------------------------
 
 The window formula of the plan, in which both latches conduct while CLK lies between Vtn and
-VDD - |Vtp|, came out 4 to 11 times low on schematic stand-ins, so it cannot test the bench. The
+VDD less the PMOS threshold, came out 4 to 11 times low on schematic stand-ins, so it cannot test the bench. The
 race figure is checked instead by a second simulation of tspc_hs__dff_1 (benches/race_second.tcl)
 at ff and 125 C, the configuration and point with the least margin. DC sweeps of the extracted
 flip-flop, with CLK held at 27 levels across the swing and each of the chained nodes x1, y1, x2

@@ -11,9 +11,10 @@ refer to the plan. The reference report is Design Techniques for High-Speed Data
 
 The project currently holds the row template and the layouts of the four central cells,
 tspc_hs__nlatch_1, tspc_hs__platch_1, tspc_hs__dff_1 and tspc_hs__nand2_nlatch_1, with the drawn
-checks of ``signoff run`` on them (drc, abutment, lvs, pex, lef and original), and their Liberty
-at tt and ss and Verilog models with the logic, liberty and arcs checks. A cover that is not
-built yet is open in the pending list.
+checks of ``signoff run`` on them (drc, abutment, lvs, pex, lef and original), their Liberty at
+tt, ss and ff and Verilog models with the logic, liberty and arcs checks, the routed central
+block, and the clock race and retention benches, which ``signoff run`` judges at every corner. A
+cover that is not built yet is open in the pending list.
 
 
 1. Findings on the Plan
@@ -84,8 +85,11 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
        slew and a stretch of 0.5 ns (the 0.45 ns full ramp of the first plan is 0.27 ns of slew),
        and tt and ff are reported. The two merged cells are benched. The max_transition rule of
        this fix was replaced by that of R8 (see S5).
-     - Planned: the clock_race bench and its one-point comparison of R9. Not built yet; open in
-       the pending list.
+     - Built. benches/clock_race.tcl reports the 20 to 80 % slew and runs the latch pair in both
+       orders, tspc_hs__dff_1 and tspc_hs__nand2_nlatch_1 (its falling-edge race and the
+       rising-edge dip of D2); latch3t_1 is not built yet. The binding row now holds at every
+       corner at -40 and 125 C (see R8). In the ``signoff run`` of this release the least
+       margin was 0.641 ns, at ff and 125 C (datasheet, section 6.1).
    * - R5
      - 32 constraint tables of 9 points at 16 steps and 400 delay points make about 10,000
        transients for two corners. A fresh ngspice process takes about 10 s on this machine to
@@ -131,7 +135,10 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
      - The bench also runs ff at 1.95 V, 125 C and -40 C. The CLK max_transition of every
        Liberty file is the least margin over all corners. An ff corner with a binding row follows
        in step 5 of the issue order.
-     - Planned: the clock_race bench at ff. Not built yet; open in the pending list.
+     - Built. The locked row clock_race binds at tt, ss and ff, each at -40 and 125 C, and the
+       bench runs all six points. Every configuration races first at ff and 125 C. Each cell's
+       CLK max_transition in all three Liberty files is its least margin over the six points
+       (0.641 to 0.795 ns), and scripts/max_transition.tcl checks it (see S5).
    * - R9
      - The window formula predicted 0.35 ns of full ramp at tt against 3 to 4 ns in the
        stand-ins, 0.61 ns against 6 to 8 ns at ss and 0.13 ns against 0.5 to 0.75 ns at ff and
@@ -141,8 +148,12 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
      - A second simulation replaces the formula. The race stages are run with CLK held at fixed
        levels and their currents are integrated over the ramp. A search that finds no race
        reports its upper bound as a lower bound on the margin.
-     - Planned: the one-point comparison test of the clock_race bench. Not built yet; open in the
-       pending list.
+     - Built. benches/race_second.tcl simulates the stages of tspc_hs__dff_1 from DC currents
+       with CLK held at 27 levels and integrates them over the ramp. tests/race_second.test
+       runs it against the bench at ff and 125 C on every ``make test`` and requires agreement
+       within 1.3 times: 0.635 against 0.638 ns for a stored 1 and 0.949 against 1.175 ns for a
+       stored 0 in the run of this release. A search that finds no race reports the state bound
+       and says that the margin is larger (tests/clock_race.test).
    * - R10
      - With the precharge and legal keys the logic model keeps Q = 0 when D of latch3t_1 falls
        during evaluation, where the circuit gives 1. In a small routed hs block the NAND's
@@ -195,8 +206,10 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
 2. Second Review
 ================
 
-A second review of the plan worked the five cases in the table below. The rules of S1 to S4 are
-written into the datasheet, section 6, and their tests are open in the pending list.
+A second review of the plan worked the five cases in the table below. S1 and S5 are built into
+the clock race and retention benches and the Liberty check (datasheet, section 6). The rules of
+S2 to S4 are written into the datasheet, section 7, and their tests are open in the pending
+list.
 
 .. list-table::
    :header-rows: 1
@@ -215,14 +228,16 @@ written into the datasheet, section 6, and their tests are open in the pending l
        little leakage flips Q. The retention bench (section 7.2) gives no clock slew, so its node
        starts near full level with 30 % of VDD to lose. Both rows pass while dff_1 loses data at
        a slew and a frequency that are each within limits.
-     - Not built yet; the case holds for the drawn latches
+     - Fixed; the case held for the first drawn latches
      - The clock-race search judges Q at the end of a phase held as long as the reported minimum
        clock frequency allows. The retention bench runs with the CLK slew at max_transition.
-     - The case deck race_after_hold (``make case-race``) drives tspc_hs__platch_1 into
-       tspc_hs__nlatch_1 at ff, 1.95 V and 125 C. With a 0.5 ns clock slew Q read 1.95 V 2 ns
-       after the falling edge and 0.08 V at the end of a 50 ns held phase, while 0.4 ns held
-       1.86 V. The clock_race and retention benches under this rule are not built yet and are
-       open in the pending list.
+     - Built. The clock race bench judges every output from the racing edge to the end of a
+       50 ns held phase, half a period at the 10 MHz that the retention row allows, and the
+       retention bench starts each held phase from a clock edge at the cell's CLK
+       max_transition (datasheet, sections 6.1 and 6.4). On the layouts of the previous
+       release the case deck race_after_hold (``make case-race``) showed the case at ff and
+       125 C, and the bench found the n-latch into p-latch pair losing Q within the phase at
+       every slew there.
    * - S2
      - The Liberty and Verilog views treat precharge_inv_1 as Y = CLK & !A. If a slow bus is
        still low when CLK rises and reaches high 100 ps later, the models give a short pulse on Y
@@ -261,13 +276,15 @@ written into the datasheet, section 6, and their tests are open in the pending l
      - The plan, section 2.1, set the CLK max_transition at each corner to the cell's margin at
        that corner, while section 7.1 set it to the least margin over all corners. With the
        plan's figures the tt margin is 1.8 ns of slew while ff at 125 C holds only 0.3 ns.
-     - Fixed in the plan's restatement
+     - Fixed
      - The datasheet states one rule. The CLK max_transition of each cell, in every Liberty
        file, is that cell's least clock-race margin over all corners and temperatures, ff
        included.
-     - scripts/max_transition.tcl, run by ``make max-transition`` before sign-off, and
-       tests/max_transition.test. The check waits for the report of the clock race bench, open
-       in the pending list.
+     - Built. scripts/max_transition.tcl (``make max-transition``, run by ``make test`` before
+       sign-off) fails unless every clocked cell of every Liberty file carries its least margin
+       from reports/clock_race.txt, with tests/max_transition.test just past the value in both
+       directions. ``make race-check`` then requires the margins of the ``signoff run`` to
+       equal that report within 0.002 ns.
 
 
 3. Review of the Cell Designs
@@ -302,8 +319,10 @@ findings are in the table below.
        also lowers its leakage. The cell stays 12 sites wide.
      - The case deck dff_y2_hold (``make case-hold``) at ff, 1.95 V and 125 C: y2 moved by 30 %
        of VDD after 23.5 ns and Q fell after 68.6 ns on the first layout, and after 86.1 ns and
-       194.4 ns on the fixed one. The retention bench of the plan is not built yet and is open
-       in the pending list.
+       194.4 ns on the fixed one. The retention bench (datasheet, section 6.4) now covers y2 at
+       every corner at 125 C. With the pull-up of y2 also 0.18 um long (section 6.6 of the
+       datasheet), y2 moved by 30 % of VDD after 533 ns and Q fell after 1137 ns at ff, 1.95 V
+       and 125 C in the ``make retention`` run of this release.
    * - D2
      - tspc_hs__nand2_nlatch_1 with A = B = 1 held should keep Q = 1. At each rising CLK edge
        the latch foot turns on while x is still precharged high, and y falls until the NAND
