@@ -616,9 +616,13 @@ the abutment check, and carries the two entries of the planted storage-node faul
 that fails because its part is not built yet stands in signoff/pending with its reason, and CI
 prints that list.
 
-The configuration names the committed Liberty of each corner and the Verilog models, and sets
-the precharge key of tspc_hs__nand2_nlatch_1 to !CLK, so that its logic check lets A and B only
-rise while CLK is high. No legal key is set, because every input vector of the cell is allowed.
+The configuration names the committed Liberty of each corner (tt, ss and ff) and the Verilog
+models, and sets the precharge key of tspc_hs__nand2_nlatch_1 to !CLK, so that its logic check
+lets A and B only rise while CLK is high. No legal key is set, because every input vector of the
+cell is allowed. Its two benches, clock_race and retention, are commands that ``signoff run``
+runs on the extracted netlists at every corner and temperature of their rows (section 6). The
+locked rows dff_speed and dff_energy need the kit comparison bench, which is not built yet, and
+stand in signoff/pending.
 
 The planted fault is tests/faults/cut_dff_storage_node.patch. It deletes the poly contact that
 joins y1, the output of the p-latch in tspc_hs__dff_1, to the gates of the first n-latch stage.
