@@ -101,8 +101,8 @@ the polarity (Q = D) and gives D a static gate load instead of the dynamic first
 The dynamic nodes are listed in the schematic. Node x floats while CLK is low and din is high.
 Node y floats while CLK is low. A charge-sharing droop of y onto the inner node n2 can occur when
 x rises during the held phase, and the retention bench of section 6.4 measures it. The pull-ups of
-x and y are 0.18 um long, because at 0.15 um their leakage lifts a stored low by 30 % of VDD
-within about 30 ns at ff, 1.95 V and 125 C. Each supply contact beside them sits 0.03 um further
+x and y are 0.18 um long, because at 0.15 um their leakage lifted a stored low by 30 % of VDD
+within 28.4 ns at ff, 1.95 V and 125 C (retention bench on the previous layout, section 6.4). Each supply contact beside them sits 0.03 um further
 out, and the cell stays 9 sites wide.
 
 2.2 tspc_hs__platch_1
@@ -113,8 +113,8 @@ through a PMOS gated by the stage input in series with a PMOS gated by CLK at th
 and pull down through one NMOS. While CLK is low Q follows D. While CLK is high the stages can
 only pull down, so y holds. Node x floats while CLK is high and din is low, and node y floats
 while CLK is high. Both clocked PMOS are 0.18 um long, because at 0.15 um their leakage lifted y
-by 30 % of VDD 25 ns after the clock stopped high, at ff, 1.95 V and 125 C, and flipped Q after
-39 ns. They are widened over the p-row away from the supply contact between them.
+by 30 % of VDD 26.6 ns after the clock stopped high, at ff, 1.95 V and 125 C, and flipped Q after
+39.3 ns (retention bench on the previous layout, section 6.4). They are widened over the p-row away from the supply contact between them.
 
 2.3 tspc_hs__dff_1
 ------------------
@@ -313,9 +313,9 @@ reports/pin_access.txt             scripts/pin_access_check.tcl (section 2.6)   
 block/central/                     RTL, constraints and flow settings (section 5.1)    yes
 build/block/central/6_final.*      ``make block-central``, the routed block            no
 reports/block_sta.txt              scripts/block_sta.tcl (section 5.2)                 yes
-benches/*.tcl                      the margin benches and their checks (section 6)     yes
-reports/clock_race.txt             benches/clock_race.tcl, ``make race`` (section 6.1) yes
-reports/retention.txt              benches/retention.tcl, ``make retention`` (6.4)     yes
+benches/NAME.tcl                   the margin benches and their checks (section 6)     yes
+reports/clock_race.txt             benches/clock_race.tcl, make race (section 6.1)     yes
+reports/retention.txt              benches/retention.tcl, make retention (6.4)         yes
 =================================  ==================================================  =========
 
 The make targets are listed below.
@@ -372,13 +372,13 @@ ff      ff       1.95     -40              lib/tspc_hs__ff_n40C_1v95.lib
 Thresholds are those of the kit: delays from 50 % to 50 %, slews from 20 % to 80 %, with
 straight input ramps. The tables and their indices are listed below.
 
-===================  ==========================================  ==============================================
-Table                Index 1                                     Index 2
-===================  ==========================================  ==============================================
-delay, slew, energy  input slew 0.01, 0.04, 0.15, 0.5 and 1.5 ns  load 0.0005, 0.002, 0.007, 0.02 and 0.06 pF
-setup, hold          data slew 0.01, 0.15 and 1.5 ns             clock slew 0.01, 0.1 and 0.5 ns
+===================  ============================================  ==============================================
+Table                Index 1                                       Index 2
+===================  ============================================  ==============================================
+delay, slew, energy  input slew 0.01, 0.04, 0.15, 0.5 and 1.5 ns   load 0.0005, 0.002, 0.007, 0.02 and 0.06 pF
+setup, hold          data slew 0.01, 0.15 and 1.5 ns               clock slew 0.01, 0.1 and 0.5 ns
 input energy         input slew as above
-===================  ==========================================  ==============================================
+===================  ============================================  ==============================================
 
 The load axis of an hs subset cell is this one multiplied by a factor for its drive, from 1
 (nor2_1, xor2_1, a21oi_1) to 14 (clkbuf_8, up to 0.84 pF). Where the delay of an arc bends sharply along the slew axis, two slews are added at the
@@ -654,24 +654,25 @@ KLayout 0.30 ignores the routing, pin and via options of the platform's KLayout 
 their old names and writes the block's routing on numbered layers of its own, which leaves
 every net open in the routed check. The copy gives the options under their current names.
 
-The figures below come from the ``make block-central`` run of this release, NUM_CORES = 2, on
-the machine with 8 cores while other work ran.
+The figures below come from the ``make block-central`` run of ``.ci/run`` on a fresh clone of
+this release, NUM_CORES = 2, on six of the build machine's 8 cores. The run on two cores (section
+5.3) gave the same block in the same 50 s.
 
 ============================  ================================================================
 Figure                        Value
 ============================  ================================================================
 tspc_hs instances             24 (4 dff_1, 12 platch_1, 4 nand2_nlatch_1, 4 nlatch_1)
 hs subset instances           34 (10 xor2_1, 3 a21oi_1, 3 inv_1, 1 inv_2, 14 buf_2, 3 clkbuf_4)
-tap and fill cells            12 and 92
+tap and fill cells            12 and 93
 core                          36.00 um by 33.30 um, 10 rows
 utilisation                   58 %
-flow                          118 s, detailed routing with no violation after 3 iterations
+flow                          50 s, detailed routing with no violation after 2 iterations
 rows                          dff_1 3 N and 1 FS, nand2_nlatch_1 3 and 1, nlatch_1 1 and 3,
                               platch_1 6 and 6
 ============================  ================================================================
 
 ``signoff run`` judges the routed block with its routed check: every central cell as now drawn,
-and DRC and LVS of the whole block (7 of 7 items passed, 514 devices matched in the run of
+and DRC and LVS of the whole block (7 of 7 items passed, 483 devices matched in the run of
 this release).
 
 5.2 Block STA
@@ -688,9 +689,9 @@ has RC rules for one corner only. The figures of the run of this release are lis
 ======  ===========  ===========  ==========  ==============  =================
 Corner  Setup slack  Hold slack   Borrowing   Borrow margin   CLK transition
 ======  ===========  ===========  ==========  ==============  =================
-tt      0.000 ns     0.190 ns     8 inputs    4.90 ns         0.102 ns (0.3)
-ss      0.000 ns     0.286 ns     8 inputs    4.89 ns         0.139 ns (0.3)
-ff      0.000 ns     0.141 ns     8 inputs    4.91 ns         0.090 ns (0.3)
+tt      0.000 ns     0.200 ns     8 inputs    4.89 ns         0.106 ns (0.650)
+ss      0.000 ns     0.300 ns     8 inputs    4.87 ns         0.144 ns (0.641)
+ff      0.000 ns     0.148 ns     8 inputs    4.91 ns         0.093 ns (0.641)
 ======  ===========  ===========  ==========  ==============  =================
 
 OpenSTA takes tspc_hs__nand2_nlatch_1 for a latch that is open while CLK is low and closes at
@@ -701,10 +702,40 @@ rising edge less the setup, so the judge reports it apart. In a throwaway OpenST
 same files at tt, the least setup slack of any other endpoint was 2.18 ns, at the parity
 output.
 
-The CLK transition was compared with a hand lookup at one pin. b_latch_1/CLK sits on a
+The CLK transition was compared with a hand lookup at one pin in the run of the previous
+release, which gave 0.102 ns at tt. b_latch_1/CLK sits on a
 clkbuf_4 net with 42.6 fF of pins and 7.9 fF of wire at tt, and the clkbuf_4 rise transition of
 lib/hs_subset__tt_025C_1v80.lib at 0.0325 ns of input slew and 50.5 fF reads 0.104 ns, where
 OpenSTA reports 0.102 ns at the pin.
+
+
+5.3 CI run time
+---------------
+
+``.ci/run`` was run on a fresh clone of this release in an empty folder, with an empty HOME, under
+``taskset -c 0,1``, so that every job count follows the two cores (JOBS = 2, NUM_CORES = 2). It
+took 468 s, of which ``make test`` took 466 s. The steps of ``make test`` were then timed one by
+one in the same clone under ``taskset -c 0,1``, with the results below, against the plan's budget
+for two cores. The plan's later steps (the other cells, the proof block and the full
+configuration) are not built yet.
+
+===============================================  =======  =========================
+Step                                             Run (s)  Budget (min)
+===============================================  =======  =========================
+views, kit netlists and ``signoff extract``      7        3, with the installs
+characterisation, central cells, three corners   134      9, with the hs subset
+characterisation, hs subset, three corners       24
+kit flops at tt (``make kitlib``)                36
+tcltest suite, 470 tests                         63       2
+pin access, CLK max_transition, race-check       1
+central block, one routing run                   54       3
+block STA at three corners                       0.4
+``signoff run signoff/central.toml``             158      8
+===============================================  =======  =========================
+
+The sign-off's slowest checks ran in parallel: arcs (136 s), logic (125 s) and spec (119 s), which
+runs the clock race bench at six points and the retention bench at three. ``make lib`` alone took
+167 s from an empty build folder. The same ``.ci/run`` on six cores took 277 s.
 
 
 6. Margins

@@ -28,7 +28,7 @@ XMP1 m1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
 
 * latch stage, own clocked foot. The pull-up of y is 0.16 um long, as long as
 * the contacts beside it allow: at 0.15 um its leakage lifts a stored low
-* within 35 ns at ff and 125 C.
+* within 30 ns at ff and 125 C.
 XMP2 y x VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.16
 XMN3 y x n2 VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 XMN4 n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.25

@@ -12,7 +12,7 @@ XMN0 din D VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 XMP0 din D VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
 
 * stage one, clocked pull-up at the supply end. Both clocked pull-ups are
-* 0.18 um long: at 0.15 um their leakage lifts a stored low within 40 ns at
+* 0.18 um long: at 0.15 um their leakage lifts a stored low within 30 ns at
 * ff and 125 C.
 XMN1 x din VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 XMP1 x din p1 VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
