@@ -25,7 +25,7 @@ MAX_TRANSITION ?= reports/clock_race.txt
 KIT_CLOCK_TRANSITION := 1.0
 
 .PHONY: all draw redraw views lef kit kitlib second extract lib take-lib test pin-access block-central block-sta signoff
-.PHONY: max-transition race race-check retention FORCE
+.PHONY: max-transition race race-check retention retention-check FORCE
 .PHONY: case-race case-share case-glitch case-hold case-leak clean
 
 all: lib
@@ -100,6 +100,7 @@ test: lib kitlib
 	$(MAKE) block-sta
 	$(MAKE) signoff
 	$(MAKE) race-check
+	$(MAKE) retention-check
 
 # CLK max_transition of the committed Liberty against the clock race margins
 max-transition:
@@ -143,6 +144,12 @@ build/margins/clock_race/%/results.txt: benches/clock_race.tcl benches/common.tc
 race-check:
 	tclsh benches/clock_race.tcl -compare reports/clock_race.txt \
 	    $(wildcard build/signoff/central/spec/clock_race/*/results.txt)
+
+# The retention runs of the last signoff run against the committed report,
+# whose lowest clock sets the held phase of the clock race bench
+retention-check:
+	tclsh benches/retention.tcl -compare reports/retention.txt \
+	    $(wildcard build/signoff/central/spec/retention/*/results.txt)
 
 # Case decks: run one deck from tests/cases and require its count of figure lines
 # run-case DECK, PATTERN, LINES

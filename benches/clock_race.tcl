@@ -4,11 +4,13 @@
 #------------------------------------------------------------------------------
 
 # tclsh benches/clock_race.tcl -corner ff -temp 125 -dir FOLDER [-netlist PATTERN]
+#     [-retention REPORT]
 # tclsh benches/clock_race.tcl -report reports/clock_race.txt RESULTS ...
 # tclsh benches/clock_race.tcl -compare reports/clock_race.txt RESULTS ...
 # Under signoff the run settings come from its environment.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join [file dirname [file normalize [info script]]] retention.tcl]
 
 namespace eval race {
     variable cells {tspc_hs__platch_1 tspc_hs__nlatch_1 tspc_hs__dff_1 tspc_hs__nand2_nlatch_1}
@@ -20,9 +22,12 @@ namespace eval race {
     variable resolution 0.001
     variable most_steps 12
 
-    # Held phase after the racing edge: half a period at 10 MHz, the lowest
-    # clock frequency that the retention row allows
+    # Held phase after the racing edge: half a period at the lowest clock
+    # frequency of the retention report, and at least half a period at
+    # 10 MHz, the limit of the retention row. A run sets it from the report.
     variable held 50e-9
+    variable rated_mhz 10.0
+    variable retention_report [file join $bench::root reports retention.txt]
 
     # Stimulus
     variable load      4e-15
@@ -394,6 +399,7 @@ proc race::write_results {folder corner temp results seconds} {
         puts $channel "configuration $configuration $corner $temp [rounded $slew] $state"
     }
     puts $channel "seconds $corner $temp $seconds"
+    puts $channel [format "held %s %s %.1f" $corner $temp [expr {$race::held * 1e9}]]
     close $channel
     set channel [open [file join $folder results.txt] w]
     foreach margin [margins $results] {
@@ -407,10 +413,26 @@ proc race::write_results {folder corner temp results seconds} {
 # Run
 #------------------------------------------------------------------------------
 
+# Held phase in s from a retention report
+proc race::held_phase {report} {
+    variable rated_mhz
+    set lowest [retention::lowest_clock $report]
+    return [expr {0.5e-6 / min($lowest, $rated_mhz)}]
+}
+
 proc race::run {arguments} {
     variable cells
     variable configurations
+    variable held
+    variable retention_report
     set start [clock milliseconds]
+    set index [lsearch -exact $arguments -retention]
+    if {$index >= 0} {
+        set retention_report [lindex $arguments $index+1]
+        set arguments [lreplace $arguments $index $index+1]
+    }
+    set held [held_phase $retention_report]
+    puts [format "clock_race: held phase %.1f ns, from the lowest clock of %s" [expr {$held * 1e9}] $retention_report]
     set settings [bench::settings $arguments $cells]
     set folder [dict get $settings dir]
     set netlist [dict get $settings netlist]
@@ -512,6 +534,7 @@ proc race::read_configurations {path} {
     close $channel
     set found [dict create]
     set seconds {}
+    set helds {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -527,11 +550,14 @@ proc race::read_configurations {path} {
         } elseif {[llength $words] == 4 && [lindex $words 0] eq "seconds"
                 && [string is integer -strict [lindex $words 3]]} {
             lappend seconds [lindex $words 1] [temperature [lindex $words 2]] [lindex $words 3]
+        } elseif {[llength $words] == 4 && [lindex $words 0] eq "held"
+                && [string is double -strict [lindex $words 3]] && [lindex $words 3] > 0} {
+            lappend helds [lindex $words 1] [temperature [lindex $words 2]] [lindex $words 3]
         } else {
             error "clock_race: $path line $number is not understood: $line"
         }
     }
-    return [list $found $seconds]
+    return [list $found $seconds $helds]
 }
 
 proc race::report {out paths} {
@@ -544,12 +570,20 @@ proc race::report {out paths} {
     set margins [gather $paths]
     set found [dict create]
     set times [dict create]
+    set phases [dict create]
     foreach path $paths {
-        lassign [read_configurations $path] part seconds
+        lassign [read_configurations $path] part seconds helds
         set found [dict merge $found $part]
         foreach {corner temp value} $seconds {
             dict set times [list $corner $temp] $value
         }
+        foreach {corner temp value} $helds {
+            dict set phases [list $corner $temp] $value
+        }
+    }
+    set phase [lsort -unique [dict values $phases]]
+    if {[llength $phase] != 1} {
+        error "clock_race: the results do not share one held phase: [dict values $phases]"
     }
 
     # Every cell and configuration at every point
@@ -573,6 +607,8 @@ proc race::report {out paths} {
         "Largest 20-80 % CLK slew (ns) at which each configuration holds, run outside" \
         "signoff on the netlists of build/extracted. State bound means that the largest" \
         "slew searched ([format %g $highest] ns) held, floor that the least ([format %g $lowest] ns) raced." \
+        "Each output is judged until $phase ns after the racing edge, half a period at the" \
+        "lowest clock frequency of reports/retention.txt (at least half a period at 10 MHz)." \
         ""]
     set row [format "%-7s %8s" Corner "Temp (C)"]
     foreach configuration $configurations {
@@ -593,6 +629,9 @@ proc race::report {out paths} {
         foreach temp $temperatures {
             if {![dict exists $times [list $corner $temp]]} {
                 error "clock_race: the results hold no run time at $corner and $temp C"
+            }
+            if {![dict exists $phases [list $corner $temp]]} {
+                error "clock_race: the results hold no held phase at $corner and $temp C"
             }
             lappend lines [format "  %-4s %5s C  %5d" $corner $temp [dict get $times [list $corner $temp]]]
         }

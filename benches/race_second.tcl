@@ -42,7 +42,8 @@ namespace eval second {
     variable coarse 10e-12
     variable after  1e-9
 
-    # Held phase after the edge's 50 % point, half a period at 10 MHz
+    # Held phase after the edge's 50 % point, set as the bench sets it from
+    # the retention report
     variable held 50e-9
 
     # Largest ratio either way between this figure and the bench's. The
@@ -492,6 +493,7 @@ proc second::main {arguments} {
         }
     }
     set start [clock milliseconds]
+    set second::held [race::held_phase $race::retention_report]
     set model [dict get [models $rest $polarity] $polarity]
     lassign [dict get $model capacitances] edge held
     foreach node $second::nodes {

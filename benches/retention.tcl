@@ -5,6 +5,7 @@
 
 # tclsh benches/retention.tcl [-corner C -temp T -dir FOLDER] [-liberty LIB] [CELL ...]
 # tclsh benches/retention.tcl -report OUT RESULTS ...
+# tclsh benches/retention.tcl -compare reports/retention.txt RESULTS ...
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $bench::root scripts liberty.tcl]
@@ -29,6 +30,9 @@ namespace eval retention {
     variable liberty [file join $bench::root lib tspc_hs__tt_025C_1v80.lib]
     variable phases {clk_low clk_high}
     variable libraries [dict create]
+
+    # Largest move of a time between a run and the committed report
+    variable tolerance 0.01
 }
 
 #------------------------------------------------------------------------------
@@ -456,6 +460,18 @@ proc retention::simulate {settings cells nodes_of slew_of {only {}}} {
 
 # Result lines and run notes of results files. A line that is neither a
 # note nor a result is an error.
+# Words of one result line, checked
+proc retention::parse_line {path line} {
+    set words [regexp -all -inline {\S+} $line]
+    lassign $words word cell corner temp phase case node time state
+    if {[llength $words] != 9 || $word ne "retention" || $phase ni {clk_low clk_high}
+            || $state ni {moved wrong_q held} || ![string is double -strict $temp]
+            || ![string is double -strict $time] || [regexp -nocase {nan|inf} $time] || $time <= 0} {
+        error "retention: $path: cannot read the line \"$line\""
+    }
+    return $words
+}
+
 proc retention::read_results {paths} {
     set lines {}
     set notes {}
@@ -472,14 +488,7 @@ proc retention::read_results {paths} {
                 lappend notes [string trim [string range $line 1 end]]
                 continue
             }
-            set words [regexp -all -inline {\S+} $line]
-            lassign $words word cell corner temp phase case node time state
-            if {[llength $words] != 9 || $word ne "retention" || $phase ni {clk_low clk_high}
-                    || $state ni {moved wrong_q held} || ![string is double -strict $temp]
-                    || ![string is double -strict $time] || [regexp -nocase {nan|inf} $time] || $time <= 0} {
-                error "retention: $path: cannot read the line \"$line\""
-            }
-            lappend lines $words
+            lappend lines [parse_line $path $line]
             incr count
         }
         if {!$count} {error "retention: $path holds no result"}
@@ -487,7 +496,66 @@ proc retention::read_results {paths} {
     return [list $lines $notes]
 }
 
-# Report of results files, which must cover tt, ss and ff at 125 C
+# Result lines of a committed report: those that start with the word
+# retention; every other line is prose or a table
+proc retention::report_lines {report} {
+    if {![file exists $report]} {error "retention: no report $report"}
+    set channel [open $report]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^retention\s} $line]} {
+            lappend lines [parse_line $report $line]
+        }
+    }
+    if {![llength $lines]} {error "retention: $report holds no result line"}
+    return $lines
+}
+
+# Lowest clock frequency, in MHz, at which every node of a report holds
+proc retention::lowest_clock {report} {
+    return [min_clock_mhz [lindex [worst [report_lines $report]] 1]]
+}
+
+# Later runs against a committed report: the same lines, with times within
+# the tolerance and the same state
+proc retention::compare {report paths} {
+    variable tolerance
+    set committed [dict create]
+    foreach line [report_lines $report] {
+        dict set committed [lrange $line 1 6] [lrange $line 7 8]
+    }
+    lassign [read_results $paths] lines
+    set later [dict create]
+    foreach line $lines {
+        set key [lrange $line 1 6]
+        if {[dict exists $later $key]} {error "retention: the runs give [join $key] twice"}
+        dict set later $key [lrange $line 7 8]
+    }
+    set problems {}
+    dict for {key value} $later {
+        if {![dict exists $committed $key]} {
+            lappend problems "[join $key] is not in $report"
+            continue
+        }
+        lassign [dict get $committed $key] old old_state
+        lassign $value new new_state
+        if {abs($new - $old) > $tolerance * $old || $new_state ne $old_state} {
+            lappend problems "[join $key]: $new ns $new_state against $old ns $old_state in $report"
+        }
+    }
+    dict for {key value} $committed {
+        if {![dict exists $later $key]} {
+            lappend problems "[join $key] of $report is in no results file"
+        }
+    }
+    if {[llength $problems]} {
+        error "retention: the report is stale or the run is short:\n[join $problems \n]"
+    }
+    puts "retention: [dict size $later] results agree with $report within [expr {$tolerance * 100}] %"
+}
+
 proc retention::report {paths target} {
     variable run_length
     lassign [read_results $paths] lines notes
@@ -549,6 +617,10 @@ proc retention::report {paths target} {
 
 proc retention::main {arguments} {
     variable liberty
+    if {[lindex $arguments 0] eq "-compare"} {
+        compare [lindex $arguments 1] [lrange $arguments 2 end]
+        return
+    }
     if {[lindex $arguments 0] eq "-report"} {
         if {[llength $arguments] < 3} {error "retention: -report needs an output and results files"}
         set text [report [lrange $arguments 2 end] retention]

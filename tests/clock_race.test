@@ -370,6 +370,66 @@ margin tspc_hs__nand2_nlatch_1 ff 125 0.869 raced}
     test race_compare-1.7 {a missing report fails} -body {
         race::compare /nonexistent/clock_race.txt {}
     } -returnCodes error -match glob -result {*no report*}
+
+    # Held phase from the retention report
+    proc held_ns {text} {
+        set folder [temporary_folder]
+        try {
+            return [format %.2f [expr {[race::held_phase [write_file [file join $folder retention.txt] $text]] * 1e9}]]
+        } finally {
+            file delete -force $folder
+        }
+    }
+
+    proc retention_lines {times} {
+        set lines {}
+        foreach time $times {
+            lappend lines "retention tspc_hs__nlatch_1 ff 125 clk_low q1_held y $time moved"
+        }
+        return [join $lines \n]\n
+    }
+
+    test race_held-1.1 {half a period at the lowest clock of the committed case} -body {
+        format %.2f [expr {[race::held_phase [file join $root tests cases retention_report.txt]] * 1e9}]
+    } -result 90.15
+
+    test race_held-1.2 {the worst time first or last gives the same phase} -body {
+        list [held_ns [retention_lines {90.15 374.37 241.27}]] [held_ns [retention_lines {374.37 241.27 90.15}]]
+    } -result {90.15 90.15}
+
+    test race_held-1.3 {a lowest clock just under 10 MHz sets the phase} -body {
+        held_ns [retention_lines {50.5 300}]
+    } -result 50.50
+
+    test race_held-1.4 {a lowest clock just over 10 MHz keeps half a period at 10 MHz} -body {
+        held_ns [retention_lines {49.5 300}]
+    } -result 50.00
+
+    test race_held-1.5 {a missing retention report fails} -body {
+        race::held_phase /nonexistent/retention.txt
+    } -returnCodes error -match glob -result {*no report*}
+
+    test race_held-1.6 {a report with no result line fails} -body {
+        held_ns "Worst over the cells at each point\n"
+    } -returnCodes error -match glob -result {*holds no result line*}
+
+    test race_held-1.7 {a garbled result line fails} -body {
+        held_ns "retention tspc_hs__nlatch_1 ff 125 clk_low q1_held y ninety moved\n"
+    } -returnCodes error -match glob -result {*cannot read the line*}
+
+    test race_report-3.1 {runs with different held phases make no report} -setup {
+        set folder [temporary_folder]
+    } -body {
+        set paths [write_points $folder]
+        set path [file join $folder ff_125 configurations.txt]
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        write_file $path [regsub {held ff 125 [0-9.]+} $text {held ff 125 90.2}]
+        race::report [file join $folder report.txt] $paths
+    } -cleanup {
+        file delete -force $folder
+    } -returnCodes error -match glob -result {*do not share one held phase*}
 }
 
 cleanupTests

@@ -29,6 +29,8 @@ namespace eval race_second_test {
             return $found
         }
         set folder [temporary_folder]
+        set race::held [race::held_phase $race::retention_report]
+        set second::held $race::held
         try {
             set settings [bench::settings [list {*}$point -dir [file join $folder bench]] $race::cells]
             set netlist [dict get $settings netlist]

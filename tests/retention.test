@@ -417,6 +417,70 @@ namespace eval retention_test {
         }
     } -result {1 {n2 y} X4 1}
 
+    # Comparison of later runs with the committed report
+    proc compare_with {changes {drop {}}} {
+        set folder [temporary_folder]
+        try {
+            set lines {}
+            foreach line [retention::report_lines [case retention_report.txt]] {
+                set key [join [lrange $line 1 6]]
+                if {$key eq $drop} continue
+                if {[dict exists $changes $key]} {
+                    set line [lreplace $line 7 8 {*}[dict get $changes $key]]
+                }
+                lappend lines [join $line]
+            }
+            set path [file join $folder results.txt]
+            set channel [open $path w]
+            puts $channel [join $lines \n]
+            close $channel
+            retention::compare [case retention_report.txt] [list $path]
+            return pass
+        } finally {
+            file delete -force $folder
+        }
+    }
+
+    test compare-1.1 {the same lines pass} -body {
+        compare_with {}
+    } -output {*agree*} -match glob -result pass
+
+    test compare-1.2 {a time 0.9 % longer passes} -body {
+        compare_with {{tspc_hs__nlatch_1 ff 125 clk_low q1_held y} {377.74 moved}}
+    } -output {*agree*} -match glob -result pass
+
+    test compare-1.3 {a time 1.1 % longer fails} -body {
+        compare_with {{tspc_hs__nlatch_1 ff 125 clk_low q1_held y} {378.49 moved}}
+    } -returnCodes error -match glob -result {*378.49 ns moved against 374.37 ns*}
+
+    test compare-1.4 {a time 1.1 % shorter fails} -body {
+        compare_with {{tspc_hs__nlatch_1 ff 125 clk_low q1_held y} {370.25 moved}}
+    } -returnCodes error -match glob -result {*370.25 ns moved against 374.37 ns*}
+
+    test compare-1.5 {another state fails} -body {
+        compare_with {{tspc_hs__nlatch_1 ff 125 clk_low q1_held y} {374.37 wrong_q}}
+    } -returnCodes error -match glob -result {*wrong_q against*}
+
+    test compare-1.6 {a line that the runs lack fails} -body {
+        compare_with {} {tspc_hs__platch_1 ff 125 clk_high q0_D_rise y}
+    } -returnCodes error -match glob -result {*is in no results file*}
+
+    test compare-1.7 {a line that the report lacks fails} -setup {
+        set folder [temporary_folder]
+    } -body {
+        set path [file join $folder results.txt]
+        set channel [open $path w]
+        puts $channel "retention tspc_hs__dff_1 ff 125 clk_low q1_held y2 533.10 moved"
+        close $channel
+        retention::compare [case retention_report.txt] [list $path]
+    } -cleanup {
+        file delete -force $folder
+    } -returnCodes error -match glob -result {*tspc_hs__dff_1 ff 125 clk_low q1_held y2 is not in*}
+
+    test compare-1.8 {the lowest clock of the report} -body {
+        format %.3f [retention::lowest_clock [case retention_report.txt]]
+    } -result 5.546
+
     cleanupTests
 }
 namespace delete retention_test
