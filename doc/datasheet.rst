@@ -200,7 +200,7 @@ Slew (ns)   Q min (V)   y min (V)
 ==========  ==========  ==========
 
 Q stays within 3 % of VDD up to 0.5 ns and falls through at 1 ns. The clock race bench takes
-this dip as one of the cell's stimuli, and it sets the cell's CLK max_transition of 0.795 ns
+this dip as one of the cell's stimuli, and it sets the cell's CLK max_transition of 0.822 ns
 (section 6.3). With the sizes of the first layout, all at L = 0.15 um and a 1.0 um m1 precharge
 device, Q fell below VDD / 2 from 0.2 ns of slew at this corner (design review, D2).
 
@@ -320,37 +320,39 @@ reports/retention.txt              benches/retention.tcl, make retention (6.4)  
 
 The make targets are listed below.
 
-==============  ===================================================================================
-Target          Does
-==============  ===================================================================================
-all             the views, the Liberty at every corner and the Verilog models (the default)
-draw            redraws every layout into build/mag and fails where it differs from the committed one
-redraw          writes the layouts into cells/ after a change to their Tcl sources
-views           GDS, LEF, CDL and extraction of every cell
-lef             copies the rebuilt LEF into lef/
-kit             Magic extractions of the kit flops and the hs subset into build/kit
-extract         the netlists of ``signoff extract`` for every cell
-lib             Liberty of the tspc_hs cells and the hs subset at tt, ss and ff, and their Verilog
-take-lib        copies the rebuilt Liberty and Verilog into lib/ and verilog/
-kitlib          the kit flops characterised at tt into build/kitlib (section 4.5)
-second          both comparisons with the kit's tt Liberty (sections 4.5 and 4.6)
-pin-access      the pin-access check of section 2.6
-block-central   the central block through the flow on the sky130hs platform (section 5.1)
-block-sta       parasitics and STA of the routed central block at tt, ss and ff (section 5.2)
-max-transition  the CLK max_transition of lib/tspc_hs__*.lib against the clock race report
-                (section 6.3)
-race            the clock race bench at every corner at -40 and 125 C, and its report (section 6.1)
-race-check      the clock race runs of the last ``signoff run`` against the committed report
-retention       the retention bench at every corner at 125 C, and its report (section 6.4)
-test            lib and kitlib, the tcltest suite, max-transition, pin-access, block-central,
-                block-sta, then ``signoff run`` on each configuration and race-check
-case-race       the second-review case deck of the clock race (design review S1), on the netlists
-                of a ``signoff run``
-case-share      the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.4)
-case-glitch     the rising-edge dip of Q in tspc_hs__nand2_nlatch_1 (section 2.4)
-case-hold       the case deck of a stored 1 of tspc_hs__dff_1 with CLK stopped low (design review D1)
-case-leak       on and off current of a pfet_01v8 at three lengths (section 6.6)
-==============  ===================================================================================
+================  ===================================================================================
+Target            Does
+================  ===================================================================================
+all               the views, the Liberty at every corner and the Verilog models (the default)
+draw              redraws every layout into build/mag and fails where it differs from the committed one
+redraw            writes the layouts into cells/ after a change to their Tcl sources
+views             GDS, LEF, CDL and extraction of every cell
+lef               copies the rebuilt LEF into lef/
+kit               Magic extractions of the kit flops and the hs subset into build/kit
+extract           the netlists of ``signoff extract`` for every cell
+lib               Liberty of the tspc_hs cells and the hs subset at tt, ss and ff, and their Verilog
+take-lib          copies the rebuilt Liberty and Verilog into lib/ and verilog/
+kitlib            the kit flops characterised at tt into build/kitlib (section 4.5)
+second            both comparisons with the kit's tt Liberty (sections 4.5 and 4.6)
+pin-access        the pin-access check of section 2.6
+block-central     the central block through the flow on the sky130hs platform (section 5.1)
+block-sta         parasitics and STA of the routed central block at tt, ss and ff (section 5.2)
+max-transition    the CLK max_transition of lib/tspc_hs__*.lib against the clock race report
+                  (section 6.3)
+race              the clock race bench at every corner at -40 and 125 C, and its report (section 6.1)
+race-check        the clock race runs of the last ``signoff run`` against the committed report
+retention         the retention bench at every corner at 125 C, and its report (section 6.4)
+retention-check   the retention runs of the last ``signoff run`` against the committed report
+test              lib and kitlib, the tcltest suite, max-transition, pin-access, block-central,
+                  block-sta, then ``signoff run`` on each configuration, race-check and
+                  retention-check
+case-race         the second-review case deck of the clock race (design review S1), on the netlists
+                  of a ``signoff run``
+case-share        the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.4)
+case-glitch       the rising-edge dip of Q in tspc_hs__nand2_nlatch_1 (section 2.4)
+case-hold         the case deck of a stored 1 of tspc_hs__dff_1 with CLK stopped low (design review D1)
+case-leak         on and off current of a pfet_01v8 at three lengths (section 6.6)
+================  ===================================================================================
 
 
 4. Characterisation
@@ -689,9 +691,9 @@ has RC rules for one corner only. The figures of the run of this release are lis
 ======  ===========  ===========  ==========  ==============  =================
 Corner  Setup slack  Hold slack   Borrowing   Borrow margin   CLK transition
 ======  ===========  ===========  ==========  ==============  =================
-tt      0.000 ns     0.200 ns     8 inputs    4.89 ns         0.106 ns (0.650)
-ss      0.000 ns     0.300 ns     8 inputs    4.87 ns         0.144 ns (0.641)
-ff      0.000 ns     0.148 ns     8 inputs    4.91 ns         0.093 ns (0.641)
+tt      0.000 ns     0.200 ns     8 inputs    4.89 ns         0.106 ns (0.597)
+ss      0.000 ns     0.300 ns     8 inputs    4.87 ns         0.144 ns (0.615)
+ff      0.000 ns     0.148 ns     8 inputs    4.91 ns         0.093 ns (0.615)
 ======  ===========  ===========  ==========  ==============  =================
 
 OpenSTA takes tspc_hs__nand2_nlatch_1 for a latch that is open while CLK is low and closes at
@@ -774,11 +776,16 @@ nand2          tspc_hs__nand2_nlatch_1 with B = 1      falling,     A = B = 1 he
 =============  ======================================  ===========  ======================================
 
 A stimulus holds when its output never crosses VDD/2 away from the stored value, from the start
-of the racing edge until 50 ns after its 50 % point. The 50 ns are half a period at 10 MHz, the
-lowest clock frequency that the retention row allows. A race that leaves a floating node just
-short of the threshold of the next stage is lost later in the phase, when leakage completes the
-move, so Q is judged at the end of the longest phase and not right after the edge (design
-review, S1). The nand2 stimuli also take the rising-edge dip of Q with A = B = 1 (design review,
+of the racing edge until the end of the longest phase that the library allows: half a period at
+the lowest clock frequency of reports/retention.txt (section 6.4), and at least half a period at
+10 MHz, the limit of the retention row. With the 5.546 MHz of this release the phase lasts
+90.15 ns after the edge's 50 % point. A race that leaves a floating node just short of the
+threshold of the next stage is lost later in the phase, when leakage completes the move, so Q is
+judged at the end of the longest phase and not right after the edge (design review, S1). The
+retention bench in turn starts from an edge at each cell's CLK max_transition, which the race
+sets, so the two reports are rebuilt in turn until the phase stops moving: ``make race``, ``make
+lib take-lib``, then ``make retention``. In this release the second round left the lowest clock
+at 5.546 MHz, and so the phase at 90.15 ns. The nand2 stimuli also take the rising-edge dip of Q with A = B = 1 (design review,
 D2), which falls through on slow edges.
 
 The search is a bisection between 0.02 and 3 ns of slew, after checking both ends, with at most
@@ -792,19 +799,21 @@ locked row clock_race judges at every corner at -40 C and 125 C (at least 0.25 n
 Corner  Temp (C)  pair_pn       pair_np       dff           nand2
 ======  ========  ============  ============  ============  ============
 tt      -40       3.000 bound   3.000 bound   3.000 bound   3.000 bound
-tt      125       1.805         1.571         1.474         0.999
-ss      -40       3.000 bound   3.000 bound   3.000 bound   2.257
-ss      125       3.000 bound   3.000 bound   3.000 bound   1.472
-ff      -40       3.000 bound   2.832         3.000 bound   2.914
-ff      125       0.799         0.650         0.641         0.795
+tt      125       1.752         1.515         1.408         1.014
+ss      -40       3.000 bound   3.000 bound   3.000 bound   2.241
+ss      125       3.000 bound   3.000 bound   3.000 bound   1.476
+ff      -40       3.000 bound   2.791         3.000 bound   2.910
+ff      125       0.778         0.597         0.615         0.822
 ======  ========  ============  ============  ============  ============
 
-Every configuration races first at ff and 125 C, and the least margin there is 0.641 ns, set by
-tspc_hs__dff_1. Both the row and its stretch hold. On the layouts of the previous release,
-before the changes of section 6.6, the same bench at ff and 125 C gave 0.368 ns for the
-flip-flop, 0.500 ns for pair_pn and 0.869 ns for nand2, and pair_np lost Q within the 50 ns
-phase at every slew, through the leakage of the p-latch alone. The six points took 3 to 37 s
-each, and the whole ``make race`` 44 s with six jobs on 8 cores.
+Every configuration races first at ff and 125 C, and the least margin there is 0.597 ns, set by
+the n-latch driving the p-latch. Both the row and its stretch hold. With a held phase of 50 ns
+(10 MHz) the same layouts gave 0.641 ns for tspc_hs__dff_1 and 0.650 ns for pair_np at that
+point, so the longer phase of the measured lowest clock costs them 4 and 8 %. On the layouts of
+the previous release, before the changes of section 6.6 and with a 50 ns phase, the bench at ff
+and 125 C gave 0.368 ns for the flip-flop, 0.500 ns for pair_pn and 0.869 ns for nand2, and
+pair_np lost Q within the phase at every slew, through the leakage of the p-latch alone. The six
+points took 3 to 50 s each, and the whole ``make race`` 56 s with six jobs on 8 cores.
 
 ``signoff run`` runs the bench again at the same six points and writes each run's margin lines
 beside its log. ``make race-check``, the last step of ``make test``, fails unless every one of
@@ -834,13 +843,13 @@ release the figures were as listed below, in ns.
 =================  =====  =================  ======
 Stored value       Bench  Second simulation  Ratio
 =================  =====  =================  ======
-1 (sets margin)    0.638  0.635              1.00
+1 (sets margin)    0.611  0.617              1.01
 0                  1.175  0.949              0.81
 =================  =====  =================  ======
 
-The bench's figure for the flip-flop alone (0.638 ns) differs from that of the full run
-(0.641 ns) by the numerical noise of sharing a transient with the other configurations, about
-0.5 %. The form of the model, a constant capacitance through the edge and the full matrix while
+Both take the held phase of the bench (90.15 ns). The bench's figure for the flip-flop alone
+(0.611 ns) differs from that of the full run (0.615 ns) by the numerical noise of sharing a
+transient with the other configurations, under 1 %. The form of the model, a constant capacitance through the edge and the full matrix while
 held, was chosen by comparing variants with the stored-1 figure of the previous layouts, so the
 stored-0 row is the more independent check.
 
@@ -856,10 +865,10 @@ Each is set at ff and 125 C.
 =======================  ===================  ==============
 Cell                     max_transition (ns)  Set by
 =======================  ===================  ==============
-tspc_hs__nlatch_1        0.650                pair_np
-tspc_hs__platch_1        0.650                pair_np
-tspc_hs__dff_1           0.641                dff
-tspc_hs__nand2_nlatch_1  0.795                nand2
+tspc_hs__nlatch_1        0.597                pair_np
+tspc_hs__platch_1        0.597                pair_np
+tspc_hs__dff_1           0.615                dff
+tspc_hs__nand2_nlatch_1  0.822                nand2
 =======================  ===================  ==============
 
 ``make lib`` passes the report to scripts/characterise.tcl (option -max-transition), which stops
@@ -900,23 +909,26 @@ cell listed below.
 =======================  ======  =====================  ====  =========  ==========
 Cell                     Corner  Phase and case         Node  Time (ns)  Clock (MHz)
 =======================  ======  =====================  ====  =========  ==========
-tspc_hs__nlatch_1        tt      CLK low, Q = 1 held    y     2140       0.234
-tspc_hs__platch_1        tt      CLK high, D rises      y     1210       0.413
-tspc_hs__dff_1           tt      CLK high, D rises      y1    1103       0.453
-tspc_hs__nand2_nlatch_1  tt      CLK low, Q = 0 held    y     394        1.270
+tspc_hs__nlatch_1        tt      CLK low, Q = 1 held    y     2142       0.233
+tspc_hs__platch_1        tt      CLK high, D rises      y     1209       0.413
+tspc_hs__dff_1           tt      CLK high, D rises      y1    1104       0.453
+tspc_hs__nand2_nlatch_1  tt      CLK low, Q = 0 held    y     394        1.269
 tspc_hs__nlatch_1        ss      none moved             x     > 5000     < 0.1
 tspc_hs__platch_1        ss      none moved             y     > 5000     < 0.1
-tspc_hs__dff_1           ss      CLK high, D rises      y1    3664       0.136
-tspc_hs__nand2_nlatch_1  ss      CLK low, Q = 0 held    y     1673       0.299
-tspc_hs__nlatch_1        ff      CLK low, Q = 1 held    y     374        1.336
-tspc_hs__platch_1        ff      CLK high, D rises      y     241        2.072
-tspc_hs__dff_1           ff      CLK high, D rises      y1    291        1.720
+tspc_hs__dff_1           ss      CLK high, D rises      y1    3656       0.137
+tspc_hs__nand2_nlatch_1  ss      CLK low, Q = 0 held    y     1674       0.299
+tspc_hs__nlatch_1        ff      CLK low, Q = 1 held    y     375        1.334
+tspc_hs__platch_1        ff      CLK high, D rises      y     241        2.073
+tspc_hs__dff_1           ff      CLK high, D rises      y1    291        1.721
 tspc_hs__nand2_nlatch_1  ff      CLK low, Q = 0 held    y     90.2       5.546
 =======================  ======  =====================  ====  =========  ==========
 
 The row holds at every corner, with 5.5 MHz at ff as the worst, set by y of
 tspc_hs__nand2_nlatch_1, whose pull-up could only be lengthened to 0.16 um (section 6.6). The
-stretch of 1 MHz is met at ss only. Each point took 36 to 41 s. On the layouts of the previous
+stretch of 1 MHz is met at ss only. Each point took 36 to 41 s. ``make retention-check``, run by
+``make test`` after sign-off, fails unless every line of the sign-off's own runs agrees with
+reports/retention.txt within 1 % and in its state, because the clock race bench reads its held
+phase from that report. On the layouts of the previous
 release the bench gave 18.8 MHz at ff (y of tspc_hs__platch_1 moving by 30 % of VDD in 26.6 ns,
 with Q wrong at 39.3 ns), 4.4 MHz at tt and 1.1 MHz at ss, so the row failed at ff. Nodes x and
 m1 of tspc_hs__nand2_nlatch_1 held for the whole 5 us at every corner, including x with CLK

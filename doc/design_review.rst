@@ -89,7 +89,7 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
        orders, tspc_hs__dff_1 and tspc_hs__nand2_nlatch_1 (its falling-edge race and the
        rising-edge dip of D2); latch3t_1 is not built yet. The binding row now holds at every
        corner at -40 and 125 C (see R8). In the ``signoff run`` of this release the least
-       margin was 0.641 ns, at ff and 125 C (datasheet, section 6.1).
+       margin was 0.597 ns, at ff and 125 C (datasheet, section 6.1).
    * - R5
      - 32 constraint tables of 9 points at 16 steps and 400 delay points make about 10,000
        transients for two corners. A fresh ngspice process takes about 10 s on this machine to
@@ -138,7 +138,7 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
      - Built. The locked row clock_race binds at tt, ss and ff, each at -40 and 125 C, and the
        bench runs all six points. Every configuration races first at ff and 125 C. Each cell's
        CLK max_transition in all three Liberty files is its least margin over the six points
-       (0.641 to 0.795 ns), and scripts/max_transition.tcl checks it (see S5).
+       (0.597 to 0.822 ns), and scripts/max_transition.tcl checks it (see S5).
    * - R9
      - The window formula predicted 0.35 ns of full ramp at tt against 3 to 4 ns in the
        stand-ins, 0.61 ns against 6 to 8 ns at ss and 0.13 ns against 0.5 to 0.75 ns at ff and
@@ -151,7 +151,7 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
      - Built. benches/race_second.tcl simulates the stages of tspc_hs__dff_1 from DC currents
        with CLK held at 27 levels and integrates them over the ramp. tests/race_second.test
        runs it against the bench at ff and 125 C on every ``make test`` and requires agreement
-       within 1.3 times: 0.635 against 0.638 ns for a stored 1 and 0.949 against 1.175 ns for a
+       within 1.3 times: 0.617 against 0.611 ns for a stored 1 and 0.949 against 1.175 ns for a
        stored 0 in the run of this release. A search that finds no race reports the state bound
        and says that the margin is larger (tests/clock_race.test).
    * - R10
@@ -232,9 +232,13 @@ list.
      - The clock-race search judges Q at the end of a phase held as long as the reported minimum
        clock frequency allows. The retention bench runs with the CLK slew at max_transition.
      - Built. The clock race bench judges every output from the racing edge to the end of a
-       50 ns held phase, half a period at the 10 MHz that the retention row allows, and the
-       retention bench starts each held phase from a clock edge at the cell's CLK
-       max_transition (datasheet, sections 6.1 and 6.4). On the layouts of the previous
+       held phase of half a period at the lowest clock frequency that the retention bench
+       reports (90.15 ns for the 5.546 MHz of this release, at least 50 ns), and the retention
+       bench starts each held phase from a clock edge at the cell's CLK max_transition
+       (datasheet, sections 6.1 and 6.4). The longer phase cost the flip-flop 4 % and the
+       n-latch into p-latch pair 8 % of their margins against a 50 ns phase.
+       ``make retention-check`` holds the sign-off's retention runs to the report that the race
+       bench reads. On the layouts of the previous
        release the case deck race_after_hold (``make case-race``) showed the case at ff and
        125 C, and the bench found the n-latch into p-latch pair losing Q within the phase at
        every slew there.
