@@ -539,7 +539,7 @@ CLK running is not characterised.
 ``make lib`` characterises the four cells at the three corners in 21 jobs, and the hs subset in
 33 jobs. In one run of ``make lib JOBS=8`` on this release, on the build machine's 8 cores, the
 central cells took 43 s, the subset 9 s and the whole target 60 s, with the kit extraction and
-``signoff extract`` of the fifteen netlists. The run on two cores is given in section 5.3.
+``signoff extract`` of the fifteen netlists. The runs on two cores are given in section 5.3.
 
 4.5 Second simulation
 ---------------------
@@ -657,8 +657,9 @@ their old names and writes the block's routing on numbered layers of its own, wh
 every net open in the routed check. The copy gives the options under their current names.
 
 The figures below come from the ``make block-central`` run of ``.ci/run`` on a fresh clone of
-this release, NUM_CORES = 2, on six of the build machine's 8 cores. The run on two cores (section
-5.3) gave the same block in the same 50 s.
+this release, NUM_CORES = 2, on six of the build machine's 8 cores while the run on the other two
+(section 5.3) went on. That run gave the same block in 73 s, and the runs of the release before
+in 50 s.
 
 ============================  ================================================================
 Figure                        Value
@@ -668,7 +669,7 @@ hs subset instances           34 (10 xor2_1, 3 a21oi_1, 3 inv_1, 1 inv_2, 14 buf
 tap and fill cells            12 and 93
 core                          36.00 um by 33.30 um, 10 rows
 utilisation                   58 %
-flow                          50 s, detailed routing with no violation after 2 iterations
+flow                          83 s, detailed routing with no violation after 2 iterations
 rows                          dff_1 3 N and 1 FS, nand2_nlatch_1 3 and 1, nlatch_1 1 and 3,
                               platch_1 6 and 6
 ============================  ================================================================
@@ -714,12 +715,16 @@ OpenSTA reports 0.102 ns at the pin.
 5.3 CI run time
 ---------------
 
-``.ci/run`` was run on a fresh clone of this release in an empty folder, with an empty HOME, under
-``taskset -c 0,1``, so that every job count follows the two cores (JOBS = 2, NUM_CORES = 2). It
-took 468 s, of which ``make test`` took 466 s. The steps of ``make test`` were then timed one by
-one in the same clone under ``taskset -c 0,1``, with the results below, against the plan's budget
-for two cores. The plan's later steps (the other cells, the proof block and the full
-configuration) are not built yet.
+``.ci/run`` was run on fresh clones in an empty folder, with an empty HOME, under ``taskset -c
+0,1``, so that every job count follows the two cores (JOBS = 2, NUM_CORES = 2), with nothing else
+running. On this release it took 812 s, of which ``make test`` took 808 s. The same ``make lib``
+then took 262 s, against 167 s an hour earlier on the same code, so the build machine (a virtual
+machine) ran about 1.5 times slower than in the run below. That earlier run was of the release
+just before the held phase of the clock race followed the retention report (section 6.1): it took
+468 s, of which ``make test`` took 466 s. Its steps were then timed one by one in the same clone
+under ``taskset -c 0,1``, with the results below, against the plan's budget for two cores. The
+plan's later steps (the other cells, the proof block and the full configuration) are not built
+yet.
 
 ===============================================  =======  =========================
 Step                                             Run (s)  Budget (min)
@@ -735,9 +740,10 @@ block STA at three corners                       0.4
 ``signoff run signoff/central.toml``             158      8
 ===============================================  =======  =========================
 
-The sign-off's slowest checks ran in parallel: arcs (136 s), logic (125 s) and spec (119 s), which
-runs the clock race bench at six points and the retention bench at three. ``make lib`` alone took
-167 s from an empty build folder. The same ``.ci/run`` on six cores took 277 s.
+In that run the sign-off's slowest checks ran in parallel: arcs (136 s), logic (125 s) and spec
+(119 s), which runs the clock race bench at six points and the retention bench at three. In the
+run on this release they took 281, 264 and 253 s, the characterisation of the central cells
+205 s and the block 73 s. Both runs end far inside the 60 minutes of CI.
 
 
 6. Margins
