@@ -651,6 +651,17 @@ proc race::report {out paths} {
 }
 
 # Margins of a later run against the committed report, within the tolerance
+# Description of a margin that moved by more than the tolerance, or ""
+proc race::margin_moved {committed later} {
+    variable tolerance
+    set old [lindex $committed 0]
+    set new [lindex $later 0]
+    if {abs($new - $old) > $tolerance + 1e-9} {
+        return "$new ns against $old ns"
+    }
+    return ""
+}
+
 proc race::compare {report paths} {
     variable tolerance
     if {![file exists $report]} {
@@ -662,23 +673,7 @@ proc race::compare {report paths} {
     set committed [parse_margins [join [lsearch -all -inline -regexp [split $text \n] {^margin\s}] \n] $report]
     set later [gather $paths]
 
-    set problems {}
-    dict for {key value} $later {
-        if {![dict exists $committed $key]} {
-            lappend problems "$key is not in $report"
-            continue
-        }
-        set old [lindex [dict get $committed $key] 0]
-        set new [lindex $value 0]
-        if {abs($new - $old) > $tolerance + 1e-9} {
-            lappend problems "$key: $new ns against $old ns in $report"
-        }
-    }
-    dict for {key value} $committed {
-        if {![dict exists $later $key]} {
-            lappend problems "$key of $report is in no results file"
-        }
-    }
+    set problems [bench::differences $committed $later $report race::margin_moved]
     if {[llength $problems]} {
         error "clock_race: the report is stale or the run is short:\n[join $problems \n]"
     }

@@ -91,3 +91,27 @@ proc bench::deck {settings title lines} {
 proc bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
+
+# Problems of later results against committed ones, both dicts from a key
+# to a value: keys found on one side only, and values that the command
+# prefix differs finds apart (it returns a description, or "" when they
+# agree)
+proc bench::differences {committed later report differs} {
+    set problems {}
+    dict for {key value} $later {
+        if {![dict exists $committed $key]} {
+            lappend problems "[join $key] is not in $report"
+            continue
+        }
+        set problem [{*}$differs [dict get $committed $key] $value]
+        if {$problem ne ""} {
+            lappend problems "[join $key]: $problem in $report"
+        }
+    }
+    dict for {key value} $committed {
+        if {![dict exists $later $key]} {
+            lappend problems "[join $key] of $report is in no results file"
+        }
+    }
+    return $problems
+}

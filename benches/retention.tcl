@@ -518,6 +518,18 @@ proc retention::lowest_clock {report} {
     return [min_clock_mhz [lindex [worst [report_lines $report]] 1]]
 }
 
+# Description of a time that moved by more than the tolerance or changed
+# its state, or ""
+proc retention::time_moved {committed later} {
+    variable tolerance
+    lassign $committed old old_state
+    lassign $later new new_state
+    if {abs($new - $old) > $tolerance * $old || $new_state ne $old_state} {
+        return "$new ns $new_state against $old ns $old_state"
+    }
+    return ""
+}
+
 # Later runs against a committed report: the same lines, with times within
 # the tolerance and the same state
 proc retention::compare {report paths} {
@@ -533,23 +545,7 @@ proc retention::compare {report paths} {
         if {[dict exists $later $key]} {error "retention: the runs give [join $key] twice"}
         dict set later $key [lrange $line 7 8]
     }
-    set problems {}
-    dict for {key value} $later {
-        if {![dict exists $committed $key]} {
-            lappend problems "[join $key] is not in $report"
-            continue
-        }
-        lassign [dict get $committed $key] old old_state
-        lassign $value new new_state
-        if {abs($new - $old) > $tolerance * $old || $new_state ne $old_state} {
-            lappend problems "[join $key]: $new ns $new_state against $old ns $old_state in $report"
-        }
-    }
-    dict for {key value} $committed {
-        if {![dict exists $later $key]} {
-            lappend problems "[join $key] of $report is in no results file"
-        }
-    }
+    set problems [bench::differences $committed $later $report retention::time_moved]
     if {[llength $problems]} {
         error "retention: the report is stale or the run is short:\n[join $problems \n]"
     }
