@@ -186,17 +186,18 @@ output inverters                NMOS, PMOS  0.64, 1.0   0.15
 
 The case deck ``make case-glitch`` holds A = B = 1 at ff, 1.95 V and 125 C, where the dip is
 deepest, and prints the lowest v(Q) and v(y) after a rising CLK edge for clock slews from 0.05
-to 1 ns (20 to 80 % of a straight ramp) with 4 fF on Q. Its results are listed below.
+to 1 ns (20 to 80 % of a straight ramp) with 4 fF on Q. Its results on the layout of this
+release, with the pull-up of y at 0.16 um, are listed below.
 
 ==========  ==========  ==========
 Slew (ns)   Q min (V)   y min (V)
 ==========  ==========  ==========
-0.05        1.930       0.823
-0.1         1.939       0.953
-0.2         1.938       0.974
-0.3         1.934       0.939
-0.5         1.906       0.840
-1.0         -0.007      0.580
+0.05        1.929       0.816
+0.1         1.938       0.942
+0.2         1.937       0.958
+0.3         1.931       0.919
+0.5         1.892       0.816
+1.0         -0.018      0.540
 ==========  ==========  ==========
 
 Q stays within 3 % of VDD up to 0.5 ns and falls through at 1 ns. The clock race bench takes
@@ -208,13 +209,13 @@ The case deck ``make case-share`` runs the extracted cell at ss, 1.60 V and 100 
 with A = B = 1 discharges x, m1 and m2, and A and B fall with the falling CLK. In the next high
 phase A rises with B low, or A stays high through the precharge with B low. The same vectors run
 on a copy of the netlist whose m1 precharge device has its gate tied to VPWR. The droop below is
-VDD less the lowest v(x) while CLK is high.
+VDD less the lowest v(x) while CLK is high, in the run of this release.
 
 ========================  ===================  ====================
 Case                      m1 precharged (V)    precharge tied (V)
 ========================  ===================  ====================
-A rises, B low            0.023                0.383
-A held high, B low        0.022                0.035
+A rises, B low            0.024                0.385
+A held high, B low        0.023                0.036
 ========================  ===================  ====================
 
 The 0.02 V common to all cases appears at the rising CLK edge, when y dips and pulls x down

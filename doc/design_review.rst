@@ -102,8 +102,8 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
        loads the models once and runs its tables with alter and tran. Leaving out the legacy
        discrete models of the kit's library cut the load from 10.6 s to 0.4 s in a throwaway
        deck. A search stops at 1 ps, with at most 8 bracket widenings and 12 bisection steps.
-       The times of the central cells and the hs subset at both corners on 2 cores are in the
-       datasheet, section 4.4.
+       The times of the central cells and the hs subset at the three corners on 2 cores are in the
+       datasheet, section 5.3.
    * - R6
      - CI would route the central block, the proof block at the reported utilisation and the
        next step, which must fail and so runs every router iteration. At 5 minutes a run the
@@ -111,7 +111,7 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
      - Medium
      - The next step runs only in ``make sweep``, outside CI, and its report names the run. The
        router's iterations are capped, and the central block has its own target.
-     - The central block caps the router at 20 iterations and took 118 s on 2 cores in the
+     - The central block caps the router at 20 iterations and took 73 s on 2 cores in the
        run of this release (datasheet, section 5.1). Its target prints the flow time in the
        CI log.
        The sweep and its report are not built yet; open in the pending list.
@@ -241,7 +241,8 @@ list.
        bench reads. On the layouts of the previous
        release the case deck race_after_hold (``make case-race``) showed the case at ff and
        125 C, and the bench found the n-latch into p-latch pair losing Q within the phase at
-       every slew there.
+       every slew there. On the layouts of this release the same deck held Q at 1.95 V after
+       the 50 ns phase for slews up to 0.5 ns and lost it at 1 ns.
    * - S2
      - The Liberty and Verilog views treat precharge_inv_1 as Y = CLK & !A. If a slow bus is
        still low when CLK rises and reaches high 100 ps later, the models give a short pulse on Y
@@ -326,7 +327,9 @@ findings are in the table below.
        194.4 ns on the fixed one. The retention bench (datasheet, section 6.4) now covers y2 at
        every corner at 125 C. With the pull-up of y2 also 0.18 um long (section 6.6 of the
        datasheet), y2 moved by 30 % of VDD after 533 ns and Q fell after 1137 ns at ff, 1.95 V
-       and 125 C in the ``make retention`` run of this release.
+       and 125 C in the ``make retention`` run of this release. The case deck, whose run was
+       lengthened from 400 ns to 3 us for this, gave 824 ns and 1681 ns (D toggled 1 ns after
+       the edge, where the bench toggles it after the slower max_transition edge).
    * - D2
      - tspc_hs__nand2_nlatch_1 with A = B = 1 held should keep Q = 1. At each rising CLK edge
        the latch foot turns on while x is still precharged high, and y falls until the NAND
@@ -341,7 +344,8 @@ findings are in the table below.
        stack and a low-threshold first inverter were compared; this change holds the widest
        range of slews with no added device, and the cell stays 10 sites wide.
      - The case deck nand2_rising_glitch (``make case-glitch``) at ff, 1.95 V and 125 C: Q stays
-       above 1.90 V for slews up to 0.5 ns and falls through at 1 ns; with the first sizes it
+       above 1.89 V for slews up to 0.5 ns and falls through at 1 ns on the layout of this
+       release (1.90 V before the pull-up of y became 0.16 um long); with the first sizes it
        fell to 0.24 V at 0.2 ns. The other corners (tt, ss at 100 C and 125 C, ff at -40 C)
        were run once on the extracted cell during the fix, with Q within 3.4 % of VDD for slews
        up to 0.3 ns, and are not in a committed deck.

@@ -17,7 +17,7 @@ vd d 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
 xdff d clk 0 0 vpwr vpwr q tspc_hs__dff_1
 cq q 0 4f
 
-.tran 20p 400n
+.tran 20p 3u 0 1n
 .control
 set num_threads=1
 run
