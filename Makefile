@@ -9,10 +9,12 @@ CELLS     := $(sort $(notdir $(wildcard cells/*)))
 CONFIGS   := signoff/central.toml
 SUBSET    := $(addprefix sky130_fd_sc_hs__,inv_1 inv_2 nand2_1 nor2_1 xor2_1 a21oi_1 buf_2 buf_4 clkbuf_4 clkbuf_8 conb_1)
 KIT_FLOPS := sky130_fd_sc_hs__dfxtp_1 sky130_fd_sc_hs__dlxtp_1
-KIT_CELLS ?= $(KIT_FLOPS) $(SUBSET)
+KIT_COMPARE := sky130_fd_sc_hs__dlxtn_1
+KIT_CELLS ?= $(KIT_FLOPS) $(KIT_COMPARE) $(SUBSET)
 KIT_LEF   := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
 KIT_LIB   := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 JOBS      ?= $(shell nproc)
+corner_temp = $(word 2,$(subst :, ,$(filter $(1):%,tt:25 ss:100 ff:-40)))
 CORNERS   := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIBS      := $(foreach corner,$(CORNERS),build/lib/tspc_hs__$(corner).lib)
 SUBSET_LIBS := $(foreach corner,$(CORNERS),build/lib/hs_subset__$(corner).lib)
@@ -25,7 +27,7 @@ MAX_TRANSITION ?= reports/clock_race.txt
 KIT_CLOCK_TRANSITION := 1.0
 
 .PHONY: all draw redraw views lef kit kitlib second extract lib take-lib test pin-access block-central block-sta signoff
-.PHONY: max-transition race race-check retention retention-check FORCE
+.PHONY: max-transition race race-check compare compare-check retention retention-check FORCE
 .PHONY: case-race case-share case-glitch case-hold case-leak clean
 
 all: lib
@@ -101,6 +103,7 @@ test: lib kitlib
 	$(MAKE) signoff
 	$(MAKE) race-check
 	$(MAKE) retention-check
+	$(MAKE) compare-check
 
 # CLK max_transition of the committed Liberty against the clock race margins
 max-transition:
@@ -139,6 +142,24 @@ build/margins/clock_race/%/results.txt: benches/clock_race.tcl benches/common.tc
 	tclsh benches/clock_race.tcl -corner $(firstword $(subst _, ,$*)) -temp $(lastword $(subst _, ,$*)) \
 	    -dir $(@D) >$(@D)/bench.log 2>&1 || { tail -20 $(@D)/bench.log; exit 1; }
 	cat $(@D)/bench.log
+
+# Kit comparison at every corner, one corner a job, and its report
+COMPARE_RESULTS := $(foreach corner,tt ss ff,build/kit_compare/$(corner)/results.txt)
+
+compare: extract
+	$(MAKE) -j$(JOBS) $(COMPARE_RESULTS)
+	tclsh benches/kit_compare.tcl -report reports/kit_compare.rst $(COMPARE_RESULTS)
+
+build/kit_compare/%/results.txt: benches/kit_compare.tcl benches/common.tcl $(wildcard build/extracted/*.spice)
+	mkdir -p $(@D)
+	tclsh benches/kit_compare.tcl -corner $* -temp $(call corner_temp,$*) -dir $(@D) >$(@D)/bench.log 2>&1 || \
+	    { tail -20 $(@D)/bench.log; exit 1; }
+	cat $(@D)/bench.log
+
+# Figures of signoff's own kit comparison runs against the committed report
+compare-check:
+	tclsh benches/kit_compare.tcl -compare reports/kit_compare.txt \
+	    $(wildcard build/signoff/central/spec/kit_compare/*/results.txt)
 
 # Margins of signoff's own clock race runs against the committed report
 race-check:

@@ -1,0 +1,335 @@
+#------------------------------------------------------------------------------
+# kit_compare.test
+# Search, windows and Liberty agreement of the kit comparison
+#------------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval kit_compare_test {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    uplevel #0 [list source [file join $root benches kit_compare.tcl]]
+    source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+    variable folder {} channel {} path {} library {} measured {} rows {} found {}
+
+    # Setup plus clock-to-Q of a flip-flop against the skew: no capture
+    # below 0.1, clock-to-Q growing as the skew nears it
+    proc flop_sum {least skew} {
+        if {$skew <= 0.1} {return ""}
+        return [expr {$skew + 0.01 / ($skew - 0.1) + $least}]
+    }
+
+    # Two sums whose least lies left or right of the middle
+    proc left_sum {skew} {expr {abs($skew - 0.3) + 2.0}}
+    proc right_sum {skew} {expr {abs($skew - 0.7) + 1.0}}
+    proc never {skew} {return ""}
+    proc garbled {skew} {return "1.2e-10s"}
+    proc falling {skew} {expr {1.0 - $skew}}
+
+    # Count of evaluations that a search of [0, 1] to 1e-3 takes
+    proc steps_needed {} {
+        lindex [kit::least kit_compare_test::left_sum 0.0 1.0 1e-3 100] 2
+    }
+
+    # Kit flop figures at 50 ps and 4 fF read off tests/cases/second_kit.lib
+    # (ps and fF), in s: clock-to-Q 186.0 and 197.0 ps, setup 60.5 and
+    # 108.5 ps
+    proc kit_figures {} {
+        dict create sky130_fd_sc_hs__dfxtp_1 [dict create kind flop clock CLK \
+            clk_q_rise 186.0e-12 clk_q_fall 197.0e-12 setup_rise 60.5e-12 setup_fall 108.5e-12]
+    }
+
+    proc verdicts {library measured} {
+        lmap row [kit::liberty_rows $library $measured] {lindex $row end}
+    }
+
+    proc scaled {measured figure factor} {
+        set value [dict get $measured sky130_fd_sc_hs__dfxtp_1 $figure]
+        dict set measured sky130_fd_sc_hs__dfxtp_1 $figure [expr {$value * $factor}]
+        return $measured
+    }
+
+    variable library [liberty::read [file join $root tests cases second_kit.lib]]
+
+    #--------------------------------------------------------------------------
+    # Least D-to-Q search
+    #--------------------------------------------------------------------------
+
+    test kit_compare-1.1 {the least sum of a flip-flop lies where the clock-to-Q slope is -1} -body {
+        lassign [kit::least {kit_compare_test::flop_sum 0.2} 0.0 0.6 1e-4 40] skew value
+        list [format %.3f $skew] [format %.3f $value]
+    } -result {0.200 0.500}
+
+    test kit_compare-1.2 {unequal sums, least left of the middle} -body {
+        lassign [kit::least kit_compare_test::left_sum 0.0 1.0 1e-3 40] skew value
+        list [format %.2f $skew] [format %.2f $value]
+    } -result {0.30 2.00}
+
+    test kit_compare-1.3 {unequal sums, least right of the middle} -body {
+        lassign [kit::least kit_compare_test::right_sum 0.0 1.0 1e-3 40] skew value
+        list [format %.2f $skew] [format %.2f $value]
+    } -result {0.70 1.00}
+
+    test kit_compare-1.4 {a run in which Q never switches fails} -body {
+        kit::least kit_compare_test::never 0.0 1.0 1e-3 40
+    } -returnCodes error -match glob -result {*Q never switched*}
+
+    test kit_compare-1.5 {the search closes at its step limit} -body {
+        set found [kit::least kit_compare_test::left_sum 0.0 1.0 1e-3 [steps_needed]]
+        format %.2f [lindex $found 0]
+    } -result {0.30}
+
+    test kit_compare-1.6 {one step short of the limit fails} -body {
+        kit::least kit_compare_test::left_sum 0.0 1.0 1e-3 [expr {[steps_needed] - 1}]
+    } -returnCodes error -match glob -result {*more than * steps*}
+
+    test kit_compare-1.7 {a value that is not a number fails} -body {
+        kit::least kit_compare_test::garbled 0.0 1.0 1e-3 40
+    } -returnCodes error -match glob -result {*not a number*}
+
+    test kit_compare-1.8 {a least at the upper end of the window fails} -body {
+        kit::least kit_compare_test::falling 0.0 1.0 1e-3 40
+    } -returnCodes error -match glob -result {*upper end*}
+
+    #--------------------------------------------------------------------------
+    # Energy windows and activity
+    #--------------------------------------------------------------------------
+
+    test kit_compare-2.1 {each clock window lies inside the energy window, one a cycle} -body {
+        lassign [kit::energy_windows 20] start end windows
+        set inside [lmap window $windows {
+            expr {[lindex $window 0] >= $start && [lindex $window 1] <= $end}
+        }]
+        list [llength $windows] [lsort -unique $inside] [format %.2f [expr {($end - $start) / $kit::period}]]
+    } -result {20 1 20.00}
+
+    test kit_compare-2.2 {each window holds one rising edge and no falling edge} -body {
+        lassign [kit::energy_windows 20] start end windows
+        set half [expr {$kit::period / 2.0}]
+        lsort -unique [lmap window $windows {
+            lassign $window from to
+            set rises [expr {int(floor($to / $kit::period)) - int(floor($from / $kit::period))}]
+            set falls [expr {int(floor(($to - $half) / $kit::period)) - int(floor(($from - $half) / $kit::period))}]
+            list $rises $falls
+        }]
+    } -result {{1 0}}
+
+    test kit_compare-2.3 {toggles at 0, 10 and 100 % activity, the pattern taken as repeating} -body {
+        lmap activity {0 10 100} {
+            set levels [kit::activity_levels $activity 0]
+            set previous [lindex $levels end]
+            set toggles 0
+            foreach level $levels {
+                if {$level != $previous} {incr toggles}
+                set previous $level
+            }
+            set toggles
+        }
+    } -result {0 2 20}
+
+    test kit_compare-2.4 {an unknown activity fails} -body {
+        kit::activity_levels 50 0
+    } -returnCodes error -match glob -result {*no activity 50*}
+
+    #--------------------------------------------------------------------------
+    # Agreement with the kit's Liberty
+    #--------------------------------------------------------------------------
+
+    test kit_compare-3.1 {figures that match the Liberty pass} -body {
+        verdicts $library [kit_figures]
+    } -result {pass pass pass pass}
+
+    test kit_compare-3.2 {exchanged rising and falling data edges fail} -body {
+        set measured [kit_figures]
+        set figures [dict get $measured sky130_fd_sc_hs__dfxtp_1]
+        foreach {one other} {clk_q_rise clk_q_fall setup_rise setup_fall} {
+            set value [dict get $figures $one]
+            dict set figures $one [dict get $figures $other]
+            dict set figures $other $value
+        }
+        dict set measured sky130_fd_sc_hs__dfxtp_1 $figures
+        expr {"fail" in [verdicts $library $measured]}
+    } -result 1
+
+    test kit_compare-3.3 {a doubled clock-to-Q fails} -body {
+        verdicts $library [scaled [kit_figures] clk_q_fall 2.0]
+    } -result {pass fail pass pass}
+
+    test kit_compare-3.4 {a halved setup fails} -body {
+        verdicts $library [scaled [kit_figures] setup_rise 0.5]
+    } -result {pass pass fail pass}
+
+    test kit_compare-3.5 {just inside the 15 % agreement passes, just past it fails} -body {
+        list [verdicts $library [scaled [kit_figures] setup_fall 1.149]] \
+             [verdicts $library [scaled [kit_figures] setup_fall 1.151]] \
+             [verdicts $library [scaled [kit_figures] clk_q_rise 0.851]] \
+             [verdicts $library [scaled [kit_figures] clk_q_rise 0.849]]
+    } -result {{pass pass pass pass} {pass pass pass fail} {pass pass pass pass} {fail pass pass pass}}
+
+    test kit_compare-3.6 {a cell without the timing group fails} -body {
+        set measured [dict create sky130_fd_sc_hs__dfxtp_1 [dict merge \
+            [dict get [kit_figures] sky130_fd_sc_hs__dfxtp_1] {kind low clock CLK}]]
+        kit::liberty_rows $library $measured
+    } -returnCodes error -match glob -result {*timing groups*}
+
+    test kit_compare-3.7 {a measured figure that is not a number fails} -body {
+        set measured [kit_figures]
+        dict set measured sky130_fd_sc_hs__dfxtp_1 setup_fall {}
+        kit::liberty_rows $library $measured
+    } -returnCodes error -match glob -result {*not a number*}
+
+    #--------------------------------------------------------------------------
+    # Results files
+    #--------------------------------------------------------------------------
+
+    test kit_compare-4.1 {a results file is read} -setup {
+        set folder [temporary_folder]
+        set path [file join $folder results.txt]
+        set channel [open $path w]
+        puts $channel "figure dff tspc_hs__dff_1 tt 4f.clk_q_rise 9.6e-11"
+        puts $channel "ratio dff_dq_ratio tt 4f 0.8"
+        puts $channel "check sky130_fd_sc_hs__dfxtp_1 setup_rise 64.5 76.0 -15.1 fail"
+        puts $channel "seconds tt 200"
+        close $channel
+    } -body {
+        set found [kit::read_results $path]
+        list [dict get $found figures] [dict get $found ratios] [llength [dict get $found checks]]
+    } -cleanup {
+        file delete -force $folder
+    } -result {{{dff tspc_hs__dff_1 tt 4f.clk_q_rise} 9.6e-11} {{dff_dq_ratio tt 4f} 0.8} 1}
+
+    test kit_compare-4.2 {a garbled line fails} -setup {
+        set folder [temporary_folder]
+        set path [file join $folder results.txt]
+        set channel [open $path w]
+        puts $channel "ratio dff_dq_ratio tt 4f 0.8"
+        puts $channel "figure dff tspc_hs__dff_1 tt 4f.clk_q_rise nan"
+        close $channel
+    } -body {
+        kit::read_results $path
+    } -cleanup {
+        file delete -force $folder
+    } -returnCodes error -match glob -result {*line 2 holds a value that is not a number*}
+
+    test kit_compare-4.3 {a results file without ratios fails} -setup {
+        set folder [temporary_folder]
+        set path [file join $folder results.txt]
+        set channel [open $path w]
+        puts $channel "seconds tt 200"
+        close $channel
+    } -body {
+        kit::read_results $path
+    } -cleanup {
+        file delete -force $folder
+    } -returnCodes error -match glob -result {*holds no ratio*}
+
+    test kit_compare-4.4 {a missing results file fails} -body {
+        kit::read_results /nonexistent/results.txt
+    } -returnCodes error -match glob -result {*no results file*}
+
+    test kit_compare-4.5 {a report needs all three corners} -setup {
+        set folder [temporary_folder]
+        set path [file join $folder results.txt]
+        set channel [open $path w]
+        puts $channel "ratio dff_dq_ratio tt 4f 0.8"
+        puts $channel "check sky130_fd_sc_hs__dfxtp_1 setup_rise 64.5 76.0 -15.1 fail"
+        puts $channel "seconds tt 200"
+        close $channel
+    } -body {
+        kit::report [file join $folder out.rst] [list $path]
+    } -cleanup {
+        file delete -force $folder
+    } -returnCodes error -match glob -result {*not tt, ss and ff*}
+
+    #--------------------------------------------------------------------------
+    # Later runs against the committed report
+    #--------------------------------------------------------------------------
+
+    proc write_file {path lines} {
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+        return $path
+    }
+
+    proc report_lines {} {
+        list "# Written by benches/kit_compare.tcl -report from 3 results files; do not edit" \
+            "figure dff tspc_hs__dff_1 tt 4f.clk_q_rise 1e-10" \
+            "figure dff tspc_hs__dff_1 ss 4f.clk_q_rise 2e-10" \
+            "ratio dff_dq_ratio tt 4f 0.8" \
+            "ratio dff_dq_ratio ss 4f 0.9" \
+            "seconds tt 200" "seconds ss 300"
+    }
+
+    proc compare_with {lines} {
+        set folder [temporary_folder]
+        try {
+            set report [write_file [file join $folder report.txt] [report_lines]]
+            set later [write_file [file join $folder results.txt] $lines]
+            kit::compare $report [list $later]
+        } finally {
+            file delete -force $folder
+        }
+    }
+
+    test kit_compare-6.1 {a later run of one corner that agrees passes} -body {
+        compare_with {"figure dff tspc_hs__dff_1 tt 4f.clk_q_rise 1.009e-10" "ratio dff_dq_ratio tt 4f 0.8" "seconds tt 190"}
+    } -output {*agree*} -match glob
+
+    test kit_compare-6.2 {a figure just past 1 % fails, larger or smaller} -body {
+        list [catch {compare_with {"figure dff tspc_hs__dff_1 tt 4f.clk_q_rise 1.011e-10" "ratio dff_dq_ratio tt 4f 0.8" "seconds tt 190"}}] \
+             [catch {compare_with {"figure dff tspc_hs__dff_1 tt 4f.clk_q_rise 0.989e-10" "ratio dff_dq_ratio tt 4f 0.8" "seconds tt 190"}}] \
+             [catch {compare_with {"figure dff tspc_hs__dff_1 tt 4f.clk_q_rise 1e-10" "ratio dff_dq_ratio tt 4f 0.809" "seconds tt 190"}}]
+    } -result {1 1 1}
+
+    test kit_compare-6.3 {a figure missing from the later run fails} -body {
+        compare_with {"ratio dff_dq_ratio tt 4f 0.8" "seconds tt 190"}
+    } -returnCodes error -match glob -result {*in no results file*}
+
+    test kit_compare-6.4 {a figure missing from the report fails} -body {
+        compare_with {"figure dff tspc_hs__dff_1 tt 4f.clk_q_rise 1e-10" "figure dff tspc_hs__dff_1 tt 4f.hold_rise 1e-11"
+            "ratio dff_dq_ratio tt 4f 0.8" "seconds tt 190"}
+    } -returnCodes error -match glob -result {*is not in*}
+
+    test kit_compare-6.5 {no later run fails} -body {
+        kit::compare reports/kit_compare.txt {}
+    } -returnCodes error -match glob -result {*no results files*}
+
+    #--------------------------------------------------------------------------
+    # Circuits
+    #--------------------------------------------------------------------------
+
+    test kit_compare-5.1 {Q sense of each side} -body {
+        lmap side {tspc_hs__dff_1 tspc_hs__nand2_nlatch_1 sky130_fd_sc_hs__nand2_1 sky130_fd_sc_hs__dlxtn_1} {
+            kit::sense $side
+        }
+    } -result {1 1 0 1}
+
+    test kit_compare-5.2 {the kit pair of the NAND latch joins Y to D} -body {
+        set text ".subckt sky130_fd_sc_hs__nand2_1 A B Y VGND VNB VPB VPWR\n.ends\n"
+        append text ".subckt sky130_fd_sc_hs__dlxtp_1 D Q GATE VGND VNB VPB VPWR\n.ends\n"
+        kit::side_lines $text sky130_fd_sc_hs__nand2_1 {sky130_fd_sc_hs__nand2_1 sky130_fd_sc_hs__dlxtp_1}
+    } -result {{xnand d b y 0 0 vpwr vpwr sky130_fd_sc_hs__nand2_1} {xdut y q clk 0 0 vpwr vpwr sky130_fd_sc_hs__dlxtp_1}}
+
+    test kit_compare-5.3 {a port that the bench does not connect fails} -body {
+        kit::side_lines ".subckt tspc_hs__dff_1 D CLK SET VGND VNB VPB VPWR Q\n.ends\n" tspc_hs__dff_1 {tspc_hs__dff_1}
+    } -returnCodes error -match glob -result {*port SET*}
+
+    test kit_compare-5.4 {the timing types of each kind, and an unknown kind} -body {
+        list [kit::timing_types flop] [kit::timing_types high] [kit::timing_types low] \
+            [catch {kit::timing_types nokind}]
+    } -result {{rising_edge setup_rising} {rising_edge setup_falling} {falling_edge setup_rising} 1}
+
+    test kit_compare-5.5 {every timing clock starts low, and a high latch evaluates before it closes} -body {
+        lmap kind {flop high low} {
+            lassign [kit::clock_edges $kind] start edges
+            list $start [lmap edge $edges {
+                list [format %.1f [expr {[lindex $edge 0] * 1e9}]] [lindex $edge 1]
+            }]
+        }
+    } -result {{0 {{1.0 1} {2.0 0} {3.0 1}}} {0 {{0.3 1} {1.0 0} {2.0 1} {3.0 0}}} {0 {{1.0 1} {2.0 0} {3.0 1}}}}
+
+    cleanupTests
+}
+namespace delete kit_compare_test
