@@ -28,7 +28,7 @@ KIT_CLOCK_TRANSITION := 1.0
 
 .PHONY: all draw redraw views lef kit kitlib second extract lib take-lib test pin-access block-central block-sta signoff
 .PHONY: max-transition race race-check compare compare-check retention retention-check FORCE
-.PHONY: case-race case-share case-glitch case-hold case-leak clean
+.PHONY: case-race case-share case-glitch case-hold case-leak case-precharged clean
 
 all: lib
 
@@ -212,6 +212,12 @@ case-leak:
 case-hold:
 	signoff extract signoff/central.toml tspc_hs__dff_1
 	$(call run-case,dff_y2_hold,^(q_stored|y2_hold_ns|q_hold_ns) = [-+.0-9eE]+,3)
+
+# Study flip-flop with a precharged middle stage against the tspc_hs__dff_1
+# schematic, at tt and at ff, 1.95 V and 125 C
+case-precharged:
+	mkdir -p build
+	$(call run-case,precharged_dff,^(tt|ff) (dff_1|precharged) (slew [0-9.]+ )?[a-z0-9_]+ = [-+.0-9eE]+,80)
 
 # Retention with CLK stopped at tt, ss and ff, 125 C, two points at a time
 RETENTION := $(foreach corner,tt ss ff,build/margins/retention/$(corner)_125/results.txt)
