@@ -491,13 +491,15 @@ proc kit::energies {state} {
     return $result
 }
 
-# Mean supply power with the clock stopped at each level and each data level
+# Supply power with the clock stopped at each level and each data level,
+# by state name, and their mean
 proc kit::leakage {state} {
     variable period
     variable leak_from
     variable leak_to
     dict with state {}
     set powers {}
+    set result [dict create]
     foreach level {0 1} {
         foreach data {0 1} {
             set edges [list [list $period 1] [list [expr {1.5 * $period}] 0] [list [expr {2 * $period}] 1]]
@@ -506,9 +508,11 @@ proc kit::leakage {state} {
             set waves [transient $session $vdd [list 0 $edges] [list $data {}] $load [expr {$last + $leak_to}]]
             set current [measure::integral [dict get $waves supply] [expr {$last + $leak_from}] [expr {$last + $leak_to}]]
             lappend powers [expr {-$vdd * $current / ($leak_to - $leak_from)}]
+            dict set result clk${level}_d$data [lindex $powers end]
         }
     }
-    return [expr {[tcl::mathop::+ {*}$powers] / [llength $powers]}]
+    dict set result mean [expr {[tcl::mathop::+ {*}$powers] / [llength $powers]}]
+    return $result
 }
 
 #------------------------------------------------------------------------------
@@ -527,7 +531,11 @@ proc kit::side_figures {settings text pair side cells} {
     try {
         set state [dict create session $session vdd $vdd kind $kind side $side \
             sense [sense $side] load [lindex $loads 0]]
-        dict set figures leakage [leakage $state]
+        set leakages [leakage $state]
+        dict set figures leakage [dict get $leakages mean]
+        dict for {name value} $leakages {
+            if {$name ne "mean"} {dict set figures leakage_$name $value}
+        }
         foreach load $loads {
             dict set state load $load
             set tag [format %.0ff [expr {$load * 1e15}]]
@@ -758,7 +766,7 @@ proc kit::read_results {path} {
         incr number
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
         set words [regexp -all -inline {\S+} $line]
-        if {[regexp -nocase {\m(nan|inf)} $line]} {
+        if {[regexp -nocase {\m[-+]?(nan|inf|infinity)\M} $line]} {
             fail "$path line $number holds a value that is not a number: $line"
         }
         switch -- [lindex $words 0] {

@@ -188,6 +188,7 @@ namespace eval kit_compare_test {
         set path [file join $folder results.txt]
         set channel [open $path w]
         puts $channel "figure dff tspc_hs__dff_1 tt 4f.clk_q_rise 9.6e-11"
+        puts $channel "figure nand2 tspc_hs__nand2_nlatch_1 tt leakage 1.4e-09"
         puts $channel "ratio dff_dq_ratio tt 4f 0.8"
         puts $channel "check sky130_fd_sc_hs__dfxtp_1 setup_rise 64.5 76.0 -15.1 fail"
         puts $channel "seconds tt 200"
@@ -197,7 +198,7 @@ namespace eval kit_compare_test {
         list [dict get $found figures] [dict get $found ratios] [llength [dict get $found checks]]
     } -cleanup {
         file delete -force $folder
-    } -result {{{dff tspc_hs__dff_1 tt 4f.clk_q_rise} 9.6e-11} {{dff_dq_ratio tt 4f} 0.8} 1}
+    } -result {{{dff tspc_hs__dff_1 tt 4f.clk_q_rise} 9.6e-11 {nand2 tspc_hs__nand2_nlatch_1 tt leakage} 1.4e-09} {{dff_dq_ratio tt 4f} 0.8} 1}
 
     test kit_compare-4.2 {a garbled line fails} -setup {
         set folder [temporary_folder]
@@ -329,6 +330,168 @@ namespace eval kit_compare_test {
             }]
         }
     } -result {{0 {{1.0 1} {2.0 0} {3.0 1}}} {0 {{0.3 1} {1.0 0} {2.0 1} {3.0 0}}} {0 {{1.0 1} {2.0 0} {3.0 1}}}}
+
+    #--------------------------------------------------------------------------
+    # Committed report
+    #--------------------------------------------------------------------------
+
+    # Every kit cell's clock-to-Q and setup of the committed run against the
+    # kit's Liberty, the latches' setups included
+    proc committed_checks {kind} {
+        variable root
+        set checks [dict get [kit::read_results [file join $root reports kit_compare.txt]] checks]
+        set result {}
+        foreach check $checks {
+            lassign $check cell figure ours expected error verdict
+            set latch [expr {$cell ne "sky130_fd_sc_hs__dfxtp_1"}]
+            if {($kind eq "latch_setup") == ($latch && [string match setup_* $figure])} {
+                lappend result "$cell $figure $verdict"
+            }
+        }
+        return $result
+    }
+
+    test kit_compare-7.1 {the committed run's gated rows agree with the kit's Liberty} -body {
+        set rows [committed_checks gated]
+        list [llength $rows] [lsearch -all -inline $rows {* fail}]
+    } -result {8 {}}
+
+    test kit_compare-7.2 {the committed run's kit latch setups agree with the kit's Liberty} -body {
+        set rows [committed_checks latch_setup]
+        list [llength $rows] [lsearch -all -inline $rows {* fail}]
+    } -result {4 {}}
+
+    #--------------------------------------------------------------------------
+    # Second simulation: the committed run against the committed tt Liberty
+    # of the characteriser and against DC operating points
+    #--------------------------------------------------------------------------
+
+    variable ours {tspc_hs__dff_1 tspc_hs__nlatch_1 tspc_hs__platch_1 tspc_hs__nand2_nlatch_1}
+
+    proc committed_figure {side name} {
+        variable root
+        variable committed_figures
+        if {![info exists committed_figures]} {
+            set committed_figures [dict get [kit::read_results [file join $root reports kit_compare.txt]] figures]
+        }
+        dict for {key value} $committed_figures {
+            lassign $key pair found corner figure
+            if {$found eq $side && $corner eq "tt" && $figure eq $name} {return $value}
+        }
+        error "reports/kit_compare.txt has no $name of $side at tt"
+    }
+
+    proc our_liberty {} {
+        variable root
+        variable our_library
+        if {![info exists our_library]} {
+            set our_library [liberty::read [file join $root lib tspc_hs__tt_025C_1v80.lib]]
+        }
+        return $our_library
+    }
+
+    proc clock_pin {cell} {
+        foreach pin [liberty::groups [liberty::cell [our_liberty] $cell] pin] {
+            if {[join [dict get $pin name]] eq "CLK"} {return $pin}
+        }
+        error "$cell has no CLK pin"
+    }
+
+    # Relative differences, rounded to a percent, of the bench against the
+    # Liberty for each of our cells
+    proc against_liberty {figure} {
+        variable ours
+        set library [our_liberty]
+        set vdd 1.8
+        set result {}
+        foreach cell $ours {
+            set pin [clock_pin $cell]
+            set capacitance [expr {[liberty::attribute $pin capacitance] * 1e-12}]
+            switch -- $figure {
+                c_clock {
+                    set bench [committed_figure $cell 4f.c_clock]
+                    set expected $capacitance
+                }
+                energy {
+                    # Clock pin internal energy of both edges at 50 ps, and
+                    # the pin's own charge
+                    set internal 0.0
+                    foreach kind {rise_power fall_power} {
+                        set table [lindex [liberty::groups [lindex [liberty::groups $pin internal_power] 0] $kind] 0]
+                        set internal [expr {$internal + [liberty::lookup [liberty::table $table $library] 0.05] * 1e-12}]
+                    }
+                    set bench [committed_figure $cell 4f.energy_0]
+                    set expected [expr {$internal + $capacitance * $vdd * $vdd}]
+                }
+            }
+            lappend result [expr {round(100.0 * ($bench - $expected) / $expected)}]
+        }
+        return $result
+    }
+
+    test kit_compare-8.1 {CLK capacitance of our cells agrees with the characteriser's within 5 %} -body {
+        lmap difference [against_liberty c_clock] {expr {abs($difference) <= 5}}
+    } -result {1 1 1 1}
+
+    test kit_compare-8.2 {energy per cycle at 0 % activity agrees with the CLK pin's internal power and charge within 10 %} -body {
+        lmap difference [against_liberty energy] {expr {abs($difference) <= 10}}
+    } -result {1 1 1 1}
+
+    test kit_compare-8.3 {clock-to-Q of our cells agrees with the characteriser's at 50 ps and 4 fF within 10 %} -body {
+        variable ours
+        set result {}
+        set kinds {tspc_hs__dff_1 rising_edge tspc_hs__nlatch_1 rising_edge tspc_hs__platch_1 falling_edge
+                   tspc_hs__nand2_nlatch_1 rising_edge}
+        set point {input_net_transition 0.05 total_output_net_capacitance 0.004}
+        foreach cell $ours {
+            foreach edge {rise fall} {
+                set table [second::table [our_liberty] $cell Q CLK [dict get $kinds $cell] cell_$edge]
+                set expected [expr {[second::kit_value $table $point] * 1e-9}]
+                set bench [committed_figure $cell 4f.clk_q_$edge]
+                lappend result [expr {abs($bench - $expected) <= 0.10 * $expected}]
+            }
+        }
+        set result
+    } -result {1 1 1 1 1 1 1 1}
+
+    # Least D-to-Q of each data edge within the characteriser's setup plus
+    # clock-to-Q: no more than setup plus 1.1 times the clock-to-Q (its
+    # 10 % push-out), no less than 0.75 of their sum
+    test kit_compare-8.4 {least D-to-Q of the flip-flop lies within bounds from the characteriser's setup and clock-to-Q} -body {
+        set point {input_net_transition 0.05 total_output_net_capacitance 0.004
+                   related_pin_transition 0.05 constrained_pin_transition 0.05}
+        lmap edge {rise fall} {
+            set clock_to_q [second::kit_value [second::table [our_liberty] tspc_hs__dff_1 Q CLK rising_edge cell_$edge] $point]
+            set setup [second::kit_value [second::table [our_liberty] tspc_hs__dff_1 D CLK setup_rising ${edge}_constraint] $point]
+            set least [expr {[committed_figure tspc_hs__dff_1 4f.d_to_q_$edge] * 1e9}]
+            expr {$least <= $setup + 1.1 * $clock_to_q && $least >= 0.75 * ($setup + $clock_to_q)}
+        }
+    } -result {1 1}
+
+    # Leakage of the kit's static latch while transparent against DC
+    # operating points of the same netlist
+    test kit_compare-8.5 {leakage of dlxtn_1 with GATE_N low agrees with a DC operating point within 10 %} -body {
+        variable root
+        set folder [temporary_folder]
+        try {
+            set settings [bench::settings [list -corner tt -temp 25 -dir $folder] {}]
+            set lines [list "vvpwr vpwr 0 1.8" "vgate gate 0 0" "vd d 0 0" \
+                ".include \"[file join $root build kit sky130_fd_sc_hs__dlxtn_1.spice]\"" \
+                "xdut d q gate 0 0 vpwr vpwr sky130_fd_sc_hs__dlxtn_1"]
+            set session [ngspice::start $folder [bench::deck $settings leakage $lines]]
+            set result {}
+            foreach data {0 1} {
+                set lines [ngspice::command $session "alter vd = [expr {1.8 * $data}]\nop\nprint -i(vvpwr)*1.8\ndestroy all"]
+                regexp {=\s*(\S+)} [lsearch -inline $lines *vvpwr*] -> power
+                set bench [committed_figure sky130_fd_sc_hs__dlxtn_1 leakage_clk0_d$data]
+                lappend result [expr {abs($bench - $power) <= 0.10 * $power}]
+            }
+            set result
+        } finally {
+            catch {ngspice::stop $session}
+            file delete -force $folder
+        }
+    } -result {1 1}
 
     cleanupTests
 }
