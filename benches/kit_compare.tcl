@@ -653,6 +653,23 @@ proc kit::area {pair side cells} {
     return $total
 }
 
+# dff_dq_ratio and dff_energy_ratio from the figures of one load: the
+# larger least D-to-Q of the two data edges of each cell, and the energy
+# per cycle at 10 % activity
+proc kit::ratios {ours theirs} {
+    foreach figures [list $ours $theirs] {
+        foreach name {d_to_q_rise d_to_q_fall energy_10} {
+            if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]
+                    || [dict get $figures $name] <= 0} {
+                fail "no positive $name for the ratios"
+            }
+        }
+    }
+    set dq [expr {max([dict get $ours d_to_q_rise], [dict get $ours d_to_q_fall])
+                  / max([dict get $theirs d_to_q_rise], [dict get $theirs d_to_q_fall])}]
+    return [list $dq [expr {[dict get $ours energy_10] / [dict get $theirs energy_10]}]]
+}
+
 proc kit::format_value {value} {
     return [format %.6g $value]
 }
@@ -704,11 +721,7 @@ proc kit::run {arguments} {
     # Ratios of the locked rows, at each load
     foreach load $loads {
         set tag [format %.0ff [expr {$load * 1e15}]]
-        set ours [dict get $results dff ours $tag]
-        set theirs [dict get $results dff kit $tag]
-        set dq [expr {max([dict get $ours d_to_q_rise], [dict get $ours d_to_q_fall])
-                      / max([dict get $theirs d_to_q_rise], [dict get $theirs d_to_q_fall])}]
-        set energy [expr {[dict get $ours energy_10] / [dict get $theirs energy_10]}]
+        lassign [ratios [dict get $results dff ours $tag] [dict get $results dff kit $tag]] dq energy
         lappend lines "ratio dff_dq_ratio $corner $tag [format_value $dq]" \
                       "ratio dff_energy_ratio $corner $tag [format_value $energy]"
         bench::figure dff_dq_ratio $dq

@@ -180,6 +180,24 @@ namespace eval kit_compare_test {
     } -returnCodes error -match glob -result {*not a number*}
 
     #--------------------------------------------------------------------------
+    # Ratios
+    #--------------------------------------------------------------------------
+
+    test kit_compare-9.1 {the ratio takes the worse data edge of each cell, in either order} -body {
+        lmap {ours theirs} {
+            {d_to_q_rise 3.0 d_to_q_fall 2.0 energy_10 1.0} {d_to_q_rise 5.0 d_to_q_fall 4.0 energy_10 4.0}
+            {d_to_q_rise 2.0 d_to_q_fall 3.0 energy_10 1.0} {d_to_q_rise 4.0 d_to_q_fall 5.0 energy_10 4.0}
+            {d_to_q_rise 3.0 d_to_q_fall 2.0 energy_10 1.0} {d_to_q_rise 4.0 d_to_q_fall 5.0 energy_10 4.0}
+            {d_to_q_rise 2.0 d_to_q_fall 3.0 energy_10 1.0} {d_to_q_rise 5.0 d_to_q_fall 4.0 energy_10 4.0}
+        } {kit::ratios $ours $theirs}
+    } -result {{0.6 0.25} {0.6 0.25} {0.6 0.25} {0.6 0.25}}
+
+    test kit_compare-9.2 {a missing or empty figure fails the ratios} -body {
+        list [catch {kit::ratios {d_to_q_rise 1.0 energy_10 1.0} {d_to_q_rise 1.0 d_to_q_fall 1.0 energy_10 1.0}}] \
+             [catch {kit::ratios {d_to_q_rise 1.0 d_to_q_fall 1.0 energy_10 1.0} {d_to_q_rise 0 d_to_q_fall 0 energy_10 1.0}}]
+    } -result {1 1}
+
+    #--------------------------------------------------------------------------
     # Results files
     #--------------------------------------------------------------------------
 
