@@ -72,9 +72,9 @@ rect 786 118 820 152
 rect 986 118 1020 134
 rect 1083 118 1117 152
 rect 70 168 202 186
-rect 168 168 202 242
+rect 168 168 202 254
 rect 426 168 648 186
-rect 614 168 648 242
+rect 614 168 648 254
 rect 36 186 202 202
 rect 36 186 70 202
 rect 282 186 316 414
@@ -83,23 +83,25 @@ rect 392 186 648 202
 rect 682 186 716 414
 rect 786 186 820 414
 rect 1083 186 1117 414
-rect 282 226 358 242
-rect 682 226 752 242
-rect 1015 226 1049 242
-rect 20 242 36 276
-rect 70 242 86 276
-rect 282 242 324 276
-rect 502 242 518 276
-rect 552 242 568 276
-rect 682 242 718 276
-rect 786 242 1015 276
-rect 36 276 70 350
-rect 168 276 202 432
-rect 282 276 358 292
-rect 518 276 552 350
-rect 614 276 648 292
-rect 682 276 752 292
-rect 1015 276 1049 292
+rect 282 238 358 254
+rect 682 238 752 254
+rect 1015 238 1049 254
+rect 36 242 70 254
+rect 518 242 552 254
+rect 20 254 36 288
+rect 70 254 86 288
+rect 282 254 324 288
+rect 502 254 518 288
+rect 552 254 568 288
+rect 682 254 718 288
+rect 786 254 1015 288
+rect 36 288 70 350
+rect 168 288 202 432
+rect 282 288 358 304
+rect 518 288 552 350
+rect 614 288 648 304
+rect 682 288 752 304
+rect 1015 288 1049 304
 rect 36 398 202 414
 rect 36 398 70 414
 rect 566 398 600 414
@@ -145,18 +147,18 @@ rect 986 649 991 683
 rect 1025 649 1087 683
 rect 1121 649 1152 683
 << pdiff >>
-rect 28 400 80 414
-rect 110 400 164 414
-rect 200 400 242 414
-rect 272 400 324 414
-rect 384 400 436 414
-rect 466 400 514 414
-rect 550 400 616 414
-rect 652 400 724 414
-rect 778 400 830 414
-rect 866 400 918 414
-rect 978 400 1030 414
-rect 1060 400 1125 414
+rect 28 372 80 414
+rect 110 372 164 414
+rect 200 372 242 414
+rect 272 372 324 414
+rect 384 372 436 414
+rect 466 372 514 414
+rect 550 372 616 414
+rect 652 372 724 414
+rect 778 372 830 414
+rect 866 372 918 414
+rect 978 372 1030 414
+rect 1060 372 1125 414
 rect 28 414 36 448
 rect 70 414 80 448
 rect 110 414 164 448
@@ -290,17 +292,17 @@ rect 860 152 933 186
 rect 963 152 1030 186
 rect 1060 152 1083 186
 rect 1117 152 1125 186
-rect 28 186 80 200
-rect 110 186 242 200
-rect 272 186 324 200
-rect 384 186 436 200
-rect 466 186 520 200
-rect 550 186 616 200
-rect 646 186 724 200
-rect 778 186 830 200
-rect 860 186 933 200
-rect 963 186 1030 200
-rect 1060 186 1125 200
+rect 28 186 80 216
+rect 110 186 242 216
+rect 272 186 324 216
+rect 384 186 436 216
+rect 466 186 520 216
+rect 550 186 616 216
+rect 646 186 724 216
+rect 778 186 830 216
+rect 860 186 933 216
+rect 963 186 1030 216
+rect 1060 186 1125 216
 << poly >>
 rect 80 46 110 72
 rect 242 46 272 72
@@ -310,53 +312,53 @@ rect 616 46 646 72
 rect 830 46 860 72
 rect 933 46 963 72
 rect 1030 46 1060 72
-rect 80 200 110 400
-rect 242 200 272 400
-rect 436 200 466 400
-rect 520 200 550 242
-rect 616 200 646 242
-rect 830 200 860 400
-rect 933 200 963 645
-rect 1030 200 1060 242
-rect 26 226 110 242
-rect 158 226 272 242
-rect 314 226 368 242
-rect 508 226 562 242
-rect 604 226 658 242
-rect 708 226 762 242
-rect 1005 226 1059 242
-rect 368 232 436 262
-rect 762 232 830 262
-rect 26 242 36 276
-rect 70 242 110 276
-rect 158 242 168 276
-rect 202 242 272 276
-rect 314 242 324 276
-rect 358 242 368 276
-rect 508 242 518 276
-rect 552 242 562 276
-rect 604 242 614 276
-rect 648 242 658 276
-rect 708 242 718 276
-rect 752 242 762 276
-rect 1005 242 1015 276
-rect 1049 242 1059 276
-rect 1049 242 1060 276
-rect 26 276 110 292
-rect 158 276 272 292
-rect 314 276 368 292
-rect 508 276 562 292
-rect 520 276 550 400
-rect 604 276 658 292
-rect 616 276 646 400
-rect 708 276 762 292
-rect 1005 276 1059 292
-rect 1030 276 1060 400
-rect 164 374 170 400
-rect 170 374 200 400
-rect 514 374 520 400
-rect 646 374 652 400
-rect 860 374 866 400
+rect 80 216 110 372
+rect 242 216 272 372
+rect 436 216 466 372
+rect 520 216 550 254
+rect 616 216 646 254
+rect 830 216 860 372
+rect 933 216 963 645
+rect 1030 216 1060 254
+rect 26 238 110 254
+rect 158 238 272 254
+rect 314 238 368 254
+rect 508 238 562 254
+rect 604 238 658 254
+rect 708 238 762 254
+rect 1005 238 1059 254
+rect 368 244 436 274
+rect 762 244 830 274
+rect 26 254 36 288
+rect 70 254 110 288
+rect 158 254 168 288
+rect 202 254 272 288
+rect 314 254 324 288
+rect 358 254 368 288
+rect 508 254 518 288
+rect 552 254 562 288
+rect 604 254 614 288
+rect 648 254 658 288
+rect 708 254 718 288
+rect 752 254 762 288
+rect 1005 254 1015 288
+rect 1049 254 1059 288
+rect 1049 254 1060 288
+rect 26 288 110 304
+rect 158 288 272 304
+rect 314 288 368 304
+rect 508 288 562 304
+rect 520 288 550 372
+rect 604 288 658 304
+rect 616 288 646 372
+rect 708 288 762 304
+rect 1005 288 1059 304
+rect 1030 288 1060 372
+rect 164 346 170 372
+rect 170 346 200 372
+rect 514 346 520 372
+rect 646 346 652 372
+rect 860 346 866 372
 rect 80 540 110 566
 rect 164 540 170 645
 rect 170 540 200 645
@@ -371,27 +373,27 @@ rect 860 540 866 566
 rect 1030 600 1060 626
 rect 164 615 963 645
 << scpmos >>
-rect 80 400 110 540
-rect 164 400 170 540
-rect 170 400 200 540
-rect 242 400 272 540
-rect 436 400 466 540
-rect 514 400 520 540
-rect 520 400 550 540
-rect 616 400 646 540
-rect 646 400 652 540
-rect 830 400 860 540
-rect 860 400 866 540
-rect 1030 400 1060 600
+rect 80 372 110 540
+rect 164 372 170 540
+rect 170 372 200 540
+rect 242 372 272 540
+rect 436 372 466 540
+rect 514 372 520 540
+rect 520 372 550 540
+rect 616 372 646 540
+rect 646 372 652 540
+rect 830 372 860 540
+rect 860 372 866 540
+rect 1030 372 1060 600
 << scnmos >>
-rect 80 72 110 200
-rect 242 72 272 200
-rect 436 72 466 200
-rect 520 72 550 200
-rect 616 72 646 200
-rect 830 72 860 200
-rect 933 72 963 200
-rect 1030 72 1060 200
+rect 80 72 110 216
+rect 242 72 272 216
+rect 436 72 466 216
+rect 520 72 550 216
+rect 616 72 646 216
+rect 830 72 860 216
+rect 933 72 963 216
+rect 1030 72 1060 216
 << viali >>
 rect 31 -17 65 17
 rect 127 -17 161 17
@@ -456,13 +458,13 @@ rect 682 152 716 186
 rect 786 152 820 186
 rect 1083 152 1117 186
 << polycont >>
-rect 36 242 70 276
-rect 168 242 202 276
-rect 324 242 358 276
-rect 518 242 552 276
-rect 614 242 648 276
-rect 718 242 752 276
-rect 1015 242 1049 276
+rect 36 254 70 288
+rect 168 254 202 288
+rect 324 254 358 288
+rect 518 254 552 288
+rect 614 254 648 288
+rect 718 254 752 288
+rect 1015 254 1049 288
 << labels >>
 flabel metal1 s 0 -49 1152 49 0 FreeSans 80 0 0 0 VGND
 port 3 nsew ground bidirectional
