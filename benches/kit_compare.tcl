@@ -54,6 +54,10 @@ namespace eval kit {
     variable leak_from   10e-9
     variable leak_to     50e-9
 
+    # Inner nodes of the D-to-Q path of our flip-flop, in order from D; each
+    # stage inverts
+    variable stage_nodes {tspc_hs__dff_1 {din x1 y1 x2 y2}}
+
     # Agreement of the kit cells with the kit's tt Liberty. The push-out of
     # the setup above gives the kit flip-flop's setup within 5 % at both
     # data edges. The kit latches' setups lie 30 to 50 ps before any
@@ -197,17 +201,21 @@ proc kit::side_lines {text side cells} {
     }
 }
 
-# Q follows the data (1) or its inverse (0)
+# Q follows the data (1) or its inverse (0): the stored function with every
+# input high, inverted where Q is the inverse of the stored state
 proc kit::sense {side} {
     if {$side eq "sky130_fd_sc_hs__nand2_1"} {return 0}
     if {![dict exists $arcs::cells $side]} {return 1}
-    set storage [lrange [dict get $arcs::cells $side storage] 1 end]
+    set spec [dict get $arcs::cells $side]
+    set storage [lrange [dict get $spec storage] 1 end]
+    set inverted [expr {[dict exists $spec functions] && [dict exists [dict get $spec functions] Q]
+                        && [dict get $spec functions Q] eq "IQ_N"}]
     foreach key {data_in next_state} {
         if {[dict exists $storage $key]} {
             set function [dict get $storage $key]
             set levels [dict create]
-            foreach pin [dict get $arcs::cells $side inputs] {dict set levels $pin 1}
-            return [arcs::value $function $levels]
+            foreach pin [dict get $spec inputs] {dict set levels $pin 1}
+            return [expr {[arcs::value $function $levels] != $inverted}]
         }
     }
     fail "$side has no data function"
@@ -260,7 +268,7 @@ proc kit::launch {kind} {
 # One transient: clock and data as {start {{time level} ...}}, load in F.
 # Returns the waves of v(q), i(vclk) and i(vvpwr) by name, and the step
 # count of the run.
-proc kit::transient {session vdd clock data load stop} {
+proc kit::transient {session vdd clock data load stop {nodes {}}} {
     variable slew
     variable max_step
     set commands {}
@@ -272,15 +280,16 @@ proc kit::transient {session vdd clock data load stop} {
     lappend commands "alter cload = $load"
     set file [file join [dict get $session folder] wave.txt]
     file delete $file
-    lappend commands "tran 1p $stop 0 $max_step" "wrdata wave.txt v(q) i(vclk) i(vvpwr)" "destroy all"
+    set probes [concat {v(q) i(vclk) i(vvpwr)} [lmap node $nodes {string cat "v(xdut." $node ")"}]]
+    lappend commands "tran 1p $stop 0 $max_step" "wrdata wave.txt [join $probes]" "destroy all"
     ngspice::command $session [join $commands \n]
-    set columns [ngspice::read_table $file 3]
+    set columns [ngspice::read_table $file [llength $probes]]
     set times [lindex $columns 0]
     if {[lindex $times end] < 0.999 * $stop} {
         fail "the transient stopped at [lindex $times end] s"
     }
     set waves [dict create]
-    foreach name {q clk supply} column [lrange $columns 1 end] {
+    foreach name [concat {q clk supply} $nodes] column [lrange $columns 1 end] {
         dict set waves $name [list $times $column]
     }
     return $waves
@@ -403,6 +412,28 @@ proc kit::least_d_to_q {state edge} {
     set captures [list apply {{state edge skew} {expr {[kit::d_to_q $state $edge $skew] ne ""}}} $state $edge]
     set lowest [measure::bisect $captures $bound [expr {-$bound}] $resolution $most_steps]
     return [least [list kit::d_to_q $state $edge] $lowest [expr {$lowest + $window}] $resolution $most_golden]
+}
+
+# Times of the 50 % crossings of the inner nodes and of Q after the data
+# edge, at the skew of the least D-to-Q, by node name. Each node makes its
+# last crossing in the direction that the stages before it give.
+proc kit::stage_times {state edge skew nodes} {
+    variable capture
+    dict with state {}
+    set old [expr {$edge eq "rise" ? 0 : 1}]
+    set at [expr {$capture - $skew}]
+    set waves [transient $session $vdd [clock_edges $kind] [list $old [list [list $at [expr {1 - $old}]]]] \
+        $load [expr {$capture + $kit::stop}] $nodes]
+    set rising [expr {$edge eq "rise"}]
+    set result [dict create]
+    foreach node [concat $nodes q] {
+        if {$node ne "q"} {set rising [expr {!$rising}]}
+        if {$node eq "q"} {set rising [expr {($edge eq "rise") == $sense}]}
+        set crossing [measure::last_crossing [dict get $waves $node] [expr {$vdd / 2.0}] \
+            [expr {$rising ? "rise" : "fall"}] $at]
+        dict set result $node [expr {$crossing - $at}]
+    }
+    return $result
 }
 
 # Energy window of a run, from just before a falling clock edge to just
@@ -546,6 +577,11 @@ proc kit::side_figures {settings text pair side cells} {
                 lassign [least_d_to_q $state $edge] skew value
                 dict set figures $tag d_to_q_$edge $value
                 dict set figures $tag d_to_q_skew_$edge $skew
+                if {$load == [lindex $loads 0] && [dict exists $kit::stage_nodes $side]} {
+                    dict for {node time} [stage_times $state $edge $skew [dict get $kit::stage_nodes $side]] {
+                        dict set figures $tag stage_${edge}_$node $time
+                    }
+                }
             }
             dict for {name value} [energies $state] {
                 dict set figures $tag $name $value
@@ -878,6 +914,33 @@ proc kit::corner_table {figures corner} {
     return $lines
 }
 
+# Stage delays of our flip-flop at tt, 4 fF, at the least D-to-Q point of
+# each data edge: each stage from the 50 % crossing of its input, the first
+# n-latch stage from the later of its data input and CLK
+proc kit::stage_table {figures} {
+    set lines [list "The stage delays of tspc_hs__dff_1 at tt and 4 fF, at the skew of its least D-to-Q,\
+        follow in ps, each from the 50 % point of the stage's input (the later of y1 and CLK for the first\
+        n-latch stage)." "" ".. list-table::" "   :header-rows: 1" "" "   * - Data edge" "     - Input inverter" \
+        "     - p-latch one" "     - p-latch two" "     - CLK after D" "     - n-latch one" "     - n-latch two" \
+        "     - Output" "     - D to Q"]
+    foreach edge {rise fall} {
+        set times [dict create]
+        foreach node {din x1 y1 x2 y2 q} {
+            set key [list dff tspc_hs__dff_1 tt 4f.stage_${edge}_$node]
+            if {![dict exists $figures $key]} {fail "the results hold no stage time of $node for the $edge of D"}
+            dict set times $node [expr {[dict get $figures $key] * 1e12}]
+        }
+        set clock [expr {[dict get $figures [list dff tspc_hs__dff_1 tt 4f.d_to_q_skew_$edge]] * 1e12}]
+        dict with times {
+            set stages [list $din [expr {$x1 - $din}] [expr {$y1 - $x1}] $clock [expr {$x2 - max($y1, $clock)}] \
+                [expr {$y2 - $x2}] [expr {$q - $y2}] $q]
+        }
+        lappend lines "   * - $edge"
+        foreach value $stages {lappend lines [format "     - %.1f" $value]}
+    }
+    return $lines
+}
+
 # RST tables of the results of every corner and the text results of all
 proc kit::report {out paths} {
     if {![llength $paths]} {fail "no results files"}
@@ -917,6 +980,7 @@ proc kit::report {out paths} {
             follow, from a run of [dict get $seconds $corner] s." ""
         lappend lines {*}[corner_table $figures $corner] ""
     }
+    lappend lines {*}[stage_table $figures] ""
     lappend lines "The kit cells' figures at tt, 4 fF, against the kit's tt Liberty at the same slew and load follow." ""
     lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Cell" "     - Figure" \
         "     - Bench, ps" "     - Liberty, ps" "     - Difference, %" "     - Verdict"

@@ -11,7 +11,7 @@ namespace eval kit_compare_test {
     uplevel #0 [list source [file join $root benches kit_compare.tcl]]
     source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-    variable folder {} channel {} path {} library {} measured {} rows {} found {}
+    variable folder {} channel {} path {} library {} measured {} rows {} found {} saved {}
 
     # Setup plus clock-to-Q of a flip-flop against the skew: no capture
     # below 0.1, clock-to-Q growing as the skew nears it
@@ -243,6 +243,20 @@ namespace eval kit_compare_test {
         file delete -force $folder
     } -returnCodes error -match glob -result {*holds no ratio*}
 
+    test kit_compare-4.6 {stage delays from the node times, and a missing node time fails} -body {
+        set figures [dict create]
+        foreach edge {rise fall} {
+            foreach {node time} {din 30 x1 100 y1 140 x2 200 y2 245 q 290} {
+                dict set figures [list dff tspc_hs__dff_1 tt 4f.stage_${edge}_$node] [expr {$time * 1e-12}]
+            }
+            dict set figures [list dff tspc_hs__dff_1 tt 4f.d_to_q_skew_$edge] 155e-12
+        }
+        set rows [lrange [kit::stage_table $figures] 14 end]
+        set found [lmap line [lrange $rows 1 8] {string trim [string range $line 7 end]}]
+        dict unset figures {dff tspc_hs__dff_1 tt 4f.stage_fall_x2}
+        list $found [catch {kit::stage_table $figures} problem] [string match *x2* $problem]
+    } -result {{30.0 70.0 40.0 155.0 45.0 45.0 45.0 290.0} 1 1}
+
     test kit_compare-4.4 {a missing results file fails} -body {
         kit::read_results /nonexistent/results.txt
     } -returnCodes error -match glob -result {*no results file*}
@@ -324,6 +338,15 @@ namespace eval kit_compare_test {
             kit::sense $side
         }
     } -result {1 1 0 1}
+
+    test kit_compare-5.6 {a cell whose Q is the inverse of its stored state has the opposite sense} -setup {
+        set saved [dict get $arcs::cells tspc_hs__nand2_nlatch_1]
+        dict set arcs::cells tspc_hs__nand2_nlatch_1 functions {Q IQ_N}
+    } -body {
+        kit::sense tspc_hs__nand2_nlatch_1
+    } -cleanup {
+        dict set arcs::cells tspc_hs__nand2_nlatch_1 $saved
+    } -result 0
 
     test kit_compare-5.2 {the kit pair of the NAND latch joins Y to D} -body {
         set text ".subckt sky130_fd_sc_hs__nand2_1 A B Y VGND VNB VPB VPWR\n.ends\n"
