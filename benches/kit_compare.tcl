@@ -570,8 +570,10 @@ proc kit::side_figures {settings text pair side cells} {
         foreach load $loads {
             dict set state load $load
             set tag [format %.0ff [expr {$load * 1e15}]]
+            # Clock-to-Q is named by the edge of Q
             foreach edge {rise fall} {
-                dict set figures $tag clk_q_$edge [clock_to_q $state $edge]
+                set q_edge [expr {($edge eq "rise") == [dict get $state sense] ? "rise" : "fall"}]
+                dict set figures $tag clk_q_$q_edge [clock_to_q $state $edge]
             }
             foreach edge $edges {
                 lassign [least_d_to_q $state $edge] skew value

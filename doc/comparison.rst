@@ -96,3 +96,195 @@ at all (a sweep of the skew in steps of 10 ps at tt), so no push-out reproduces 
 are reported and do not stop the run, and the test that requires them to agree is a listed miss
 of the tcltest suite. The tests of the bench show that exchanging the rising and falling data
 edges, doubling a clock-to-Q or halving a setup fails the comparison.
+
+
+2. Results
+==========
+
+The tables below are written by ``make compare``, which runs the bench at the three corners
+outside the sign-off and then ``tclsh benches/kit_compare.tcl -report``. The sign-off runs the
+same bench on the same netlists, and ``make compare-check`` in the tests requires each of its
+figures to agree with the committed text report (reports/kit_compare.txt) within 1 % or 0.5 ps.
+For the latches, the least D-to-Q is the transparent delay (section 1), and the energy at 0 %
+activity is the same at both loads because Q never switches.
+
+.. include:: ../reports/kit_compare.rst
+
+
+4. Output Polarity of tspc_hs__nand2_nlatch_1
+=============================================
+
+tspc_hs__nand2_nlatch_1 latches A&B through two static inverters after the latch node y, while its
+kit pair, sky130_fd_sc_hs__nand2_1 driving sky130_fd_sc_hs__dlxtp_1, latches !(A&B). A single
+output inverter gives the NAND function of the cell's name with one stage and two devices fewer.
+Both polarities were built and compared. The single-inverter cell was drawn in 9 sites
+(14.386 um2, 10 devices) on a trial layout, with its Liberty functions, the clock race and
+retention benches and the central block changed to follow it. Neither that layout nor its case
+deck is part of this release.
+
+The figures below are from the trial's case deck on the extracted layouts at 4 fF (50 ps edges,
+a 3 ns clock, B tied high, setup by a 10 % push-out of the A-to-Q delay in 10 ps steps). The
+slower clock-to-Q edge is given, delays and setup in ps, energy in fJ per cycle and C(CLK) in fF,
+each as tt / ss / ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Two inverters, Q = A&B
+     - One inverter, Q = !(A&B)
+     - nand2_1 with dlxtp_1
+   * - Clock-to-Q, slower edge
+     - 215 / 330 / 156
+     - 167 / 264 / 114
+     - 200 / 294 / 153
+   * - A rising to Q, CLK high
+     - 194 / 291 / 142
+     - 145 / 225 / 101
+     - 209 / 322 / 154
+   * - Setup of rising A
+     - 80 / 130 / 60
+     - 80 / 120 / 60
+     - 60 / 100 / 40
+   * - Energy at 100 % activity
+     - 57.7 / 46.7 / 67.2
+     - 49.9 / 40.3 / 57.9
+     - 89.2 / 71.5 / 105.0
+   * - C(CLK)
+     - 5.6 / 5.4 / 5.8
+     - 5.6 / 5.4 / 5.8
+     - 2.5 / 2.4 / 2.6
+   * - Area (um2)
+     - 15.984
+     - 14.386
+     - 30.370
+
+On speed, energy and area the single inverter is ahead: the slower clock-to-Q edge is 20 to
+34 % faster and the transparent A to Q 23 to 37 % faster over the three corners and both loads,
+and the energy at full activity is 10 to 14 % lower. It also passes the latch node's dip at the
+rising CLK edge straight to the output. With A&B = 1 held, y dips at every rising edge until the
+NAND stack has pulled x down (datasheet, section 2.4), and Q, which is then low, rises with it.
+At ff, 1.95 V and 125 C the trial's Q rose to 0.34 V at 50 ps clock edges and to 0.65 V at
+0.5 ns, against a least Q of 1.93 V and 1.89 V for the present cell, where the second inverter
+filters the dip. Its clock race margin at that point fell from 0.822 to 0.717 ns, and its central
+block, routed with the same seed and settings, placed no tspc_hs__dff_1 in an FS row, so the
+block's orientation check failed.
+
+The present polarity is kept. A static output that moves by 17 to 33 % of VDD at every
+clock edge while its value holds costs the gates it drives energy and noise margin on each cycle,
+and near its CLK max_transition it would cross their threshold. The speed of the single inverter
+is the better trade only where that disturbance is allowed, which this library does not assume.
+
+5. Study: Precharged Middle Stage
+=================================
+
+The study flip-flop keeps the first stage of the p-latch of tspc_hs__dff_1 and follows it with a
+precharged n-stage and the three-transistor n-latch stage, as Design Techniques for High-Speed
+Datapaths, section 2.2.2, allows when the gate before an n-latch precharges high. Node x1 is the
+p-stage output. Node x2 precharges high through a PMOS gated by CLK while CLK is low, and while
+CLK is high it is pulled down through an NMOS gated by x1 in series with a clocked NMOS foot. The
+latch stage drives y2 through a PMOS and an NMOS gated by x2, the NMOS in series with its own
+clocked foot, and a static inverter drives Q from y2. From D to Q there are four inversions (x1,
+x2, y2 and Q), so Q = D without an input inverter, and Q is driven by a static stage. The study
+is a schematic only. No cell, layout or Liberty was made from it.
+
+The devices follow the sizing rules of tspc_hs__dff_1 and are listed below.
+
+==============================  ==========  ==========  =========
+Device                          Type        W (um)      L (um)
+==============================  ==========  ==========  =========
+p-stage pull-down, gate D       NMOS        0.64        0.15
+p-stage pull-up, gate D         PMOS        0.7         0.15
+p-stage clocked pull-up         PMOS        0.7         0.18
+x2 precharge, gate CLK          PMOS        0.7         0.18
+x2 pull-down, gate x1           NMOS        0.64        0.15
+x2 foot, gate CLK               NMOS        0.64        0.15
+y2 pull-up, gate x2             PMOS        0.7         0.18
+y2 pull-down, gate x2           NMOS        0.64        0.15
+y2 foot, gate CLK               NMOS        0.64        0.15
+output inverter                 NMOS, PMOS  0.64, 1.0   0.15
+==============================  ==========  ==========  =========
+
+The flip-flop has 11 transistors against the 16 of tspc_hs__dff_1, which has an input inverter
+and one clocked stage more. Node x1 floats while CLK is high and D is low, x2 while CLK is high
+and x1 is low, and y2 while CLK is low. The three pull-ups next to these nodes are 0.18 um long,
+as in tspc_hs__dff_1. No layout was drawn, so no area is given.
+
+5.1 Method
+----------
+
+Both schematics run side by side without parasitics at tt (1.80 V, 25 C) and at ff (1.95 V,
+125 C), with 50 ps (20 to 80 %) edges on D and CLK and 4 fF on Q. ``make case-precharged`` runs
+the case deck tests/cases/precharged_dff.sp in one ngspice session with one thread, using the
+characteriser's transient options. The least D-to-Q of each data edge is the least of t(Q 50 %)
+less t(D 50 %) over the skew from D to CLK, scanned at 64 ps and then at 16, 4 and 1 ps around
+the least, and a skew counts only when Q crosses VDD/2 once and ends that cycle at the new value.
+Clock-to-Q is taken with D changed 1 ns before the edge. For the rising-edge dip, Q is held high
+and then low through a rising CLK edge with D held, and the extremes of Q and y2 are read from
+the start of the rising edge to the start of the falling edge. The same deck searches the largest
+CLK slew at which Q stays on its side of VDD/2 through that edge, by bisection between 0.02 and
+3 ns.
+
+The clock race is the bench of the datasheet, section 6.1, run outside sign-off at both points on
+two sets of schematics: the four central cells, and the same set with the study circuit under the
+name tspc_hs__dff_1. Only its dff configuration is quoted here. It judges Q until 90.2 ns after
+the racing edge, the held phase from the lowest clock of the retention report of this release.
+
+5.2 Results
+-----------
+
+The figures of the run of ``make case-precharged`` and of the clock race bench on the study
+branch are listed below.
+
+===========================================  ===========  ===========  ===========  ===========
+Figure                                       tt, dff_1    tt, study    ff, dff_1    ff, study
+===========================================  ===========  ===========  ===========  ===========
+least D-to-Q, rising D (ps)                  215.6        85.7         163.6        65.6
+least D-to-Q, falling D (ps)                 268.0        188.7        198.2        140.4
+least D-to-Q, larger (ps)                    268.0        188.7        198.2        140.4
+clock-to-Q, Q rising (ps)                    76.9         76.4         61.3         59.9
+clock-to-Q, Q falling (ps)                   110.4        112.2        85.5         87.3
+rising edge with D held, largest slew (ns)   3.000 bound  2.902        3.000 bound  0.575
+clock race, dff configuration (ns)           3.000 bound  3.000 bound  0.435        0.555
+transistors                                  16           11           16           11
+===========================================  ===========  ===========  ===========  ===========
+
+The study's least D-to-Q is 0.70 times that of tspc_hs__dff_1 at both corners. Clock-to-Q is
+within 2 ps, so the gain is in setup. The least falls 77 ps (tt) and 58 ps (ff) closer to the
+clock edge for falling D, and rising D costs almost no setup, because the pull-down of x1 is not
+clocked.
+
+The extremes of Q and y2 through a rising CLK edge with D held are listed below, in V. Node y2
+is low while Q is high.
+
+======  ==========  =======  ===========  ==========  ===========  ============
+Corner  Slew (ns)   Circuit  Q high min   Q low max   y2 low max   y2 high min
+======  ==========  =======  ===========  ==========  ===========  ============
+tt      0.05        dff_1    1.799        0.000       0.018        1.795
+tt      0.05        study    1.797        0.012       0.063        1.312
+tt      0.2         dff_1    1.800        0.000       0.008        1.796
+tt      0.2         study    1.798        0.012       0.054        1.305
+tt      0.5         dff_1    1.800        0.000       0.005        1.798
+tt      0.5         study    1.799        0.013       0.029        1.238
+ff      0.05        dff_1    1.949        0.001       0.021        1.946
+ff      0.05        study    1.945        0.035       0.117        1.379
+ff      0.2         dff_1    1.950        0.000       0.011        1.949
+ff      0.2         study    1.949        0.076       0.027        1.202
+ff      0.5         dff_1    1.950        0.000       0.007        1.950
+ff      0.5         study    1.950        0.612       0.009        0.808
+======  ==========  =======  ===========  ==========  ===========  ============
+
+The study loses charge from y2 at every rising edge while Q is low, because the y2 foot turns on
+before x2 has discharged: 0.49 V at tt with a 50 ps clock, and 1.14 V at ff with 0.5 ns. Q
+crosses VDD/2 above 0.575 ns at ff. The clock race of the bench comes first, at 0.555 ns, so at
+ff and 125 C the study would take a CLK max_transition of 0.555 ns, against 0.435 ns for the
+schematic of tspc_hs__dff_1 (0.615 ns on its extracted layout, tspc_hs Datasheet, section 6.1).
+
+5.3 Not run
+-----------
+
+The study ran on schematics only, at two points. Extracted netlists, the ss corner, -40 C, the
+20 fF load, setup and hold as separate figures, energy, clock pin capacitance, leakage and the
+kit flip-flop were not run. The retention bench was not run on the study's dynamic nodes, so its
+lowest clock frequency is not known, and its race used the held phase of the library. The
+falling-edge dip with D held was not measured as a figure of its own.

@@ -156,7 +156,7 @@ while CLK is low. Two static inverters drive Q from y, which gives Q = A&B with 
 The pins are those of the latches with A and B in place of D, in the order A, B, CLK, VGND, VNB,
 VPB, VPWR, Q.
 
-A and B are evaluation inputs, stable or rising while CLK is high (section 7.2). A may therefore
+A and B are evaluation inputs, stable or rising while CLK is high (section 8.2). A may therefore
 rise in the high phase while B is low and m1 is still low from an earlier discharge, and x
 would then share its charge with m1. The m1 precharge device removes that case. The latch stage
 has a foot of its own, because a foot shared with the NAND would join y to the NAND stack while
@@ -317,6 +317,7 @@ reports/block_sta.txt              scripts/block_sta.tcl (section 5.2)          
 benches/NAME.tcl                   the margin benches and their checks (section 6)     yes
 reports/clock_race.txt             benches/clock_race.tcl, make race (section 6.1)     yes
 reports/retention.txt              benches/retention.tcl, make retention (6.4)         yes
+reports/kit_compare.rst, .txt      benches/kit_compare.tcl, make compare (section 7)   yes
 =================================  ==================================================  =========
 
 The make targets are listed below.
@@ -344,15 +345,18 @@ race              the clock race bench at every corner at -40 and 125 C, and its
 race-check        the clock race runs of the last ``signoff run`` against the committed report
 retention         the retention bench at every corner at 125 C, and its report (section 6.4)
 retention-check   the retention runs of the last ``signoff run`` against the committed report
+compare           the kit comparison bench at tt, ss and ff, and its report (section 7)
+compare-check     the kit comparison runs of the last ``signoff run`` against the committed report
 test              lib and kitlib, the tcltest suite, max-transition, pin-access, block-central,
-                  block-sta, then ``signoff run`` on each configuration, race-check and
-                  retention-check
+                  block-sta, then ``signoff run`` on each configuration, race-check,
+                  retention-check and compare-check
 case-race         the second-review case deck of the clock race (design review S1), on the netlists
                   of a ``signoff run``
 case-share        the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.4)
 case-glitch       the rising-edge dip of Q in tspc_hs__nand2_nlatch_1 (section 2.4)
 case-hold         the case deck of a stored 1 of tspc_hs__dff_1 with CLK stopped low (design review D1)
 case-leak         on and off current of a pfet_01v8 at three lengths (section 6.6)
+case-precharged   the study of a flip-flop with a precharged middle stage (section 7)
 ================  ===================================================================================
 
 
@@ -523,7 +527,7 @@ tspc_hs__nand2_nlatch_1  ff      164         104         97     131     0.88    
 
 For tspc_hs__platch_1 the clock-to-Q arc is from the falling CLK, and the columns give the rise
 and fall of Q. For tspc_hs__nand2_nlatch_1, C(D) is the capacitance of A. The comparison with the
-kit's cells at equal loads is the kit comparison, which is not built yet.
+kit's cells at equal edges and loads is in section 7.
 
 The leakage of a state is the DC balance that its dynamic nodes reach with CLK stopped (section
 4.1). With the pull-ups next to nodes that float low now longer (section 6.6), the off PMOS no
@@ -534,8 +538,9 @@ D low with CLK high in tspc_hs__platch_1 (0.17 uW), and every held state of
 tspc_hs__nand2_nlatch_1 (2.6 uW with CLK low, 21 and 22 uW with CLK high and A low), while the
 other states draw about 1 nW or less. The previous release, with every such pull-up at 0.15 um,
 gave 0.8 to 0.95 nW at tt for the latches and the flip-flop. A stopped clock loses these cells'
-state anyway (section 6.4), so a block must keep CLK running at 10 MHz or more. The leakage with
-CLK running is not characterised.
+state anyway (section 6.4), so a block must keep CLK running at 10 MHz or more. The kit
+comparison (section 7) gives the leakage over the first 50 ns after the clock stops, the longest
+phase that a cell holds at 10 MHz, which is 0.6 to 2.4 nW at tt.
 
 ``make lib`` characterises the four cells at the three corners in 21 jobs, and the hs subset in
 33 jobs. In one run of ``make lib JOBS=8`` on this release, on the build machine's 8 cores, the
@@ -622,10 +627,11 @@ prints that list.
 The configuration names the committed Liberty of each corner (tt, ss and ff) and the Verilog
 models, and sets the precharge key of tspc_hs__nand2_nlatch_1 to !CLK, so that its logic check
 lets A and B only rise while CLK is high. No legal key is set, because every input vector of the
-cell is allowed. Its two benches, clock_race and retention, are commands that ``signoff run``
-runs on the extracted netlists at every corner and temperature of their rows (section 6). The
-locked rows dff_speed and dff_energy need the kit comparison bench, which is not built yet, and
-stand in signoff/pending.
+cell is allowed. Its three benches, clock_race, retention and kit_compare, are commands that
+``signoff run`` runs on the extracted netlists at every corner and temperature of their rows
+(sections 6 and 7). The kit_compare bench prints dff_dq_ratio and dff_energy_ratio for the locked
+rows dff_speed and dff_energy. dff_energy is met at every corner. dff_speed is not met at tt and
+ff (section 7) and stands in signoff/pending with its figures.
 
 The planted fault is tests/faults/cut_dff_storage_node.patch. It deletes the poly contact that
 joins y1, the output of the p-latch in tspc_hs__dff_1, to the gates of the first n-latch stage.
@@ -995,20 +1001,56 @@ most, because y (or y2) now rises through the longer pull-up. The mean leakage r
 DC balance of some held states moved to mid-rail (section 4.4).
 
 
-7. Planned Benches and Views
+7. Comparison with the Kit
+==========================
+
+Each central cell is simulated beside its kit neighbour by the kit_compare bench, after
+extraction, at tt, ss and ff, with 50 ps edges and 4 fF and 20 fF on Q. The bench, its
+definitions, the whole table at every corner and the studies of this section are in the tspc_hs
+Comparison with the Kit. The two figures of the specification's rows, from ``make compare`` on
+this release, are listed below.
+
+@@RATIOS@@
+
+The flip-flop's energy per cycle at 10 % data activity, the clock pin's charge included, is about
+a third of the kit's. Its clock-to-Q is shorter than that of sky130_fd_sc_hs__dfxtp_1, but the
+setup of the input inverter and the two p-latch stages uses up the gain, so on the least D-to-Q,
+the figure that a block's cycle pays, it is level with the kit's flip-flop and not ahead of it.
+This release widens its devices within the 12 sites (tspc_hs Comparison with the Kit, section
+3), which brings dff_dq_ratio from 1.02 to 1.13 down to @@DQRANGE@@. The target of 0.85 and the
+row's bound of 1.0 at tt and ff are not reached. Sizing trials show that about 2 um PMOS in the
+p-latch stacks, which need a clock net without the poly strap over the p-row and a wider cell,
+are what gets near 0.85.
+
+The two latches have a clock-to-Q well below the kit's and a transparent D-to-Q level with it or
+below, in 56 and 64 % of the kit latches' area. The merged cell is level with its kit pair at
+4 fF and up to 27 % slower on its rising Q at 20 fF, in 53 % of the pair's area. The clock pin
+loads of the latches and the merged cell are 0.8 to 2.2 times the kit's.
+tspc_hs__nand2_nlatch_1 keeps two output inverters and Q = A&B. A single inverter, which gives
+!(A&B), was 20 to 37 % faster in a trial layout of 9 sites, but passed the rising-edge dip of y
+to Q, 0.34 V at 50 ps clock edges and 0.65 V at 0.5 ns at ff and 125 C, on an output whose value
+holds (tspc_hs Comparison with the Kit, section 4).
+
+A study of a flip-flop whose middle stage is a precharged n-stage followed by the
+three-transistor n-latch stage (tspc_hs Comparison with the Kit, section 5) gave 0.70 of the least
+D-to-Q of the schematic of tspc_hs__dff_1 at tt and ff, with 11 transistors, and a Q that rises at
+every rising clock edge while it holds a 0. It is a study only.
+
+
+8. Planned Benches and Views
 ============================
 
 The benches, views and checks below are not built yet. Their rules are stated here so that each
 is built to them, and each has its row in signoff/pending.
 
-7.1 Precharged inverter
+8.1 Precharged inverter
 -----------------------
 
 tspc_hs__precharge_inv_1 has a setup arc of rising A against rising CLK, measured as the latest
 A edge at which Y stays low through the high phase. A bus that is still low when CLK rises turns
 Y on, and nothing can pull Y low again until CLK falls.
 
-7.2 Dynamic NAND2 with n-latch
+8.2 Dynamic NAND2 with n-latch
 ------------------------------
 
 A and B of tspc_hs__nand2_nlatch_1 are evaluation inputs, stable or rising while CLK is high.
@@ -1018,7 +1060,7 @@ without passing a p-latch. A flip-flop that drives A directly would otherwise pa
 circuit stores A&B = 1. The block STA of section 5.2 does not make this check, and OpenSTA takes
 the cell for a latch that closes at the rising edge.
 
-7.3 Coupling on dynamic outputs
+8.3 Coupling on dynamic outputs
 -------------------------------
 
 The coupling bench of tspc_hs__latch3t_1 and tspc_hs__precharge_inv_1 applies the aggressor edge

@@ -62,7 +62,11 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
        (datasheet, section 4.6). In the ``signoff run`` of this release logic (65 items),
        liberty (150) and arcs (440) passed with the subset included, and the routed check passed
        7 of 7 on the central block. The tcltest file of the second simulation compares the
-       subset with the kit's tt Liberty.
+       subset with the kit's tt Liberty. The kit_compare bench reads the netlists of dfxtp_1,
+       dlxtp_1 and dlxtn_1 from build/kit itself rather than through the spice include, which
+       would add them to every simulation of the sign-off, and takes nand2_1 as a bench cell of
+       the configuration, whose subset entry it already has. The kit flops never become cells of
+       the configuration (tspc_hs Comparison with the Kit, section 1).
    * - R3
      - The central configuration included the full library's limits, while the sign-off command
        expects the locked limits file of the configuration's own name. It also listed the
@@ -73,7 +77,9 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
        benches of its four cells only, and CI signs it off first.
      - Partly built. The locked central limits file is copied into the project and the central
        configuration includes it, which the lock check of ``signoff run`` tests on every CI run.
-       The central benches and the CI order are not built yet and are open in the pending list.
+       Its benches (clock_race, retention and kit_compare) instantiate the four central cells and,
+       for the kit pairs, kit netlists only. The full configuration is not built yet and is open
+       in the pending list.
    * - R4
      - The hand formula used a 0 to 100 % ramp while Liberty max_transition is a 20 to 80 % slew,
        so a copied figure admits edges 1.67 times slower than those tested. The row bound every
@@ -208,7 +214,7 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
 
 A second review of the plan worked the five cases in the table below. S1 and S5 are built into
 the clock race and retention benches and the Liberty check (datasheet, section 6). The rules of
-S2 to S4 are written into the datasheet, section 7, and their tests are open in the pending
+S2 to S4 are written into the datasheet, section 8, and their tests are open in the pending
 list.
 
 .. list-table::

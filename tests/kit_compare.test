@@ -523,7 +523,9 @@ namespace eval kit_compare_test {
             set result {}
             foreach data {0 1} {
                 set lines [ngspice::command $session "alter vd = [expr {1.8 * $data}]\nop\nprint -i(vvpwr)*1.8\ndestroy all"]
-                regexp {=\s*(\S+)} [lsearch -inline $lines *vvpwr*] -> power
+                if {![regexp {^-i\(vvpwr\)\*1.8 = (\S+)$} [lsearch -inline -regexp $lines {^-i\(vvpwr\)}] -> power]} {
+                    error "no supply current in the operating point"
+                }
                 set bench [committed_figure sky130_fd_sc_hs__dlxtn_1 leakage_clk0_d$data]
                 lappend result [expr {abs($bench - $power) <= 0.10 * $power}]
             }
