@@ -30,7 +30,8 @@ sky130_fd_sc_hs cells that the blocks use are characterised from their extracted
 lib/hs_subset__CORNER.lib and verilog/hs_subset.v. The central block (block/central) uses every
 central cell in both row orientations and passes the routed check. The clock race and retention
 benches (benches/) judge the dynamic nodes of the central cells at every corner. Everything that
-is not built yet has its row in signoff/pending.
+is not built yet has its row in signoff/pending. The kit comparison bench runs each central cell
+beside its sky130_fd_sc_hs neighbour at every corner, and doc/comparison.rst holds its tables.
 
 ## Commands
 
@@ -38,7 +39,8 @@ On a fresh machine, from the project's root:
 
     make          # layouts, GDS, LEF, CDL, extraction, Liberty and Verilog under build/
     make test     # characterisation, tcltest suite, CLK max_transition, pin access,
-                  # central block and STA, signoff, clock race against its report
+                  # central block and STA, signoff, the margin benches and the kit
+                  # comparison against their reports
 
 `make lib` characterises with one job for each core (`JOBS=2` sets the count) and takes each
 cell's CLK max_transition from reports/clock_race.txt, the clock race bench's report
@@ -49,7 +51,8 @@ runs its STA at tt, ss and ff, and `make pin-access` checks the access points of
 `make race` and `make retention` run the two margin benches outside sign-off and write
 reports/clock_race.txt and reports/retention.txt; after a layout change `make race` comes first,
 then `make lib take-lib`, then `make retention`, which starts each held phase at the cell's CLK
-max_transition. The datasheet, section 3, lists every target.
+max_transition. `make compare` runs the kit comparison at tt, ss and ff and writes
+reports/kit_compare.rst and .txt. The datasheet, section 3, lists every target.
 
 `.ci/run` installs the packages that these commands use, runs `make test` and prints
 signoff/pending.
