@@ -111,6 +111,184 @@ activity is the same at both loads because Q never switches.
 .. include:: ../reports/kit_compare.rst
 
 
+3. Flip-flop D-to-Q
+===================
+
+At the start of this release tspc_hs__dff_1 had a clock-to-Q of 96 and 149 ps against 187 and
+211 ps of sky130_fd_sc_hs__dfxtp_1 (tt, 4 fF), but a least D-to-Q of 313 and 374 ps against 270
+and 338 ps, so dff_dq_ratio was 1.02 to 1.13 over the corners and loads. The setup of the input
+inverter and the two p-latch stages uses up the clock-to-Q gain. On the falling data edge y1 rises
+through the two series PMOS of the second p-latch stage, and it must reach its 50 % point about
+40 ps before CLK does.
+
+The flip-flop was changed in two steps, each measured on its extracted layout by this bench
+(``make compare``). First the device rows were made taller within the 12 sites, with NMOS of
+0.72 um and PMOS of 0.84 um under the poly clock strap (1.14 um in the output stage). Then the
+cell was drawn again in 17 sites, the width of dfxtp_1: the clock strap spans only the clocked
+columns, the input inverter, the pull-up of y2 and the output inverter use the full 1.14 um
+p-row, and the input inverter, both p-latch stacks, the pull-up of x2 and the output inverter
+have second fingers (datasheet, section 2.3). dff_dq_ratio at each step is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - tt, 4 fF
+     - tt, 20 fF
+     - ss, 4 fF
+     - ss, 20 fF
+     - ff, 4 fF
+     - ff, 20 fF
+   * - Start of the release, 12 sites
+     - 1.105
+     - 1.126
+     - 1.022
+     - 1.054
+     - 1.105
+     - 1.118
+   * - Taller rows, 12 sites
+     - 1.038
+     - 1.047
+     - 0.953
+     - 0.975
+     - 1.052
+     - 1.054
+   * - This release, 17 sites
+     - 0.876
+     - 0.852
+     - 0.795
+     - 0.783
+     - 0.898
+     - 0.867
+
+The stage delays of the D-to-Q path at tt and 4 fF, at the skew of the least D-to-Q, are listed
+below in ps, each from the 50 % point of the stage's input (the later of y1 and CLK for the first
+n-latch stage). The first column is the layout at the start of the release, measured by the
+sizing trial's own transient with the bench's edges and load (its figures for the 12-site step
+agree with the bench's within 0.3 ps). The others are the bench's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - D rise, start
+     - D rise, 12 sites
+     - D rise, 17 sites
+     - D fall, start
+     - D fall, 12 sites
+     - D fall, 17 sites
+   * - Input inverter
+     - 30.9
+     - 30.3
+     - 28.6
+     - 49.3
+     - 47.1
+     - 37.9
+   * - p-latch stage one
+     - 74.7
+     - 68.9
+     - 51.8
+     - 31.4
+     - 29.9
+     - 21.7
+   * - p-latch stage two
+     - 43.9
+     - 41.2
+     - 43.5
+     - 79.2
+     - 73.0
+     - 50.1
+   * - CLK after D (the skew)
+     - 163.5
+     - 156.9
+     - 133.6
+     - 200.0
+     - 190.8
+     - 147.4
+   * - n-latch stage one
+     - 49.4
+     - 42.3
+     - 30.7
+     - 56.9
+     - 53.2
+     - 53.6
+   * - n-latch stage two
+     - 47.6
+     - 44.9
+     - 47.8
+     - 72.0
+     - 65.7
+     - 65.0
+   * - Output inverter
+     - 52.4
+     - 47.8
+     - 41.8
+     - 45.7
+     - 41.3
+     - 30.3
+   * - Least D-to-Q
+     - 312.9
+     - 291.9
+     - 254.0
+     - 374.6
+     - 351.0
+     - 296.3
+
+The cost is listed below at tt and 4 fF, from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Start, 12 sites
+     - Taller rows, 12 sites
+     - This release, 17 sites
+     - dfxtp_1
+   * - Area (um2)
+     - 19.181
+     - 19.181
+     - 27.173
+     - 27.173
+   * - CLK capacitance (fF)
+     - 4.89
+     - 5.38
+     - 7.85
+     - 2.98
+   * - Energy at 10 % activity (fJ)
+     - 20.3
+     - 22.3
+     - 32.0
+     - 66.0
+   * - Energy at 100 % activity (fJ)
+     - 59.7
+     - 65.3
+     - 90.0
+     - 106.5
+   * - Leakage, clock stopped (nW)
+     - 1.70
+     - 2.12
+     - 4.22
+     - 1.80
+   * - Clock race at ff, 125 C (ns)
+     - 0.615
+     - 0.595
+     - 0.523
+     - n/a
+   * - Lowest clock at ff, 125 C (MHz)
+     - 1.721
+     - 1.910
+     - 2.497
+     - n/a
+
+Sizing trials on the extracted netlists showed that the setup of the falling data edge is what
+loses to the kit, not the clock-to-Q. A wider clocked pull-up of y1 shortens it, but on a slow
+falling CLK edge it lets y1 rise while the foot of x2 still conducts, so x2 droops and y2 is
+charged within the held phase. A first 17-site layout with that pull-up at 1.14 um a finger
+reached a dff_dq_ratio of 0.83 to 0.84 at tt, but its clock race margin at ff and 125 C fell to
+0.33 ns and its lowest clock to 4.4 MHz. Every change found traded about 1.5 ps of the tt falling
+D-to-Q for each 0.01 ns of race margin, and the sizes chosen keep the race above the
+specification's stretch of 0.5 ns. With them the 0.85 target is met at ss only.
+
 4. Output Polarity of tspc_hs__nand2_nlatch_1
 =============================================
 
@@ -122,10 +300,9 @@ Both polarities were built and compared. The single-inverter cell was drawn in 9
 retention benches and the central block changed to follow it. Neither that layout nor its case
 deck is part of this release.
 
-The figures below are from the trial's case deck on the extracted layouts at 4 fF (50 ps edges,
-a 3 ns clock, B tied high, setup by a 10 % push-out of the A-to-Q delay in 10 ps steps). The
-slower clock-to-Q edge is given, delays and setup in ps, energy in fJ per cycle and C(CLK) in fF,
-each as tt / ss / ff.
+The figures below are from this bench at 4 fF, run on the extracted layouts of both cells (the
+trial's in a copy of the project with its layout), each as tt / ss / ff. Delays and setup are in
+ps, energy in fJ per cycle and C(CLK) in fF. The slower of the two clock-to-Q edges is given.
 
 .. list-table::
    :header-rows: 1
@@ -135,40 +312,44 @@ each as tt / ss / ff.
      - One inverter, Q = !(A&B)
      - nand2_1 with dlxtp_1
    * - Clock-to-Q, slower edge
-     - 215 / 330 / 156
-     - 167 / 264 / 114
-     - 200 / 294 / 153
+     - 209.9 / 323.0 / 150.6
+     - 168.2 / 265.8 / 115.2
+     - 202.4 / 292.9 / 155.0
    * - A rising to Q, CLK high
-     - 194 / 291 / 142
-     - 145 / 225 / 101
-     - 209 / 322 / 154
+     - 189.4 / 284.7 / 139.1
+     - 147.7 / 227.6 / 103.7
+     - 209.4 / 316.9 / 154.4
    * - Setup of rising A
-     - 80 / 130 / 60
-     - 80 / 120 / 60
-     - 60 / 100 / 40
+     - 89.6 / 141.2 / 63.3
+     - 89.6 / 138.9 / 63.9
+     - 58.6 / 102.5 / 34.0
+   * - Energy at 10 % activity
+     - 41.9 / 34.9 / 47.0
+     - 41.2 / 34.4 / 46.1
+     - 46.4 / 37.3 / 54.1
    * - Energy at 100 % activity
-     - 57.7 / 46.7 / 67.2
-     - 49.9 / 40.3 / 57.9
-     - 89.2 / 71.5 / 105.0
+     - 59.6 / 47.7 / 69.0
+     - 51.3 / 41.0 / 59.4
+     - 91.0 / 73.3 / 105.4
    * - C(CLK)
-     - 5.6 / 5.4 / 5.8
-     - 5.6 / 5.4 / 5.8
-     - 2.5 / 2.4 / 2.6
+     - 5.55 / 5.42 / 5.65
+     - 5.55 / 5.42 / 5.65
+     - 2.48 / 2.44 / 2.52
    * - Area (um2)
      - 15.984
      - 14.386
      - 30.370
 
-On speed, energy and area the single inverter is ahead: the slower clock-to-Q edge is 20 to
-34 % faster and the transparent A to Q 23 to 37 % faster over the three corners and both loads,
-and the energy at full activity is 10 to 14 % lower. It also passes the latch node's dip at the
-rising CLK edge straight to the output. With A&B = 1 held, y dips at every rising edge until the
-NAND stack has pulled x down (datasheet, section 2.4), and Q, which is then low, rises with it.
-At ff, 1.95 V and 125 C the trial's Q rose to 0.34 V at 50 ps clock edges and to 0.65 V at
-0.5 ns, against a least Q of 1.93 V and 1.89 V for the present cell, where the second inverter
-filters the dip. Its clock race margin at that point fell from 0.822 to 0.717 ns, and its central
-block, routed with the same seed and settings, placed no tspc_hs__dff_1 in an FS row, so the
-block's orientation check failed.
+On speed, energy and area the single inverter is ahead: over the three corners and both loads
+the slower clock-to-Q edge is 18 to 31 % faster and the transparent A to Q 20 to 35 % faster, and
+the energy at full activity is 14 % lower, while setup and C(CLK) are unchanged. It also passes
+the latch node's dip at the rising CLK edge straight to the output. With A&B = 1 held, y dips at
+every rising edge until the NAND stack has pulled x down (datasheet, section 2.4), and Q, which is
+then low, rises with it. At ff, 1.95 V and 125 C the trial's case deck of that dip gave a Q of
+0.34 V at 50 ps clock edges and 0.65 V at 0.5 ns, where the present cell's Q stays above 1.93 V
+and 1.89 V because the second inverter filters the dip. The trial's clock race margin at that
+point fell from 0.822 to 0.717 ns. Its central block, routed with the same seed and settings,
+placed no tspc_hs__dff_1 in an FS row, so the block's orientation check failed.
 
 The present polarity is kept. A static output that moves by 17 to 33 % of VDD at every
 clock edge while its value holds costs the gates it drives energy and noise margin on each cycle,

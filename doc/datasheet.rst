@@ -65,7 +65,7 @@ Cell                     Function                                Sites  Area (um
 =======================  ======================================  =====  ==========  ===========  =================================  ==========
 tspc_hs__nlatch_1        latch, transparent while CLK=1          9      14.386      10           sky130_fd_sc_hs__dlxtp_1           25.574
 tspc_hs__platch_1        latch, transparent while CLK=0          9      14.386      10           sky130_fd_sc_hs__dlxtn_1           22.378
-tspc_hs__dff_1           flip-flop, rising CLK edge              12     19.181      16           sky130_fd_sc_hs__dfxtp_1           27.173
+tspc_hs__dff_1           flip-flop, rising CLK edge              17     27.173      26           sky130_fd_sc_hs__dfxtp_1           27.173
 tspc_hs__nand2_nlatch_1  latch of A&B, transparent while CLK=1   10     15.984      12           sky130_fd_sc_hs__nand2_1, dlxtp_1  30.370
 =======================  ======================================  =====  ==========  ===========  =================================  ==========
 
@@ -120,27 +120,36 @@ by 30 % of VDD 26.6 ns after the clock stopped high, at ff, 1.95 V and 125 C, an
 ------------------
 
 The flip-flop is the p-latch of tspc_hs__platch_1 followed directly by the two stages of the
-n-latch, with the static output inverter of tspc_hs__nlatch_1. While CLK is low the p-latch is
-transparent and its output y1 follows !D, and the n-latch holds y2. While CLK is high the
-p-latch holds y1 and the n-latch passes it, so Q takes the value that D had at the rising CLK
-edge. The input inverter gives Q = D and a static gate load on D. The cell has 16 transistors:
-the input inverter, four clocked stages of three transistors each and the output inverter.
+n-latch, with a static output inverter. While CLK is low the p-latch is transparent and its
+output y1 follows !D, and the n-latch holds y2. While CLK is high the p-latch holds y1 and the
+n-latch passes it, so Q takes the value that D had at the rising CLK edge. The input inverter
+gives Q = D and a static gate load on D. The circuit has 16 transistors: the input inverter, four
+clocked stages of three transistors each and the output inverter. Ten of them are drawn as two
+fingers, so the layout holds 26 devices.
 
-The layout keeps every connection on li1 and poly, with no met1 inside the cell, so that
-tracks 1 to 7 stay free for routing. The four clocked devices sit on three poly columns in
-different diffusion strips, and the clock reaches all of them through one poly strap along the
-top of the cell, above the p-row. The PMOS under the strap are 0.7 um wide, so that their poly
-ends 0.21 um below it: both p-latch stages, the first n-latch stage and the pull-up of y2. The
-input inverter's PMOS shares their diffusion strip and is 0.7 um wide too. The last clock column reaches the strap through a break in
-the p-row of the output stage, whose PMOS stays 1.0 um wide. Every clocked stage keeps its
-clocked device at the supply or ground end of the stack, as in the two latches.
+The cell is 17 sites wide, the width of sky130_fd_sc_hs__dfxtp_1, so that the p-latch can have
+the PMOS width that its setup needs (section 7). The columns are, from the left: the input
+inverter, the first p-latch stage, the second p-latch stage, the first n-latch stage, the second
+n-latch stage and the output inverter. Every connection is on li1 and poly, with no met1 inside
+the cell, so that tracks 1 to 7 stay free for routing. A poly clock strap along the top of the
+cell joins the clocked gates from the first p-latch stage to the second n-latch stage. The PMOS
+under it are 0.875 um wide, so that their poly ends 0.21 um below it. The input inverter, the
+pull-up of y2 and the output inverter lie outside the strap and use the full 1.14 um p-row. The
+CLK pin is on the clock column that crosses both rows in the second p-latch stage.
+
+The input inverter, the data and clocked PMOS of both p-latch stages, the pull-up of x2, the
+NMOS of the first p-latch stage and both devices of the output inverter have a second finger
+(schematic names with a B suffix). The two fingers of a p-latch stack sit on either side of a
+supply contact, so each finger has its own inner node (p1 and p1b, p2 and p2b). The NMOS are
+0.72 um wide. The sizes trade setup against the clock race: a wider clocked pull-up of y1 (XMP4) shortens
+the falling data edge's setup, but on a slow falling CLK edge it lets y1 rise while the foot of
+x2 still conducts, so x2 droops and y2 is charged within the held phase. XMP4 therefore keeps
+0.875 um a finger, and the pull-up of x2 has two fingers to hold x2 on that edge.
 
 The dynamic nodes are listed in the schematic. Node x1 floats while CLK is high and din is low,
 y1 while CLK is high and x1 is low, x2 while CLK is low and y1 is high, and y2 while CLK is low.
-Both clocked PMOS of the p-latch and the pull-ups of x2 and y2 are 0.18 um long, for the reason
-given in section 2.2. To make room, the input inverter sits 0.03 um closer to the left edge and
-the output side 0.03 um closer to the right edge, each at the kit's 0.135 um from the edge, and
-the cell stays 12 sites wide.
+Both clocked PMOS of the p-latch and the pull-ups of x2 and y2, fingers included, are 0.18 um
+long, for the reason given in section 2.2.
 The planted fault of section 5 cuts the poly contact that joins y1 to the gates of the first
 n-latch stage.
 
@@ -791,14 +800,14 @@ nand2          tspc_hs__nand2_nlatch_1 with B = 1      falling,     A = B = 1 he
 A stimulus holds when its output never crosses VDD/2 away from the stored value, from the start
 of the racing edge until the end of the longest phase that the library allows: half a period at
 the lowest clock frequency of reports/retention.txt (section 6.4), and at least half a period at
-10 MHz, the limit of the retention row. With the 5.546 MHz of this release the phase lasts
-90.15 ns after the edge's 50 % point. A race that leaves a floating node just short of the
+10 MHz, the limit of the retention row. With the 5.552 MHz of this release the phase lasts
+90.05 ns after the edge's 50 % point. A race that leaves a floating node just short of the
 threshold of the next stage is lost later in the phase, when leakage completes the move, so Q is
 judged at the end of the longest phase and not right after the edge (design review, S1). The
 retention bench in turn starts from an edge at each cell's CLK max_transition, which the race
 sets, so the two reports are rebuilt in turn until the phase stops moving: ``make race``, ``make
 lib take-lib``, then ``make retention``. In this release the second round left the lowest clock
-at 5.546 MHz, and so the phase at 90.15 ns. The nand2 stimuli also take the rising-edge dip of Q with A = B = 1 (design review,
+at 5.552 MHz, and so the phase at 90.05 ns. The nand2 stimuli also take the rising-edge dip of Q with A = B = 1 (design review,
 D2), which falls through on slow edges.
 
 The search is a bisection between 0.02 and 3 ns of slew, after checking both ends, with at most
@@ -812,21 +821,19 @@ locked row clock_race judges at every corner at -40 C and 125 C (at least 0.25 n
 Corner  Temp (C)  pair_pn       pair_np       dff           nand2
 ======  ========  ============  ============  ============  ============
 tt      -40       3.000 bound   3.000 bound   3.000 bound   3.000 bound
-tt      125       1.752         1.515         1.408         1.014
+tt      125       1.752         1.513         1.160         1.014
 ss      -40       3.000 bound   3.000 bound   3.000 bound   2.241
 ss      125       3.000 bound   3.000 bound   3.000 bound   1.476
-ff      -40       3.000 bound   2.791         3.000 bound   2.910
-ff      125       0.778         0.597         0.615         0.822
+ff      -40       3.000 bound   2.797         2.383         2.910
+ff      125       0.778         0.599         0.523         0.823
 ======  ========  ============  ============  ============  ============
 
-Every configuration races first at ff and 125 C, and the least margin there is 0.597 ns, set by
-the n-latch driving the p-latch. Both the row and its stretch hold. With a held phase of 50 ns
-(10 MHz) the same layouts gave 0.641 ns for tspc_hs__dff_1 and 0.650 ns for pair_np at that
-point, so the longer phase of the measured lowest clock costs them 4 and 8 %. On the layouts of
-the previous release, before the changes of section 6.6 and with a 50 ns phase, the bench at ff
-and 125 C gave 0.368 ns for the flip-flop, 0.500 ns for pair_pn and 0.869 ns for nand2, and
-pair_np lost Q within the phase at every slew, through the leakage of the p-latch alone. The six
-points took 3 to 50 s each, and the whole ``make race`` 56 s with six jobs on 8 cores.
+Every configuration races first at ff and 125 C, and the least margin there is 0.523 ns, set by
+the flip-flop. Both the row and its stretch hold. The 17-site flip-flop of this release
+(section 2.3) gave up 0.092 ns against the 0.615 ns of the 12-site layout that it replaces,
+because its wider p-latch lets y1 rise sooner on a slow falling CLK edge while the foot of x2
+still conducts (section 7). The six points took 15 to 235 s each with six jobs on 8 cores shared
+with other runs.
 
 ``signoff run`` runs the bench again at the same six points and writes each run's margin lines
 beside its log. ``make race-check``, the last step of ``make test``, fails unless every one of
@@ -878,10 +885,10 @@ Each is set at ff and 125 C.
 =======================  ===================  ==============
 Cell                     max_transition (ns)  Set by
 =======================  ===================  ==============
-tspc_hs__nlatch_1        0.597                pair_np
-tspc_hs__platch_1        0.597                pair_np
-tspc_hs__dff_1           0.615                dff
-tspc_hs__nand2_nlatch_1  0.822                nand2
+tspc_hs__nlatch_1        0.599                pair_np
+tspc_hs__platch_1        0.599                pair_np
+tspc_hs__dff_1           0.523                dff
+tspc_hs__nand2_nlatch_1  0.823                nand2
 =======================  ===================  ==============
 
 ``make lib`` passes the report to scripts/characterise.tcl (option -max-transition), which stops
@@ -922,23 +929,23 @@ cell listed below.
 =======================  ======  =====================  ====  =========  ==========
 Cell                     Corner  Phase and case         Node  Time (ns)  Clock (MHz)
 =======================  ======  =====================  ====  =========  ==========
-tspc_hs__nlatch_1        tt      CLK low, Q = 1 held    y     2142       0.233
-tspc_hs__platch_1        tt      CLK high, D rises      y     1209       0.413
-tspc_hs__dff_1           tt      CLK high, D rises      y1    1104       0.453
+tspc_hs__nlatch_1        tt      CLK low, Q = 1 held    y     2141       0.234
+tspc_hs__platch_1        tt      CLK high, D rises      y     1209       0.414
+tspc_hs__dff_1           tt      CLK high, D rises      y1    918        0.545
 tspc_hs__nand2_nlatch_1  tt      CLK low, Q = 0 held    y     394        1.269
 tspc_hs__nlatch_1        ss      none moved             x     > 5000     < 0.1
 tspc_hs__platch_1        ss      none moved             y     > 5000     < 0.1
-tspc_hs__dff_1           ss      CLK high, D rises      y1    3656       0.137
+tspc_hs__dff_1           ss      CLK high, D falls      y1    3624       0.138
 tspc_hs__nand2_nlatch_1  ss      CLK low, Q = 0 held    y     1674       0.299
-tspc_hs__nlatch_1        ff      CLK low, Q = 1 held    y     375        1.334
-tspc_hs__platch_1        ff      CLK high, D rises      y     241        2.073
-tspc_hs__dff_1           ff      CLK high, D rises      y1    291        1.721
-tspc_hs__nand2_nlatch_1  ff      CLK low, Q = 0 held    y     90.2       5.546
+tspc_hs__nlatch_1        ff      CLK low, Q = 1 held    y     375        1.335
+tspc_hs__platch_1        ff      CLK high, D rises      y     241        2.074
+tspc_hs__dff_1           ff      CLK high, D rises      y1    200        2.497
+tspc_hs__nand2_nlatch_1  ff      CLK low, Q = 0 held    y     90.1       5.552
 =======================  ======  =====================  ====  =========  ==========
 
 The row holds at every corner, with 5.5 MHz at ff as the worst, set by y of
 tspc_hs__nand2_nlatch_1, whose pull-up could only be lengthened to 0.16 um (section 6.6). The
-stretch of 1 MHz is met at ss only. Each point took 36 to 41 s. ``make retention-check``, run by
+stretch of 1 MHz is met at ss only. Each point took 65 to 70 s on a shared machine. ``make retention-check``, run by
 ``make test`` after sign-off, fails unless every line of the sign-off's own runs agrees with
 reports/retention.txt within 1 % and in its state, because the clock race bench reads its held
 phase from that report. On the layouts of the previous
@@ -1010,24 +1017,48 @@ definitions, the whole table at every corner and the studies of this section are
 Comparison with the Kit. The two figures of the specification's rows, from ``make compare`` on
 this release, are listed below.
 
-@@RATIOS@@
+.. list-table::
+   :header-rows: 1
 
-The flip-flop's energy per cycle at 10 % data activity, the clock pin's charge included, is about
-a third of the kit's. Its clock-to-Q is shorter than that of sky130_fd_sc_hs__dfxtp_1, but the
-setup of the input inverter and the two p-latch stages uses up the gain, so on the least D-to-Q,
-the figure that a block's cycle pays, it is level with the kit's flip-flop and not ahead of it.
-This release widens its devices within the 12 sites (tspc_hs Comparison with the Kit, section
-3), which brings dff_dq_ratio from 1.02 to 1.13 down to @@DQRANGE@@. The target of 0.85 and the
-row's bound of 1.0 at tt and ff are not reached. Sizing trials show that about 2 um PMOS in the
-p-latch stacks, which need a clock net without the poly strap over the p-row and a wider cell,
-are what gets near 0.85.
+   * - Corner
+     - dff_dq_ratio, 4 fF
+     - dff_dq_ratio, 20 fF
+     - dff_energy_ratio, 4 fF
+     - dff_energy_ratio, 20 fF
+   * - tt
+     - 0.876
+     - 0.852
+     - 0.486
+     - 0.506
+   * - ss
+     - 0.795
+     - 0.783
+     - 0.478
+     - 0.498
+   * - ff
+     - 0.898
+     - 0.867
+     - 0.493
+     - 0.513
+
+Both rows of the specification are met at every corner (dff_dq_ratio at most 1.0, dff_energy_ratio
+at most 1.0). The stretch of 0.7 on dff_dq_ratio and of 0.4 on dff_energy_ratio are missed, and
+so is the target of 0.85 on dff_dq_ratio at tt and ff. At the start of this release the
+flip-flop's clock-to-Q was about half the kit's, but the setup of the input inverter and the two
+p-latch stages used up the gain, and dff_dq_ratio was 1.02 to 1.13. The flip-flop is now drawn
+in 17 sites (section 2.3) with wider p-latch stacks, which shortens the setup of the falling data
+edge. The clock race sets the limit: a wider clocked pull-up of y1 shortens it further but
+lowers the race margin at ff and 125 C below the specification's stretch of 0.5 ns. The stage
+delays and the cost of each step are given in the tspc_hs Comparison with the Kit, section 3. At
+tt and 4 fF the flip-flop now has 2.6 times the kit's CLK capacitance (7.85 against 2.98 fF) and
+half its energy per cycle at 10 % activity (32.0 against 66.0 fJ), in the same area.
 
 The two latches have a clock-to-Q well below the kit's and a transparent D-to-Q level with it or
 below, in 56 and 64 % of the kit latches' area. The merged cell is level with its kit pair at
 4 fF and up to 27 % slower on its rising Q at 20 fF, in 53 % of the pair's area. The clock pin
 loads of the latches and the merged cell are 0.8 to 2.2 times the kit's.
 tspc_hs__nand2_nlatch_1 keeps two output inverters and Q = A&B. A single inverter, which gives
-!(A&B), was 20 to 37 % faster in a trial layout of 9 sites, but passed the rising-edge dip of y
+!(A&B), was 18 to 35 % faster in a trial layout of 9 sites, but passed the rising-edge dip of y
 to Q, 0.34 V at 50 ps clock edges and 0.65 V at 0.5 ns at ff and 125 C, on an output whose value
 holds (tspc_hs Comparison with the Kit, section 4).
 

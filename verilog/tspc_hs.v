@@ -63,8 +63,8 @@ module tspc_hs__dff_1 (
     assign Q = IQ;
 
     specify
-        (CLK => Q) = (0.147, 0.174);
-        $setuphold(posedge CLK, D, 0.266406, -0.125, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60
+        (CLK => Q) = (0.156, 0.166);
+        $setuphold(posedge CLK, D, 0.195, -0.105, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -9,13 +9,14 @@
 
 .subckt tspc_hs__dff_1 D CLK VGND VNB VPB VPWR Q
 
-* Widths are those of the layout rows: NMOS 0.72 um, PMOS 0.875 um, except
-* the PMOS of the input inverter and the y2 pull-up at 1.14 um. Devices named with a B suffix are second fingers,
-* drawn in parallel with the device of the same name. A finger of a series
-* stack has its own inner node (p1b, p2b), since each finger pair sits on
-* its own side of a supply contact. The pull-up of p-stage two is held to
-* 0.875 um and the pull-up of x2 has two fingers, so that x2 holds on a
-* slow falling CLK edge (the clock race) and y1 holds low while CLK is high.
+* Widths are those of the layout rows: NMOS 0.72 um and PMOS 0.875 um, but
+* 1.14 um for the PMOS of the input inverter and the y2 pull-up. Devices
+* named with a B suffix are second fingers, in parallel with the device of
+* the same name. A finger of a series stack has its own inner node (p1b,
+* p2b), since the two fingers of a stage sit on either side of a supply
+* contact. The pull-ups of p-stage two stay at 0.875 um and x2 has two
+* pull-ups, so that x2 holds on a slow falling CLK edge (the clock race)
+* and y1 holds low while CLK is high.
 
 * input inverter
 XMN0  din D VGND VNB sky130_fd_pr__nfet_01v8 w=0.72 l=0.15

@@ -15,7 +15,7 @@ The library is planned to hold the cells below. The first four are the central c
 |---------------------------|------------------------------------------------|---------------------------|
 | tspc_hs__nlatch_1         | n-latch, transparent while CLK is high         | 9 sites, tt, ss and ff    |
 | tspc_hs__platch_1         | p-latch, transparent while CLK is low          | 9 sites, tt, ss and ff    |
-| tspc_hs__dff_1            | rising-edge flip-flop, p-latch then n-latch    | 12 sites, tt, ss and ff   |
+| tspc_hs__dff_1            | rising-edge flip-flop, p-latch then n-latch    | 17 sites, tt, ss and ff   |
 | tspc_hs__nand2_nlatch_1   | dynamic NAND2 merged with an n-latch           | 10 sites, tt, ss and ff   |
 | tspc_hs__dff_2, dff_4     | tspc_hs__dff_1 with stronger output stages     | not built yet             |
 | tspc_hs__dffr_1           | flip-flop with asynchronous reset (RESET_B)    | not built yet             |
