@@ -708,6 +708,15 @@ proc kit::ratios {ours theirs} {
     return [list $dq [expr {[dict get $ours energy_10] / [dict get $theirs energy_10]}]]
 }
 
+# The skew of the least D-to-Q and the node times taken at it are points of
+# a flat least: the search places that least within a few ps, while its
+# value is steady, so they are written as point lines, which the report
+# reads and the comparison with a later run leaves out
+proc kit::line_kind {name} {
+    if {[string match d_to_q_skew_* $name] || [string match stage_* $name]} {return point}
+    return figure
+}
+
 proc kit::format_value {value} {
     return [format %.6g $value]
 }
@@ -746,10 +755,10 @@ proc kit::run {arguments} {
             dict for {name value} $figures {
                 if {[llength $value] > 1} {
                     dict for {inner number} $value {
-                        lappend lines "figure $pair $side $corner $name.$inner [format_value $number]"
+                        lappend lines "[line_kind $inner] $pair $side $corner $name.$inner [format_value $number]"
                     }
                 } else {
-                    lappend lines "figure $pair $side $corner $name [format_value $value]"
+                    lappend lines "[line_kind $name] $pair $side $corner $name [format_value $value]"
                 }
             }
             puts "kit_compare: $pair $side done"
@@ -811,7 +820,7 @@ proc kit::read_results {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set result [dict create figures {} ratios {} checks {} seconds {}]
+    set result [dict create figures {} points {} ratios {} checks {} seconds {}]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -821,11 +830,11 @@ proc kit::read_results {path} {
             fail "$path line $number holds a value that is not a number: $line"
         }
         switch -- [lindex $words 0] {
-            figure {
+            figure - point {
                 if {[llength $words] != 6 || ![string is double -strict [lindex $words 5]]} {
-                    fail "$path line $number is not a figure line: $line"
+                    fail "$path line $number is not a [lindex $words 0] line: $line"
                 }
-                dict set result figures [lrange $words 1 4] [lindex $words 5]
+                dict set result [lindex $words 0]s [lrange $words 1 4] [lindex $words 5]
             }
             ratio {
                 if {[llength $words] != 5 || ![string is double -strict [lindex $words 4]]} {
@@ -952,7 +961,7 @@ proc kit::report {out paths} {
     set seconds [dict create]
     foreach path $paths {
         set results [read_results $path]
-        set figures [dict merge $figures [dict get $results figures]]
+        set figures [dict merge $figures [dict get $results figures] [dict get $results points]]
         set ratios [dict merge $ratios [dict get $results ratios]]
         lappend checks {*}[dict get $results checks]
         set seconds [dict merge $seconds [dict get $results seconds]]

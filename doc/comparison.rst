@@ -105,6 +105,10 @@ The tables below are written by ``make compare``, which runs the bench at the th
 outside the sign-off and then ``tclsh benches/kit_compare.tcl -report``. The sign-off runs the
 same bench on the same netlists, and ``make compare-check`` in the tests requires each of its
 figures to agree with the committed text report (reports/kit_compare.txt) within 1 % or 0.5 ps.
+The skew at which each least D-to-Q lies, and the stage times taken at that skew, are written as
+points, which the check leaves out. The golden-section search places a flat least within a few
+ps from run to run, while the least itself agrees: in one CI run the skew of the kit flip-flop's
+falling data edge moved by 2 ps between the sign-off's run and the committed report.
 For the latches, the least D-to-Q is the transparent delay (section 1), and the energy at 0 %
 activity is the same at both loads because Q never switches.
 
@@ -414,8 +418,9 @@ the racing edge, the held phase from the lowest clock of the retention report of
 5.2 Results
 -----------
 
-The figures of the run of ``make case-precharged`` and of the clock race bench on the study
-branch are listed below.
+The figures below are from ``make case-precharged`` and the clock race bench, run when the study
+was made, against the schematic of tspc_hs__dff_1 at the start of this release (12 sites, the
+sizes of the study).
 
 ===========================================  ===========  ===========  ===========  ===========
 Figure                                       tt, dff_1    tt, study    ff, dff_1    ff, study
@@ -430,7 +435,11 @@ clock race, dff configuration (ns)           3.000 bound  3.000 bound  0.435    
 transistors                                  16           11           16           11
 ===========================================  ===========  ===========  ===========  ===========
 
-The study's least D-to-Q is 0.70 times that of tspc_hs__dff_1 at both corners. Clock-to-Q is
+The study's least D-to-Q is 0.70 times that of that schematic at both corners. Against the
+schematic of this release's 17-site flip-flop, ``make case-precharged`` on this release gives a
+least D-to-Q of 202.2 and 241.3 ps at tt and 161.8 and 182.5 ps at ff for the rising and falling
+data edges, and a clock-to-Q of 80.5 and 106.9 ps at tt, so the study, at its narrower sizes, is
+0.78 (tt) and 0.77 (ff) of it. Clock-to-Q is
 within 2 ps, so the gain is in setup. The least falls 77 ps (tt) and 58 ps (ff) closer to the
 clock edge for falling D, and rising D costs almost no setup, because the pull-down of x1 is not
 clocked.

@@ -522,15 +522,15 @@ Cell                     Corner  CLK-Q rise  CLK-Q fall  Setup  Hold    C(D)    
 =======================  ======  ==========  ==========  =====  ======  ======  ======  =======
 tspc_hs__nlatch_1        tt      110         149         182    -131    2.64    1.94    1238
 tspc_hs__platch_1        tt      190         140         209    -124    2.64    2.88    42
-tspc_hs__dff_1           tt      111         158         265    -131    2.31    4.89    3765
+tspc_hs__dff_1           tt      102         135         195    -105    5.50    7.85    1263
 tspc_hs__nand2_nlatch_1  tt      225         140         134    170     0.87    5.45    6683
 tspc_hs__nlatch_1        ss      158         226         259    -173    2.60    1.88    3.97
 tspc_hs__platch_1        ss      266         199         269    -169    2.60    2.85    4.4
-tspc_hs__dff_1           ss      158         235         358    -181    2.27    4.82    4.22
+tspc_hs__dff_1           ss      151         201         258    -147    5.41    7.75    9.73
 tspc_hs__nand2_nlatch_1  ss      342         207         193    234     0.86    5.34    60.4
 tspc_hs__nlatch_1        ff      87          103         135    -103    2.68    1.99    10.5
 tspc_hs__platch_1        ff      150         105         171    -91     2.67    2.89    151
-tspc_hs__dff_1           ff      87          111         207    -96     2.35    4.95    15.7
+tspc_hs__dff_1           ff      77          96          158    -77     5.58    7.94    21.2
 tspc_hs__nand2_nlatch_1  ff      164         104         97     131     0.88    5.54    10595
 =======================  ======  ==========  ==========  =====  ======  ======  ======  =======
 
@@ -542,14 +542,14 @@ The leakage of a state is the DC balance that its dynamic nodes reach with CLK s
 4.1). With the pull-ups next to nodes that float low now longer (section 6.6), the off PMOS no
 longer outweigh the off NMOS by orders of magnitude, so in some states a floating node settles
 near mid-rail after the 100 ms idle run and the stage that it drives then draws current. At tt
-these states are D high with CLK low in tspc_hs__nlatch_1 (5.0 uW) and tspc_hs__dff_1 (15 uW),
+these states are D high with CLK low in tspc_hs__nlatch_1 (5.0 uW) and tspc_hs__dff_1 (5.0 uW),
 D low with CLK high in tspc_hs__platch_1 (0.17 uW), and every held state of
 tspc_hs__nand2_nlatch_1 (2.6 uW with CLK low, 21 and 22 uW with CLK high and A low), while the
 other states draw about 1 nW or less. The previous release, with every such pull-up at 0.15 um,
 gave 0.8 to 0.95 nW at tt for the latches and the flip-flop. A stopped clock loses these cells'
 state anyway (section 6.4), so a block must keep CLK running at 10 MHz or more. The kit
 comparison (section 7) gives the leakage over the first 50 ns after the clock stops, the longest
-phase that a cell holds at 10 MHz, which is 0.6 to 2.4 nW at tt.
+phase that a cell holds at 10 MHz, which is 0.6 to 4.2 nW at tt.
 
 ``make lib`` characterises the four cells at the three corners in 21 jobs, and the hs subset in
 33 jobs. In one run of ``make lib JOBS=8`` on this release, on the build machine's 8 cores, the
@@ -1064,8 +1064,9 @@ holds (tspc_hs Comparison with the Kit, section 4).
 
 A study of a flip-flop whose middle stage is a precharged n-stage followed by the
 three-transistor n-latch stage (tspc_hs Comparison with the Kit, section 5) gave 0.70 of the least
-D-to-Q of the schematic of tspc_hs__dff_1 at tt and ff, with 11 transistors, and a Q that rises at
-every rising clock edge while it holds a 0. It is a study only.
+D-to-Q of the 12-site schematic of tspc_hs__dff_1 at tt and ff, and 0.77 to 0.78 of the 17-site
+one, with 11 transistors at the 12-site sizes, and a Q that rises at every rising clock edge while
+it holds a 0. It is a study only.
 
 
 8. Planned Benches and Views

@@ -95,7 +95,7 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
        orders, tspc_hs__dff_1 and tspc_hs__nand2_nlatch_1 (its falling-edge race and the
        rising-edge dip of D2); latch3t_1 is not built yet. The binding row now holds at every
        corner at -40 and 125 C (see R8). In the ``signoff run`` of this release the least
-       margin was 0.597 ns, at ff and 125 C (datasheet, section 6.1).
+       margin was 0.523 ns, set by tspc_hs__dff_1 at ff and 125 C (datasheet, section 6.1).
    * - R5
      - 32 constraint tables of 9 points at 16 steps and 400 delay points make about 10,000
        transients for two corners. A fresh ngspice process takes about 10 s on this machine to
@@ -144,7 +144,7 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
      - Built. The locked row clock_race binds at tt, ss and ff, each at -40 and 125 C, and the
        bench runs all six points. Every configuration races first at ff and 125 C. Each cell's
        CLK max_transition in all three Liberty files is its least margin over the six points
-       (0.597 to 0.822 ns), and scripts/max_transition.tcl checks it (see S5).
+       (0.523 to 0.823 ns), and scripts/max_transition.tcl checks it (see S5).
    * - R9
      - The window formula predicted 0.35 ns of full ramp at tt against 3 to 4 ns in the
        stand-ins, 0.61 ns against 6 to 8 ns at ss and 0.13 ns against 0.5 to 0.75 ns at ff and
@@ -239,7 +239,7 @@ list.
        clock frequency allows. The retention bench runs with the CLK slew at max_transition.
      - Built. The clock race bench judges every output from the racing edge to the end of a
        held phase of half a period at the lowest clock frequency that the retention bench
-       reports (90.15 ns for the 5.546 MHz of this release, at least 50 ns), and the retention
+       reports (90.05 ns for the 5.552 MHz of this release, at least 50 ns), and the retention
        bench starts each held phase from a clock edge at the cell's CLK max_transition
        (datasheet, sections 6.1 and 6.4). The longer phase cost the flip-flop 4 % and the
        n-latch into p-latch pair 8 % of their margins against a 50 ns phase.
@@ -327,15 +327,17 @@ findings are in the table below.
      - Medium
      - The clocked NMOS is back at the ground end. Its poly column reaches the strap through a
        break in the p-row of the output stage, and the pull-up PMOS of y2 is 0.7 um wide, which
-       also lowers its leakage. The cell stays 12 sites wide.
+       also lowers its leakage. The cell stays 12 sites wide. In the 17-site layout of the kit
+       comparison issue the clocked NMOS stays at the ground end, and the pull-up of y2 lies
+       outside the clock strap at 1.14 um and 0.18 um long (datasheet, section 2.3).
      - The case deck dff_y2_hold (``make case-hold``) at ff, 1.95 V and 125 C: y2 moved by 30 %
        of VDD after 23.5 ns and Q fell after 68.6 ns on the first layout, and after 86.1 ns and
        194.4 ns on the fixed one. The retention bench (datasheet, section 6.4) now covers y2 at
        every corner at 125 C. With the pull-up of y2 also 0.18 um long (section 6.6 of the
-       datasheet), y2 moved by 30 % of VDD after 533 ns and Q fell after 1137 ns at ff, 1.95 V
-       and 125 C in the ``make retention`` run of this release. The case deck, whose run was
-       lengthened from 400 ns to 3 us for this, gave 824 ns and 1681 ns (D toggled 1 ns after
-       the edge, where the bench toggles it after the slower max_transition edge).
+       datasheet), y2 moved by 30 % of VDD after 585 ns and Q fell after 1331 ns at ff, 1.95 V
+       and 125 C in the ``make retention`` run of this release, on the 17-site layout. The case
+       deck, whose run was lengthened from 400 ns to 3 us for this, gave @@HOLD@@ (D toggled 1 ns
+       after the edge, where the bench toggles it after the slower max_transition edge).
    * - D2
      - tspc_hs__nand2_nlatch_1 with A = B = 1 held should keep Q = 1. At each rising CLK edge
        the latch foot turns on while x is still precharged high, and y falls until the NAND

@@ -325,6 +325,25 @@ namespace eval kit_compare_test {
             "ratio dff_dq_ratio tt 4f 0.8" "seconds tt 190"}
     } -returnCodes error -match glob -result {*is not in*}
 
+    test kit_compare-6.6 {a point line that moves is left out, a figure line that moves is not} -body {
+        set folder [temporary_folder]
+        try {
+            set report [write_file [file join $folder report.txt] [concat [report_lines] \
+                [list "point dff tspc_hs__dff_1 tt 4f.d_to_q_skew_fall 1.18e-10"]]]
+            set moved [write_file [file join $folder moved.txt] [list \
+                "figure dff tspc_hs__dff_1 tt 4f.clk_q_rise 1e-10" "point dff tspc_hs__dff_1 tt 4f.d_to_q_skew_fall 1.16e-10" \
+                "ratio dff_dq_ratio tt 4f 0.8" "seconds tt 190"]]
+            set figure [write_file [file join $folder figure.txt] [list \
+                "figure dff tspc_hs__dff_1 tt 4f.clk_q_rise 1.1e-10" "point dff tspc_hs__dff_1 tt 4f.d_to_q_skew_fall 1.18e-10" \
+                "ratio dff_dq_ratio tt 4f 0.8" "seconds tt 190"]]
+            list [catch {kit::compare $report [list $moved]}] [catch {kit::compare $report [list $figure]}] \
+                [dict size [dict get [kit::read_results $moved] points]] [kit::line_kind d_to_q_skew_rise] \
+                [kit::line_kind stage_fall_x2] [kit::line_kind d_to_q_rise]
+        } finally {
+            file delete -force $folder
+        }
+    } -output {*agree*} -match glob -result {0 1 1 point point figure}
+
     test kit_compare-6.5 {no later run fails} -body {
         kit::compare reports/kit_compare.txt {}
     } -returnCodes error -match glob -result {*no results files*}
