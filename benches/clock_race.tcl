@@ -50,20 +50,7 @@ namespace eval race {
 
 # Instance line of a cell, its ports connected by name
 proc race::instance {netlist name cell connections} {
-    set nodes {}
-    foreach port [char::ports $netlist $cell] {
-        switch -- $port {
-            VPWR - VPB {lappend nodes vpwr}
-            VGND - VNB {lappend nodes 0}
-            default {
-                if {![dict exists $connections $port]} {
-                    error "clock_race: $cell has a port $port that the bench does not drive"
-                }
-                lappend nodes [dict get $connections $port]
-            }
-        }
-    }
-    return "x$name $nodes $cell"
+    return [bench::instance [char::ports $netlist $cell] x$name $cell $connections]
 }
 
 # Stimuli of a configuration as {name output expected}: the output node
@@ -680,23 +667,4 @@ proc race::compare {report paths} {
     puts "clock_race: [dict size $later] margins agree with $report within $tolerance ns"
 }
 
-proc race::main {arguments} {
-    switch -- [lindex $arguments 0] {
-        -report {
-            report [lindex $arguments 1] [lrange $arguments 2 end]
-        }
-        -compare {
-            compare [lindex $arguments 1] [lrange $arguments 2 end]
-        }
-        default {
-            run $arguments
-        }
-    }
-}
-
-if {[info exists argv0] && [file normalize $argv0] eq $race::self} {
-    if {[catch {race::main $argv} problem]} {
-        puts stderr $problem
-        exit 1
-    }
-}
+bench::entry race $race::self

@@ -115,3 +115,47 @@ proc bench::differences {committed later report differs} {
     }
     return $problems
 }
+
+# Command line of a bench script: -report OUT RESULTS..., -compare REPORT
+# RESULTS..., or a run, each a procedure of the bench's namespace. A script
+# run by tclsh exits non-zero with the problem on stderr.
+proc bench::dispatch {space arguments} {
+    switch -- [lindex $arguments 0] {
+        -report {
+            ${space}::report [lindex $arguments 1] [lrange $arguments 2 end]
+        }
+        -compare {
+            ${space}::compare [lindex $arguments 1] [lrange $arguments 2 end]
+        }
+        default {
+            ${space}::run $arguments
+        }
+    }
+}
+
+proc bench::entry {space self} {
+    if {![info exists ::argv0] || [file normalize $::argv0] ne $self} return
+    if {[catch {dispatch $space $::argv} problem]} {
+        puts stderr $problem
+        exit 1
+    }
+}
+
+# Instance line of a cell from its port list, the supplies on vpwr and 0
+# and every other port connected by name
+proc bench::instance {ports name cell connections} {
+    set nodes {}
+    foreach port $ports {
+        switch -- $port {
+            VPWR - VPB {lappend nodes vpwr}
+            VGND - VNB {lappend nodes 0}
+            default {
+                if {![dict exists $connections $port]} {
+                    error "bench: $cell has a port $port that the bench does not connect"
+                }
+                lappend nodes [dict get $connections $port]
+            }
+        }
+    }
+    return "$name $nodes $cell"
+}

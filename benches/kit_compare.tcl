@@ -164,20 +164,7 @@ proc kit::ports {text cell} {
 
 # Instance line with the ports connected by name
 proc kit::instance {text name cell connections} {
-    set nodes {}
-    foreach port [ports $text $cell] {
-        switch -- $port {
-            VPWR - VPB {lappend nodes vpwr}
-            VGND - VNB {lappend nodes 0}
-            default {
-                if {![dict exists $connections $port]} {
-                    fail "$cell has a port $port that the bench does not connect"
-                }
-                lappend nodes [dict get $connections $port]
-            }
-        }
-    }
-    return "$name $nodes $cell"
+    return [bench::instance [ports $text $cell] $name $cell $connections]
 }
 
 # Instances of one side: data on d (B of the NAND held high on b), clock on
@@ -357,17 +344,6 @@ proc kit::setup_passes {state edge nominal skew} {
     return [expr {$value ne "" && $value <= (1.0 + $push_out) * $nominal}]
 }
 
-proc kit::setup {state edge} {
-    variable bound
-    variable early
-    variable resolution
-    variable most_steps
-    set nominal [setup_delay $state $edge $early]
-    if {$nominal eq ""} {fail "[dict get $state side]: Q did not follow data $early s ahead"}
-    return [measure::bisect [list kit::setup_passes $state $edge $nominal] \
-        $bound [expr {-$bound}] $resolution $most_steps]
-}
-
 # Hold passes where a data edge hold after the capturing edge moves Q by no
 # more than a tenth of VDD beyond its move with the edge far behind
 proc kit::hold_move {state edge hold} {
@@ -384,13 +360,20 @@ proc kit::hold_passes {state edge nominal hold} {
     return [expr {[hold_move $state $edge $hold] <= $nominal + $moved * [dict get $state vdd]}]
 }
 
-proc kit::hold {state edge} {
+# Setup or hold by bisection between the bounds, against the figure with
+# the data edge half a nanosecond away
+proc kit::constraint {state edge kind} {
     variable bound
     variable early
     variable resolution
     variable most_steps
-    set nominal [hold_move $state $edge $early]
-    return [measure::bisect [list kit::hold_passes $state $edge $nominal] \
+    if {$kind eq "setup"} {
+        set nominal [setup_delay $state $edge $early]
+        if {$nominal eq ""} {fail "[dict get $state side]: Q did not follow data $early s ahead"}
+    } else {
+        set nominal [hold_move $state $edge $early]
+    }
+    return [measure::bisect [list kit::${kind}_passes $state $edge $nominal] \
         $bound [expr {-$bound}] $resolution $most_steps]
 }
 
@@ -591,8 +574,8 @@ proc kit::side_figures {settings text pair side cells} {
         }
         dict set state load [lindex $loads 0]
         foreach edge $edges {
-            dict set figures setup_$edge [setup $state $edge]
-            dict set figures hold_$edge [hold $state $edge]
+            dict set figures setup_$edge [constraint $state $edge setup]
+            dict set figures hold_$edge [constraint $state $edge hold]
         }
     } finally {
         ngspice::stop $session
@@ -1051,23 +1034,4 @@ proc kit::compare {report paths} {
         agree with $report"
 }
 
-proc kit::main {arguments} {
-    switch -- [lindex $arguments 0] {
-        -report {
-            report [lindex $arguments 1] [lrange $arguments 2 end]
-        }
-        -compare {
-            compare [lindex $arguments 1] [lrange $arguments 2 end]
-        }
-        default {
-            run $arguments
-        }
-    }
-}
-
-if {[info exists argv0] && [file normalize $argv0] eq $kit::self} {
-    if {[catch {kit::main $argv} problem]} {
-        puts stderr $problem
-        exit 1
-    }
-}
+bench::entry kit $kit::self

@@ -336,7 +336,7 @@ findings are in the table below.
        every corner at 125 C. With the pull-up of y2 also 0.18 um long (section 6.6 of the
        datasheet), y2 moved by 30 % of VDD after 585 ns and Q fell after 1331 ns at ff, 1.95 V
        and 125 C in the ``make retention`` run of this release, on the 17-site layout. The case
-       deck, whose run was lengthened from 400 ns to 3 us for this, gave @@HOLD@@ (D toggled 1 ns
+       deck, whose run was lengthened from 400 ns to 3 us for this, gave 1007 ns and 2080 ns (D toggled 1 ns
        after the edge, where the bench toggles it after the slower max_transition edge).
    * - D2
      - tspc_hs__nand2_nlatch_1 with A = B = 1 held should keep Q = 1. At each rising CLK edge
