@@ -243,8 +243,9 @@ In both latches D and CLK are vertical li1 strips from y 1.21 to 1.75, which hol
 on tracks 3 and 4 in N rows and on tracks 4 and 5 in FS rows. Q spans y 0.34 to 3.00 and holds
 landings on tracks 1 to 7 in both orientations.
 
-In tspc_hs__dff_1, D and CLK are drawn the same way, from y 1.21 to 1.75, and Q spans y 0.34 to
-3.00 with landings on tracks 1 to 7.
+In tspc_hs__dff_1, D and CLK are drawn the same way, from y 1.21 to 1.75, D at the left edge and
+CLK in the middle of the cell. Q spans y 0.34 to 2.66, below the clock strap, with landings on
+tracks 1 to 6 in N rows and 2 to 7 in FS rows.
 
 In tspc_hs__nand2_nlatch_1, A and CLK span y 0.84 to 1.46 and hold landings on tracks 2 and 3 in
 N rows and on tracks 5 and 6 in FS rows. B spans y 1.21 to 3.00 and holds landings on tracks 3 to
@@ -270,7 +271,7 @@ pins VNB and VPB are dropped when the LEF is read (ODB-0176), because the hs tec
 no pwell or nwell layer, so only signal pins are judged.
 
 The run of ``make pin-access`` on this release, with OpenROAD 26Q2, passed for all 13 signal pins
-in both orientations. All 154 access points are on li1 with a via up to met1, and none is a
+in both orientations. All 140 access points are on li1 with a via up to met1, and none is a
 planar point. ODB's Tcl interface does not give the via itself, but mcon is the only cut between
 li1 and met1. The tracks found are listed below.
 
@@ -282,7 +283,8 @@ tspc_hs__platch_1        D, CLK  3, 4          4, 5
 tspc_hs__dff_1           D, CLK  3, 4          4, 5
 tspc_hs__nand2_nlatch_1  A, CLK  2, 3          5, 6
 tspc_hs__nand2_nlatch_1  B       5 to 7        1 to 3
-all four cells           Q       1 to 7        1 to 7
+tspc_hs__dff_1           Q       1, 2, 5, 6    2, 3, 6, 7
+the other three cells    Q       1 to 7        1 to 7
 =======================  ======  ============  ============
 
 With the defaults, ``pin_access`` tries the cheapest kinds of point first and stops searching a
@@ -639,8 +641,7 @@ lets A and B only rise while CLK is high. No legal key is set, because every inp
 cell is allowed. Its three benches, clock_race, retention and kit_compare, are commands that
 ``signoff run`` runs on the extracted netlists at every corner and temperature of their rows
 (sections 6 and 7). The kit_compare bench prints dff_dq_ratio and dff_energy_ratio for the locked
-rows dff_speed and dff_energy. dff_energy is met at every corner. dff_speed is not met at tt and
-ff (section 7) and stands in signoff/pending with its figures.
+rows dff_speed and dff_energy, and both are met at every corner (section 7).
 
 The planted fault is tests/faults/cut_dff_storage_node.patch. It deletes the poly contact that
 joins y1, the output of the p-latch in tspc_hs__dff_1, to the gates of the first n-latch stage.
@@ -673,20 +674,18 @@ their old names and writes the block's routing on numbered layers of its own, wh
 every net open in the routed check. The copy gives the options under their current names.
 
 The figures below come from the ``make block-central`` run of ``.ci/run`` on a fresh clone of
-this release, NUM_CORES = 2, on six of the build machine's 8 cores while the run on the other two
-(section 5.3) went on. That run gave the same block in 73 s, and the runs of the release before
-in 50 s.
+this release, NUM_CORES = 2, on the build machine's 8 cores while other runs went on.
 
 ============================  ================================================================
 Figure                        Value
 ============================  ================================================================
 tspc_hs instances             24 (4 dff_1, 12 platch_1, 4 nand2_nlatch_1, 4 nlatch_1)
 hs subset instances           34 (10 xor2_1, 3 a21oi_1, 3 inv_1, 1 inv_2, 14 buf_2, 3 clkbuf_4)
-tap and fill cells            12 and 93
-core                          36.00 um by 33.30 um, 10 rows
-utilisation                   58 %
-flow                          83 s, detailed routing with no violation after 2 iterations
-rows                          dff_1 3 N and 1 FS, nand2_nlatch_1 3 and 1, nlatch_1 1 and 3,
+tap and fill cells            12 and 87
+core                          36.96 um by 33.30 um, 10 rows
+utilisation                   59 %
+flow                          134 s, detailed routing with no violation after 3 iterations
+rows                          dff_1 1 N and 3 FS, nand2_nlatch_1 1 and 3, nlatch_1 2 and 2,
                               platch_1 6 and 6
 ============================  ================================================================
 
@@ -708,9 +707,9 @@ has RC rules for one corner only. The figures of the run of this release are lis
 ======  ===========  ===========  ==========  ==============  =================
 Corner  Setup slack  Hold slack   Borrowing   Borrow margin   CLK transition
 ======  ===========  ===========  ==========  ==============  =================
-tt      0.000 ns     0.200 ns     8 inputs    4.89 ns         0.106 ns (0.597)
-ss      0.000 ns     0.300 ns     8 inputs    4.87 ns         0.144 ns (0.615)
-ff      0.000 ns     0.148 ns     8 inputs    4.91 ns         0.093 ns (0.615)
+tt      0.000 ns     0.199 ns     8 inputs    4.89 ns         0.134 ns (0.823)
+ss      0.000 ns     0.298 ns     8 inputs    4.86 ns         0.179 ns (0.823)
+ff      0.000 ns     0.147 ns     8 inputs    4.91 ns         0.119 ns (0.823)
 ======  ===========  ===========  ==========  ==============  =================
 
 OpenSTA takes tspc_hs__nand2_nlatch_1 for a latch that is open while CLK is low and closes at
@@ -863,12 +862,12 @@ release the figures were as listed below, in ns.
 =================  =====  =================  ======
 Stored value       Bench  Second simulation  Ratio
 =================  =====  =================  ======
-1 (sets margin)    0.611  0.617              1.01
-0                  1.175  0.949              0.81
+1 (sets margin)    0.521  0.567              1.09
+0                  1.162  0.972              0.84
 =================  =====  =================  ======
 
-Both take the held phase of the bench (90.15 ns). The bench's figure for the flip-flop alone
-(0.611 ns) differs from that of the full run (0.615 ns) by the numerical noise of sharing a
+Both take the held phase of the bench (90.05 ns). The bench's figure for the flip-flop alone
+(0.521 ns) differs from that of the full run (0.523 ns) by the numerical noise of sharing a
 transient with the other configurations, under 1 %. The form of the model, a constant capacitance through the edge and the full matrix while
 held, was chosen by comparing variants with the stored-1 figure of the previous layouts, so the
 stored-0 row is the more independent check.
@@ -990,9 +989,11 @@ tspc_hs__dff_1           both clocked pull-ups of the p-latch,     0.18    input
 tspc_hs__nand2_nlatch_1  pull-up of y                              0.16    none, 0.05 um to each contact
 =======================  ========================================  ======  ==========================
 
-No cell changed width, and the drawn checks, the area goals and the pin-access check still pass.
-The cost at tt, read by scripts/figures.tcl from the Liberty of the previous release and of this
-one at the point of section 4.4, is listed below. Delays are in ps and capacitance in fF.
+No cell changed width in that step, and the drawn checks, the area goals and the pin-access check
+still passed. The cost at tt, read by scripts/figures.tcl from the Liberty before and after that
+step at the point of section 4.4, is listed below. Delays are in ps and capacitance in fF. The
+flip-flop has since been drawn again in 17 sites (sections 2.3 and 7), which keeps the 0.18 um
+length on those pull-ups and on their second fingers.
 
 =======================  ====================  =====================  ====================  ======================
 Cell                     CLK-Q rise            CLK-Q fall             Setup                 C(CLK)

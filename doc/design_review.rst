@@ -13,8 +13,8 @@ The project currently holds the row template and the layouts of the four central
 tspc_hs__nlatch_1, tspc_hs__platch_1, tspc_hs__dff_1 and tspc_hs__nand2_nlatch_1, with the drawn
 checks of ``signoff run`` on them (drc, abutment, lvs, pex, lef and original), their Liberty at
 tt, ss and ff and Verilog models with the logic, liberty and arcs checks, the routed central
-block, and the clock race and retention benches, which ``signoff run`` judges at every corner. A
-cover that is not built yet is open in the pending list.
+block, and the clock race, retention and kit comparison benches, which ``signoff run`` judges at
+every corner. A cover that is not built yet is open in the pending list.
 
 
 1. Findings on the Plan
@@ -157,7 +157,7 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
      - Built. benches/race_second.tcl simulates the stages of tspc_hs__dff_1 from DC currents
        with CLK held at 27 levels and integrates them over the ramp. tests/race_second.test
        runs it against the bench at ff and 125 C on every ``make test`` and requires agreement
-       within 1.3 times: 0.617 against 0.611 ns for a stored 1 and 0.949 against 1.175 ns for a
+       within 1.3 times: 0.567 against 0.521 ns for a stored 1 and 0.972 against 1.162 ns for a
        stored 0 in the run of this release. A search that finds no race reports the state bound
        and says that the margin is larger (tests/clock_race.test).
    * - R10
