@@ -730,16 +730,19 @@ OpenSTA reports 0.102 ns at the pin.
 5.3 CI run time
 ---------------
 
-``.ci/run`` was run on fresh clones in an empty folder, with an empty HOME, under ``taskset -c
-0,1``, so that every job count follows the two cores (JOBS = 2, NUM_CORES = 2), with nothing else
-running. On this release it took 812 s, of which ``make test`` took 808 s. The same ``make lib``
-then took 262 s, against 167 s an hour earlier on the same code, so the build machine (a virtual
-machine) ran about 1.5 times slower than in the run below. That earlier run was of the release
-just before the held phase of the clock race followed the retention report (section 6.1): it took
-468 s, of which ``make test`` took 466 s. Its steps were then timed one by one in the same clone
-under ``taskset -c 0,1``, with the results below, against the plan's budget for two cores. The
-plan's later steps (the other cells, the proof block and the full configuration) are not built
-yet.
+``.ci/run`` was run on a fresh clone of an earlier commit of this release (the kit comparison
+bench in place, the flip-flop still in 12 sites) in an empty folder, with an empty HOME, under
+``taskset -c 0,1``, so that every job count follows the two cores (JOBS = 2, NUM_CORES = 2).
+Other runs went on at the same time on the machine's other cores. It took 32 min 36 s, and ran
+every step: its last step, the comparison of the sign-off's kit_compare runs with the report,
+stopped on the skew of a least D-to-Q, which the check has left out since (tspc_hs Comparison
+with the Kit, section 2). In it the sign-off's slowest checks ran in parallel: logic (852 s),
+arcs (901 s) and spec (1081 s), which now runs the kit_compare bench at three corners besides the
+clock race at six points and the retention bench at three, and the central block took 136 s.
+The kit_compare bench alone takes 280 to 300 s a corner on one core. The steps of the release
+before, timed one by one in the same way, are listed below against the plan's budget for two
+cores. The plan's later steps (the other cells, the proof block and the full configuration) are
+not built yet.
 
 ===============================================  =======  =========================
 Step                                             Run (s)  Budget (min)
@@ -755,10 +758,9 @@ block STA at three corners                       0.4
 ``signoff run signoff/central.toml``             158      8
 ===============================================  =======  =========================
 
-In that run the sign-off's slowest checks ran in parallel: arcs (136 s), logic (125 s) and spec
-(119 s), which runs the clock race bench at six points and the retention bench at three. In the
-run on this release they took 281, 264 and 253 s, the characterisation of the central cells
-205 s and the block 73 s. Both runs end far inside the 60 minutes of CI.
+The run of this release stays inside the 60 minutes of CI on two cores, with 27 minutes to
+spare, but its sign-off, about 18 minutes with the kit comparison, is over the 8 minutes that the
+plan gives that step.
 
 
 6. Margins
