@@ -24,7 +24,7 @@ namespace eval kit {
         nand2  {ours tspc_hs__nand2_nlatch_1 kit {sky130_fd_sc_hs__nand2_1 sky130_fd_sc_hs__dlxtp_1} kind high edges {rise}}
     }
 
-    # Kit netlists extracted from the kit's GDS, read besides the header
+    # Kit netlists extracted from the kit's GDS, read beside the header
     variable kit_netlists {sky130_fd_sc_hs__dfxtp_1 sky130_fd_sc_hs__dlxtp_1 sky130_fd_sc_hs__dlxtn_1}
 
     # Stimulus: 20-80 % slew of every edge, loads, the clock period and the
@@ -59,7 +59,7 @@ namespace eval kit {
     variable stage_nodes {tspc_hs__dff_1 {din x1 y1 x2 y2}}
 
     # Agreement of the kit cells with the kit's tt Liberty. The push-out of
-    # the setup above gives the kit flip-flop's setup within 5 % at both
+    # the setup above gives the kit flip-flop's setup within 6 % at both
     # data edges. The kit latches' setups lie 30 to 50 ps before any
     # push-out of their D-to-Q at all, so no push-out reproduces them, and
     # their rows are reported without stopping the run.

@@ -690,7 +690,7 @@ rows                          dff_1 1 N and 3 FS, nand2_nlatch_1 1 and 3, nlatch
 ============================  ================================================================
 
 ``signoff run`` judges the routed block with its routed check: every central cell as now drawn,
-and DRC and LVS of the whole block (7 of 7 items passed, 483 devices matched in the run of
+and DRC and LVS of the whole block (7 of 7 items passed, 554 devices matched in the run of
 this release).
 
 5.2 Block STA
