@@ -6,10 +6,14 @@
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS     := $(sort $(notdir $(wildcard cells/*)))
-CONFIGS   := signoff/central.toml
+CENTRAL   := tspc_hs__nlatch_1 tspc_hs__platch_1 tspc_hs__dff_1 tspc_hs__nand2_nlatch_1
+EXTENDED  := $(filter-out $(CENTRAL),$(CELLS))
+FLOPS     := tspc_hs__dff_1 $(filter tspc_hs__dff%,$(EXTENDED))
+CONFIGS   := signoff/central.toml signoff/tspc_hs.toml
+EXTRACT_CONFIG := signoff/tspc_hs.toml
 SUBSET    := $(addprefix sky130_fd_sc_hs__,inv_1 inv_2 nand2_1 nor2_1 xor2_1 a21oi_1 buf_2 buf_4 clkbuf_4 clkbuf_8 conb_1)
 KIT_FLOPS := sky130_fd_sc_hs__dfxtp_1 sky130_fd_sc_hs__dlxtp_1
-KIT_COMPARE := sky130_fd_sc_hs__dlxtn_1
+KIT_COMPARE := sky130_fd_sc_hs__dlxtn_1 sky130_fd_sc_hs__dfxtp_2 sky130_fd_sc_hs__dfxtp_4 sky130_fd_sc_hs__dfrtp_1
 KIT_CELLS ?= $(KIT_FLOPS) $(KIT_COMPARE) $(SUBSET)
 KIT_LEF   := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
 KIT_LIB   := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
@@ -17,6 +21,7 @@ JOBS      ?= $(shell nproc)
 corner_temp = $(word 2,$(subst :, ,$(filter $(1):%,tt:25 ss:100 ff:-40)))
 CORNERS   := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIBS      := $(foreach corner,$(CORNERS),build/lib/tspc_hs__$(corner).lib)
+EXT_LIBS  := $(foreach corner,$(CORNERS),build/lib/tspc_hs_ext__$(corner).lib)
 SUBSET_LIBS := $(foreach corner,$(CORNERS),build/lib/hs_subset__$(corner).lib)
 KIT       := sky130
 PLATFORM  := sky130hs
@@ -26,11 +31,13 @@ MAX_TRANSITION ?= reports/clock_race.txt
 # takes the max_transition of the kit's own Liberty
 KIT_CLOCK_TRANSITION := 1.0
 
-.PHONY: all draw redraw views lef kit kitlib second extract lib take-lib test pin-access block-central block-sta signoff
-.PHONY: max-transition race race-check compare compare-check retention retention-check FORCE
+.PHONY: all draw redraw views lef kit kitlib second extract lib lib-ext take-lib test test-central test-full
+.PHONY: pin-access block-central block-sta signoff signoff-central signoff-full
+.PHONY: max-transition race race-check race-check-full compare compare-check compare-check-full
+.PHONY: retention retention-check retention-check-full FORCE
 .PHONY: case-race case-share case-glitch case-hold case-leak case-precharged clean
 
-all: lib
+all: lib lib-ext
 
 # Layouts: redraw each .mag from its Tcl source and require the committed copy to agree
 draw:
@@ -63,18 +70,25 @@ kit:
 
 # Netlists that are characterised and simulated by sign-off
 extract: views kit
-	signoff extract $(CONFIGS)
+	signoff extract $(EXTRACT_CONFIG)
 
-# Liberty at every corner, and the Verilog models from it, of the tspc_hs
+# Liberty at every corner, and the Verilog models from it, of the central
 # cells and of the hs subset that the blocks use
 lib: extract
-	tclsh scripts/characterise.tcl -jobs $(JOBS) -out build/lib -max-transition $(MAX_TRANSITION) $(CELLS)
+	tclsh scripts/characterise.tcl -jobs $(JOBS) -out build/lib -max-transition $(MAX_TRANSITION) $(CENTRAL)
 	tclsh scripts/characterise.tcl -jobs $(JOBS) -netlist build/kit/{cell}.spice -lef $(KIT_LEF) \
 	    -out build/lib -library hs_subset -folder build/char/subset \
 	    -source "netlists that scripts/kit.tcl extracted from the kit's GDS" $(SUBSET)
 	mkdir -p build/verilog
 	tclsh scripts/verilog.tcl $(foreach lib,$(LIBS),-lib $(lib)) -out build/verilog/tspc_hs.v
 	tclsh scripts/verilog.tcl $(foreach lib,$(SUBSET_LIBS),-lib $(lib)) -out build/verilog/hs_subset.v
+
+# Liberty and Verilog of the cells outside the central configuration
+lib-ext: extract
+	tclsh scripts/characterise.tcl -jobs $(JOBS) -out build/lib -library tspc_hs_ext \
+	    -max-transition $(MAX_TRANSITION) $(EXTENDED)
+	mkdir -p build/verilog
+	tclsh scripts/verilog.tcl $(foreach lib,$(EXT_LIBS),-lib $(lib)) -out build/verilog/tspc_hs_ext.v
 
 # Second simulation: the kit flops characterised here at tt, and the hs
 # subset against the kit's tt Liberty
@@ -91,23 +105,34 @@ second: kitlib lib
 # Take the rebuilt Liberty and Verilog into lib/ and verilog/
 take-lib:
 	mkdir -p lib verilog
-	cp $(LIBS) $(SUBSET_LIBS) lib/
-	cp build/verilog/tspc_hs.v build/verilog/hs_subset.v verilog/
+	cp $(LIBS) $(SUBSET_LIBS) $(EXT_LIBS) lib/
+	cp build/verilog/tspc_hs.v build/verilog/hs_subset.v build/verilog/tspc_hs_ext.v verilog/
 
-test: lib kitlib
+# The central configuration first; the rest of the library only after it
+# has passed
+test: test-central test-full
+
+test-central: lib kitlib
 	tclsh tests/all.tcl
 	$(MAKE) max-transition
 	$(MAKE) pin-access
 	$(MAKE) block-central
 	$(MAKE) block-sta
-	$(MAKE) signoff
+	$(MAKE) signoff-central
 	$(MAKE) race-check
 	$(MAKE) retention-check
 	$(MAKE) compare-check
 
+test-full: test-central lib-ext
+	$(MAKE) max-transition
+	$(MAKE) signoff-full
+	$(MAKE) race-check-full
+	$(MAKE) retention-check-full
+	$(MAKE) compare-check-full
+
 # CLK max_transition of the committed Liberty against the clock race margins
 max-transition:
-	tclsh scripts/max_transition.tcl -report $(MAX_TRANSITION) lib/tspc_hs__*.lib
+	tclsh scripts/max_transition.tcl -report $(MAX_TRANSITION) $(wildcard lib/tspc_hs__*.lib lib/tspc_hs_ext__*.lib)
 
 # Access points of OpenROAD pin_access on the committed LEF, then their tracks
 pin-access: views
@@ -123,10 +148,13 @@ pin-access: views
 	tclsh scripts/pin_access_check.tcl -kit $(KIT) -points build/pin_access/access_points.txt \
 	    -out reports/pin_access.txt $(foreach cell,$(CELLS),lef/$(cell).lef)
 
-signoff:
-	@for config in $(CONFIGS); do \
-	    signoff run $$config || exit 1; \
-	done
+signoff: signoff-central signoff-full
+
+signoff-central:
+	signoff run signoff/central.toml
+
+signoff-full:
+	signoff run signoff/tspc_hs.toml
 
 # Clock race at every corner at -40 C and 125 C, JOBS points at once, and
 # its report
@@ -156,21 +184,34 @@ build/kit_compare/%/results.txt: benches/kit_compare.tcl benches/common.tcl $(wi
 	    { tail -20 $(@D)/bench.log; exit 1; }
 	cat $(@D)/bench.log
 
-# Figures of signoff's own kit comparison runs against the committed report
+# Figures of signoff's own kit comparison runs against the committed report,
+# for the cells of each configuration's bench
 compare-check:
-	tclsh benches/kit_compare.tcl -compare reports/kit_compare.txt \
+	tclsh benches/kit_compare.tcl -compare reports/kit_compare.txt -cells "$(CENTRAL)" \
 	    $(wildcard build/signoff/central/spec/kit_compare/*/results.txt)
+
+compare-check-full:
+	tclsh benches/kit_compare.tcl -compare reports/kit_compare.txt -cells "$(FLOPS)" \
+	    $(wildcard build/signoff/tspc_hs/spec/kit_compare/*/results.txt)
 
 # Margins of signoff's own clock race runs against the committed report
 race-check:
-	tclsh benches/clock_race.tcl -compare reports/clock_race.txt \
+	tclsh benches/clock_race.tcl -compare reports/clock_race.txt -cells "$(CENTRAL)" \
 	    $(wildcard build/signoff/central/spec/clock_race/*/results.txt)
+
+race-check-full:
+	tclsh benches/clock_race.tcl -compare reports/clock_race.txt -cells "$(CELLS)" \
+	    $(wildcard build/signoff/tspc_hs/spec/clock_race/*/results.txt)
 
 # The retention runs of the last signoff run against the committed report,
 # whose lowest clock sets the held phase of the clock race bench
 retention-check:
-	tclsh benches/retention.tcl -compare reports/retention.txt \
+	tclsh benches/retention.tcl -compare reports/retention.txt -cells "$(CENTRAL)" \
 	    $(wildcard build/signoff/central/spec/retention/*/results.txt)
+
+retention-check-full:
+	tclsh benches/retention.tcl -compare reports/retention.txt -cells "$(CELLS)" \
+	    $(wildcard build/signoff/tspc_hs/spec/retention/*/results.txt)
 
 # Case decks: run one deck from tests/cases and require its count of figure lines
 # run-case DECK, PATTERN, LINES
@@ -223,7 +264,7 @@ case-precharged:
 RETENTION := $(foreach corner,tt ss ff,build/margins/retention/$(corner)_125/results.txt)
 
 retention:
-	signoff extract $(CONFIGS) $(CELLS)
+	signoff extract $(EXTRACT_CONFIG) $(CELLS)
 	$(MAKE) -j2 $(RETENTION)
 	tclsh benches/retention.tcl -report reports/retention.txt $(RETENTION)
 

@@ -4,17 +4,39 @@
 #------------------------------------------------------------------------------
 
 # tclsh benches/clock_race.tcl -corner ff -temp 125 -dir FOLDER [-netlist PATTERN]
-#     [-retention REPORT]
+#     [-retention REPORT] [-cells LIST]
 # tclsh benches/clock_race.tcl -report reports/clock_race.txt RESULTS ...
-# tclsh benches/clock_race.tcl -compare reports/clock_race.txt RESULTS ...
+# tclsh benches/clock_race.tcl -compare reports/clock_race.txt [-cells LIST] RESULTS ...
 # Under signoff the run settings come from its environment.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file normalize [info script]]] retention.tcl]
 
 namespace eval race {
-    variable cells {tspc_hs__platch_1 tspc_hs__nlatch_1 tspc_hs__dff_1 tspc_hs__nand2_nlatch_1}
-    variable configurations {pair_pn pair_np dff nand2}
+    variable cells {tspc_hs__platch_1 tspc_hs__nlatch_1 tspc_hs__dff_1 tspc_hs__nand2_nlatch_1
+                    tspc_hs__dff_2 tspc_hs__dff_4 tspc_hs__dffr_1}
+    variable configurations {pair_pn pair_np dff nand2 dff2 dff4 dffr}
+
+    # Cells of each configuration. A run takes the configurations whose
+    # cells are all in its netlist, so each sign-off configuration benches
+    # the cells of its own [[bench]] entry.
+    variable members {
+        pair_pn {tspc_hs__platch_1 tspc_hs__nlatch_1}
+        pair_np {tspc_hs__platch_1 tspc_hs__nlatch_1}
+        dff     {tspc_hs__dff_1}
+        nand2   {tspc_hs__nand2_nlatch_1}
+        dff2    {tspc_hs__dff_2}
+        dff4    {tspc_hs__dff_4}
+        dffr    {tspc_hs__dffr_1}
+    }
+
+    # Flip-flops of the dff stimulus, and the pins that they hold
+    variable flops {
+        dff  {cell tspc_hs__dff_1  tied {}}
+        dff2 {cell tspc_hs__dff_2  tied {}}
+        dff4 {cell tspc_hs__dff_4  tied {}}
+        dffr {cell tspc_hs__dffr_1 tied {RESET_B vpwr}}
+    }
 
     # Slew search in ns
     variable lowest     0.02
@@ -57,7 +79,7 @@ proc race::instance {netlist name cell connections} {
 # and the level that it must keep
 proc race::stimuli {configuration} {
     switch -- $configuration {
-        pair_pn - pair_np - dff {
+        pair_pn - pair_np - dff - dff2 - dff4 - dffr {
             return [list [list ${configuration}_1 ${configuration}_1_q 1] \
                          [list ${configuration}_0 ${configuration}_0_q 0]]
         }
@@ -86,9 +108,11 @@ proc race::circuit {netlist configuration} {
                     [instance $netlist ${name}_first $first [list D ${name}_d CLK $clock Q ${name}_m]] \
                     [instance $netlist ${name}_second $second [list D ${name}_m CLK $clock Q $output]]
             }
-            dff {
+            dff - dff2 - dff4 - dffr {
+                set flop [dict get $race::flops $configuration]
                 lappend lines "v${name}_d ${name}_d 0 pwl(0 0 1 0)" \
-                    [instance $netlist $name tspc_hs__dff_1 [list D ${name}_d CLK $clock Q $output]]
+                    [instance $netlist $name [dict get $flop cell] \
+                         [dict merge [list D ${name}_d CLK $clock Q $output] [dict get $flop tied]]]
             }
             nand2 {
                 lappend lines "v${name}_a ${name}_a 0 pwl(0 0 1 0)" \
@@ -337,18 +361,39 @@ proc race::rounded {slew} {
 # Margin of each cell as {cell slew state}. The latches take the lesser of
 # the two pair orders.
 proc race::margins {results} {
-    set pairs {}
-    foreach configuration {pair_pn pair_np} {
-        lappend pairs [list $configuration [lindex [dict get $results $configuration] 0]]
-    }
-    set pair [lindex [measure::worst $pairs min] 0]
+    variable cells
+    variable members
     set margins {}
-    foreach {cell configuration} [list tspc_hs__platch_1 $pair tspc_hs__nlatch_1 $pair \
-            tspc_hs__dff_1 dff tspc_hs__nand2_nlatch_1 nand2] {
-        lassign [dict get $results $configuration] slew state
+    foreach cell $cells {
+        set found {}
+        dict for {configuration result} $results {
+            if {$cell in [dict get $members $configuration]} {
+                lappend found [list $configuration [lindex $result 0]]
+            }
+        }
+        if {![llength $found]} continue
+        lassign [dict get $results [lindex [measure::worst $found min] 0]] slew state
         lappend margins [list $cell [rounded $slew] $state]
     }
     return $margins
+}
+
+# Configurations whose cells are all among the given cells, in order
+proc race::chosen {present} {
+    variable configurations
+    variable members
+    set chosen {}
+    foreach configuration $configurations {
+        set complete 1
+        foreach cell [dict get $members $configuration] {
+            if {$cell ni $present} {set complete 0}
+        }
+        if {$complete} {lappend chosen $configuration}
+    }
+    if {![llength $chosen]} {
+        error "clock_race: no configuration has all its cells among: $present"
+    }
+    return $chosen
 }
 
 # Lines that the run prints: figures, and a note for each search that
@@ -409,7 +454,6 @@ proc race::held_phase {report} {
 
 proc race::run {arguments} {
     variable cells
-    variable configurations
     variable held
     variable retention_report
     set start [clock milliseconds]
@@ -420,7 +464,13 @@ proc race::run {arguments} {
     }
     set held [held_phase $retention_report]
     puts [format "clock_race: held phase %.1f ns, from the lowest clock of %s" [expr {$held * 1e9}] $retention_report]
-    set settings [bench::settings $arguments $cells]
+    set index [lsearch -exact $arguments -cells]
+    set present $cells
+    if {$index >= 0} {
+        set present [lindex $arguments $index+1]
+        set arguments [lreplace $arguments $index $index+1]
+    }
+    set settings [bench::settings $arguments $present]
     set folder [dict get $settings dir]
     set netlist [dict get $settings netlist]
     set vdd [dict get $settings vdd]
@@ -428,6 +478,7 @@ proc race::run {arguments} {
     if {![file exists $netlist]} {
         error "clock_race: no netlist $netlist"
     }
+    set configurations [chosen [retention::subcircuits $netlist]]
 
     set lines {}
     set deck [dict create]
@@ -658,6 +709,14 @@ proc race::compare {report paths} {
     set text [read $channel]
     close $channel
     set committed [parse_margins [join [lsearch -all -inline -regexp [split $text \n] {^margin\s}] \n] $report]
+    if {[lindex $paths 0] eq "-cells"} {
+        set wanted [lindex $paths 1]
+        set paths [lrange $paths 2 end]
+        set committed [dict filter $committed script {key value} {expr {[lindex $key 0] in $wanted}}]
+        if {![dict size $committed]} {
+            error "clock_race: $report holds no margin of $wanted"
+        }
+    }
     set later [gather $paths]
 
     set problems [bench::differences $committed $later $report race::margin_moved]

@@ -5,7 +5,7 @@
 
 # tclsh benches/kit_compare.tcl -corner tt -temp 25 -dir FOLDER [-netlist PATTERN]
 # tclsh benches/kit_compare.tcl -report REPORT.rst RESULTS ...
-# tclsh benches/kit_compare.tcl -compare REPORT.txt RESULTS ...
+# tclsh benches/kit_compare.tcl -compare REPORT.txt [-cells LIST] RESULTS ...
 # Under signoff the run settings come from its environment.
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -16,16 +16,29 @@ namespace eval kit {
     # (flop: captures at the rising edge; high or low: the level at which
     # the latch is transparent) and the data edges that the figures use.
     # A and B of the merged cell may fall only while CLK is low, so its
-    # setup, hold and least D-to-Q take the rising A alone.
+    # setup, hold and least D-to-Q take the rising A alone. A run takes the
+    # pairs whose cell is in its netlist; scale multiplies the loads of a
+    # stronger pair.
     variable pairs {
         dff    {ours tspc_hs__dff_1          kit {sky130_fd_sc_hs__dfxtp_1} kind flop edges {rise fall}}
         nlatch {ours tspc_hs__nlatch_1       kit {sky130_fd_sc_hs__dlxtp_1} kind high edges {rise fall}}
         platch {ours tspc_hs__platch_1       kit {sky130_fd_sc_hs__dlxtn_1} kind low  edges {rise fall}}
         nand2  {ours tspc_hs__nand2_nlatch_1 kit {sky130_fd_sc_hs__nand2_1 sky130_fd_sc_hs__dlxtp_1} kind high edges {rise}}
+        dff2   {ours tspc_hs__dff_2          kit {sky130_fd_sc_hs__dfxtp_2} kind flop edges {rise fall} scale 2}
+        dff4   {ours tspc_hs__dff_4          kit {sky130_fd_sc_hs__dfxtp_4} kind flop edges {rise fall} scale 4}
+        dffr   {ours tspc_hs__dffr_1         kit {sky130_fd_sc_hs__dfrtp_1} kind flop edges {rise fall}}
     }
 
+    # Cells of every pair, the default of a run outside signoff
+    variable cells {tspc_hs__dff_1 tspc_hs__nlatch_1 tspc_hs__platch_1 tspc_hs__nand2_nlatch_1
+                    sky130_fd_sc_hs__nand2_1 tspc_hs__dff_2 tspc_hs__dff_4 tspc_hs__dffr_1}
+
     # Kit netlists extracted from the kit's GDS, read beside the header
-    variable kit_netlists {sky130_fd_sc_hs__dfxtp_1 sky130_fd_sc_hs__dlxtp_1 sky130_fd_sc_hs__dlxtn_1}
+    variable kit_netlists {sky130_fd_sc_hs__dfxtp_1 sky130_fd_sc_hs__dlxtp_1 sky130_fd_sc_hs__dlxtn_1
+                           sky130_fd_sc_hs__dfxtp_2 sky130_fd_sc_hs__dfxtp_4 sky130_fd_sc_hs__dfrtp_1}
+
+    # Pins held inactive on vpwr
+    variable tied {RESET_B}
 
     # Stimulus: 20-80 % slew of every edge, loads, the clock period and the
     # capturing edge of the timing runs
@@ -181,9 +194,14 @@ proc kit::side_lines {text side cells} {
         }
         default {
             set cell [lindex $cells 0]
-            set clock [lsearch -inline -regexp [ports $text $cell] {^(CLK|GATE|GATE_N)$}]
+            set ports [ports $text $cell]
+            set clock [lsearch -inline -regexp $ports {^(CLK|GATE|GATE_N)$}]
             if {$clock eq ""} {fail "$cell has no clock port"}
-            return [list [instance $text xdut $cell [list D d $clock clk Q q]]]
+            set connections [list D d $clock clk Q q]
+            foreach pin $kit::tied {
+                if {$pin in $ports} {lappend connections $pin vpwr}
+            }
+            return [list [instance $text xdut $cell $connections]]
         }
     }
 }
@@ -533,9 +551,30 @@ proc kit::leakage {state} {
 # Figures of one side
 #------------------------------------------------------------------------------
 
-proc kit::side_figures {settings text pair side cells} {
+# Loads of a pair in F, scaled by its drive, and the tags of the figures at
+# them, named by the unscaled loads
+proc kit::pair_loads {pair} {
     variable pairs
     variable loads
+    set spec [dict get $pairs $pair]
+    set scale [expr {[dict exists $spec scale] ? [dict get $spec scale] : 1}]
+    return [lmap load $loads {expr {$load * $scale}}]
+}
+
+proc kit::load_tags {} {
+    variable loads
+    return [lmap load $loads {format %.0ff [expr {$load * 1e15}]}]
+}
+
+# Name of a ratio of a flop pair: the plain name for dff, the pair's name
+# before it for the others
+proc kit::ratio_name {pair figure} {
+    return [expr {$pair eq "dff" ? "dff_$figure" : "${pair}_$figure"}]
+}
+
+proc kit::side_figures {settings text pair side cells} {
+    variable pairs
+    set loads [pair_loads $pair]
     set kind [dict get $pairs $pair kind]
     set edges [dict get $pairs $pair edges]
     set vdd [dict get $settings vdd]
@@ -550,9 +589,8 @@ proc kit::side_figures {settings text pair side cells} {
         dict for {name value} $leakages {
             if {$name ne "mean"} {dict set figures leakage_$name $value}
         }
-        foreach load $loads {
+        foreach load $loads tag [load_tags] {
             dict set state load $load
-            set tag [format %.0ff [expr {$load * 1e15}]]
             # Clock-to-Q is named by the edge of Q
             foreach edge {rise fall} {
                 set q_edge [expr {($edge eq "rise") == [dict get $state sense] ? "rise" : "fall"}]
@@ -604,16 +642,18 @@ proc kit::gates {kind figure} {
 
 # Rows {cell figure ours kit error verdict} of the kit cells' clock-to-Q and
 # setup against the Liberty at the bench's slew and first load. measured
-# holds, by kit cell, clk_q_rise, clk_q_fall, setup_rise and setup_fall in s.
+# holds, by kit cell, clk_q_rise, clk_q_fall, setup_rise and setup_fall in s,
+# and the load in F where it is not the first of the bench.
 proc kit::liberty_rows {library measured} {
     variable slew
     variable loads
     variable agreement
     set slew_ns [expr {$slew * 1e9}]
-    set point [dict create input_net_transition $slew_ns total_output_net_capacitance [expr {[lindex $loads 0] * 1e12}] \
-        related_pin_transition $slew_ns constrained_pin_transition $slew_ns]
     set rows {}
     dict for {name figures} $measured {
+        set load [expr {[dict exists $figures load] ? [dict get $figures load] : [lindex $loads 0]}]
+        set point [dict create input_net_transition $slew_ns total_output_net_capacitance [expr {$load * 1e12}] \
+            related_pin_transition $slew_ns constrained_pin_transition $slew_ns]
         lassign [timing_types [dict get $figures kind]] delay_type setup_type
         set clock [dict get $figures clock]
         foreach edge {rise fall} {
@@ -708,13 +748,13 @@ proc kit::run {arguments} {
     variable pairs
     variable loads
     variable kit_liberty
+    variable cells
     set start [clock milliseconds]
-    set cells {}
-    dict for {pair spec} $pairs {
-        lappend cells [dict get $spec ours]
-    }
-    lappend cells sky130_fd_sc_hs__nand2_1
     set settings [netlists [bench::settings $arguments $cells]]
+    set present [lmap {- name} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} \
+        [dict get $settings netlist_text]] {set name}]
+    set chosen [dict filter $pairs script {pair spec} {expr {[dict get $spec ours] in $present}}]
+    if {![dict exists $chosen dff]} {fail "the netlist holds no tspc_hs__dff_1, whose ratios the rows need"}
     # The kit netlists join the deck through the header's neighbour file
     set header [file join [dict get $settings dir] header_kit.spice]
     set channel [open $header w]
@@ -728,7 +768,7 @@ proc kit::run {arguments} {
 
     set lines {}
     set results [dict create]
-    dict for {pair spec} $pairs {
+    dict for {pair spec} $chosen {
         set ours [dict get $spec ours]
         foreach side [list $ours [lindex [dict get $spec kit] 0]] {
             set members [expr {$side eq $ours ? [list $ours] : [dict get $spec kit]}]
@@ -748,26 +788,33 @@ proc kit::run {arguments} {
         }
     }
 
-    # Ratios of the locked rows, at each load
-    foreach load $loads {
-        set tag [format %.0ff [expr {$load * 1e15}]]
-        lassign [ratios [dict get $results dff ours $tag] [dict get $results dff kit $tag]] dq energy
-        lappend lines "ratio dff_dq_ratio $corner $tag [format_value $dq]" \
-                      "ratio dff_energy_ratio $corner $tag [format_value $energy]"
-        bench::figure dff_dq_ratio $dq
-        bench::figure dff_energy_ratio $energy
+    # Ratios of the locked rows at each load: the D-to-Q ratio is the worst
+    # over the flip-flops of the run, each at its scaled load, and the
+    # energy ratio is that of dff_1
+    foreach tag [load_tags] {
+        set found {}
+        dict for {pair spec} $chosen {
+            if {[dict get $spec kind] ne "flop"} continue
+            lassign [ratios [dict get $results $pair ours $tag] [dict get $results $pair kit $tag]] dq energy
+            lappend lines "ratio [ratio_name $pair dq_ratio] $corner $tag [format_value $dq]" \
+                          "ratio [ratio_name $pair energy_ratio] $corner $tag [format_value $energy]"
+            lappend found [list $pair $dq]
+            if {$pair eq "dff"} {set dff_energy $energy}
+        }
+        bench::figure dff_dq_ratio [lindex [measure::worst $found max] 1]
+        bench::figure dff_energy_ratio $dff_energy
     }
 
     # The bench's own check at tt
     set failed 0
     if {$corner eq "tt"} {
         set measured [dict create]
-        dict for {pair spec} $pairs {
+        dict for {pair spec} $chosen {
             set name [lindex [dict get $spec kit] end]
             if {$pair eq "nand2"} continue
             set figures [dict get $results $pair kit]
-            set tag [format %.0ff [expr {[lindex $loads 0] * 1e15}]]
-            dict set measured $name [dict create kind [dict get $spec kind] \
+            set tag [lindex [load_tags] 0]
+            dict set measured $name [dict create kind [dict get $spec kind] load [lindex [pair_loads $pair] 0] \
                 clock [expr {[dict get $spec kind] eq "low" ? "GATE_N" : ([dict get $spec kind] eq "high" ? "GATE" : "CLK")}] \
                 clk_q_rise [dict get $figures $tag clk_q_rise] clk_q_fall [dict get $figures $tag clk_q_fall] \
                 setup_rise [dict get $figures setup_rise] setup_fall [dict get $figures setup_fall]]
@@ -879,11 +926,12 @@ proc kit::short_name {cell} {
     return [string map {tspc_hs__ "" sky130_fd_sc_hs__ ""} $cell]
 }
 
-# List-table lines of one corner
-proc kit::corner_table {figures corner} {
+# List-table lines of one corner for some pairs
+proc kit::corner_table {figures corner chosen} {
     variable pairs
     set columns {}
-    dict for {pair spec} $pairs {
+    foreach pair $chosen {
+        set spec [dict get $pairs $pair]
         lappend columns [list $pair [dict get $spec ours] [short_name [dict get $spec ours]]]
         set kit [dict get $spec kit]
         lappend columns [list $pair [lindex $kit 0] [join [lmap cell $kit {short_name $cell}] " + "]]
@@ -957,22 +1005,51 @@ proc kit::report {out paths} {
     if {![llength $checks]} {fail "the results hold no check of the kit cells against the kit's Liberty"}
 
     set lines [list ".. Written by benches/kit_compare.tcl -report; do not edit" ""]
-    lappend lines "The ratios of the specification's rows at each corner and load follow." ""
-    lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Corner" "     - Load" \
-        "     - dff_dq_ratio" "     - dff_energy_ratio"
+    # Flip-flop pairs of the results, each with its D-to-Q ratio
+    set flops {}
+    dict for {pair spec} $kit::pairs {
+        if {[dict get $spec kind] eq "flop" && [dict exists $ratios [list [ratio_name $pair dq_ratio] [lindex $corners 0] 4f]]} {
+            lappend flops $pair
+        }
+    }
+    lappend lines "The ratios of the specification's rows at each corner and load follow. The least D-to-Q\
+        ratio of each flip-flop is taken at 4 and 20 fF times its drive, and dff_dq_ratio is the worst of\
+        them. dff_energy_ratio is that of tspc_hs__dff_1." ""
+    lappend lines ".. list-table::" "   :header-rows: 1" "" "   * - Corner" "     - Load"
+    foreach pair $flops {lappend lines "     - [short_name [dict get $kit::pairs $pair ours]]"}
+    lappend lines "     - dff_dq_ratio" "     - dff_energy_ratio"
     foreach corner $corners {
         foreach tag {4f 20f} {
-            lappend lines "   * - $corner" "     - [string map {f " fF"} $tag]" \
-                "     - [format %.3f [dict get $ratios [list dff_dq_ratio $corner $tag]]]" \
+            lappend lines "   * - $corner" "     - [string map {f " fF"} $tag]"
+            set found {}
+            foreach pair $flops {
+                set value [dict get $ratios [list [ratio_name $pair dq_ratio] $corner $tag]]
+                lappend found [list $pair $value]
+                lappend lines "     - [format %.3f $value]"
+            }
+            lappend lines "     - [format %.3f [lindex [measure::worst $found max] 1]]" \
                 "     - [format %.3f [dict get $ratios [list dff_energy_ratio $corner $tag]]]"
         }
     }
     lappend lines ""
+    set central [lmap pair {dff nlatch platch nand2} {
+        if {![dict exists $figures [list $pair [dict get $kit::pairs $pair ours] [lindex $corners 0] area]]} continue
+        set pair
+    }]
+    set others [lmap pair {dff2 dff4 dffr} {
+        if {![dict exists $figures [list $pair [dict get $kit::pairs $pair ours] [lindex $corners 0] area]]} continue
+        set pair
+    }]
     foreach corner $corners {
         set values [dict get $char::corners $corner]
         lappend lines "Figures at $corner ([format %.2f [dict get $values vdd]] V, [dict get $values temp] C)\
             follow, from a run of [dict get $seconds $corner] s." ""
-        lappend lines {*}[corner_table $figures $corner] ""
+        lappend lines {*}[corner_table $figures $corner $central] ""
+        if {[llength $others]} {
+            lappend lines "The flip-flops of other drives and with reset follow at $corner, their loads\
+                scaled by drive (the 4 fF rows are 8 fF for dff_2 and 16 fF for dff_4)." ""
+            lappend lines {*}[corner_table $figures $corner $others] ""
+        }
     }
     lappend lines {*}[stage_table $figures] ""
     lappend lines "The kit cells' figures at tt, 4 fF, against the kit's tt Liberty at the same slew and load follow." ""
@@ -1009,8 +1086,24 @@ proc kit::moved {committed later} {
 }
 
 proc kit::compare {report paths} {
+    set wanted {}
+    if {[lindex $paths 0] eq "-cells"} {
+        set wanted [lindex $paths 1]
+        set paths [lrange $paths 2 end]
+    }
     if {![llength $paths]} {fail "no results files to compare with $report"}
     set committed [read_results $report]
+    if {[llength $wanted]} {
+        set kept [dict keys [dict filter $kit::pairs script {pair spec} {expr {[dict get $spec ours] in $wanted}}]]
+        if {![llength $kept]} {fail "no pair of $wanted"}
+        dict set committed figures [dict filter [dict get $committed figures] script {name value} {
+            expr {[lindex $name 0] in $kept}
+        }]
+        dict set committed ratios [dict filter [dict get $committed ratios] script {name value} {
+            expr {[lsearch -exact [lmap pair $kept {ratio_name $pair dq_ratio}] [lindex $name 0]] >= 0
+                  || [lsearch -exact [lmap pair $kept {ratio_name $pair energy_ratio}] [lindex $name 0]] >= 0}
+        }]
+    }
     set later [dict create figures {} ratios {}]
     set corners {}
     foreach path $paths {

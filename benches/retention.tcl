@@ -5,7 +5,7 @@
 
 # tclsh benches/retention.tcl [-corner C -temp T -dir FOLDER] [-liberty LIB] [CELL ...]
 # tclsh benches/retention.tcl -report OUT RESULTS ...
-# tclsh benches/retention.tcl -compare reports/retention.txt RESULTS ...
+# tclsh benches/retention.tcl -compare reports/retention.txt [-cells LIST] RESULTS ...
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $bench::root scripts liberty.tcl]
@@ -27,7 +27,8 @@ namespace eval retention {
     variable max_step 0.5e-9
 
     variable load 4e-15
-    variable liberty [file join $bench::root lib tspc_hs__tt_025C_1v80.lib]
+    variable liberty [list [file join $bench::root lib tspc_hs__tt_025C_1v80.lib] \
+                          [file join $bench::root lib tspc_hs_ext__tt_025C_1v80.lib]]
     variable phases {clk_low clk_high}
     variable libraries [dict create]
 
@@ -102,11 +103,23 @@ proc retention::holds {expression levels} {
     return [expr {$value ? 1 : 0}]
 }
 
-# CLK max_transition of a cell in ns
-proc retention::clock_slew {path cell} {
+# CLK max_transition of a cell in ns, from the first of the Liberty files
+# that holds the cell
+proc retention::clock_slew {paths cell} {
     variable libraries
-    if {![dict exists $libraries $path]} {
-        dict set libraries $path [liberty::read $path]
+    set path ""
+    foreach candidate $paths {
+        if {![dict exists $libraries $candidate]} {
+            if {![file exists $candidate]} continue
+            dict set libraries $candidate [liberty::read $candidate]
+        }
+        if {![catch {liberty::cell [dict get $libraries $candidate] $cell}]} {
+            set path $candidate
+            break
+        }
+    }
+    if {$path eq ""} {
+        error "retention: no Liberty of [join $paths {, }] holds $cell"
     }
     set library [dict get $libraries $path]
     set pins [liberty::groups [liberty::cell $library $cell] pin CLK]
@@ -132,8 +145,19 @@ proc retention::data_pins {cell} {
     set spec [dict get $arcs::cells $cell]
     set storage [lrange [dict get $spec storage] 1 end]
     set function [expr {[dict exists $storage data_in] ? [dict get $storage data_in] : [dict get $storage next_state]}]
-    set pins [lsearch -all -inline -exact -not [dict get $spec inputs] [dict get $spec clock]]
+    set pins {}
+    foreach pin [dict get $spec inputs] {
+        if {$pin eq [dict get $spec clock] || [dict exists [held_pins $cell] $pin]} continue
+        lappend pins $pin
+    }
     return [list $pins $function]
+}
+
+# Pins that a cell's sequences hold at one level, such as an inactive
+# reset, as a dict of pin and level
+proc retention::held_pins {cell} {
+    set spec [dict get $arcs::cells $cell]
+    return [expr {[dict exists $spec held] ? [dict get $spec held] : {}}]
 }
 
 # Runs of a cell: each phase in which a node floats, each stored value, the
@@ -151,7 +175,7 @@ proc retention::runs {cell nodes} {
     foreach phase $phases {
         if {[lsearch -exact [lmap node $nodes {dict get $node phase}] $phase] < 0} continue
         foreach value {0 1} {
-            set start [dict create]
+            set start [held_pins $cell]
             foreach pin $pins {dict set start $pin $value}
             if {[arcs::value $function $start] != $value} {
                 error "retention: $cell stores [arcs::value $function $start], not $value, with every data pin at $value"
@@ -535,8 +559,17 @@ proc retention::time_moved {committed later} {
 proc retention::compare {report paths} {
     variable tolerance
     set committed [dict create]
+    set wanted {}
+    if {[lindex $paths 0] eq "-cells"} {
+        set wanted [lindex $paths 1]
+        set paths [lrange $paths 2 end]
+    }
     foreach line [report_lines $report] {
+        if {[llength $wanted] && [lindex $line 1] ni $wanted} continue
         dict set committed [lrange $line 1 6] [lrange $line 7 8]
+    }
+    if {![dict size $committed]} {
+        error "retention: $report holds no result of $wanted"
     }
     lassign [read_results $paths] lines
     set later [dict create]
@@ -634,6 +667,7 @@ proc retention::main {arguments} {
         set arguments [lassign $arguments word]
         if {$word eq "-liberty"} {
             set arguments [lassign $arguments liberty]
+            set liberty [list $liberty]
         } elseif {[string match -* $word]} {
             set arguments [lassign $arguments value]
             lappend passed $word $value

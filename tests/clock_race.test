@@ -27,10 +27,11 @@ namespace eval clock_race_test {
         return $path
     }
 
-    # Results of the four configurations at one point, written as the bench
+    # Results of every configuration at one point, written as the bench
     # writes them into folder/CORNER_TEMP
     proc write_point {folder corner temp {results {}}} {
-        set defaults {pair_pn {0.5 raced} pair_np {0.6 raced} dff {0.368 raced} nand2 {0.869 raced}}
+        set defaults {pair_pn {0.5 raced} pair_np {0.6 raced} dff {0.368 raced} nand2 {0.869 raced}
+                      dff2 {0.41 raced} dff4 {0.42 raced} dffr {0.43 raced}}
         set point [file join $folder ${corner}_$temp]
         file mkdir $point
         race::write_results $point $corner $temp [dict merge $defaults $results] 40
@@ -203,7 +204,53 @@ namespace eval clock_race_test {
     } -result {margin tspc_hs__platch_1 ff 125 0.500 raced
 margin tspc_hs__nlatch_1 ff 125 0.500 raced
 margin tspc_hs__dff_1 ff 125 0.368 raced
-margin tspc_hs__nand2_nlatch_1 ff 125 0.869 raced}
+margin tspc_hs__nand2_nlatch_1 ff 125 0.869 raced
+margin tspc_hs__dff_2 ff 125 0.410 raced
+margin tspc_hs__dff_4 ff 125 0.420 raced
+margin tspc_hs__dffr_1 ff 125 0.430 raced}
+
+    test race_cells-1.4 {a run of the central cells writes their margins alone} -body {
+        race::margins {pair_pn {0.5 raced} pair_np {0.6 raced} dff {0.368 raced} nand2 {0.869 raced}}
+    } -result {{tspc_hs__platch_1 0.500 raced} {tspc_hs__nlatch_1 0.500 raced} {tspc_hs__dff_1 0.368 raced} {tspc_hs__nand2_nlatch_1 0.869 raced}}
+
+    test race_cells-1.5 {the configurations follow the cells of the netlist} -body {
+        list [race::chosen {tspc_hs__dff_1 tspc_hs__nlatch_1 tspc_hs__platch_1 tspc_hs__nand2_nlatch_1}] \
+             [race::chosen {tspc_hs__dffr_1 tspc_hs__nlatch_1 tspc_hs__dff_2}]
+    } -result {{pair_pn pair_np dff nand2} {dff2 dffr}}
+
+    test race_cells-1.6 {a netlist of no configuration's cells fails} -body {
+        race::chosen {tspc_hs__nlatch_1 other}
+    } -returnCodes error -match glob -result {*no configuration has all its cells*}
+
+    test race_compare-2.1 {a comparison narrowed to some cells leaves the others of the report out} -setup {
+        set folder [temporary_folder]
+    } -body {
+        race::report [file join $folder report.txt] [write_points [file join $folder committed]]
+        set paths {}
+        foreach corner {tt ss ff} {
+            foreach temp {-40 125} {
+                set point [file join $folder later ${corner}_$temp]
+                file mkdir $point
+                race::write_results $point $corner $temp {dff {0.368 raced} nand2 {0.869 raced}} 40
+                lappend paths [file join $point results.txt]
+            }
+        }
+        race::compare [file join $folder report.txt] [list -cells {tspc_hs__dff_1 tspc_hs__nand2_nlatch_1} {*}$paths]
+    } -cleanup {
+        file delete -force $folder
+    } -result {} -output {clock_race: 12 margins agree with *} -match glob
+
+    test race_compare-2.2 {a narrowed comparison still fails a cell missing from the runs} -setup {
+        set folder [temporary_folder]
+    } -body {
+        race::report [file join $folder report.txt] [write_points [file join $folder committed]]
+        set point [file join $folder later ff_125]
+        file mkdir $point
+        race::write_results $point ff 125 {dff {0.368 raced}} 40
+        race::compare [file join $folder report.txt] [list -cells {tspc_hs__dff_1 tspc_hs__nand2_nlatch_1} [file join $point results.txt]]
+    } -cleanup {
+        file delete -force $folder
+    } -returnCodes error -match glob -result {*tspc_hs__nand2_nlatch_1 ff 125 of * is in no results file*}
 
     # ngspice output
     test race_wave-1.1 {a garbled wrdata line fails} -setup {
@@ -259,7 +306,7 @@ margin tspc_hs__nand2_nlatch_1 ff 125 0.869 raced}
         write_file [file join $folder other.spice] ".subckt other a b\n.ends\n"
     } -body {
         list [catch {exec tclsh [file join $root benches clock_race.tcl] -corner ff -temp 125 \
-            -dir $folder -netlist [file join $folder other.spice]} message] [string match {*no subcircuit*} $message]
+            -dir $folder -netlist [file join $folder other.spice]} message] [string match {*no configuration*} $message]
     } -cleanup {
         file delete -force $folder
     } -result {1 1}
@@ -277,7 +324,7 @@ margin tspc_hs__nand2_nlatch_1 ff 125 0.869 raced}
              [llength [lsearch -all -regexp $lines {^(tt|ss|ff) +(-40|125) +\d\.\d{3} [a-z]+ }]]
     } -cleanup {
         file delete -force $folder
-    } -result {1 24 6}
+    } -result {1 42 6}
 
     test race_report-1.2 {a report without ff at 125 C fails} -setup {
         set folder [temporary_folder]

@@ -344,6 +344,29 @@ namespace eval kit_compare_test {
         }
     } -output {*agree*} -match glob -result {0 1 1 point point figure}
 
+    test kit_compare-6.7 {a comparison narrowed to dff_1 leaves the report's other pairs out} -body {
+        set folder [temporary_folder]
+        try {
+            set report [write_file [file join $folder report.txt] [concat [report_lines] [list \
+                "figure dff2 tspc_hs__dff_2 tt 4f.clk_q_rise 1.2e-10" "ratio dff2_dq_ratio tt 4f 0.85"]]]
+            set later [write_file [file join $folder later.txt] [list \
+                "figure dff tspc_hs__dff_1 tt 4f.clk_q_rise 1e-10" "ratio dff_dq_ratio tt 4f 0.8" "seconds tt 190"]]
+            list [catch {kit::compare $report [list $later]}] [catch {kit::compare $report [list -cells tspc_hs__dff_1 $later]}]
+        } finally {
+            file delete -force $folder
+        }
+    } -output {*agree*} -match glob -result {1 0}
+
+    test kit_compare-6.8 {a narrowed comparison of a cell of no pair fails} -body {
+        kit::compare reports/kit_compare.txt [list -cells nokit_cell reports/kit_compare.txt]
+    } -returnCodes error -match glob -result {*no pair of nokit_cell*}
+
+    test kit_compare-6.9 {loads scale with drive and ratios are named by pair} -body {
+        list [lmap load [kit::pair_loads dff4] {format %.0f [expr {$load * 1e15}]}] \
+             [lmap load [kit::pair_loads dffr] {format %.0f [expr {$load * 1e15}]}] [kit::load_tags] \
+             [kit::ratio_name dff dq_ratio] [kit::ratio_name dff2 dq_ratio] [kit::ratio_name dffr energy_ratio]
+    } -result {{16 80} {4 20} {4f 20f} dff_dq_ratio dff2_dq_ratio dffr_energy_ratio}
+
     test kit_compare-6.5 {no later run fails} -body {
         kit::compare reports/kit_compare.txt {}
     } -returnCodes error -match glob -result {*no results files*}

@@ -160,7 +160,7 @@ namespace eval retention_test {
 
     test clock-1.3 {a cell missing from the Liberty fails} -body {
         retention::clock_slew [case retention_clock.lib] tspc_hs__dff_1
-    } -returnCodes error -match glob -result {*no cell tspc_hs__dff_1*}
+    } -returnCodes error -match glob -result {*no Liberty of * holds tspc_hs__dff_1*}
 
     #--------------------------------------------------------------------------
     # Judgement
@@ -476,6 +476,49 @@ namespace eval retention_test {
     } -cleanup {
         file delete -force $folder
     } -returnCodes error -match glob -result {*tspc_hs__dff_1 ff 125 clk_low q1_held y2 is not in*}
+
+    test compare-2.1 {a comparison narrowed to one cell leaves the report's others out} -setup {
+        set folder [temporary_folder]
+    } -body {
+        set path [file join $folder results.txt]
+        set channel [open $path w]
+        foreach line [retention::report_lines [case retention_report.txt]] {
+            if {[lindex $line 1] eq "tspc_hs__nlatch_1"} {puts $channel [join $line]}
+        }
+        close $channel
+        retention::compare [case retention_report.txt] [list -cells tspc_hs__nlatch_1 $path]
+    } -cleanup {
+        file delete -force $folder
+    } -output {retention: 2 results agree*} -match glob -result {}
+
+    test compare-2.2 {a narrowed comparison still fails a line of that cell that the runs lack} -setup {
+        set folder [temporary_folder]
+    } -body {
+        set path [file join $folder results.txt]
+        set channel [open $path w]
+        foreach line [lrange [lsearch -all -inline -index 1 [retention::report_lines [case retention_report.txt]] tspc_hs__nlatch_1] 1 end] {
+            puts $channel [join $line]
+        }
+        close $channel
+        retention::compare [case retention_report.txt] [list -cells tspc_hs__nlatch_1 $path]
+    } -cleanup {
+        file delete -force $folder
+    } -returnCodes error -match glob -result {*is in no results file*}
+
+    test compare-2.3 {a narrowed comparison of a cell that the report lacks fails} -body {
+        retention::compare [case retention_report.txt] [list -cells tspc_hs__dffr_1 [case retention_report.txt]]
+    } -returnCodes error -match glob -result {*holds no result of tspc_hs__dffr_1*}
+
+    test runs-2.1 {a held pin keeps its level in every run and is never toggled} -setup {
+        dict set arcs::cells held_test [dict merge [dict get $arcs::cells tspc_hs__dff_1] \
+            {inputs {D CLK RESET_B} held {RESET_B 1}}]
+    } -body {
+        set runs [retention::runs held_test [retention::dynamic_nodes [schematic tspc_hs__dff_1]]]
+        list [lsort -unique [lmap entry $runs {dict get $entry start RESET_B}]] \
+             [lsort -unique [lmap entry $runs {dict get $entry toggled}]] [llength $runs]
+    } -cleanup {
+        dict unset arcs::cells held_test
+    } -result {1 {{} D} 8}
 
     test compare-1.8 {the lowest clock of the report} -body {
         format %.3f [retention::lowest_clock [case retention_report.txt]]
