@@ -3,7 +3,7 @@
 # Central cells beside their kit neighbours
 #------------------------------------------------------------------------------
 
-# tclsh benches/kit_compare.tcl -corner tt -temp 25 -dir FOLDER [-netlist PATTERN]
+# tclsh benches/kit_compare.tcl -corner tt -temp 25 -dir FOLDER [-netlist PATTERN] [-cells LIST]
 # tclsh benches/kit_compare.tcl -report REPORT.rst RESULTS ...
 # tclsh benches/kit_compare.tcl -compare REPORT.txt [-cells LIST] RESULTS ...
 # Under signoff the run settings come from its environment.
@@ -750,7 +750,13 @@ proc kit::run {arguments} {
     variable kit_liberty
     variable cells
     set start [clock milliseconds]
-    set settings [netlists [bench::settings $arguments $cells]]
+    set index [lsearch -exact $arguments -cells]
+    set wanted $cells
+    if {$index >= 0} {
+        set wanted [lindex $arguments $index+1]
+        set arguments [lreplace $arguments $index $index+1]
+    }
+    set settings [netlists [bench::settings $arguments $wanted]]
     set present [lmap {- name} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} \
         [dict get $settings netlist_text]] {set name}]
     set chosen [dict filter $pairs script {pair spec} {expr {[dict get $spec ours] in $present}}]
