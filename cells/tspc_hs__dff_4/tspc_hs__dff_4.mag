@@ -1,0 +1,799 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< pwell >>
+rect 0 0 1920 332
+<< nwell >>
+rect -38 332 1958 704
+<< metal1 >>
+rect 0 -49 1920 -17
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 161 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 545 -17 607 17
+rect 641 -17 703 17
+rect 737 -17 799 17
+rect 833 -17 895 17
+rect 929 -17 991 17
+rect 1025 -17 1087 17
+rect 1121 -17 1183 17
+rect 1217 -17 1279 17
+rect 1313 -17 1375 17
+rect 1409 -17 1471 17
+rect 1505 -17 1567 17
+rect 1601 -17 1663 17
+rect 1697 -17 1759 17
+rect 1793 -17 1855 17
+rect 1889 -17 1920 17
+rect 0 17 1920 49
+rect 0 617 1920 649
+rect 0 649 31 683
+rect 65 649 127 683
+rect 161 649 223 683
+rect 257 649 319 683
+rect 353 649 415 683
+rect 449 649 511 683
+rect 545 649 607 683
+rect 641 649 703 683
+rect 737 649 799 683
+rect 833 649 895 683
+rect 929 649 991 683
+rect 1025 649 1087 683
+rect 1121 649 1183 683
+rect 1217 649 1279 683
+rect 1313 649 1375 683
+rect 1409 649 1471 683
+rect 1505 649 1567 683
+rect 1601 649 1663 683
+rect 1697 649 1759 683
+rect 1793 649 1855 683
+rect 1889 649 1920 683
+rect 0 683 1920 715
+<< locali >>
+rect 0 -17 31 17
+rect 65 -17 127 17
+rect 65 -17 70 17
+rect 161 -17 223 17
+rect 204 -17 223 17
+rect 257 -17 319 17
+rect 353 -17 415 17
+rect 449 -17 511 17
+rect 461 -17 495 84
+rect 545 -17 607 17
+rect 641 -17 703 17
+rect 737 -17 799 17
+rect 785 -17 799 17
+rect 833 -17 895 17
+rect 929 -17 991 17
+rect 1025 -17 1087 17
+rect 1121 -17 1131 17
+rect 1121 -17 1183 17
+rect 1217 -17 1279 17
+rect 1313 -17 1375 17
+rect 1409 -17 1471 17
+rect 1505 -17 1512 17
+rect 1505 -17 1567 17
+rect 1601 -17 1663 17
+rect 1697 -17 1706 17
+rect 1697 -17 1759 17
+rect 1793 -17 1855 17
+rect 1840 -17 1855 17
+rect 1889 -17 1920 17
+rect 36 17 70 84
+rect 204 17 238 84
+rect 785 17 819 84
+rect 1097 17 1131 84
+rect 1478 17 1512 84
+rect 1672 17 1706 84
+rect 1840 17 1874 84
+rect 120 68 154 84
+rect 377 68 411 84
+rect 701 68 735 84
+rect 993 68 1027 84
+rect 1291 68 1325 84
+rect 1588 68 1622 84
+rect 1756 68 1790 84
+rect 36 118 70 134
+rect 120 118 154 152
+rect 204 118 238 134
+rect 377 118 411 152
+rect 461 118 495 134
+rect 701 118 735 152
+rect 785 118 819 134
+rect 993 118 1027 152
+rect 1097 118 1131 152
+rect 1291 118 1325 152
+rect 1478 118 1512 152
+rect 1588 118 1622 152
+rect 1672 118 1706 152
+rect 1756 118 1790 152
+rect 1840 118 1874 152
+rect 735 168 959 186
+rect 925 168 959 254
+rect 120 186 154 414
+rect 377 186 411 414
+rect 701 186 735 414
+rect 701 186 959 202
+rect 993 186 1027 414
+rect 1097 186 1131 202
+rect 1291 186 1325 414
+rect 1478 186 1512 202
+rect 1588 186 1622 414
+rect 1672 186 1706 202
+rect 1756 186 1790 414
+rect 1840 186 1874 202
+rect 626 238 660 254
+rect 36 242 70 254
+rect 827 242 861 254
+rect 20 254 36 288
+rect 70 254 86 288
+rect 120 254 280 288
+rect 314 254 330 288
+rect 377 254 626 288
+rect 811 254 827 288
+rect 861 254 877 288
+rect 1223 275 1257 291
+rect 1520 275 1554 291
+rect 36 288 70 350
+rect 626 288 660 304
+rect 827 288 861 350
+rect 925 288 959 304
+rect 993 291 1223 325
+rect 1291 291 1520 325
+rect 1622 291 1756 325
+rect 1223 325 1257 341
+rect 1520 325 1554 341
+rect 36 398 70 414
+rect 204 398 238 414
+rect 539 398 573 414
+rect 869 398 903 414
+rect 1083 398 1117 414
+rect 1194 398 1228 414
+rect 1381 398 1415 414
+rect 1491 398 1525 414
+rect 1672 398 1706 414
+rect 1840 398 1874 414
+rect 36 448 70 482
+rect 120 448 154 482
+rect 204 448 238 482
+rect 377 448 411 482
+rect 539 448 573 482
+rect 701 448 735 482
+rect 869 448 903 482
+rect 993 448 1027 482
+rect 1083 448 1117 482
+rect 1194 448 1228 482
+rect 1291 448 1325 482
+rect 1381 448 1415 482
+rect 1491 448 1525 482
+rect 1588 448 1622 482
+rect 1672 448 1706 482
+rect 1756 448 1790 482
+rect 1840 448 1874 482
+rect 36 516 70 550
+rect 120 516 154 550
+rect 204 516 238 649
+rect 377 516 411 532
+rect 539 516 573 649
+rect 701 516 735 532
+rect 869 516 903 649
+rect 993 516 1027 532
+rect 1083 516 1117 649
+rect 1194 516 1228 649
+rect 1291 516 1325 532
+rect 1381 516 1415 649
+rect 1491 516 1525 550
+rect 1588 516 1622 550
+rect 1672 516 1706 550
+rect 1756 516 1790 550
+rect 1840 516 1874 550
+rect 36 584 70 649
+rect 120 584 154 600
+rect 1491 584 1525 649
+rect 1588 584 1622 600
+rect 1672 584 1706 649
+rect 1756 584 1790 600
+rect 1840 584 1874 649
+rect 0 649 31 683
+rect 65 649 127 683
+rect 65 649 70 683
+rect 161 649 223 683
+rect 204 649 223 683
+rect 257 649 319 683
+rect 353 649 415 683
+rect 449 649 511 683
+rect 545 649 573 683
+rect 545 649 607 683
+rect 641 649 703 683
+rect 737 649 799 683
+rect 833 649 895 683
+rect 869 649 895 683
+rect 929 649 991 683
+rect 1025 649 1087 683
+rect 1083 649 1087 683
+rect 1121 649 1183 683
+rect 1217 649 1228 683
+rect 1217 649 1279 683
+rect 1313 649 1375 683
+rect 1409 649 1415 683
+rect 1409 649 1471 683
+rect 1505 649 1525 683
+rect 1505 649 1567 683
+rect 1601 649 1663 683
+rect 1697 649 1706 683
+rect 1697 649 1759 683
+rect 1793 649 1855 683
+rect 1840 649 1855 683
+rect 1889 649 1920 683
+<< pdiff >>
+rect 28 372 80 414
+rect 110 372 164 414
+rect 194 372 244 414
+rect 244 372 259 414
+rect 295 372 337 414
+rect 367 372 421 414
+rect 451 372 493 414
+rect 529 372 583 414
+rect 619 372 661 414
+rect 691 372 745 414
+rect 775 372 823 414
+rect 859 372 947 414
+rect 983 372 1037 414
+rect 1073 372 1125 414
+rect 1186 372 1238 414
+rect 1274 372 1335 414
+rect 1371 372 1423 414
+rect 1483 372 1548 414
+rect 1578 372 1632 414
+rect 1662 372 1716 414
+rect 1746 372 1800 414
+rect 1830 372 1882 414
+rect 28 414 36 448
+rect 70 414 80 448
+rect 110 414 120 448
+rect 154 414 164 448
+rect 194 414 204 448
+rect 238 414 244 448
+rect 244 414 259 448
+rect 295 414 337 448
+rect 367 414 377 448
+rect 411 414 421 448
+rect 451 414 493 448
+rect 529 414 539 448
+rect 573 414 583 448
+rect 619 414 661 448
+rect 691 414 701 448
+rect 735 414 745 448
+rect 775 414 823 448
+rect 859 414 869 448
+rect 903 414 947 448
+rect 983 414 993 448
+rect 1027 414 1037 448
+rect 1073 414 1083 448
+rect 1117 414 1125 448
+rect 1186 414 1194 448
+rect 1228 414 1238 448
+rect 1274 414 1291 448
+rect 1325 414 1335 448
+rect 1371 414 1381 448
+rect 1415 414 1423 448
+rect 1483 414 1491 448
+rect 1525 414 1548 448
+rect 1578 414 1588 448
+rect 1622 414 1632 448
+rect 1662 414 1672 448
+rect 1706 414 1716 448
+rect 1746 414 1756 448
+rect 1790 414 1800 448
+rect 1830 414 1840 448
+rect 1874 414 1882 448
+rect 28 448 80 482
+rect 110 448 164 482
+rect 194 448 244 482
+rect 244 448 259 482
+rect 295 448 337 482
+rect 367 448 421 482
+rect 451 448 493 482
+rect 529 448 583 482
+rect 619 448 661 482
+rect 691 448 745 482
+rect 775 448 823 482
+rect 859 448 947 482
+rect 983 448 1037 482
+rect 1073 448 1125 482
+rect 1186 448 1238 482
+rect 1274 448 1335 482
+rect 1371 448 1423 482
+rect 1483 448 1548 482
+rect 1578 448 1632 482
+rect 1662 448 1716 482
+rect 1746 448 1800 482
+rect 1830 448 1882 482
+rect 28 482 36 516
+rect 70 482 80 516
+rect 110 482 120 516
+rect 154 482 164 516
+rect 194 482 204 516
+rect 238 482 244 516
+rect 244 482 259 516
+rect 295 482 337 516
+rect 367 482 377 516
+rect 411 482 421 516
+rect 451 482 493 516
+rect 529 482 539 516
+rect 573 482 583 516
+rect 619 482 661 516
+rect 691 482 701 516
+rect 735 482 745 516
+rect 775 482 823 516
+rect 859 482 869 516
+rect 903 482 947 516
+rect 983 482 993 516
+rect 1027 482 1037 516
+rect 1073 482 1083 516
+rect 1117 482 1125 516
+rect 1186 482 1194 516
+rect 1228 482 1238 516
+rect 1274 482 1291 516
+rect 1325 482 1335 516
+rect 1371 482 1381 516
+rect 1415 482 1423 516
+rect 1483 482 1491 516
+rect 1525 482 1548 516
+rect 1578 482 1588 516
+rect 1622 482 1632 516
+rect 1662 482 1672 516
+rect 1706 482 1716 516
+rect 1746 482 1756 516
+rect 1790 482 1800 516
+rect 1830 482 1840 516
+rect 1874 482 1882 516
+rect 28 516 80 550
+rect 110 516 164 550
+rect 194 516 244 550
+rect 244 516 259 547
+rect 295 516 337 547
+rect 367 516 421 547
+rect 451 516 493 547
+rect 529 516 583 547
+rect 619 516 661 547
+rect 691 516 745 547
+rect 775 516 823 547
+rect 859 516 947 547
+rect 983 516 1037 547
+rect 1073 516 1125 547
+rect 1186 516 1238 547
+rect 1274 516 1335 547
+rect 1371 516 1423 547
+rect 1483 516 1548 550
+rect 1578 516 1632 550
+rect 1662 516 1716 550
+rect 1746 516 1800 550
+rect 1830 516 1882 550
+rect 28 550 36 584
+rect 70 550 80 584
+rect 110 550 120 584
+rect 154 550 164 584
+rect 194 550 244 584
+rect 1483 550 1491 584
+rect 1525 550 1548 584
+rect 1578 550 1588 584
+rect 1622 550 1632 584
+rect 1662 550 1672 584
+rect 1706 550 1716 584
+rect 1746 550 1756 584
+rect 1790 550 1800 584
+rect 1830 550 1840 584
+rect 1874 550 1882 584
+rect 28 584 80 600
+rect 110 584 164 600
+rect 194 584 244 600
+rect 1483 584 1548 600
+rect 1578 584 1632 600
+rect 1662 584 1716 600
+rect 1746 584 1800 600
+rect 1830 584 1882 600
+<< ndiff >>
+rect 28 72 80 84
+rect 110 72 164 84
+rect 194 72 337 84
+rect 367 72 421 84
+rect 451 72 503 84
+rect 693 72 745 84
+rect 775 72 829 84
+rect 859 72 953 84
+rect 983 72 1035 84
+rect 1089 72 1141 84
+rect 1171 72 1244 84
+rect 1274 72 1335 84
+rect 1365 72 1438 84
+rect 1468 72 1548 84
+rect 1578 72 1632 84
+rect 1662 72 1716 84
+rect 1746 72 1800 84
+rect 1830 72 1882 84
+rect 28 84 36 118
+rect 70 84 80 118
+rect 110 84 120 118
+rect 154 84 164 118
+rect 194 84 204 118
+rect 238 84 337 118
+rect 367 84 377 118
+rect 411 84 421 118
+rect 451 84 461 118
+rect 495 84 503 118
+rect 693 84 701 118
+rect 735 84 745 118
+rect 775 84 785 118
+rect 819 84 829 118
+rect 859 84 953 118
+rect 983 84 993 118
+rect 1027 84 1035 118
+rect 1089 84 1097 118
+rect 1131 84 1141 118
+rect 1171 84 1244 118
+rect 1274 84 1291 118
+rect 1325 84 1335 118
+rect 1365 84 1438 118
+rect 1468 84 1478 118
+rect 1512 84 1548 118
+rect 1578 84 1588 118
+rect 1622 84 1632 118
+rect 1662 84 1672 118
+rect 1706 84 1716 118
+rect 1746 84 1756 118
+rect 1790 84 1800 118
+rect 1830 84 1840 118
+rect 1874 84 1882 118
+rect 28 118 80 152
+rect 110 118 164 152
+rect 194 118 337 152
+rect 367 118 421 152
+rect 451 118 503 152
+rect 693 118 745 152
+rect 775 118 829 152
+rect 859 118 953 152
+rect 983 118 1035 152
+rect 1089 118 1141 152
+rect 1171 118 1244 152
+rect 1274 118 1335 152
+rect 1365 118 1438 152
+rect 1468 118 1548 152
+rect 1578 118 1632 152
+rect 1662 118 1716 152
+rect 1746 118 1800 152
+rect 1830 118 1882 152
+rect 28 152 80 186
+rect 110 152 120 186
+rect 154 152 164 186
+rect 194 152 337 186
+rect 367 152 377 186
+rect 411 152 421 186
+rect 451 152 503 186
+rect 693 152 701 186
+rect 735 152 745 186
+rect 775 152 829 186
+rect 859 152 953 186
+rect 983 152 993 186
+rect 1027 152 1035 186
+rect 1089 152 1097 186
+rect 1131 152 1141 186
+rect 1171 152 1244 186
+rect 1274 152 1291 186
+rect 1325 152 1335 186
+rect 1365 152 1438 186
+rect 1468 152 1478 186
+rect 1512 152 1548 186
+rect 1578 152 1588 186
+rect 1622 152 1632 186
+rect 1662 152 1672 186
+rect 1706 152 1716 186
+rect 1746 152 1756 186
+rect 1790 152 1800 186
+rect 1830 152 1840 186
+rect 1874 152 1882 186
+rect 28 186 80 216
+rect 110 186 164 216
+rect 194 186 337 216
+rect 367 186 421 216
+rect 451 186 503 216
+rect 693 186 745 216
+rect 775 186 829 216
+rect 859 186 953 216
+rect 983 186 1035 216
+rect 1089 186 1141 253
+rect 1171 186 1244 253
+rect 1274 186 1335 253
+rect 1365 186 1438 253
+rect 1468 186 1548 253
+rect 1578 186 1632 253
+rect 1662 186 1716 253
+rect 1746 186 1800 253
+rect 1830 186 1882 253
+<< poly >>
+rect 80 46 110 72
+rect 164 46 194 72
+rect 337 46 367 72
+rect 421 46 451 72
+rect 745 46 775 72
+rect 829 46 859 72
+rect 953 46 983 72
+rect 1141 46 1171 72
+rect 1244 46 1274 72
+rect 1335 46 1365 72
+rect 1438 46 1468 72
+rect 1548 46 1578 72
+rect 1632 46 1662 72
+rect 1716 46 1746 72
+rect 1800 46 1830 72
+rect 80 216 110 372
+rect 164 216 194 372
+rect 337 216 367 372
+rect 421 216 451 372
+rect 745 216 775 372
+rect 829 216 859 254
+rect 953 216 983 254
+rect 26 238 110 254
+rect 270 238 367 254
+rect 616 238 691 254
+rect 661 238 691 372
+rect 817 238 873 254
+rect 915 238 983 254
+rect 110 244 179 274
+rect 367 244 436 274
+rect 691 244 760 274
+rect 983 244 1073 274
+rect 1037 244 1073 372
+rect 1141 253 1171 645
+rect 1244 253 1274 291
+rect 1335 253 1365 372
+rect 1438 253 1468 645
+rect 1548 253 1578 291
+rect 1632 253 1662 372
+rect 1716 253 1746 372
+rect 1800 253 1830 372
+rect 26 254 36 288
+rect 70 254 110 288
+rect 270 254 280 288
+rect 314 254 367 288
+rect 616 254 626 288
+rect 660 254 691 288
+rect 817 254 827 288
+rect 861 254 873 288
+rect 915 254 925 288
+rect 959 254 983 288
+rect 1213 275 1274 291
+rect 1274 275 1335 305
+rect 1510 275 1578 291
+rect 1578 275 1815 305
+rect 26 288 110 304
+rect 270 288 367 304
+rect 616 288 691 304
+rect 817 288 873 304
+rect 829 288 859 372
+rect 915 288 983 304
+rect 953 288 983 372
+rect 1213 291 1223 325
+rect 1257 291 1274 325
+rect 1510 291 1520 325
+rect 1554 291 1578 325
+rect 1213 325 1274 341
+rect 1244 325 1274 372
+rect 1510 325 1578 341
+rect 1548 325 1578 372
+rect 1238 341 1244 372
+rect 259 346 295 372
+rect 493 346 529 372
+rect 583 346 619 372
+rect 823 346 829 372
+rect 947 346 953 372
+rect 1365 346 1371 372
+rect 259 547 295 645
+rect 337 547 367 573
+rect 421 547 451 573
+rect 493 547 529 645
+rect 583 547 619 645
+rect 661 547 691 573
+rect 745 547 775 573
+rect 823 547 829 645
+rect 829 547 859 645
+rect 947 547 953 573
+rect 953 547 983 573
+rect 1037 547 1073 573
+rect 1238 547 1244 573
+rect 1244 547 1274 573
+rect 1335 547 1365 573
+rect 1365 547 1371 573
+rect 80 600 110 626
+rect 164 600 194 626
+rect 1548 600 1578 626
+rect 1632 600 1662 626
+rect 1716 600 1746 626
+rect 1800 600 1830 626
+rect 259 615 1468 645
+<< scpmos >>
+rect 80 372 110 600
+rect 164 372 194 600
+rect 259 372 295 547
+rect 337 372 367 547
+rect 421 372 451 547
+rect 493 372 529 547
+rect 583 372 619 547
+rect 661 372 691 547
+rect 745 372 775 547
+rect 823 372 829 547
+rect 829 372 859 547
+rect 947 372 953 547
+rect 953 372 983 547
+rect 1037 372 1073 547
+rect 1238 372 1244 547
+rect 1244 372 1274 547
+rect 1335 372 1365 547
+rect 1365 372 1371 547
+rect 1548 372 1578 600
+rect 1632 372 1662 600
+rect 1716 372 1746 600
+rect 1800 372 1830 600
+<< scnmos >>
+rect 80 72 110 216
+rect 164 72 194 216
+rect 337 72 367 216
+rect 421 72 451 216
+rect 745 72 775 216
+rect 829 72 859 216
+rect 953 72 983 216
+rect 1141 72 1171 253
+rect 1244 72 1274 253
+rect 1335 72 1365 253
+rect 1438 72 1468 253
+rect 1548 72 1578 253
+rect 1632 72 1662 253
+rect 1716 72 1746 253
+rect 1800 72 1830 253
+<< viali >>
+rect 31 -17 65 17
+rect 127 -17 161 17
+rect 223 -17 257 17
+rect 319 -17 353 17
+rect 415 -17 449 17
+rect 511 -17 545 17
+rect 607 -17 641 17
+rect 703 -17 737 17
+rect 799 -17 833 17
+rect 895 -17 929 17
+rect 991 -17 1025 17
+rect 1087 -17 1121 17
+rect 1183 -17 1217 17
+rect 1279 -17 1313 17
+rect 1375 -17 1409 17
+rect 1471 -17 1505 17
+rect 1567 -17 1601 17
+rect 1663 -17 1697 17
+rect 1759 -17 1793 17
+rect 1855 -17 1889 17
+rect 31 649 65 683
+rect 127 649 161 683
+rect 223 649 257 683
+rect 319 649 353 683
+rect 415 649 449 683
+rect 511 649 545 683
+rect 607 649 641 683
+rect 703 649 737 683
+rect 799 649 833 683
+rect 895 649 929 683
+rect 991 649 1025 683
+rect 1087 649 1121 683
+rect 1183 649 1217 683
+rect 1279 649 1313 683
+rect 1375 649 1409 683
+rect 1471 649 1505 683
+rect 1567 649 1601 683
+rect 1663 649 1697 683
+rect 1759 649 1793 683
+rect 1855 649 1889 683
+<< pdiffc >>
+rect 36 414 70 448
+rect 120 414 154 448
+rect 204 414 238 448
+rect 377 414 411 448
+rect 539 414 573 448
+rect 701 414 735 448
+rect 869 414 903 448
+rect 993 414 1027 448
+rect 1083 414 1117 448
+rect 1194 414 1228 448
+rect 1291 414 1325 448
+rect 1381 414 1415 448
+rect 1491 414 1525 448
+rect 1588 414 1622 448
+rect 1672 414 1706 448
+rect 1756 414 1790 448
+rect 1840 414 1874 448
+rect 36 482 70 516
+rect 120 482 154 516
+rect 204 482 238 516
+rect 377 482 411 516
+rect 539 482 573 516
+rect 701 482 735 516
+rect 869 482 903 516
+rect 993 482 1027 516
+rect 1083 482 1117 516
+rect 1194 482 1228 516
+rect 1291 482 1325 516
+rect 1381 482 1415 516
+rect 1491 482 1525 516
+rect 1588 482 1622 516
+rect 1672 482 1706 516
+rect 1756 482 1790 516
+rect 1840 482 1874 516
+rect 36 550 70 584
+rect 120 550 154 584
+rect 1491 550 1525 584
+rect 1588 550 1622 584
+rect 1672 550 1706 584
+rect 1756 550 1790 584
+rect 1840 550 1874 584
+<< ndiffc >>
+rect 36 84 70 118
+rect 120 84 154 118
+rect 204 84 238 118
+rect 377 84 411 118
+rect 461 84 495 118
+rect 701 84 735 118
+rect 785 84 819 118
+rect 993 84 1027 118
+rect 1097 84 1131 118
+rect 1291 84 1325 118
+rect 1478 84 1512 118
+rect 1588 84 1622 118
+rect 1672 84 1706 118
+rect 1756 84 1790 118
+rect 1840 84 1874 118
+rect 120 152 154 186
+rect 377 152 411 186
+rect 701 152 735 186
+rect 993 152 1027 186
+rect 1097 152 1131 186
+rect 1291 152 1325 186
+rect 1478 152 1512 186
+rect 1588 152 1622 186
+rect 1672 152 1706 186
+rect 1756 152 1790 186
+rect 1840 152 1874 186
+<< polycont >>
+rect 36 254 70 288
+rect 280 254 314 288
+rect 626 254 660 288
+rect 827 254 861 288
+rect 925 254 959 288
+rect 1223 291 1257 325
+rect 1520 291 1554 325
+<< labels >>
+flabel metal1 s 0 -49 1920 49 0 FreeSans 80 0 0 0 VGND
+port 3 nsew ground bidirectional
+flabel metal1 s 0 617 1920 715 0 FreeSans 80 0 0 0 VPWR
+port 6 nsew power bidirectional
+flabel pwell s 0 0 1920 49 0 FreeSans 80 0 0 0 VNB
+port 4 nsew ground bidirectional
+flabel nwell s 0 617 1920 666 0 FreeSans 80 0 0 0 VPB
+port 5 nsew power bidirectional
+flabel locali s 36 242 70 350 0 FreeSans 80 0 0 0 D
+port 1 nsew signal input
+flabel locali s 827 242 861 350 0 FreeSans 80 0 0 0 CLK
+port 2 nsew signal input
+flabel locali s 1588 68 1622 600 0 FreeSans 80 0 0 0 Q
+port 7 nsew signal output
+<< properties >>
+string MASKHINTS_NSDM 0 -38 1920 332
+string MASKHINTS_PSDM 0 332 1920 704
+string MASKHINTS_NPC 0 222 1920 340
+string FIXED_BBOX 0 0 1920 666
+string LEFclass CORE
+string LEFsite unit
+string LEFsymmetry X Y
+string generator cells/tspc_hs__dff_4/tspc_hs__dff_4.tcl with tech/template.tcl
+<< end >>
