@@ -70,25 +70,25 @@ rect 1121 -17 1131 17
 rect 1121 -17 1183 17
 rect 1217 -17 1279 17
 rect 1313 -17 1375 17
-rect 1409 -17 1429 17
+rect 1409 -17 1441 17
 rect 1409 -17 1471 17
 rect 1505 -17 1567 17
-rect 1563 -17 1567 17
+rect 1601 -17 1609 17
 rect 1601 -17 1663 17
 rect 1697 -17 1728 17
 rect 36 17 70 84
 rect 204 17 238 84
 rect 785 17 819 84
 rect 1097 17 1131 84
-rect 1395 17 1429 84
-rect 1563 17 1597 84
+rect 1407 17 1441 84
+rect 1575 17 1609 84
 rect 120 68 154 84
 rect 377 68 411 84
 rect 701 68 735 84
 rect 993 68 1027 84
 rect 1291 68 1325 84
-rect 1479 68 1513 84
-rect 1647 68 1681 84
+rect 1491 68 1525 84
+rect 1659 68 1693 84
 rect 36 118 70 134
 rect 120 118 154 152
 rect 204 118 238 134
@@ -99,10 +99,10 @@ rect 785 118 819 134
 rect 993 118 1027 152
 rect 1097 118 1131 152
 rect 1291 118 1325 152
-rect 1395 118 1429 152
-rect 1479 118 1513 152
-rect 1563 118 1597 152
-rect 1647 118 1681 152
+rect 1407 118 1441 152
+rect 1491 118 1525 152
+rect 1575 118 1609 152
+rect 1659 118 1693 152
 rect 735 168 959 186
 rect 925 168 959 254
 rect 120 186 154 414
@@ -112,10 +112,10 @@ rect 701 186 959 202
 rect 993 186 1027 414
 rect 1097 186 1131 202
 rect 1291 186 1325 414
-rect 1395 186 1429 202
-rect 1479 186 1513 414
-rect 1563 186 1597 202
-rect 1647 186 1681 414
+rect 1407 186 1441 202
+rect 1491 186 1525 414
+rect 1575 186 1609 202
+rect 1659 186 1693 414
 rect 626 238 660 254
 rect 36 242 70 254
 rect 827 242 861 254
@@ -127,24 +127,24 @@ rect 377 254 626 288
 rect 811 254 827 288
 rect 861 254 877 288
 rect 1223 275 1257 291
-rect 1411 275 1445 291
+rect 1423 275 1457 291
 rect 36 288 70 350
 rect 626 288 660 304
 rect 827 288 861 350
 rect 925 288 959 304
 rect 993 291 1223 325
-rect 1291 291 1411 325
-rect 1513 291 1647 325
+rect 1291 291 1423 325
+rect 1525 291 1659 325
 rect 1223 325 1257 341
-rect 1411 325 1445 341
+rect 1423 325 1457 341
 rect 36 398 70 414
 rect 204 398 238 414
 rect 539 398 573 414
 rect 869 398 903 414
 rect 1083 398 1117 414
 rect 1194 398 1228 414
-rect 1395 398 1429 414
-rect 1563 398 1597 414
+rect 1407 398 1441 414
+rect 1575 398 1609 414
 rect 36 448 70 482
 rect 120 448 154 482
 rect 204 448 238 482
@@ -156,10 +156,10 @@ rect 993 448 1027 482
 rect 1083 448 1117 482
 rect 1194 448 1228 482
 rect 1291 448 1325 482
-rect 1395 448 1429 482
-rect 1479 448 1513 482
-rect 1563 448 1597 482
-rect 1647 448 1681 482
+rect 1407 448 1441 482
+rect 1491 448 1525 482
+rect 1575 448 1609 482
+rect 1659 448 1693 482
 rect 36 516 70 550
 rect 120 516 154 550
 rect 204 516 238 649
@@ -171,18 +171,18 @@ rect 993 516 1027 532
 rect 1083 516 1117 649
 rect 1194 516 1228 550
 rect 1291 516 1325 550
-rect 1395 516 1429 550
-rect 1479 516 1513 550
-rect 1563 516 1597 550
-rect 1647 516 1681 550
+rect 1407 516 1441 550
+rect 1491 516 1525 550
+rect 1575 516 1609 550
+rect 1659 516 1693 550
 rect 36 584 70 649
 rect 120 584 154 600
 rect 1194 584 1228 649
 rect 1291 584 1325 600
-rect 1395 584 1429 649
-rect 1479 584 1513 600
-rect 1563 584 1597 649
-rect 1647 584 1681 600
+rect 1407 584 1441 649
+rect 1491 584 1525 600
+rect 1575 584 1609 649
+rect 1659 584 1693 600
 rect 0 649 31 683
 rect 65 649 127 683
 rect 65 649 70 683
@@ -204,10 +204,10 @@ rect 1121 649 1183 683
 rect 1217 649 1228 683
 rect 1217 649 1279 683
 rect 1313 649 1375 683
-rect 1409 649 1429 683
+rect 1409 649 1441 683
 rect 1409 649 1471 683
 rect 1505 649 1567 683
-rect 1563 649 1567 683
+rect 1601 649 1609 683
 rect 1601 649 1663 683
 rect 1697 649 1728 683
 << pdiff >>
@@ -227,10 +227,11 @@ rect 983 372 1037 414
 rect 1073 372 1125 414
 rect 1186 372 1238 414
 rect 1274 372 1333 414
-rect 1387 372 1439 414
-rect 1469 372 1523 414
-rect 1553 372 1607 414
-rect 1637 372 1689 414
+rect 1333 372 1335 414
+rect 1371 372 1451 414
+rect 1481 372 1535 414
+rect 1565 372 1619 414
+rect 1649 372 1701 414
 rect 28 414 36 448
 rect 70 414 80 448
 rect 110 414 120 448
@@ -258,14 +259,15 @@ rect 1186 414 1194 448
 rect 1228 414 1238 448
 rect 1274 414 1291 448
 rect 1325 414 1333 448
-rect 1387 414 1395 448
-rect 1429 414 1439 448
-rect 1469 414 1479 448
-rect 1513 414 1523 448
-rect 1553 414 1563 448
-rect 1597 414 1607 448
-rect 1637 414 1647 448
-rect 1681 414 1689 448
+rect 1333 414 1335 448
+rect 1371 414 1407 448
+rect 1441 414 1451 448
+rect 1481 414 1491 448
+rect 1525 414 1535 448
+rect 1565 414 1575 448
+rect 1609 414 1619 448
+rect 1649 414 1659 448
+rect 1693 414 1701 448
 rect 28 448 80 482
 rect 110 448 164 482
 rect 194 448 244 482
@@ -282,10 +284,11 @@ rect 983 448 1037 482
 rect 1073 448 1125 482
 rect 1186 448 1238 482
 rect 1274 448 1333 482
-rect 1387 448 1439 482
-rect 1469 448 1523 482
-rect 1553 448 1607 482
-rect 1637 448 1689 482
+rect 1333 448 1335 482
+rect 1371 448 1451 482
+rect 1481 448 1535 482
+rect 1565 448 1619 482
+rect 1649 448 1701 482
 rect 28 482 36 516
 rect 70 482 80 516
 rect 110 482 120 516
@@ -313,14 +316,15 @@ rect 1186 482 1194 516
 rect 1228 482 1238 516
 rect 1274 482 1291 516
 rect 1325 482 1333 516
-rect 1387 482 1395 516
-rect 1429 482 1439 516
-rect 1469 482 1479 516
-rect 1513 482 1523 516
-rect 1553 482 1563 516
-rect 1597 482 1607 516
-rect 1637 482 1647 516
-rect 1681 482 1689 516
+rect 1333 482 1335 516
+rect 1371 482 1407 516
+rect 1441 482 1451 516
+rect 1481 482 1491 516
+rect 1525 482 1535 516
+rect 1565 482 1575 516
+rect 1609 482 1619 516
+rect 1649 482 1659 516
+rect 1693 482 1701 516
 rect 28 516 80 550
 rect 110 516 164 550
 rect 194 516 244 550
@@ -337,10 +341,11 @@ rect 983 516 1037 547
 rect 1073 516 1125 547
 rect 1186 516 1238 550
 rect 1274 516 1333 550
-rect 1387 516 1439 550
-rect 1469 516 1523 550
-rect 1553 516 1607 550
-rect 1637 516 1689 550
+rect 1333 516 1335 550
+rect 1371 516 1451 550
+rect 1481 516 1535 550
+rect 1565 516 1619 550
+rect 1649 516 1701 550
 rect 28 550 36 584
 rect 70 550 80 584
 rect 110 550 120 584
@@ -350,23 +355,25 @@ rect 1186 550 1194 584
 rect 1228 550 1238 584
 rect 1274 550 1291 584
 rect 1325 550 1333 584
-rect 1387 550 1395 584
-rect 1429 550 1439 584
-rect 1469 550 1479 584
-rect 1513 550 1523 584
-rect 1553 550 1563 584
-rect 1597 550 1607 584
-rect 1637 550 1647 584
-rect 1681 550 1689 584
+rect 1333 550 1335 584
+rect 1371 550 1407 584
+rect 1441 550 1451 584
+rect 1481 550 1491 584
+rect 1525 550 1535 584
+rect 1565 550 1575 584
+rect 1609 550 1619 584
+rect 1649 550 1659 584
+rect 1693 550 1701 584
 rect 28 584 80 600
 rect 110 584 164 600
 rect 194 584 244 600
 rect 1186 584 1238 600
 rect 1274 584 1333 600
-rect 1387 584 1439 600
-rect 1469 584 1523 600
-rect 1553 584 1607 600
-rect 1637 584 1689 600
+rect 1333 584 1335 600
+rect 1371 584 1451 600
+rect 1481 584 1535 600
+rect 1565 584 1619 600
+rect 1649 584 1701 600
 << ndiff >>
 rect 28 72 80 84
 rect 110 72 164 84
@@ -380,10 +387,10 @@ rect 983 72 1035 84
 rect 1089 72 1141 84
 rect 1171 72 1244 84
 rect 1274 72 1333 84
-rect 1387 72 1439 84
-rect 1469 72 1523 84
-rect 1553 72 1607 84
-rect 1637 72 1689 84
+rect 1399 72 1451 84
+rect 1481 72 1535 84
+rect 1565 72 1619 84
+rect 1649 72 1701 84
 rect 28 84 36 118
 rect 70 84 80 118
 rect 110 84 120 118
@@ -406,14 +413,14 @@ rect 1131 84 1141 118
 rect 1171 84 1244 118
 rect 1274 84 1291 118
 rect 1325 84 1333 118
-rect 1387 84 1395 118
-rect 1429 84 1439 118
-rect 1469 84 1479 118
-rect 1513 84 1523 118
-rect 1553 84 1563 118
-rect 1597 84 1607 118
-rect 1637 84 1647 118
-rect 1681 84 1689 118
+rect 1399 84 1407 118
+rect 1441 84 1451 118
+rect 1481 84 1491 118
+rect 1525 84 1535 118
+rect 1565 84 1575 118
+rect 1609 84 1619 118
+rect 1649 84 1659 118
+rect 1693 84 1701 118
 rect 28 118 80 152
 rect 110 118 164 152
 rect 194 118 337 152
@@ -426,10 +433,10 @@ rect 983 118 1035 152
 rect 1089 118 1141 152
 rect 1171 118 1244 152
 rect 1274 118 1333 152
-rect 1387 118 1439 152
-rect 1469 118 1523 152
-rect 1553 118 1607 152
-rect 1637 118 1689 152
+rect 1399 118 1451 152
+rect 1481 118 1535 152
+rect 1565 118 1619 152
+rect 1649 118 1701 152
 rect 28 152 80 186
 rect 110 152 120 186
 rect 154 152 164 186
@@ -448,14 +455,14 @@ rect 1131 152 1141 186
 rect 1171 152 1244 186
 rect 1274 152 1291 186
 rect 1325 152 1333 186
-rect 1387 152 1395 186
-rect 1429 152 1439 186
-rect 1469 152 1479 186
-rect 1513 152 1523 186
-rect 1553 152 1563 186
-rect 1597 152 1607 186
-rect 1637 152 1647 186
-rect 1681 152 1689 186
+rect 1399 152 1407 186
+rect 1441 152 1451 186
+rect 1481 152 1491 186
+rect 1525 152 1535 186
+rect 1565 152 1575 186
+rect 1609 152 1619 186
+rect 1649 152 1659 186
+rect 1693 152 1701 186
 rect 28 186 80 216
 rect 110 186 164 216
 rect 194 186 337 216
@@ -468,10 +475,10 @@ rect 983 186 1035 216
 rect 1089 186 1141 253
 rect 1171 186 1244 253
 rect 1274 186 1333 253
-rect 1387 186 1439 253
-rect 1469 186 1523 253
-rect 1553 186 1607 253
-rect 1637 186 1689 253
+rect 1399 186 1451 253
+rect 1481 186 1535 253
+rect 1565 186 1619 253
+rect 1649 186 1701 253
 << poly >>
 rect 80 46 110 72
 rect 164 46 194 72
@@ -482,9 +489,9 @@ rect 829 46 859 72
 rect 953 46 983 72
 rect 1141 46 1171 72
 rect 1244 46 1274 72
-rect 1439 46 1469 72
-rect 1523 46 1553 72
-rect 1607 46 1637 72
+rect 1451 46 1481 72
+rect 1535 46 1565 72
+rect 1619 46 1649 72
 rect 80 216 110 372
 rect 164 216 194 372
 rect 337 216 367 372
@@ -505,9 +512,9 @@ rect 983 244 1073 274
 rect 1037 244 1073 372
 rect 1141 253 1171 645
 rect 1244 253 1274 291
-rect 1439 253 1469 291
-rect 1523 253 1553 372
-rect 1607 253 1637 372
+rect 1451 253 1481 291
+rect 1535 253 1565 372
+rect 1619 253 1649 372
 rect 26 254 36 288
 rect 70 254 110 288
 rect 270 254 280 288
@@ -519,8 +526,10 @@ rect 861 254 873 288
 rect 915 254 925 288
 rect 959 254 983 288
 rect 1213 275 1274 291
-rect 1401 275 1469 291
-rect 1469 275 1622 305
+rect 1274 275 1335 305
+rect 1335 275 1371 372
+rect 1413 275 1481 291
+rect 1481 275 1634 305
 rect 26 288 110 304
 rect 270 288 367 304
 rect 616 288 691 304
@@ -530,12 +539,12 @@ rect 915 288 983 304
 rect 953 288 983 372
 rect 1213 291 1223 325
 rect 1257 291 1274 325
-rect 1401 291 1411 325
-rect 1445 291 1469 325
+rect 1413 291 1423 325
+rect 1457 291 1481 325
 rect 1213 325 1274 341
 rect 1244 325 1274 372
-rect 1401 325 1469 341
-rect 1439 325 1469 372
+rect 1413 325 1481 341
+rect 1451 325 1481 372
 rect 1238 341 1244 372
 rect 259 346 295 372
 rect 493 346 529 372
@@ -558,9 +567,10 @@ rect 80 600 110 626
 rect 164 600 194 626
 rect 1238 600 1244 626
 rect 1244 600 1274 626
-rect 1439 600 1469 626
-rect 1523 600 1553 626
-rect 1607 600 1637 626
+rect 1335 600 1371 626
+rect 1451 600 1481 626
+rect 1535 600 1565 626
+rect 1619 600 1649 626
 rect 259 615 1171 645
 << scpmos >>
 rect 80 372 110 600
@@ -579,9 +589,10 @@ rect 953 372 983 547
 rect 1037 372 1073 547
 rect 1238 372 1244 600
 rect 1244 372 1274 600
-rect 1439 372 1469 600
-rect 1523 372 1553 600
-rect 1607 372 1637 600
+rect 1335 372 1371 600
+rect 1451 372 1481 600
+rect 1535 372 1565 600
+rect 1619 372 1649 600
 << scnmos >>
 rect 80 72 110 216
 rect 164 72 194 216
@@ -592,9 +603,9 @@ rect 829 72 859 216
 rect 953 72 983 216
 rect 1141 72 1171 253
 rect 1244 72 1274 253
-rect 1439 72 1469 253
-rect 1523 72 1553 253
-rect 1607 72 1637 253
+rect 1451 72 1481 253
+rect 1535 72 1565 253
+rect 1619 72 1649 253
 << viali >>
 rect 31 -17 65 17
 rect 127 -17 161 17
@@ -644,10 +655,10 @@ rect 993 414 1027 448
 rect 1083 414 1117 448
 rect 1194 414 1228 448
 rect 1291 414 1325 448
-rect 1395 414 1429 448
-rect 1479 414 1513 448
-rect 1563 414 1597 448
-rect 1647 414 1681 448
+rect 1407 414 1441 448
+rect 1491 414 1525 448
+rect 1575 414 1609 448
+rect 1659 414 1693 448
 rect 36 482 70 516
 rect 120 482 154 516
 rect 204 482 238 516
@@ -659,18 +670,18 @@ rect 993 482 1027 516
 rect 1083 482 1117 516
 rect 1194 482 1228 516
 rect 1291 482 1325 516
-rect 1395 482 1429 516
-rect 1479 482 1513 516
-rect 1563 482 1597 516
-rect 1647 482 1681 516
+rect 1407 482 1441 516
+rect 1491 482 1525 516
+rect 1575 482 1609 516
+rect 1659 482 1693 516
 rect 36 550 70 584
 rect 120 550 154 584
 rect 1194 550 1228 584
 rect 1291 550 1325 584
-rect 1395 550 1429 584
-rect 1479 550 1513 584
-rect 1563 550 1597 584
-rect 1647 550 1681 584
+rect 1407 550 1441 584
+rect 1491 550 1525 584
+rect 1575 550 1609 584
+rect 1659 550 1693 584
 << ndiffc >>
 rect 36 84 70 118
 rect 120 84 154 118
@@ -682,20 +693,20 @@ rect 785 84 819 118
 rect 993 84 1027 118
 rect 1097 84 1131 118
 rect 1291 84 1325 118
-rect 1395 84 1429 118
-rect 1479 84 1513 118
-rect 1563 84 1597 118
-rect 1647 84 1681 118
+rect 1407 84 1441 118
+rect 1491 84 1525 118
+rect 1575 84 1609 118
+rect 1659 84 1693 118
 rect 120 152 154 186
 rect 377 152 411 186
 rect 701 152 735 186
 rect 993 152 1027 186
 rect 1097 152 1131 186
 rect 1291 152 1325 186
-rect 1395 152 1429 186
-rect 1479 152 1513 186
-rect 1563 152 1597 186
-rect 1647 152 1681 186
+rect 1407 152 1441 186
+rect 1491 152 1525 186
+rect 1575 152 1609 186
+rect 1659 152 1693 186
 << polycont >>
 rect 36 254 70 288
 rect 280 254 314 288
@@ -703,7 +714,7 @@ rect 626 254 660 288
 rect 827 254 861 288
 rect 925 254 959 288
 rect 1223 291 1257 325
-rect 1411 291 1445 325
+rect 1423 291 1457 325
 << labels >>
 flabel metal1 s 0 -49 1728 49 0 FreeSans 80 0 0 0 VGND
 port 3 nsew ground bidirectional
@@ -717,7 +728,7 @@ flabel locali s 36 242 70 350 0 FreeSans 80 0 0 0 D
 port 1 nsew signal input
 flabel locali s 827 242 861 350 0 FreeSans 80 0 0 0 CLK
 port 2 nsew signal input
-flabel locali s 1479 68 1513 600 0 FreeSans 80 0 0 0 Q
+flabel locali s 1491 68 1525 600 0 FreeSans 80 0 0 0 Q
 port 7 nsew signal output
 << properties >>
 string MASKHINTS_NSDM 0 -38 1728 332

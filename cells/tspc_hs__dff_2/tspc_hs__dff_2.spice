@@ -19,8 +19,9 @@
 * and y1 holds low while CLK is high.
 *
 * The clocked and dynamic devices are those of tspc_hs__dff_1. n-stage two
-* and the output stage use a taller n-row of 0.905 um, and the output stage
-* has three fingers with full 1.14 um PMOS.
+* and the output stage use a taller n-row of 0.905 um. y2 has a second
+* pull-up, XMP7B, and the output stage has three fingers with full 1.14 um
+* PMOS.
 
 * input inverter
 XMN0  din D VGND VNB sky130_fd_pr__nfet_01v8 w=0.72 l=0.15
@@ -52,9 +53,10 @@ XMN5  x2 y1  n1   VNB sky130_fd_pr__nfet_01v8 w=0.72  l=0.15
 XMN6  n1 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.72  l=0.15
 
 * n-latch stage two
-XMP7 y2 x2  VPWR VPB sky130_fd_pr__pfet_01v8 w=1.14  l=0.18
-XMN7 y2 x2  n2   VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
-XMN8 n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
+XMP7  y2 x2  VPWR VPB sky130_fd_pr__pfet_01v8 w=1.14  l=0.18
+XMP7B y2 x2  VPWR VPB sky130_fd_pr__pfet_01v8 w=1.14  l=0.18
+XMN7  y2 x2  n2   VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
+XMN8  n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
 
 * static output stage
 XMN9  Q y2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15

@@ -46,8 +46,8 @@ rect ndiff 3.465 $nbottom 5.175 $ntop
 # column.
 rect ndiff 5.445 $nbottom 6.665 $ntall
 rect pdiff 5.93  $pbottom 6.665 $pfull
-rect ndiff 6.935 $nbottom 8.445 $ntall
-rect pdiff 6.935 $pbottom 8.445 $pfull
+rect ndiff 6.995 $nbottom 8.505 $ntall
+rect pdiff 6.665 $pbottom 8.505 $pfull
 
 #------------------------------------------------------------------------------
 # Gates
@@ -78,15 +78,19 @@ rect poly 4.735 1.73 4.765 2.865
 rect poly 5.185 1.22 5.365 2.865
 
 # n-stage two: the clocked NMOS, which reaches the strap through the break
-# in the p-row, and the x2 gate, clear of the strap
+# in the p-row, and the x2 gate, clear of the strap. The second pull-up of
+# y2 is p-only, fed by a poly run under the y2 strip, and shares the first
+# supply column of the output stage.
 poly 5.78 0.23 3.225
 poly 6.295 0.23 3.13
 rect poly 6.19 1.705 6.22 3.13
+rect poly 6.37 1.375 6.675 1.525
+rect poly 6.675 1.375 6.855 3.13
 
 # Output stage, three fingers over the full rows
-poly 7.27 0.23 3.13
-poly 7.69 0.23 3.13
-poly 8.11 0.23 3.13
+poly 7.33 0.23 3.13
+poly 7.75 0.23 3.13
+poly 8.17 0.23 3.13
 
 # Clock strap over the p-row. The clocked pull-ups and the pull-ups of x2
 # and y2 are 0.18 um long: at 0.15 um their leakage lifts a stored low
@@ -119,14 +123,14 @@ listrip 5.57 -0.085 1.01
 contacts ndiffc 5.57 $nlong
 listrip 6.055 1.99 3.415
 contacts pdiffc 6.055 $pall
-listrip 7.06 -0.085 1.01
-contacts ndiffc 7.06 $nlong
-listrip 7.06 1.99 3.415
-contacts pdiffc 7.06 $pall
-listrip 7.90 -0.085 1.01
-contacts ndiffc 7.90 $nlong
-listrip 7.90 1.99 3.415
-contacts pdiffc 7.90 $pall
+listrip 7.12 -0.085 1.01
+contacts ndiffc 7.12 $nlong
+listrip 7.12 1.99 3.415
+contacts pdiffc 7.12 $pall
+listrip 7.96 -0.085 1.01
+contacts ndiffc 7.96 $nlong
+listrip 7.96 1.99 3.415
+contacts pdiffc 7.96 $pall
 
 #------------------------------------------------------------------------------
 # Signals
@@ -191,17 +195,17 @@ polycontact 6.115 $craise
 listrip 6.54 0.34 3.00
 contacts ndiffc 6.54 $nrow
 contacts pdiffc 6.54 $pall
-li 6.455 $craise 7.225 [expr {$craise + 0.17}]
-li 7.055 1.375 7.225 1.705
-rect poly 7.005 1.375 7.345 1.705
-rect poly 7.345 1.375 8.11 1.525
-polycontact 7.055 $craise
+li 6.455 $craise 7.285 [expr {$craise + 0.17}]
+li 7.115 1.375 7.285 1.705
+rect poly 7.065 1.375 7.405 1.705
+rect poly 7.405 1.375 8.17 1.525
+polycontact 7.115 $craise
 
 # Q: two columns joined across the supply column between them
-contacts ndiffc 7.48 $nrow
-contacts pdiffc 7.48 $pall
-contacts ndiffc 8.32 $nrow
-contacts pdiffc 8.32 $pall
-listrip 8.32 0.34 3.00
-li 7.565 $craise 8.235 [expr {$craise + 0.17}]
-pin Q output 7.395 0.34 7.565 3.00
+contacts ndiffc 7.54 $nrow
+contacts pdiffc 7.54 $pall
+contacts ndiffc 8.38 $nrow
+contacts pdiffc 8.38 $pall
+listrip 8.38 0.34 3.00
+li 7.625 $craise 8.295 [expr {$craise + 0.17}]
+pin Q output 7.455 0.34 7.625 3.00

@@ -74,29 +74,30 @@ rect 1121 -17 1131 17
 rect 1121 -17 1183 17
 rect 1217 -17 1279 17
 rect 1313 -17 1375 17
+rect 1409 -17 1441 17
 rect 1409 -17 1471 17
-rect 1505 -17 1512 17
 rect 1505 -17 1567 17
+rect 1601 -17 1609 17
 rect 1601 -17 1663 17
-rect 1697 -17 1706 17
 rect 1697 -17 1759 17
+rect 1743 -17 1759 17
 rect 1793 -17 1855 17
-rect 1840 -17 1855 17
 rect 1889 -17 1920 17
 rect 36 17 70 84
 rect 204 17 238 84
 rect 785 17 819 84
 rect 1097 17 1131 84
-rect 1478 17 1512 84
-rect 1672 17 1706 84
-rect 1840 17 1874 84
+rect 1407 17 1441 84
+rect 1575 17 1609 84
+rect 1743 17 1777 84
 rect 120 68 154 84
 rect 377 68 411 84
 rect 701 68 735 84
 rect 993 68 1027 84
 rect 1291 68 1325 84
-rect 1588 68 1622 84
-rect 1756 68 1790 84
+rect 1491 68 1525 84
+rect 1659 68 1693 84
+rect 1827 68 1861 84
 rect 36 118 70 134
 rect 120 118 154 152
 rect 204 118 238 134
@@ -107,11 +108,12 @@ rect 785 118 819 134
 rect 993 118 1027 152
 rect 1097 118 1131 152
 rect 1291 118 1325 152
-rect 1478 118 1512 152
-rect 1588 118 1622 152
-rect 1672 118 1706 152
-rect 1756 118 1790 152
-rect 1840 118 1874 152
+rect 1407 118 1441 152
+rect 1491 118 1525 152
+rect 1575 118 1609 152
+rect 1659 118 1693 152
+rect 1743 118 1777 152
+rect 1827 118 1861 152
 rect 735 168 959 186
 rect 925 168 959 254
 rect 120 186 154 414
@@ -121,11 +123,12 @@ rect 701 186 959 202
 rect 993 186 1027 414
 rect 1097 186 1131 202
 rect 1291 186 1325 414
-rect 1478 186 1512 202
-rect 1588 186 1622 414
-rect 1672 186 1706 202
-rect 1756 186 1790 414
-rect 1840 186 1874 202
+rect 1407 186 1441 202
+rect 1491 186 1525 414
+rect 1575 186 1609 202
+rect 1659 186 1693 414
+rect 1743 186 1777 202
+rect 1827 186 1861 414
 rect 626 238 660 254
 rect 36 242 70 254
 rect 827 242 861 254
@@ -137,26 +140,25 @@ rect 377 254 626 288
 rect 811 254 827 288
 rect 861 254 877 288
 rect 1223 275 1257 291
-rect 1520 275 1554 291
+rect 1423 275 1457 291
 rect 36 288 70 350
 rect 626 288 660 304
 rect 827 288 861 350
 rect 925 288 959 304
 rect 993 291 1223 325
-rect 1291 291 1520 325
-rect 1622 291 1756 325
+rect 1291 291 1423 325
+rect 1525 291 1827 325
 rect 1223 325 1257 341
-rect 1520 325 1554 341
+rect 1423 325 1457 341
 rect 36 398 70 414
 rect 204 398 238 414
 rect 539 398 573 414
 rect 869 398 903 414
 rect 1083 398 1117 414
 rect 1194 398 1228 414
-rect 1381 398 1415 414
-rect 1491 398 1525 414
-rect 1672 398 1706 414
-rect 1840 398 1874 414
+rect 1407 398 1441 414
+rect 1575 398 1609 414
+rect 1743 398 1777 414
 rect 36 448 70 482
 rect 120 448 154 482
 rect 204 448 238 482
@@ -168,12 +170,12 @@ rect 993 448 1027 482
 rect 1083 448 1117 482
 rect 1194 448 1228 482
 rect 1291 448 1325 482
-rect 1381 448 1415 482
+rect 1407 448 1441 482
 rect 1491 448 1525 482
-rect 1588 448 1622 482
-rect 1672 448 1706 482
-rect 1756 448 1790 482
-rect 1840 448 1874 482
+rect 1575 448 1609 482
+rect 1659 448 1693 482
+rect 1743 448 1777 482
+rect 1827 448 1861 482
 rect 36 516 70 550
 rect 120 516 154 550
 rect 204 516 238 649
@@ -183,21 +185,24 @@ rect 701 516 735 532
 rect 869 516 903 649
 rect 993 516 1027 532
 rect 1083 516 1117 649
-rect 1194 516 1228 649
-rect 1291 516 1325 532
-rect 1381 516 1415 649
+rect 1194 516 1228 550
+rect 1291 516 1325 550
+rect 1407 516 1441 550
 rect 1491 516 1525 550
-rect 1588 516 1622 550
-rect 1672 516 1706 550
-rect 1756 516 1790 550
-rect 1840 516 1874 550
+rect 1575 516 1609 550
+rect 1659 516 1693 550
+rect 1743 516 1777 550
+rect 1827 516 1861 550
 rect 36 584 70 649
 rect 120 584 154 600
-rect 1491 584 1525 649
-rect 1588 584 1622 600
-rect 1672 584 1706 649
-rect 1756 584 1790 600
-rect 1840 584 1874 649
+rect 1194 584 1228 649
+rect 1291 584 1325 600
+rect 1407 584 1441 649
+rect 1491 584 1525 600
+rect 1575 584 1609 649
+rect 1659 584 1693 600
+rect 1743 584 1777 649
+rect 1827 584 1861 600
 rect 0 649 31 683
 rect 65 649 127 683
 rect 65 649 70 683
@@ -219,15 +224,14 @@ rect 1121 649 1183 683
 rect 1217 649 1228 683
 rect 1217 649 1279 683
 rect 1313 649 1375 683
-rect 1409 649 1415 683
+rect 1409 649 1441 683
 rect 1409 649 1471 683
-rect 1505 649 1525 683
 rect 1505 649 1567 683
+rect 1601 649 1609 683
 rect 1601 649 1663 683
-rect 1697 649 1706 683
 rect 1697 649 1759 683
+rect 1743 649 1759 683
 rect 1793 649 1855 683
-rect 1840 649 1855 683
 rect 1889 649 1920 683
 << pdiff >>
 rect 28 372 80 414
@@ -245,13 +249,14 @@ rect 859 372 947 414
 rect 983 372 1037 414
 rect 1073 372 1125 414
 rect 1186 372 1238 414
-rect 1274 372 1335 414
-rect 1371 372 1423 414
-rect 1483 372 1548 414
-rect 1578 372 1632 414
-rect 1662 372 1716 414
-rect 1746 372 1800 414
-rect 1830 372 1882 414
+rect 1274 372 1333 414
+rect 1333 372 1335 414
+rect 1371 372 1451 414
+rect 1481 372 1535 414
+rect 1565 372 1619 414
+rect 1649 372 1703 414
+rect 1733 372 1787 414
+rect 1817 372 1869 414
 rect 28 414 36 448
 rect 70 414 80 448
 rect 110 414 120 448
@@ -278,19 +283,20 @@ rect 1117 414 1125 448
 rect 1186 414 1194 448
 rect 1228 414 1238 448
 rect 1274 414 1291 448
-rect 1325 414 1335 448
-rect 1371 414 1381 448
-rect 1415 414 1423 448
-rect 1483 414 1491 448
-rect 1525 414 1548 448
-rect 1578 414 1588 448
-rect 1622 414 1632 448
-rect 1662 414 1672 448
-rect 1706 414 1716 448
-rect 1746 414 1756 448
-rect 1790 414 1800 448
-rect 1830 414 1840 448
-rect 1874 414 1882 448
+rect 1325 414 1333 448
+rect 1333 414 1335 448
+rect 1371 414 1407 448
+rect 1441 414 1451 448
+rect 1481 414 1491 448
+rect 1525 414 1535 448
+rect 1565 414 1575 448
+rect 1609 414 1619 448
+rect 1649 414 1659 448
+rect 1693 414 1703 448
+rect 1733 414 1743 448
+rect 1777 414 1787 448
+rect 1817 414 1827 448
+rect 1861 414 1869 448
 rect 28 448 80 482
 rect 110 448 164 482
 rect 194 448 244 482
@@ -306,13 +312,14 @@ rect 859 448 947 482
 rect 983 448 1037 482
 rect 1073 448 1125 482
 rect 1186 448 1238 482
-rect 1274 448 1335 482
-rect 1371 448 1423 482
-rect 1483 448 1548 482
-rect 1578 448 1632 482
-rect 1662 448 1716 482
-rect 1746 448 1800 482
-rect 1830 448 1882 482
+rect 1274 448 1333 482
+rect 1333 448 1335 482
+rect 1371 448 1451 482
+rect 1481 448 1535 482
+rect 1565 448 1619 482
+rect 1649 448 1703 482
+rect 1733 448 1787 482
+rect 1817 448 1869 482
 rect 28 482 36 516
 rect 70 482 80 516
 rect 110 482 120 516
@@ -339,19 +346,20 @@ rect 1117 482 1125 516
 rect 1186 482 1194 516
 rect 1228 482 1238 516
 rect 1274 482 1291 516
-rect 1325 482 1335 516
-rect 1371 482 1381 516
-rect 1415 482 1423 516
-rect 1483 482 1491 516
-rect 1525 482 1548 516
-rect 1578 482 1588 516
-rect 1622 482 1632 516
-rect 1662 482 1672 516
-rect 1706 482 1716 516
-rect 1746 482 1756 516
-rect 1790 482 1800 516
-rect 1830 482 1840 516
-rect 1874 482 1882 516
+rect 1325 482 1333 516
+rect 1333 482 1335 516
+rect 1371 482 1407 516
+rect 1441 482 1451 516
+rect 1481 482 1491 516
+rect 1525 482 1535 516
+rect 1565 482 1575 516
+rect 1609 482 1619 516
+rect 1649 482 1659 516
+rect 1693 482 1703 516
+rect 1733 482 1743 516
+rect 1777 482 1787 516
+rect 1817 482 1827 516
+rect 1861 482 1869 516
 rect 28 516 80 550
 rect 110 516 164 550
 rect 194 516 244 550
@@ -366,37 +374,49 @@ rect 775 516 823 547
 rect 859 516 947 547
 rect 983 516 1037 547
 rect 1073 516 1125 547
-rect 1186 516 1238 547
-rect 1274 516 1335 547
-rect 1371 516 1423 547
-rect 1483 516 1548 550
-rect 1578 516 1632 550
-rect 1662 516 1716 550
-rect 1746 516 1800 550
-rect 1830 516 1882 550
+rect 1186 516 1238 550
+rect 1274 516 1333 550
+rect 1333 516 1335 550
+rect 1371 516 1451 550
+rect 1481 516 1535 550
+rect 1565 516 1619 550
+rect 1649 516 1703 550
+rect 1733 516 1787 550
+rect 1817 516 1869 550
 rect 28 550 36 584
 rect 70 550 80 584
 rect 110 550 120 584
 rect 154 550 164 584
 rect 194 550 244 584
-rect 1483 550 1491 584
-rect 1525 550 1548 584
-rect 1578 550 1588 584
-rect 1622 550 1632 584
-rect 1662 550 1672 584
-rect 1706 550 1716 584
-rect 1746 550 1756 584
-rect 1790 550 1800 584
-rect 1830 550 1840 584
-rect 1874 550 1882 584
+rect 1186 550 1194 584
+rect 1228 550 1238 584
+rect 1274 550 1291 584
+rect 1325 550 1333 584
+rect 1333 550 1335 584
+rect 1371 550 1407 584
+rect 1441 550 1451 584
+rect 1481 550 1491 584
+rect 1525 550 1535 584
+rect 1565 550 1575 584
+rect 1609 550 1619 584
+rect 1649 550 1659 584
+rect 1693 550 1703 584
+rect 1733 550 1743 584
+rect 1777 550 1787 584
+rect 1817 550 1827 584
+rect 1861 550 1869 584
 rect 28 584 80 600
 rect 110 584 164 600
 rect 194 584 244 600
-rect 1483 584 1548 600
-rect 1578 584 1632 600
-rect 1662 584 1716 600
-rect 1746 584 1800 600
-rect 1830 584 1882 600
+rect 1186 584 1238 600
+rect 1274 584 1333 600
+rect 1333 584 1335 600
+rect 1371 584 1451 600
+rect 1481 584 1535 600
+rect 1565 584 1619 600
+rect 1649 584 1703 600
+rect 1733 584 1787 600
+rect 1817 584 1869 600
 << ndiff >>
 rect 28 72 80 84
 rect 110 72 164 84
@@ -409,13 +429,13 @@ rect 859 72 953 84
 rect 983 72 1035 84
 rect 1089 72 1141 84
 rect 1171 72 1244 84
-rect 1274 72 1335 84
-rect 1365 72 1438 84
-rect 1468 72 1548 84
-rect 1578 72 1632 84
-rect 1662 72 1716 84
-rect 1746 72 1800 84
-rect 1830 72 1882 84
+rect 1274 72 1333 84
+rect 1399 72 1451 84
+rect 1481 72 1535 84
+rect 1565 72 1619 84
+rect 1649 72 1703 84
+rect 1733 72 1787 84
+rect 1817 72 1869 84
 rect 28 84 36 118
 rect 70 84 80 118
 rect 110 84 120 118
@@ -437,18 +457,19 @@ rect 1089 84 1097 118
 rect 1131 84 1141 118
 rect 1171 84 1244 118
 rect 1274 84 1291 118
-rect 1325 84 1335 118
-rect 1365 84 1438 118
-rect 1468 84 1478 118
-rect 1512 84 1548 118
-rect 1578 84 1588 118
-rect 1622 84 1632 118
-rect 1662 84 1672 118
-rect 1706 84 1716 118
-rect 1746 84 1756 118
-rect 1790 84 1800 118
-rect 1830 84 1840 118
-rect 1874 84 1882 118
+rect 1325 84 1333 118
+rect 1399 84 1407 118
+rect 1441 84 1451 118
+rect 1481 84 1491 118
+rect 1525 84 1535 118
+rect 1565 84 1575 118
+rect 1609 84 1619 118
+rect 1649 84 1659 118
+rect 1693 84 1703 118
+rect 1733 84 1743 118
+rect 1777 84 1787 118
+rect 1817 84 1827 118
+rect 1861 84 1869 118
 rect 28 118 80 152
 rect 110 118 164 152
 rect 194 118 337 152
@@ -460,13 +481,13 @@ rect 859 118 953 152
 rect 983 118 1035 152
 rect 1089 118 1141 152
 rect 1171 118 1244 152
-rect 1274 118 1335 152
-rect 1365 118 1438 152
-rect 1468 118 1548 152
-rect 1578 118 1632 152
-rect 1662 118 1716 152
-rect 1746 118 1800 152
-rect 1830 118 1882 152
+rect 1274 118 1333 152
+rect 1399 118 1451 152
+rect 1481 118 1535 152
+rect 1565 118 1619 152
+rect 1649 118 1703 152
+rect 1733 118 1787 152
+rect 1817 118 1869 152
 rect 28 152 80 186
 rect 110 152 120 186
 rect 154 152 164 186
@@ -484,18 +505,19 @@ rect 1089 152 1097 186
 rect 1131 152 1141 186
 rect 1171 152 1244 186
 rect 1274 152 1291 186
-rect 1325 152 1335 186
-rect 1365 152 1438 186
-rect 1468 152 1478 186
-rect 1512 152 1548 186
-rect 1578 152 1588 186
-rect 1622 152 1632 186
-rect 1662 152 1672 186
-rect 1706 152 1716 186
-rect 1746 152 1756 186
-rect 1790 152 1800 186
-rect 1830 152 1840 186
-rect 1874 152 1882 186
+rect 1325 152 1333 186
+rect 1399 152 1407 186
+rect 1441 152 1451 186
+rect 1481 152 1491 186
+rect 1525 152 1535 186
+rect 1565 152 1575 186
+rect 1609 152 1619 186
+rect 1649 152 1659 186
+rect 1693 152 1703 186
+rect 1733 152 1743 186
+rect 1777 152 1787 186
+rect 1817 152 1827 186
+rect 1861 152 1869 186
 rect 28 186 80 216
 rect 110 186 164 216
 rect 194 186 337 216
@@ -507,13 +529,13 @@ rect 859 186 953 216
 rect 983 186 1035 216
 rect 1089 186 1141 253
 rect 1171 186 1244 253
-rect 1274 186 1335 253
-rect 1365 186 1438 253
-rect 1468 186 1548 253
-rect 1578 186 1632 253
-rect 1662 186 1716 253
-rect 1746 186 1800 253
-rect 1830 186 1882 253
+rect 1274 186 1333 253
+rect 1399 186 1451 253
+rect 1481 186 1535 253
+rect 1565 186 1619 253
+rect 1649 186 1703 253
+rect 1733 186 1787 253
+rect 1817 186 1869 253
 << poly >>
 rect 80 46 110 72
 rect 164 46 194 72
@@ -524,12 +546,11 @@ rect 829 46 859 72
 rect 953 46 983 72
 rect 1141 46 1171 72
 rect 1244 46 1274 72
-rect 1335 46 1365 72
-rect 1438 46 1468 72
-rect 1548 46 1578 72
-rect 1632 46 1662 72
-rect 1716 46 1746 72
-rect 1800 46 1830 72
+rect 1451 46 1481 72
+rect 1535 46 1565 72
+rect 1619 46 1649 72
+rect 1703 46 1733 72
+rect 1787 46 1817 72
 rect 80 216 110 372
 rect 164 216 194 372
 rect 337 216 367 372
@@ -550,12 +571,11 @@ rect 983 244 1073 274
 rect 1037 244 1073 372
 rect 1141 253 1171 645
 rect 1244 253 1274 291
-rect 1335 253 1365 372
-rect 1438 253 1468 645
-rect 1548 253 1578 291
-rect 1632 253 1662 372
-rect 1716 253 1746 372
-rect 1800 253 1830 372
+rect 1451 253 1481 291
+rect 1535 253 1565 372
+rect 1619 253 1649 372
+rect 1703 253 1733 372
+rect 1787 253 1817 372
 rect 26 254 36 288
 rect 70 254 110 288
 rect 270 254 280 288
@@ -568,8 +588,9 @@ rect 915 254 925 288
 rect 959 254 983 288
 rect 1213 275 1274 291
 rect 1274 275 1335 305
-rect 1510 275 1578 291
-rect 1578 275 1815 305
+rect 1335 275 1371 372
+rect 1413 275 1481 291
+rect 1481 275 1802 305
 rect 26 288 110 304
 rect 270 288 367 304
 rect 616 288 691 304
@@ -579,19 +600,18 @@ rect 915 288 983 304
 rect 953 288 983 372
 rect 1213 291 1223 325
 rect 1257 291 1274 325
-rect 1510 291 1520 325
-rect 1554 291 1578 325
+rect 1413 291 1423 325
+rect 1457 291 1481 325
 rect 1213 325 1274 341
 rect 1244 325 1274 372
-rect 1510 325 1578 341
-rect 1548 325 1578 372
+rect 1413 325 1481 341
+rect 1451 325 1481 372
 rect 1238 341 1244 372
 rect 259 346 295 372
 rect 493 346 529 372
 rect 583 346 619 372
 rect 823 346 829 372
 rect 947 346 953 372
-rect 1365 346 1371 372
 rect 259 547 295 645
 rect 337 547 367 573
 rect 421 547 451 573
@@ -604,17 +624,17 @@ rect 829 547 859 645
 rect 947 547 953 573
 rect 953 547 983 573
 rect 1037 547 1073 573
-rect 1238 547 1244 573
-rect 1244 547 1274 573
-rect 1335 547 1365 573
-rect 1365 547 1371 573
 rect 80 600 110 626
 rect 164 600 194 626
-rect 1548 600 1578 626
-rect 1632 600 1662 626
-rect 1716 600 1746 626
-rect 1800 600 1830 626
-rect 259 615 1468 645
+rect 1238 600 1244 626
+rect 1244 600 1274 626
+rect 1335 600 1371 626
+rect 1451 600 1481 626
+rect 1535 600 1565 626
+rect 1619 600 1649 626
+rect 1703 600 1733 626
+rect 1787 600 1817 626
+rect 259 615 1171 645
 << scpmos >>
 rect 80 372 110 600
 rect 164 372 194 600
@@ -630,14 +650,14 @@ rect 829 372 859 547
 rect 947 372 953 547
 rect 953 372 983 547
 rect 1037 372 1073 547
-rect 1238 372 1244 547
-rect 1244 372 1274 547
-rect 1335 372 1365 547
-rect 1365 372 1371 547
-rect 1548 372 1578 600
-rect 1632 372 1662 600
-rect 1716 372 1746 600
-rect 1800 372 1830 600
+rect 1238 372 1244 600
+rect 1244 372 1274 600
+rect 1335 372 1371 600
+rect 1451 372 1481 600
+rect 1535 372 1565 600
+rect 1619 372 1649 600
+rect 1703 372 1733 600
+rect 1787 372 1817 600
 << scnmos >>
 rect 80 72 110 216
 rect 164 72 194 216
@@ -648,12 +668,11 @@ rect 829 72 859 216
 rect 953 72 983 216
 rect 1141 72 1171 253
 rect 1244 72 1274 253
-rect 1335 72 1365 253
-rect 1438 72 1468 253
-rect 1548 72 1578 253
-rect 1632 72 1662 253
-rect 1716 72 1746 253
-rect 1800 72 1830 253
+rect 1451 72 1481 253
+rect 1535 72 1565 253
+rect 1619 72 1649 253
+rect 1703 72 1733 253
+rect 1787 72 1817 253
 << viali >>
 rect 31 -17 65 17
 rect 127 -17 161 17
@@ -707,12 +726,12 @@ rect 993 414 1027 448
 rect 1083 414 1117 448
 rect 1194 414 1228 448
 rect 1291 414 1325 448
-rect 1381 414 1415 448
+rect 1407 414 1441 448
 rect 1491 414 1525 448
-rect 1588 414 1622 448
-rect 1672 414 1706 448
-rect 1756 414 1790 448
-rect 1840 414 1874 448
+rect 1575 414 1609 448
+rect 1659 414 1693 448
+rect 1743 414 1777 448
+rect 1827 414 1861 448
 rect 36 482 70 516
 rect 120 482 154 516
 rect 204 482 238 516
@@ -724,19 +743,22 @@ rect 993 482 1027 516
 rect 1083 482 1117 516
 rect 1194 482 1228 516
 rect 1291 482 1325 516
-rect 1381 482 1415 516
+rect 1407 482 1441 516
 rect 1491 482 1525 516
-rect 1588 482 1622 516
-rect 1672 482 1706 516
-rect 1756 482 1790 516
-rect 1840 482 1874 516
+rect 1575 482 1609 516
+rect 1659 482 1693 516
+rect 1743 482 1777 516
+rect 1827 482 1861 516
 rect 36 550 70 584
 rect 120 550 154 584
+rect 1194 550 1228 584
+rect 1291 550 1325 584
+rect 1407 550 1441 584
 rect 1491 550 1525 584
-rect 1588 550 1622 584
-rect 1672 550 1706 584
-rect 1756 550 1790 584
-rect 1840 550 1874 584
+rect 1575 550 1609 584
+rect 1659 550 1693 584
+rect 1743 550 1777 584
+rect 1827 550 1861 584
 << ndiffc >>
 rect 36 84 70 118
 rect 120 84 154 118
@@ -748,22 +770,24 @@ rect 785 84 819 118
 rect 993 84 1027 118
 rect 1097 84 1131 118
 rect 1291 84 1325 118
-rect 1478 84 1512 118
-rect 1588 84 1622 118
-rect 1672 84 1706 118
-rect 1756 84 1790 118
-rect 1840 84 1874 118
+rect 1407 84 1441 118
+rect 1491 84 1525 118
+rect 1575 84 1609 118
+rect 1659 84 1693 118
+rect 1743 84 1777 118
+rect 1827 84 1861 118
 rect 120 152 154 186
 rect 377 152 411 186
 rect 701 152 735 186
 rect 993 152 1027 186
 rect 1097 152 1131 186
 rect 1291 152 1325 186
-rect 1478 152 1512 186
-rect 1588 152 1622 186
-rect 1672 152 1706 186
-rect 1756 152 1790 186
-rect 1840 152 1874 186
+rect 1407 152 1441 186
+rect 1491 152 1525 186
+rect 1575 152 1609 186
+rect 1659 152 1693 186
+rect 1743 152 1777 186
+rect 1827 152 1861 186
 << polycont >>
 rect 36 254 70 288
 rect 280 254 314 288
@@ -771,7 +795,7 @@ rect 626 254 660 288
 rect 827 254 861 288
 rect 925 254 959 288
 rect 1223 291 1257 325
-rect 1520 291 1554 325
+rect 1423 291 1457 325
 << labels >>
 flabel metal1 s 0 -49 1920 49 0 FreeSans 80 0 0 0 VGND
 port 3 nsew ground bidirectional
@@ -785,7 +809,7 @@ flabel locali s 36 242 70 350 0 FreeSans 80 0 0 0 D
 port 1 nsew signal input
 flabel locali s 827 242 861 350 0 FreeSans 80 0 0 0 CLK
 port 2 nsew signal input
-flabel locali s 1588 68 1622 600 0 FreeSans 80 0 0 0 Q
+flabel locali s 1491 68 1525 600 0 FreeSans 80 0 0 0 Q
 port 7 nsew signal output
 << properties >>
 string MASKHINTS_NSDM 0 -38 1920 332

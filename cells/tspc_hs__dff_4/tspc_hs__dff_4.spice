@@ -18,10 +18,10 @@
 * pull-ups, so that x2 holds on a slow falling CLK edge (the clock race)
 * and y1 holds low while CLK is high.
 *
-* The p-latch and n-stage one are those of tspc_hs__dff_1. n-stage two has
-* two fingers on a taller n-row of 0.905 um, with their pull-ups at 0.875 um
-* under the clock strap, which now reaches the second clocked NMOS. The
-* output stage has four fingers with 0.905 um NMOS and 1.14 um PMOS.
+* The clocked and dynamic devices are those of tspc_hs__dff_1. n-stage two
+* and the output stage use a taller n-row of 0.905 um. y2 has a second
+* pull-up, XMP7B, and the output stage has five fingers with full 1.14 um
+* PMOS.
 
 * input inverter
 XMN0  din D VGND VNB sky130_fd_pr__nfet_01v8 w=0.72 l=0.15
@@ -53,21 +53,21 @@ XMN5  x2 y1  n1   VNB sky130_fd_pr__nfet_01v8 w=0.72  l=0.15
 XMN6  n1 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.72  l=0.15
 
 * n-latch stage two
-XMP7  y2  x2  VPWR VPB sky130_fd_pr__pfet_01v8 w=0.875 l=0.18
-XMP7B y2  x2  VPWR VPB sky130_fd_pr__pfet_01v8 w=0.875 l=0.18
-XMN7  y2  x2  n2   VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
-XMN8  n2  CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
-XMN7B y2  x2  n2b  VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
-XMN8B n2b CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
+XMP7  y2 x2  VPWR VPB sky130_fd_pr__pfet_01v8 w=1.14  l=0.18
+XMP7B y2 x2  VPWR VPB sky130_fd_pr__pfet_01v8 w=1.14  l=0.18
+XMN7  y2 x2  n2   VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
+XMN8  n2 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
 
 * static output stage
 XMN9  Q y2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
 XMN9B Q y2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
 XMN9C Q y2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
 XMN9D Q y2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
+XMN9E Q y2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.905 l=0.15
 XMP9  Q y2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.14  l=0.15
 XMP9B Q y2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.14  l=0.15
 XMP9C Q y2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.14  l=0.15
 XMP9D Q y2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.14  l=0.15
+XMP9E Q y2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.14  l=0.15
 
 .ends

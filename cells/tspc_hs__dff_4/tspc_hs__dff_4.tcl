@@ -9,10 +9,9 @@ frame tspc_hs__dff_4 20 {D CLK VGND VNB VPB VPWR Q}
 
 # Device rows: n-row 0.36 to 1.08, p-row from 1.86. The poly contacts sit
 # between them at 1.27. The clock strap runs along the top of the cell from
-# the first clock column to the last, here the second finger of n-stage two.
-# PMOS under it end at 2.735, so that the poly of their data gates ends 0.21
-# below the strap. The input inverter and the output stage lie outside it
-# and take the full row to 3.00.
+# the first clock column to the last. PMOS under it end at 2.735, so that
+# the poly of their data gates ends 0.21 below the strap. The input inverter
+# and the pull-up of y2 lie outside it and take the full row to 3.00.
 # n-stage two and the output stage use a taller n-row, to 1.265, with
 # their poly contacts raised to 1.455, 0.235 below the p-row.
 set nbottom 0.36
@@ -43,11 +42,12 @@ rect pdiff 1.22  $pbottom 5.625 $pshort
 rect ndiff 0.14  $nbottom 2.515 $ntop
 rect ndiff 3.465 $nbottom 5.175 $ntop
 
-# n-stage two, two fingers about the y2 column, then the output stage on
-# the same n-row. The p-row breaks for both clock columns.
-rect ndiff 5.445 $nbottom 9.41  $ntall
-rect pdiff 5.93  $pbottom 7.115 $pshort
-rect pdiff 7.415 $pbottom 9.41  $pfull
+# n-stage two, then the output stage. The p-row breaks for the last clock
+# column.
+rect ndiff 5.445 $nbottom 6.665 $ntall
+rect pdiff 5.93  $pbottom 6.665 $pfull
+rect ndiff 6.995 $nbottom 9.345 $ntall
+rect pdiff 6.665 $pbottom 9.345 $pfull
 
 #------------------------------------------------------------------------------
 # Gates
@@ -77,27 +77,27 @@ poly 4.84 0.23 2.865
 rect poly 4.735 1.73 4.765 2.865
 rect poly 5.185 1.22 5.365 2.865
 
-# n-stage two: the clocked NMOS of each finger, which reach the strap
-# through breaks in the p-row, and the x2 gates, the second fed by a poly
-# run under the y2 strip
+# n-stage two: the clocked NMOS, which reaches the strap through the break
+# in the p-row, and the x2 gate, clear of the strap. The second pull-up of
+# y2 is p-only, fed by a poly run under the y2 strip, and shares the first
+# supply column of the output stage.
 poly 5.78 0.23 3.225
-poly 6.295 0.23 2.865
-rect poly 6.19 1.705 6.22 2.865
-rect poly 6.675 0.23 6.825 2.865
-rect poly 6.825 1.73 6.855 2.865
+poly 6.295 0.23 3.13
+rect poly 6.19 1.705 6.22 3.13
 rect poly 6.37 1.375 6.675 1.525
-poly 7.265 0.23 3.225
+rect poly 6.675 1.375 6.855 3.13
 
-# Output stage, four fingers over the full rows
-poly 7.815 0.23 3.13
-poly 8.235 0.23 3.13
-poly 8.655 0.23 3.13
-poly 9.075 0.23 3.13
+# Output stage, five fingers over the full rows
+poly 7.33 0.23 3.13
+poly 7.75 0.23 3.13
+poly 8.17 0.23 3.13
+poly 8.59 0.23 3.13
+poly 9.01 0.23 3.13
 
 # Clock strap over the p-row. The clocked pull-ups and the pull-ups of x2
 # and y2 are 0.18 um long: at 0.15 um their leakage lifts a stored low
 # within about 50 ns at ff and 125 C.
-rect poly 1.295 3.075 7.34 3.225
+rect poly 1.295 3.075 5.855 3.225
 
 #------------------------------------------------------------------------------
 # Supply contacts
@@ -124,21 +124,19 @@ contacts pdiffc 5.50 $prow
 listrip 5.57 -0.085 1.01
 contacts ndiffc 5.57 $nlong
 listrip 6.055 1.99 3.415
-contacts pdiffc 6.055 $prow
-listrip 6.99 1.99 3.415
-contacts pdiffc 6.99 $prow
-listrip 7.475 -0.085 1.01
-contacts ndiffc 7.475 $nlong
-listrip 7.54 1.99 3.415
-contacts pdiffc 7.54 $pall
-listrip 8.445 -0.085 1.01
-contacts ndiffc 8.445 $nlong
-listrip 8.445 1.99 3.415
-contacts pdiffc 8.445 $pall
-listrip 9.285 -0.085 1.01
-contacts ndiffc 9.285 $nlong
-listrip 9.285 1.99 3.415
-contacts pdiffc 9.285 $pall
+contacts pdiffc 6.055 $pall
+listrip 7.12 -0.085 1.01
+contacts ndiffc 7.12 $nlong
+listrip 7.12 1.99 3.415
+contacts pdiffc 7.12 $pall
+listrip 7.96 -0.085 1.01
+contacts ndiffc 7.96 $nlong
+listrip 7.96 1.99 3.415
+contacts pdiffc 7.96 $pall
+listrip 8.80 -0.085 1.01
+contacts ndiffc 8.80 $nlong
+listrip 8.80 1.99 3.415
+contacts pdiffc 8.80 $pall
 
 #------------------------------------------------------------------------------
 # Signals
@@ -198,22 +196,25 @@ li 6.115 1.375 6.285 1.705
 rect poly 6.065 1.375 6.37 1.705
 polycontact 6.115 $craise
 
-# y2: n-latch output, over the second clock column to the output-stage
-# gates, the others reached by a poly run under the Q strips
-listrip 6.54 0.34 2.66
+# y2: n-latch output to the output-stage gates, the others reached by a
+# poly run under the Q strips
+listrip 6.54 0.34 3.00
 contacts ndiffc 6.54 $nrow
-contacts pdiffc 6.54 $prow
-li 6.455 $craise 7.77 [expr {$craise + 0.17}]
-li 7.60 1.375 7.77 1.705
-rect poly 7.55 1.375 7.89 1.705
-rect poly 7.89 1.375 9.075 1.525
-polycontact 7.60 $craise
+contacts pdiffc 6.54 $pall
+li 6.455 $craise 7.285 [expr {$craise + 0.17}]
+li 7.115 1.375 7.285 1.705
+rect poly 7.065 1.375 7.405 1.705
+rect poly 7.405 1.375 9.01 1.525
+polycontact 7.115 $craise
 
-# Q: two columns joined across the supply column between them
-contacts ndiffc 8.025 $nrow
-contacts pdiffc 8.025 $pall
-contacts ndiffc 8.865 $nrow
-contacts pdiffc 8.865 $pall
-listrip 8.865 0.34 3.00
-li 8.11 $craise 8.78 [expr {$craise + 0.17}]
-pin Q output 7.94 0.34 8.11 3.00
+# Q: three columns joined across the supply columns between them
+contacts ndiffc 7.54 $nrow
+contacts pdiffc 7.54 $pall
+contacts ndiffc 8.38 $nrow
+contacts pdiffc 8.38 $pall
+listrip 8.38 0.34 3.00
+contacts ndiffc 9.22 $nrow
+contacts pdiffc 9.22 $pall
+listrip 9.22 0.34 3.00
+li 7.625 $craise 9.135 [expr {$craise + 0.17}]
+pin Q output 7.455 0.34 7.625 3.00
