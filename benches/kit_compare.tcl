@@ -78,6 +78,12 @@ namespace eval kit {
     # their rows are reported without stopping the run.
     variable agreement 0.15
 
+    # dfxtp_2 has the D side of dfxtp_1 device for device, and the bench
+    # gives both the same setup within 1 ps, but the kit's Liberty puts
+    # dfxtp_2's setup 20 ps below dfxtp_1's and dfxtp_4's. Its setup rows are
+    # reported without stopping the run.
+    variable outliers {sky130_fd_sc_hs__dfxtp_2 {setup_rise setup_fall}}
+
     variable kit_lef     {$FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef}
     variable kit_liberty {$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib}
 
@@ -636,8 +642,11 @@ proc kit::timing_types {kind} {
 }
 
 # Whether a row of the agreement stops the run
-proc kit::gates {kind figure} {
-    return [expr {[string match clk_q_* $figure] || $kind eq "flop"}]
+proc kit::gates {cell kind figure} {
+    variable outliers
+    if {[string match clk_q_* $figure]} {return 1}
+    if {[dict exists $outliers $cell] && $figure in [dict get $outliers $cell]} {return 0}
+    return [expr {$kind eq "flop"}]
 }
 
 # Rows {cell figure ours kit error verdict} of the kit cells' clock-to-Q and
@@ -831,7 +840,7 @@ proc kit::run {arguments} {
             lappend lines [format "check %s %s %.1f %.1f %+.1f %s" $name $figure \
                 [expr {$ours * 1e12}] [expr {$expected * 1e12}] [expr {$error * 100}] $verdict]
             puts [lindex $lines end]
-            if {$verdict ne "pass" && [gates [dict get $measured $name kind] $figure]} {incr failed}
+            if {$verdict ne "pass" && [gates $name [dict get $measured $name kind] $figure]} {incr failed}
         }
     }
     set seconds [expr {([clock milliseconds] - $start) / 1000}]

@@ -426,8 +426,10 @@ namespace eval kit_compare_test {
         set result {}
         foreach check $checks {
             lassign $check cell figure ours expected error verdict
-            set latch [expr {$cell ne "sky130_fd_sc_hs__dfxtp_1"}]
-            if {($kind eq "latch_setup") == ($latch && [string match setup_* $figure])} {
+            set latch [expr {[string match sky130_fd_sc_hs__dlx* $cell] && [string match setup_* $figure]}]
+            set outlier [expr {$cell eq "sky130_fd_sc_hs__dfxtp_2" && [string match setup_* $figure]}]
+            set found [expr {$latch ? "latch_setup" : ($outlier ? "outlier" : "gated")}]
+            if {$found eq $kind} {
                 lappend result "$cell $figure $verdict"
             }
         }
@@ -437,12 +439,23 @@ namespace eval kit_compare_test {
     test kit_compare-7.1 {the committed run's gated rows agree with the kit's Liberty} -body {
         set rows [committed_checks gated]
         list [llength $rows] [lsearch -all -inline $rows {* fail}]
-    } -result {8 {}}
+    } -result {18 {}}
 
     test kit_compare-7.2 {the committed run's kit latch setups agree with the kit's Liberty} -body {
         set rows [committed_checks latch_setup]
         list [llength $rows] [lsearch -all -inline $rows {* fail}]
     } -result {4 {}}
+
+    test kit_compare-7.3 {the committed run's dfxtp_2 setups agree with the kit's Liberty} -body {
+        set rows [committed_checks outlier]
+        list [llength $rows] [lsearch -all -inline $rows {* fail}]
+    } -result {2 {}}
+
+    test kit_compare-7.4 {dfxtp_2's setup rows do not stop the run, its clock-to-Q and other flops' setups do} -body {
+        list [kit::gates sky130_fd_sc_hs__dfxtp_2 flop setup_rise] [kit::gates sky130_fd_sc_hs__dfxtp_2 flop setup_fall] \
+             [kit::gates sky130_fd_sc_hs__dfxtp_2 flop clk_q_rise] [kit::gates sky130_fd_sc_hs__dfxtp_4 flop setup_rise] \
+             [kit::gates sky130_fd_sc_hs__dlxtp_1 high setup_rise] [kit::gates sky130_fd_sc_hs__dlxtp_1 high clk_q_fall]
+    } -result {0 0 1 1 0 1}
 
     #--------------------------------------------------------------------------
     # Second simulation: the committed run against the committed tt Liberty
