@@ -20,6 +20,13 @@
 #                 change lies far away
 #   keeps         the output keeps its level and moves by no more than 10 %
 #                 of VDD beyond its move when the data change lies far away
+# A recovery is searched as a setup and a removal as a hold, with the
+# released pin as the data.
+#
+# A pulse width has a pulse of one input instead of the data and clock
+# changes, measured between the middle crossings of its edges. Longer pulses
+# pass, and the output must have made its edge (output) by the end of the
+# run and stay there. The table keeps the largest over the start states.
 
 namespace eval arcs {
     variable cells [dict create]
@@ -158,6 +165,84 @@ dict set arcs::cells tspc_hs__dff_1 {
 }
 
 #------------------------------------------------------------------------------
+# tspc_hs__dff_2, tspc_hs__dff_4
+#------------------------------------------------------------------------------
+
+dict set arcs::cells tspc_hs__dff_2 [dict merge [dict get $arcs::cells tspc_hs__dff_1] {scale 2}]
+dict set arcs::cells tspc_hs__dff_4 [dict merge [dict get $arcs::cells tspc_hs__dff_1] {scale 4}]
+
+#------------------------------------------------------------------------------
+# tspc_hs__dffr_1
+#------------------------------------------------------------------------------
+
+# The clear arc starts from Q high in both clock phases and with either D.
+# Recovery and removal release RESET_B about the rising CLK with D high:
+# recovery passes when Q still rises at that edge, removal when Q stays low.
+# The pulse width is the least low pulse of RESET_B that takes Q low and
+# leaves it there, in either clock phase.
+dict set arcs::cells tspc_hs__dffr_1 {
+    inputs  {D CLK RESET_B}
+    outputs {Q}
+    clock   CLK
+    storage {ff clocked_on CLK next_state D clear !RESET_B}
+    delays {
+        {related CLK pin Q type rising_edge
+         rise {{start {CLK 0 D 0 RESET_B 1} path {{CLK 1} {CLK 0} {D 1}} event {CLK 1}}}
+         fall {{start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0} {D 0}} event {CLK 1}}}}
+        {related RESET_B pin Q type clear sense positive_unate
+         fall {{start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0}} event {RESET_B 0}}
+               {start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0} {CLK 1}} event {RESET_B 0}}
+               {start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0} {D 0}} event {RESET_B 0}}
+               {start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0} {CLK 1} {D 0}} event {RESET_B 0}}}}
+    }
+    constraints {
+        {pin D related CLK type setup_rising
+         rise {{start {CLK 0 D 0 RESET_B 1} path {{CLK 1} {CLK 0}} data {D 1} clock {CLK 1} output rise criterion {arrives clock}}}
+         fall {{start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0}} data {D 0} clock {CLK 1} output fall criterion {arrives clock}}}}
+        {pin D related CLK type hold_rising
+         rise {{start {CLK 0 D 0 RESET_B 1} path {{CLK 1} {CLK 0}} data {D 1} clock {CLK 1} criterion keeps}
+               {start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0} {D 0}} data {D 1} clock {CLK 1} output fall criterion {arrives clock}}}
+         fall {{start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0}} data {D 0} clock {CLK 1} criterion keeps}
+               {start {CLK 0 D 0 RESET_B 1} path {{CLK 1} {CLK 0} {D 1}} data {D 0} clock {CLK 1} output rise criterion {arrives clock}}}}
+        {pin RESET_B related CLK type recovery_rising
+         rise {{start {CLK 0 D 1 RESET_B 0} path {{CLK 1} {CLK 0}} data {RESET_B 1} clock {CLK 1} output rise criterion {arrives clock}}}}
+        {pin RESET_B related CLK type removal_rising
+         rise {{start {CLK 0 D 1 RESET_B 0} path {{CLK 1} {CLK 0}} data {RESET_B 1} clock {CLK 1} criterion keeps}}}
+        {pin RESET_B related RESET_B type min_pulse_width
+         fall {{start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0}} pulse {RESET_B 0} output fall}
+               {start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0} {CLK 1}} pulse {RESET_B 0} output fall}}}
+    }
+    quiet {
+        D       {rise {{start {CLK 0 D 0 RESET_B 1} path {{CLK 1} {CLK 0}} event {D 1}}
+                       {start {CLK 0 D 0 RESET_B 1} path {{CLK 1}} event {D 1}}}
+                 fall {{start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0}} event {D 0}}
+                       {start {CLK 0 D 1 RESET_B 1} path {{CLK 1}} event {D 0}}}}
+        CLK     {rise {{start {CLK 0 D 0 RESET_B 1} path {{CLK 1} {CLK 0}} event {CLK 1}}
+                       {start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0}} event {CLK 1}}}
+                 fall {{start {CLK 0 D 0 RESET_B 1} path {{CLK 1}} event {CLK 0}}
+                       {start {CLK 0 D 1 RESET_B 1} path {{CLK 1}} event {CLK 0}}}}
+        RESET_B {rise {{start {CLK 0 D 0 RESET_B 0} path {{CLK 1} {CLK 0}} event {RESET_B 1}}
+                       {start {CLK 0 D 0 RESET_B 0} path {{CLK 1}} event {RESET_B 1}}}
+                 fall {{start {CLK 0 D 0 RESET_B 1} path {{CLK 1} {CLK 0}} event {RESET_B 0}}
+                       {start {CLK 0 D 0 RESET_B 1} path {{CLK 1}} event {RESET_B 0}}}}
+    }
+    leakage {
+        {when "!D&!CLK&!RESET_B" start {CLK 0 D 0 RESET_B 0} path {{CLK 1} {CLK 0}}}
+        {when "!D&!CLK&RESET_B"  start {CLK 0 D 0 RESET_B 1} path {{CLK 1} {CLK 0}}
+         others {{start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0} {D 0}}}}}
+        {when "!D&CLK&!RESET_B"  start {CLK 0 D 0 RESET_B 0} path {{CLK 1} {CLK 0} {CLK 1}}}
+        {when "!D&CLK&RESET_B"   start {CLK 0 D 0 RESET_B 1} path {{CLK 1} {CLK 0} {CLK 1}}
+         others {{start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0} {CLK 1} {D 0}}}}}
+        {when "D&!CLK&!RESET_B"  start {CLK 0 D 1 RESET_B 0} path {{CLK 1} {CLK 0}}}
+        {when "D&!CLK&RESET_B"   start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0}}
+         others {{start {CLK 0 D 0 RESET_B 1} path {{CLK 1} {CLK 0} {D 1}}}}}
+        {when "D&CLK&!RESET_B"   start {CLK 0 D 1 RESET_B 0} path {{CLK 1} {CLK 0} {CLK 1}}}
+        {when "D&CLK&RESET_B"    start {CLK 0 D 1 RESET_B 1} path {{CLK 1} {CLK 0} {CLK 1}}
+         others {{start {CLK 0 D 0 RESET_B 1} path {{CLK 1} {CLK 0} {CLK 1} {D 1}}}}}
+    }
+}
+
+#------------------------------------------------------------------------------
 # tspc_hs__nand2_nlatch_1
 #------------------------------------------------------------------------------
 
@@ -236,6 +321,8 @@ dict set arcs::cells tspc_hs__nand2_nlatch_1 {
 #------------------------------------------------------------------------------
 
 dict set arcs::cells sky130_fd_sc_hs__dfxtp_1 [dict get $arcs::cells tspc_hs__dff_1]
+
+dict set arcs::cells sky130_fd_sc_hs__dfrtp_1 [dict get $arcs::cells tspc_hs__dffr_1]
 
 dict set arcs::cells sky130_fd_sc_hs__dlxtp_1 [string map {CLK GATE} [dict get $arcs::cells tspc_hs__nlatch_1]]
 

@@ -148,20 +148,41 @@ proc char::ramp {slew} {
     return [expr {$slew / ($upper - $lower)}]
 }
 
-# PWL points of one input: its start level and edges {middle_time level slew}
-proc char::pwl {start edges vdd} {
+# PWL points of one input: its start level and edges {middle_time level slew}.
+# With pulses set, an edge that starts before the one ahead has ended meets
+# it at the crossing of the two ramps, so a pulse narrower than its ramps is
+# a triangle whose width at the middle threshold is still the time between
+# the two middles.
+proc char::pwl {start edges vdd {pulses 0}} {
     set points [list 0 [expr {$start * $vdd}]]
     set level $start
+    set last_begin -Inf
     foreach edge [lsort -real -index 0 $edges] {
         lassign $edge time new slew
         if {$new == $level} continue
         set half [expr {[ramp $slew] / 2.0}]
         set begin [expr {$time - $half}]
+        set end [expr {$time + $half}]
         if {$begin <= [lindex $points end-1]} {
-            error "characterise: input edges overlap at $time"
+            if {!$pulses || $begin <= $last_begin} {
+                error "characterise: input edges overlap at $time"
+            }
+
+            # Crossing of the ramp ahead and this one
+            set ahead_begin [lindex $points end-3]
+            set ahead_end   [lindex $points end-1]
+            set ahead_level [expr {[lindex $points end-2] / $vdd}]
+            set ahead_ramp  [expr {$ahead_end - $ahead_begin}]
+            set own_ramp    [expr {$end - $begin}]
+            set apex [expr {(1.0 + $ahead_begin / $ahead_ramp + $begin / $own_ramp) / (1.0 / $ahead_ramp + 1.0 / $own_ramp)}]
+            set peak [expr {$ahead_level + ($level - $ahead_level) * ($apex - $ahead_begin) / $ahead_ramp}]
+            set points [lreplace $points end-1 end $apex [expr {$peak * $vdd}]]
+            lappend points $end [expr {$new * $vdd}]
+        } else {
+            lappend points $begin [expr {$level * $vdd}] $end [expr {$new * $vdd}]
         }
-        lappend points $begin [expr {$level * $vdd}] [expr {$time + $half}] [expr {$new * $vdd}]
         set level $new
+        set last_begin $begin
     }
     return $points
 }
@@ -210,7 +231,7 @@ proc char::transient {session cell corner sequence measured load settle {max_ste
     set last 0.0
     foreach pin [dict get $spec inputs] {
         set own [expr {[dict exists $edges $pin] ? [dict get $edges $pin] : {}}]
-        set points [pwl [dict get $sequence start $pin] $own $vdd]
+        set points [pwl [dict get $sequence start $pin] $own $vdd [dict exists $sequence pulse]]
         set last [expr {max($last, [lindex $points end-1])}]
         lappend commands "alter @vin_[node $pin]\[pwl\] = \[ $points \]"
     }
@@ -378,7 +399,7 @@ proc char::delay_row {session cell corner arc edge slew} {
 proc char::constraint_changes {check type value data_slew clock_slew} {
     lassign [dict get $check data] data_pin data_level
     lassign [dict get $check clock] clock_pin clock_level
-    if {[string match setup* $type]} {
+    if {[string match setup* $type] || [string match recovery* $type]} {
         set data_time [expr {-$value}]
     } else {
         set data_time $value
@@ -485,6 +506,93 @@ proc char::constraint_point {session cell corner constraint check data_slew cloc
         error "$type at data slew $data_slew ns, clock slew $clock_slew ns: $value"
     }
     return $value
+}
+
+#------------------------------------------------------------------------------
+# Pulse widths
+#------------------------------------------------------------------------------
+
+# Pass or fail of one pulse of the given width, measured between the middle
+# crossings of its two edges: the output must have left its level by the
+# end of the run, which lasts as long after the pulse as a constraint run
+proc char::pulse_passes {session cell corner check slew width} {
+    variable corners
+    variable resolve
+    variable light_load
+    variable glitch
+    if {$width <= 0.0} {return 0}
+    set vdd [dict get $corners $corner vdd]
+    set pin [lindex [dict get $arcs::cells $cell outputs] 0]
+    lassign [dict get $check pulse] input level
+    set changes [list [list $input $level 0.0 $slew] [list $input [expr {!$level}] $width $slew]]
+    set sequence [dict create start [dict get $check start] path [dict get $check path] pulse 1]
+    set waves [transient $session $cell $corner $sequence $changes $light_load [expr {$resolve + [ramp $slew]}]]
+    set wave [dict get $waves v:$pin]
+    set before [measure::value_at $wave [expr {[dict get $waves origin] - [ramp $slew] / 2.0 - 10e-12}]]
+    set after [lindex $wave 1 end]
+    if {[dict get $check output] eq "fall"} {
+        if {$before < (1.0 - $glitch) * $vdd} {
+            error "characterise: $pin of $cell is at $before V, not high, before the pulse"
+        }
+        return [expr {$after < $glitch * $vdd}]
+    }
+    if {$before > $glitch * $vdd} {
+        error "characterise: $pin of $cell is at $before V, not low, before the pulse"
+    }
+    return [expr {$after > (1.0 - $glitch) * $vdd}]
+}
+
+# Least pulse width of one start state at one slew, in s. The bracket is
+# widened from the guess, or from 100 ps with no guess.
+proc char::pulse_point {session cell corner check slew guess} {
+    variable resolution
+    variable most_steps
+    variable most_bracket
+    set inputs [dict get $arcs::cells $cell inputs]
+    if {![dict exists $check pulse] || [llength [dict get $check pulse]] != 2
+            || [lindex [dict get $check pulse] 0] ni $inputs || [lindex [dict get $check pulse] 1] ni {0 1}} {
+        error "characterise: the pulse width check of $cell needs a pulse {INPUT 0|1}, not            \"[expr {[dict exists $check pulse] ? [dict get $check pulse] : ""}]\""
+    }
+    if {![dict exists $check output] || [dict get $check output] ni {rise fall}} {
+        error "characterise: the pulse width check of $cell needs an output edge, rise or fall"
+    }
+    set predicate [list char::pulse_passes $session $cell $corner $check [expr {$slew * 1e-9}]]
+    if {$guess eq ""} {
+        set start 100e-12
+        set width 50e-12
+    } else {
+        set start $guess
+        set width 8e-12
+    }
+    if {[catch {
+        lassign [measure::bracket $predicate $start $width 1 $most_bracket] passing failing
+        measure::bisect $predicate $passing $failing $resolution $most_steps 1
+    } value]} {
+        error "min_pulse_width at slew $slew ns: $value"
+    }
+    return $value
+}
+
+# One pulse width table over the data slews, in ns: the largest over the
+# start states at each slew, each search starting from its value at the
+# slew before
+proc char::pulse_table {session cell corner constraint edge} {
+    variable data_slews
+    set checks [dict get $constraint $edge]
+    set guesses [lrepeat [llength $checks] {}]
+    set values {}
+    foreach slew $data_slews {
+        set found {}
+        set index 0
+        foreach check $checks {
+            set value [pulse_point $session $cell $corner $check $slew [lindex $guesses $index]]
+            lset guesses $index $value
+            lappend found [list $index $value]
+            incr index
+        }
+        lappend values [expr {[lindex [measure::worst $found max] 1] * 1e9}]
+    }
+    return $values
 }
 
 #------------------------------------------------------------------------------
@@ -650,6 +758,9 @@ proc char::run_task {session cell corner spec task} {
         }
         constraint {
             set constraint [lindex [dict get $spec constraints] $index]
+            if {[dict get $constraint type] eq "min_pulse_width"} {
+                return [pulse_table $session $cell $corner $constraint $edge]
+            }
             return [constraint_table $session $cell $corner $constraint $edge]
         }
         quiet {
@@ -689,7 +800,8 @@ proc char::tasks {cell} {
     foreach constraint [dict get $spec constraints] {
         foreach edge {rise fall} {
             if {[dict exists $constraint $edge]} {
-                set weight [expr {[llength $data_slews] * [llength $clock_slews] * 11 * [llength [dict get $constraint $edge]]}]
+                set count [expr {[dict get $constraint type] eq "min_pulse_width" ? 1 : [llength $clock_slews]}]
+                set weight [expr {[llength $data_slews] * $count * 11 * [llength [dict get $constraint $edge]]}]
                 lappend tasks [list [list constraint $index $edge] $weight]
             }
         }
@@ -954,6 +1066,21 @@ proc char::liberty {library corner cells results lef_pattern clock_limits} {
         "        index_1 ([row $slews]);" \
         "    \}"]
 
+    # Pulse width template, only in libraries that use it
+    set pulses 0
+    foreach cell $cells {
+        foreach constraint [dict get $arcs::cells $cell constraints] {
+            if {[dict get $constraint type] eq "min_pulse_width"} {set pulses 1}
+        }
+    }
+    if {$pulses} {
+        lappend lines \
+            "    lu_table_template (pulse_3) \{" \
+            "        variable_1 : related_pin_transition;" \
+            "        index_1 ([row $data_slews]);" \
+            "    \}"
+    }
+
     foreach cell $cells {
         lappend lines {*}[cell_lines $cell $corner [dict get $results $cell] \
             [string map [list \{cell\} $cell] $lef_pattern] $clock_limits]
@@ -1042,9 +1169,12 @@ proc char::cell_lines {cell corner found lef clock_limits} {
                     "                related_pin : \"[dict get $constraint related]\";" \
                     "                timing_type : [dict get $constraint type];"
                 foreach edge {rise fall} {
-                    if {[dict exists $constraint $edge]} {
-                        lappend lines {*}[table 16 ${edge}_constraint constraint_3x3 $data_slews $clock_slews \
-                            [dict get $found [list constraint $index $edge]]]
+                    if {![dict exists $constraint $edge]} continue
+                    set values [dict get $found [list constraint $index $edge]]
+                    if {[dict get $constraint type] eq "min_pulse_width"} {
+                        lappend lines {*}[table 16 ${edge}_constraint pulse_3 $data_slews {} $values]
+                    } else {
+                        lappend lines {*}[table 16 ${edge}_constraint constraint_3x3 $data_slews $clock_slews $values]
                     }
                 }
                 lappend lines "            \}"

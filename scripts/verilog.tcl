@@ -11,11 +11,12 @@ namespace eval verilog {
     variable power_order {VPWR VGND VPB VNB}
 
     # Names that the models declare besides the pins
-    variable internal {notifier notifier_seen enable data clock next_state spoiled}
+    variable internal {notifier notifier_seen enable data clock next_state clear spoiled}
 
     # Timing types by the entry they feed
-    variable delay_types      {"" combinational combinational_rise combinational_fall rising_edge falling_edge}
-    variable constraint_types {setup_rising setup_falling hold_rising hold_falling min_pulse_width}
+    variable delay_types      {"" combinational combinational_rise combinational_fall rising_edge falling_edge clear}
+    variable constraint_types {setup_rising setup_falling hold_rising hold_falling
+                               recovery_rising recovery_falling removal_rising removal_falling min_pulse_width}
 
     proc fail {message} {
         return -code error -errorcode VERILOG "verilog: $message"
@@ -162,7 +163,8 @@ namespace eval verilog {
 
     # Tables of one cell in one library, in ns, as key -> list of
     # {middle min max}. Keys are {delay PIN RELATED EDGE},
-    # {setup|hold PIN RELATED CLOCK_EDGE DATA_EDGE} and {width PIN EDGE}.
+    # {setup|hold|recovery|removal PIN RELATED CLOCK_EDGE DATA_EDGE} and
+    # {width PIN EDGE}.
     proc entries {library cell} {
         variable delay_types
         variable constraint_types
@@ -204,7 +206,7 @@ namespace eval verilog {
                             [expr {$low * $factor}] [expr {$high * $factor}]]
                         incr found
                         switch -glob -- $type {
-                            setup_* - hold_* {
+                            setup_* - hold_* - recovery_* - removal_* {
                                 lassign [split $type _] check clock
                                 set clock_edge [expr {$clock eq "rising" ? "posedge" : "negedge"}]
                                 foreach from $related {
@@ -237,7 +239,7 @@ namespace eval verilog {
                 lassign $key - pin related edge
                 return "cell_$edge of $related to $pin"
             }
-            setup - hold {
+            setup - hold - recovery - removal {
                 lassign $key check pin related clock_edge edge
                 return "${edge}_constraint of $check, $pin to $clock_edge $related"
             }
@@ -449,6 +451,39 @@ namespace eval verilog {
             }
         }
 
+        # Recovery and removal, one check per edge of the released pin
+        set releases {}
+        foreach key [dict keys $first] {
+            if {[lindex $key 0] in {recovery removal} && [lrange $key 1 4] ni $releases} {
+                lappend releases [lrange $key 1 4]
+            }
+        }
+        foreach release $releases {
+            lassign $release pin related clock_edge edge
+            set limits {}
+            set notes  {}
+            foreach check {recovery removal} {
+                set key [list $check {*}$release]
+                if {[dict exists $first $key]} {
+                    lassign [settle [list $key] $sets $names] value low high note
+                    dict set limits $check [number $value $low $high]
+                    if {$note ne ""} {
+                        lappend notes "$check: $note"
+                    }
+                }
+            }
+            set reference "[expr {$edge eq "rise" ? "posedge" : "negedge"}] $pin"
+            set clock "$clock_edge $related"
+            if {[dict exists $limits recovery] && [dict exists $limits removal]} {
+                set line "\$recrem($reference, $clock, [dict get $limits recovery], [dict get $limits removal], notifier);"
+            } elseif {[dict exists $limits recovery]} {
+                set line "\$recovery($reference, $clock, [dict get $limits recovery], notifier);"
+            } else {
+                set line "\$removal($reference, $clock, [dict get $limits removal], notifier);"
+            }
+            lappend result [list $line "" [join $notes "; "]]
+        }
+
         # Pulse widths
         foreach key [dict keys $first] {
             if {[lindex $key 0] eq "width"} {
@@ -561,16 +596,23 @@ namespace eval verilog {
             set kind      [dict get $state type]
             set variables [dict get $state name]
             lassign $variables variable inverted
-            set allowed [expr {$kind eq "ff" ? {clocked_on next_state} : {enable data_in}}]
+            set required [expr {$kind eq "ff" ? {clocked_on next_state} : {enable data_in}}]
+            set optional [expr {$kind eq "ff" ? {clear} : {}}]
             dict for {key value} [dict get $state attributes] {
-                if {$key ni $allowed} {
+                if {$key ni $required && $key ni $optional} {
                     fail "$where: $key of the $kind group of $name is not modelled"
                 }
             }
             set drives {}
-            foreach key $allowed {
+            foreach key $required {
                 set source [liberty::attribute $state $key]
                 dict set drives $key [expression $source $inputs]
+            }
+            foreach key $optional {
+                set source [liberty::attribute $state $key ""]
+                if {$source ne ""} {
+                    dict set drives $key [expression $source $inputs]
+                }
             }
             foreach variable_name $variables {
                 if {$variable_name in $signals || $variable_name in $internal} {
@@ -613,7 +655,7 @@ namespace eval verilog {
             lappend sets [entries $library $copy]
         }
         foreach key [dict keys [lindex $sets 0]] {
-            if {[lindex $key 0] in {delay setup hold} && [lindex $key 2] ni $signals} {
+            if {[lindex $key 0] in {delay setup hold recovery removal} && [lindex $key 2] ni $signals} {
                 fail "$where: [describe $key] names a pin that $name lacks"
             }
         }
@@ -678,6 +720,9 @@ namespace eval verilog {
             if {$kind eq "ff"} {
                 lappend wires [list clock "= [dict get $drives clocked_on];"]
                 lappend wires [list next_state "= [dict get $drives next_state];"]
+                if {[dict exists $drives clear]} {
+                    lappend wires [list clear "= [dict get $drives clear];"]
+                }
             } else {
                 lappend wires [list enable "= [dict get $drives enable];"]
                 lappend wires [list data "= [dict get $drives data_in];"]
@@ -701,7 +746,19 @@ namespace eval verilog {
         }
 
         # Register or latch
-        if {$kind eq "ff"} {
+        if {$kind eq "ff" && [dict exists $drives clear]} {
+            lappend lines "" "    // Register with asynchronous clear" \
+                "    always @(posedge clock or posedge clear or posedge notifier or negedge notifier)" \
+                "        if (notifier !== notifier_seen) begin" \
+                "            notifier_seen = notifier;" \
+                "            $variable <= 1'bx;" \
+                "        end else if (clear === 1'b1)" \
+                "            $variable <= 1'b0;" \
+                "        else if (clear !== 1'b0)" \
+                "            $variable <= 1'bx;" \
+                "        else" \
+                "            $variable <= next_state;"
+        } elseif {$kind eq "ff"} {
             lappend lines "" "    // Register" \
                 "    always @(posedge clock or posedge notifier or negedge notifier)" \
                 "        if (notifier !== notifier_seen) begin" \

@@ -36,6 +36,21 @@ namespace eval characterise_test {
         char::pwl 0 {{1e-9 1 0.6e-9} {1.2e-9 0 0.6e-9}} 1.8
     } -returnCodes error -match glob -result {*overlap*}
 
+    test pwl-1.4 {with pulses, a pulse narrower than its ramps is a triangle of the same middle width} -body {
+        # 1 ns ramps, middles at 1.0 and 1.4 ns: the ramps meet at 1.2 ns, 0.3 of VDD
+        set points [char::pwl 1 {{1e-9 0 0.6e-9} {1.4e-9 1 0.6e-9}} 1.8 1]
+        set wave [list [lmap {time level} $points {set time}] [lmap {time level} $points {set level}]]
+        list [rounded $points] [rounded [measure::crossings $wave 0.9 fall]] [rounded [measure::crossings $wave 0.9 rise]]
+    } -result {{0 1.8 5e-10 1.8 1.2e-09 0.54 1.9e-09 1.8} 1e-09 1.4e-09}
+
+    test pwl-1.5 {with pulses, a pulse wider than its ramps keeps both ramps whole} -body {
+        rounded [char::pwl 1 {{1e-9 0 0.6e-9} {2.4e-9 1 0.6e-9}} 1.8 1]
+    } -result {0 1.8 5e-10 1.8 1.5e-09 0 1.9e-09 0 2.9e-09 1.8}
+
+    test pwl-1.6 {with pulses, an edge that begins before the one ahead still fails} -body {
+        char::pwl 1 {{1e-9 0 0.3e-9} {1.1e-9 1 0.9e-9}} 1.8 1
+    } -returnCodes error -match glob -result {*overlap*}
+
     test edges-1.1 {path changes one step apart, then the measured change} -body {
         lassign [char::edges {start {CLK 0 D 0} path {{CLK 1} {D 1}}} {{CLK 0 0.0 1e-11}} 0.0005] edges origin
         list [rounded $origin] [rounded [lindex [dict get $edges CLK] end 0]]
@@ -64,6 +79,15 @@ namespace eval characterise_test {
             list [lindex $change 0] [format %.3g [lindex $change 2]]
         }
     } -result {{D 0} {CLK 5e-11}}
+
+    test changes-1.4 {a recovery puts the released pin first, a positive removal the clock} -body {
+        set check {data {RESET_B 1} clock {CLK 1}}
+        lmap type {recovery_rising removal_rising} {
+            lmap change [char::constraint_changes $check $type 5e-11 1e-11 2e-11] {
+                list [lindex $change 0] [format %.3g [lindex $change 2]]
+            }
+        }
+    } -result {{{RESET_B 0} {CLK 5e-11}} {{RESET_B 5e-11} {CLK 0}}}
 
     test changes-1.3 {a positive hold puts the clock change first} -body {
         set check {data {D 1} clock {CLK 1}}
@@ -238,6 +262,135 @@ namespace eval characterise_test {
         char::area [file join $root lef tspc_hs__dff_1.lef] tspc_hs__nlatch_1
     } -returnCodes error -match glob -result {*no MACRO tspc_hs__nlatch_1*}
 
+    # Liberty writing of the flip-flop with reset, from made-up results
+    proc dffr_results {} {
+        set grid {}
+        foreach slew {1 2 3 4 5} {
+            set row {}
+            foreach load {1 2 3 4 5} {lappend row [expr {($slew * 10 + $load) * 1e-12}]}
+            lappend grid $row
+        }
+        set results [dict create]
+        foreach key {{delay 0 rise} {delay 0 fall} {delay 1 fall}} {
+            dict set results $key [dict create slews {0.01 0.04 0.15 0.5 1.5} delay $grid slew $grid energy $grid states {}]
+        }
+        foreach key {{constraint 0 rise} {constraint 0 fall} {constraint 1 rise} {constraint 1 fall} {constraint 2 rise}} {
+            dict set results $key {{0.1 0.2 0.3} {0.4 0.5 0.6} {0.7 0.8 0.9}}
+        }
+        dict set results {constraint 3 rise} {{-0.05 -0.06 -0.07} {-0.08 -0.09 -0.1} {-0.11 -0.12 -0.13}}
+        dict set results {constraint 4 fall} {0.104 0.216 0.626}
+        foreach pin {D CLK RESET_B} {
+            set edge {energy {1e-15 2e-15 3e-15 4e-15 5e-15} charge 1.8e-15}
+            dict set results [list quiet $pin] [dict create rise $edge fall $edge]
+        }
+        foreach index {0 1 2 3 4 5 6 7} {
+            dict set results [list leakage $index] [expr {($index + 1) * 1e-9}]
+        }
+        return $results
+    }
+
+    # Library of the given cells, written with a stand-in LEF, and its path
+    proc dffr_library {folder cells results} {
+        set lef [file join $folder tspc_hs__dffr_1.lef]
+        set channel [open $lef w]
+        puts $channel "MACRO tspc_hs__dffr_1\n  SIZE 10.080 BY 3.330 ;\nEND tspc_hs__dffr_1"
+        close $channel
+        variable root
+        file copy -force [file join $root lef tspc_hs__nlatch_1.lef] $folder
+        set path [file join $folder test.lib]
+        set channel [open $path w]
+        puts $channel [char::liberty tspc_hs tt $cells $results \
+            [file join $folder {{cell}.lef}] [dict create tspc_hs__dffr_1 0.523 tspc_hs__nlatch_1 0.412]]
+        close $channel
+        return $path
+    }
+
+    proc dffr_written {} {
+        set folder [temporary_folder]
+        try {
+            set path [dffr_library $folder tspc_hs__dffr_1 [dict create tspc_hs__dffr_1 [dffr_results]]]
+            return [liberty::cell [liberty::read $path] tspc_hs__dffr_1]
+        } finally {
+            file delete -force $folder
+        }
+    }
+
+    proc names {groups} {
+        return [lmap group $groups {lindex [dict get $group name] 0}]
+    }
+
+    proc timing_groups {cell pin} {
+        return [liberty::groups [lindex [liberty::groups $cell pin $pin] 0] timing]
+    }
+
+    test reset-2.1 {the ff group clears on RESET_B low} -body {
+        set ff [lindex [liberty::groups [dffr_written] ff] 0]
+        list [dict get $ff name] [dict get $ff attributes]
+    } -result {{IQ IQ_N} {clocked_on CLK next_state D clear !RESET_B}}
+
+    test reset-2.2 {Q has a positive unate clear arc from RESET_B with falling tables only} -body {
+        set found {}
+        foreach timing [timing_groups [dffr_written] Q] {
+            if {[liberty::attribute $timing related_pin] ne "RESET_B"} continue
+            lappend found [liberty::attribute $timing timing_type] [liberty::attribute $timing timing_sense] \
+                [lmap group [dict get $timing groups] {dict get $group type}] \
+                [format %.4g [lindex [dict get [liberty::table [lindex [liberty::groups $timing cell_fall] 0]] values] 1 2]]
+        }
+        set found
+    } -result {clear positive_unate {cell_fall fall_transition} 0.023}
+
+    test reset-2.3 {RESET_B has recovery and removal against CLK, and a low pulse width of its own} -body {
+        lmap timing [timing_groups [dffr_written] RESET_B] {
+            list [liberty::attribute $timing related_pin] [liberty::attribute $timing timing_type] \
+                [lmap group [dict get $timing groups] {list [dict get $group type] [dict get $group name]}]
+        }
+    } -result {{CLK recovery_rising {{rise_constraint constraint_3x3}}} {CLK removal_rising {{rise_constraint constraint_3x3}}} {RESET_B min_pulse_width {{fall_constraint pulse_3}}}}
+
+    test reset-2.4 {recovery and removal keep data slew in rows; the pulse width runs over the data slews} -body {
+        set timings [timing_groups [dffr_written] RESET_B]
+        set removal [liberty::table [lindex [liberty::groups [lindex $timings 1] rise_constraint] 0]]
+        set pulse [liberty::table [lindex [liberty::groups [lindex $timings 2] fall_constraint] 0]]
+        list [dict get $removal index_1] [dict get $removal index_2] [lindex [dict get $removal values] 2 0] \
+            [dict get $pulse index_1] [dict get $pulse index_2] [dict get $pulse values]
+    } -result {{0.01 0.15 1.5} {0.01 0.1 0.5} -0.11 {0.01 0.15 1.5} {} {0.104 0.216 0.626}}
+
+    test reset-2.5 {the pulse template is written only into a library with a pulse width} -body {
+        set folder [temporary_folder]
+        try {
+            set both [dffr_library $folder {tspc_hs__nlatch_1 tspc_hs__dffr_1} \
+                [dict create tspc_hs__nlatch_1 [made_up_results] tspc_hs__dffr_1 [dffr_results]]]
+            set file [file join $folder both.lib]
+            file rename $both $file
+            set alone [dffr_library $folder tspc_hs__nlatch_1 [dict create tspc_hs__nlatch_1 [made_up_results]]]
+            lmap path [list $file $alone] {
+                names [liberty::groups [liberty::read $path] lu_table_template]
+            }
+        } finally {
+            file delete -force $folder
+        }
+    } -result {{delay_5x5 constraint_3x3 pulse_3} {delay_5x5 constraint_3x3}}
+
+    test reset-2.6 {eight leakage conditions, and a missing pulse width result fails} -body {
+        list [llength [liberty::groups [dffr_written] leakage_power]] \
+            [catch {dffr_library [temporary_folder] tspc_hs__dffr_1 \
+                [dict create tspc_hs__dffr_1 [dict remove [dffr_results] {constraint 4 fall}]]} message] \
+            [string match {*constraint 4 fall*} $message]
+    } -result {8 1 1}
+
+    test reset-2.7 {OpenSTA and Yosys read the written Liberty without a warning} -body {
+        set folder [temporary_folder]
+        try {
+            set path [dffr_library $folder tspc_hs__dffr_1 [dict create tspc_hs__dffr_1 [dffr_results]]]
+            set script [file join $folder read.tcl]
+            set channel [open $script w]
+            puts $channel "read_liberty $path\nputs \"cells \[llength \[get_lib_cells */*\]\]\""
+            close $channel
+            list [exec sta -no_init -no_splash -exit $script 2>@1] [exec yosys -q -p "read_liberty -lib $path" 2>@1]
+        } finally {
+            file delete -force $folder
+        }
+    } -result {{cells 1} {}}
+
     # CLK max_transition from the clock race report
     variable report [file join $root tests cases max_transition_race.txt]
 
@@ -341,10 +494,10 @@ namespace eval characterise_test {
     }
 
     test sequences-1.1 {no sequence of a clocked cell takes a held phase from the DC operating point} -body {
-        lmap cell {tspc_hs__nlatch_1 tspc_hs__platch_1 tspc_hs__dff_1 tspc_hs__nand2_nlatch_1} {
+        lmap cell {tspc_hs__nlatch_1 tspc_hs__platch_1 tspc_hs__dff_1 tspc_hs__nand2_nlatch_1 tspc_hs__dffr_1} {
             llength [held_from_start $cell]
         }
-    } -result {0 0 0 0}
+    } -result {0 0 0 0 0}
 
     test sequences-1.2 {a sequence that starts in a held phase is found} -body {
         set saved [dict get $arcs::cells tspc_hs__nlatch_1]
@@ -355,6 +508,211 @@ namespace eval characterise_test {
             dict set arcs::cells tspc_hs__nlatch_1 $saved
         }
     } -result {{start {CLK 0 D 0} path {} event {D 1}}}
+
+    # Sequences of the flip-flop with reset
+    proc dffr {} {
+        return [dict get $arcs::cells tspc_hs__dffr_1]
+    }
+
+    proc arc_of {spec key value} {
+        foreach group [concat [dict get $spec delays] [dict get $spec constraints]] {
+            if {[dict get $group $key] eq $value} {return $group}
+        }
+        error "no $key $value"
+    }
+
+    # Level of a pin at the end of a sequence's path
+    proc level_after {sequence pin} {
+        set level [dict get $sequence start $pin]
+        foreach change [dict get $sequence path] {
+            if {[dict exists $change $pin]} {set level [dict get $change $pin]}
+        }
+        return $level
+    }
+
+    # D and CLK levels at the end of the path, and the count of rising CLK edges
+    proc phase {sequence} {
+        set rising 0
+        set level [dict get $sequence start CLK]
+        foreach change [dict get $sequence path] {
+            if {[dict exists $change CLK]} {
+                if {[dict get $change CLK] && !$level} {incr rising}
+                set level [dict get $change CLK]
+            }
+        }
+        return [list D [level_after $sequence D] CLK $level rising $rising]
+    }
+
+    test reset-1.1 {the clear arc falls from Q high in both clock phases and with either D} -body {
+        set arc [arc_of [dffr] type clear]
+        list [dict get $arc related] [dict get $arc sense] [dict exists $arc rise] \
+            [lmap sequence [dict get $arc fall] {
+                list [dict get $sequence start D] [dict get $sequence start RESET_B] [phase $sequence] [dict get $sequence event]
+            }]
+    } -result {RESET_B positive_unate 0 {{1 1 {D 1 CLK 0 rising 1} {RESET_B 0}} {1 1 {D 1 CLK 1 rising 2} {RESET_B 0}} {1 1 {D 0 CLK 0 rising 1} {RESET_B 0}} {1 1 {D 0 CLK 1 rising 2} {RESET_B 0}}}}
+
+    test reset-1.2 {recovery and removal release RESET_B about the rising CLK with D high and Q low} -body {
+        lmap type {recovery_rising removal_rising} {
+            set constraint [arc_of [dffr] type $type]
+            set check [lindex [dict get $constraint rise] 0]
+            list [dict get $constraint pin] [dict get $constraint related] [dict exists $constraint fall] \
+                [dict get $check start] [phase $check] [dict get $check data] [dict get $check clock] \
+                [dict get $check criterion] [expr {[dict exists $check output] ? [dict get $check output] : "-"}]
+        }
+    } -result {{RESET_B CLK 0 {CLK 0 D 1 RESET_B 0} {D 1 CLK 0 rising 1} {RESET_B 1} {CLK 1} {arrives clock} rise} {RESET_B CLK 0 {CLK 0 D 1 RESET_B 0} {D 1 CLK 0 rising 1} {RESET_B 1} {CLK 1} keeps -}}
+
+    test reset-1.3 {the pulse width is a low RESET_B pulse from Q high in both clock phases} -body {
+        set constraint [arc_of [dffr] type min_pulse_width]
+        list [dict get $constraint pin] [dict get $constraint related] [dict exists $constraint rise] \
+            [lmap check [dict get $constraint fall] {
+                list [dict get $check start RESET_B] [phase $check] [dict get $check pulse] [dict get $check output]
+            }]
+    } -result {RESET_B RESET_B 0 {{1 {D 1 CLK 0 rising 1} {RESET_B 0} fall} {1 {D 1 CLK 1 rising 2} {RESET_B 0} fall}}}
+
+    test reset-1.4 {the CLK arc and the D checks are those of tspc_hs__dff_1 with RESET_B held high} -body {
+        set ours {}
+        foreach group [concat [dict get [dffr] delays] [dict get [dffr] constraints]] {
+            if {[dict get $group related] eq "CLK" && [dict get $group pin] ne "RESET_B"} {lappend ours $group}
+        }
+        set theirs [concat [dict get $arcs::cells tspc_hs__dff_1 delays] [dict get $arcs::cells tspc_hs__dff_1 constraints]]
+        set held [regsub -all {\s+} [string map {" RESET_B 1\}" "\}"} $ours] " "]
+        list [llength $ours] [expr {$held eq [regsub -all {\s+} $theirs " "]}] \
+            [regexp -all {RESET_B 1\}} $ours] [regexp -all {RESET_B 0} $ours]
+    } -result {3 1 8 0}
+
+    test reset-1.5 {leakage states are the kit's eight conditions over D, CLK and RESET_B} -body {
+        lmap state [dict get [dffr] leakage] {dict get $state when}
+    } -result {!D&!CLK&!RESET_B !D&!CLK&RESET_B !D&CLK&!RESET_B !D&CLK&RESET_B D&!CLK&!RESET_B D&!CLK&RESET_B D&CLK&!RESET_B D&CLK&RESET_B}
+
+    test reset-1.6 {each leakage state ends at its own levels} -body {
+        set wrong {}
+        foreach state [dict get [dffr] leakage] {
+            foreach sequence [char::leakage_sequences $state] {
+                set levels [list [level_after $sequence D] [level_after $sequence CLK] [level_after $sequence RESET_B]]
+                set wanted [lmap term [split [dict get $state when] &] {expr {[string index $term 0] ne "!"}}]
+                if {$levels ne $wanted} {lappend wrong [dict get $state when]}
+            }
+        }
+        set wrong
+    } -result {}
+
+    test reset-1.7 {RESET_B edges of the input energy leave Q low in both clock phases} -body {
+        lmap edge {rise fall} {
+            lmap sequence [dict get [dffr] quiet RESET_B $edge] {
+                list [dict get $sequence start D] [dict get [phase $sequence] CLK] [dict get $sequence event]
+            }
+        }
+    } -result {{{0 0 {RESET_B 1}} {0 1 {RESET_B 1}}} {{0 0 {RESET_B 0}} {0 1 {RESET_B 0}}}}
+
+    test reset-1.8 {dff_2 and dff_4 are dff_1 with a scaled load axis; the kit's dfrtp_1 is dffr_1} -body {
+        set flop [dict get $arcs::cells tspc_hs__dff_1]
+        set same 1
+        foreach cell {tspc_hs__dff_2 tspc_hs__dff_4} {
+            set spec [dict get $arcs::cells $cell]
+            if {[lsort [dict keys [dict remove $spec scale]]] ne [lsort [dict keys $flop]]} {set same 0}
+            dict for {key value} $flop {
+                if {[dict get $spec $key] ne $value} {set same 0}
+            }
+        }
+        list $same \
+            [char::cell_loads [dict get $arcs::cells tspc_hs__dff_2]] \
+            [char::cell_loads [dict get $arcs::cells tspc_hs__dff_4]] \
+            [expr {[dict get $arcs::cells sky130_fd_sc_hs__dfrtp_1] eq [dffr]}]
+    } -result {1 {0.001 0.004 0.014 0.04 0.12} {0.002 0.008 0.028 0.08 0.24} 1}
+
+    # Pulse width search on made-up waveforms: the output falls from VDD and
+    # ends at level when the pulse is at least as wide as the limit of the
+    # start state, set here by the count of its path changes
+    variable limits {2 120e-12 3 90e-12}
+    variable runs 0
+
+    proc made_up_transient {before low high session cell corner sequence measured load settle {max_step {}}} {
+        variable limits
+        variable runs
+        incr runs
+        set width [lindex $measured 1 2]
+        set limit [dict get $limits [llength [dict get $sequence path]]]
+        set origin 5e-9
+        set final [expr {$width >= $limit ? $low : $high}]
+        return [dict create origin $origin v:Q [list [list 0 $origin 8e-9] [list $before $before $final]]]
+    }
+
+    proc with_waves {levels script} {
+        variable runs
+        set runs 0
+        rename ::char::transient ::char::simulated_transient
+        proc ::char::transient args "[namespace current]::made_up_transient $levels {*}\$args"
+        try {
+            uplevel 1 $script
+        } finally {
+            rename ::char::transient {}
+            rename ::char::simulated_transient ::char::transient
+        }
+    }
+
+    proc pulse_check {changes} {
+        return [dict create start {CLK 0 D 1 RESET_B 1} path [lrepeat $changes {CLK 1}] pulse {RESET_B 0} output fall]
+    }
+
+    test pulse-1.1 {the search closes within 1 ps above the limit in at most 8 plus 12 runs} -body {
+        with_waves {1.8 0.0 1.8} {
+            set value [char::pulse_point {} tspc_hs__dffr_1 tt [pulse_check 2] 0.01 {}]
+        }
+        list [expr {$value >= 120e-12 && $value - 120e-12 <= 1e-12}] [expr {$runs <= 20}]
+    } -result {1 1}
+
+    test pulse-1.2 {a width 1 ps short of the limit fails and one at it passes} -body {
+        with_waves {1.8 0.0 1.8} {
+            list [char::pulse_passes {} tspc_hs__dffr_1 tt [pulse_check 2] 1e-11 119e-12] \
+                [char::pulse_passes {} tspc_hs__dffr_1 tt [pulse_check 2] 1e-11 120e-12]
+        }
+    } -result {0 1}
+
+    test pulse-1.3 {Q must end below 10 % of VDD: 0.179 V passes, 0.181 V fails} -body {
+        list [with_waves {1.8 0.179 1.8} {char::pulse_passes {} tspc_hs__dffr_1 tt [pulse_check 2] 1e-11 200e-12}] \
+            [with_waves {1.8 0.181 1.8} {char::pulse_passes {} tspc_hs__dffr_1 tt [pulse_check 2] 1e-11 200e-12}]
+    } -result {1 0}
+
+    test pulse-1.4 {the table keeps the wider pulse of two start states, in either order} -body {
+        set found {}
+        foreach order {{2 3} {3 2}} {
+            set constraint [dict create fall [lmap changes $order {pulse_check $changes}]]
+            with_waves {1.8 0.0 1.8} {
+                set values [char::pulse_table {} tspc_hs__dffr_1 tt $constraint fall]
+            }
+            lappend found [lmap value $values {expr {$value >= 0.120 && $value - 0.120 <= 0.001}}]
+        }
+        set found
+    } -result {{1 1 1} {1 1 1}}
+
+    test pulse-1.5 {Q that is not high before the pulse fails} -body {
+        with_waves {1.2 0.0 1.8} {
+            char::pulse_passes {} tspc_hs__dffr_1 tt [pulse_check 2] 1e-11 200e-12
+        }
+    } -returnCodes error -match glob -result {*not high, before the pulse}
+
+    test pulse-1.6 {a width that never clears fails the search} -body {
+        with_waves {1.8 1.8 1.8} {
+            char::pulse_point {} tspc_hs__dffr_1 tt [pulse_check 2] 0.01 {}
+        }
+    } -returnCodes error -match glob -result {min_pulse_width at slew 0.01 ns: measure: the search never passes*}
+
+    test pulse-1.7 {a check with a missing or garbled pulse fails before it simulates} -body {
+        set check [pulse_check 2]
+        lmap pulse {- {RESET_B} {RESET_B 2} {E 0}} {
+            set garbled [expr {$pulse eq "-" ? [dict remove $check pulse] : [dict replace $check pulse $pulse]}]
+            with_waves {1.8 0.0 1.8} {
+                list [catch {char::pulse_point {} tspc_hs__dffr_1 tt $garbled 0.01 {}} message] \
+                    [string match "*needs a pulse*" $message] $runs
+            }
+        }
+    } -result {{1 1 0} {1 1 0} {1 1 0} {1 1 0}}
+
+    test pulse-1.8 {a width of zero or less fails without a run} -body {
+        with_waves {1.8 0.0 1.8} {
+            list [char::pulse_passes {} tspc_hs__dffr_1 tt [pulse_check 2] 1e-11 0.0] $runs
+        }
+    } -result {0 0}
 
     # Sequences of combinational cells
     proc arc_summary {cell} {

@@ -837,5 +837,147 @@ test liberty-8.5 {usage without -out} -body {
     liberty_test::execute [info nameofexecutable] $liberty_test::script -lib $liberty_test::typical
 } -result {2 {usage: tclsh scripts/verilog.tcl -lib LIB ?-lib LIB ...? -out FILE}}
 
+# Flip-flop with reset: Liberty of the characteriser's form, model and clear
+namespace eval liberty_test {
+    variable reset [file join $cases dffr_typical.lib]
+
+    variable reset_bench {`timescale 1ns/1ps
+module bench;
+    reg  D, CLK, RESET_B;
+    wire Q;
+    tspc_hs__dffr_1 dffr (.D(D), .CLK(CLK), .RESET_B(RESET_B), .Q(Q));
+    initial begin
+        D = 1; CLK = 0; RESET_B = 0;
+        #5 $display("reset at power-up %b", Q);
+        RESET_B = 1;
+        #5 CLK = 1;
+        #5 $display("took D at the rising edge %b", Q);
+        CLK = 0;
+        #5 RESET_B = 0;
+        #5 $display("clear while CLK is low %b", Q);
+        CLK = 1;
+        #5 $display("rising CLK while RESET_B is low %b", Q);
+        CLK = 0;
+        #5 RESET_B = 1;
+        #5 $display("released while CLK is low %b", Q);
+        CLK = 1;
+        #5 $display("next rising edge %b", Q);
+        RESET_B = 0;
+        #5 $display("clear while CLK is high %b", Q);
+        RESET_B = 1;
+        #5 $display("released while CLK is high %b", Q);
+        CLK = 0;
+        #5 CLK = 1;
+        #5 $display("rising edge after the release %b", Q);
+        CLK = 0; RESET_B = 1'bx;
+        #5 CLK = 1;
+        #5 $display("rising edge with RESET_B unknown %b", Q);
+        CLK = 0; RESET_B = 0;
+        #5 $display("clear after an unknown state %b", Q);
+        $finish;
+    end
+endmodule
+}
+
+    # RESET_B falls at 20 ns with Q high, Q sampled 2 ps before and after the delay
+    proc clear_bench {delay} {
+        set before [format %.3f [expr {$delay - 0.002}]]
+        return [string map [list BEFORE $before] {`timescale 1ns/1ps
+module bench;
+    reg  D, CLK, RESET_B;
+    wire Q;
+    tspc_hs__dffr_1 dffr (.D(D), .CLK(CLK), .RESET_B(RESET_B), .Q(Q));
+    initial begin
+        D = 1; CLK = 0; RESET_B = 1;
+        #10 CLK = 1;
+        #10 RESET_B = 0;
+        #BEFORE $display("before %b", Q);
+        #0.004 $display("after %b", Q);
+        $finish;
+    end
+endmodule
+}]
+    }
+}
+
+test liberty-9.1 {OpenSTA and Yosys read the Liberty of the flip-flop with reset without a warning} -setup {
+    set liberty_test::folder [liberty_test::temporary_folder]
+} -body {
+    set liberty_test::commands [liberty_test::write_text [file join $liberty_test::folder read.tcl] \
+        "read_liberty $liberty_test::reset\nputs \"cells \[llength \[get_lib_cells */*\]\]\"\n"]
+    list [liberty_test::execute sta -no_init -no_splash -exit $liberty_test::commands] \
+        [liberty_test::execute yosys -q -p "read_liberty -lib $liberty_test::reset"]
+} -cleanup {
+    file delete -force $liberty_test::folder
+} -result {{0 {cells 1}} {0 {}}}
+
+test liberty-9.2 {the register clears while the clear input is high, at any clock} -setup {
+    set liberty_test::folder [liberty_test::temporary_folder]
+} -body {
+    set liberty_test::text [liberty_test::read_text [liberty_test::generate $liberty_test::folder $liberty_test::reset]]
+    set liberty_test::lines [liberty_test::module_lines $liberty_test::text tspc_hs__dffr_1]
+    set liberty_test::start [lsearch -glob $liberty_test::lines {*wire clear*}]
+    lmap line [lrange $liberty_test::lines $liberty_test::start $liberty_test::start+12] {string trim $line}
+} -cleanup {
+    file delete -force $liberty_test::folder
+} -result {{wire clear      = ~RESET_B;} {} {// Register with asynchronous clear} {always @(posedge clock or posedge clear or posedge notifier or negedge notifier)} {if (notifier !== notifier_seen) begin} {notifier_seen = notifier;} {IQ <= 1'bx;} {end else if (clear === 1'b1)} {IQ <= 1'b0;} {else if (clear !== 1'b0)} {IQ <= 1'bx;} else {IQ <= next_state;}}
+
+test liberty-9.3 {simulation: Q is low while RESET_B is low whatever CLK does, and follows D after} -setup {
+    set liberty_test::folder [liberty_test::temporary_folder]
+} -body {
+    set liberty_test::model [liberty_test::generate $liberty_test::folder $liberty_test::reset]
+    liberty_test::simulate $liberty_test::model $liberty_test::reset_bench
+} -cleanup {
+    file delete -force $liberty_test::folder
+} -result {{reset at power-up 0} {took D at the rising edge 1} {clear while CLK is low 0} {rising CLK while RESET_B is low 0} {released while CLK is low 0} {next rising edge 1} {clear while CLK is high 0} {released while CLK is high 0} {rising edge after the release 1} {rising edge with RESET_B unknown x} {clear after an unknown state 0}}
+
+test liberty-9.4 {with specify, Q falls the RESET_B => Q delay after RESET_B falls} -setup {
+    set liberty_test::folder [liberty_test::temporary_folder]
+} -body {
+    set liberty_test::model [liberty_test::generate $liberty_test::folder $liberty_test::reset]
+    set liberty_test::delays [liberty_test::path_delays [liberty_test::read_text $liberty_test::model] tspc_hs__dffr_1]
+    set liberty_test::delay [lindex [lsearch -inline -index 0 $liberty_test::delays RESET_B] 3]
+    list $liberty_test::delays \
+        [liberty_test::simulate $liberty_test::model [liberty_test::clear_bench $liberty_test::delay] -gspecify]
+} -cleanup {
+    file delete -force $liberty_test::folder
+} -result {{{CLK Q 0.133 0.133} {RESET_B Q 0.183 0.183}} {{before 1} {after 0}}}
+
+test liberty-9.5 {recovery and removal in one check, the low pulse width of RESET_B} -setup {
+    set liberty_test::folder [liberty_test::temporary_folder]
+} -body {
+    set liberty_test::text [liberty_test::read_text [liberty_test::generate $liberty_test::folder $liberty_test::reset]]
+    liberty_test::check_lines $liberty_test::text tspc_hs__dffr_1
+} -cleanup {
+    file delete -force $liberty_test::folder
+} -result {{$setuphold(posedge CLK, D, 0.180, -0.090, notifier);} {$recrem(posedge RESET_B, posedge CLK, 0.180, -0.090, notifier);} {$width(negedge RESET_B, 0.216, 0, notifier);}}
+
+test liberty-9.6 {a removal without a recovery is a check of its own} -setup {
+    set liberty_test::folder [liberty_test::temporary_folder]
+    set liberty_test::edited [liberty_test::write_text [file join $liberty_test::folder edited.lib] \
+        [string map {recovery_rising hold_falling} [liberty_test::read_text $liberty_test::reset]]]
+} -body {
+    set liberty_test::text [liberty_test::read_text [liberty_test::generate $liberty_test::folder $liberty_test::edited]]
+    lsearch -inline -all -glob [liberty_test::check_lines $liberty_test::text tspc_hs__dffr_1] {*RESET_B*}
+} -cleanup {
+    file delete -force $liberty_test::folder
+} -result {{$hold(negedge CLK, posedge RESET_B, 0.180, notifier);} {$removal(posedge RESET_B, posedge CLK, -0.090, notifier);} {$width(negedge RESET_B, 0.216, 0, notifier);}}
+
+test liberty-9.7 {a preset, or a clear that names no pin, fails the model} -setup {
+    set liberty_test::folder [liberty_test::temporary_folder]
+    set liberty_test::text [liberty_test::read_text $liberty_test::reset]
+    set liberty_test::preset [liberty_test::write_text [file join $liberty_test::folder preset.lib] \
+        [string map {{clear : "!RESET_B";} {preset : "!RESET_B";}} $liberty_test::text]]
+    set liberty_test::garbled [liberty_test::write_text [file join $liberty_test::folder garbled.lib] \
+        [string map {{clear : "!RESET_B";} {clear : "!RESET";}} $liberty_test::text]]
+} -body {
+    lmap path [list $liberty_test::preset $liberty_test::garbled] {
+        lindex [liberty_test::execute [info nameofexecutable] $liberty_test::script -lib $path \
+            -out [file join $liberty_test::folder tspc_hs.v]] 1
+    }
+} -cleanup {
+    file delete -force $liberty_test::folder
+} -match glob -result {{verilog: */preset.lib:*: preset of the ff group of tspc_hs__dffr_1 is not modelled} {verilog: expression "!RESET": RESET is not a pin or state of the cell}}
+
 namespace delete liberty_test
 cleanupTests
