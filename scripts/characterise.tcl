@@ -551,7 +551,8 @@ proc char::pulse_point {session cell corner check slew guess} {
     set inputs [dict get $arcs::cells $cell inputs]
     if {![dict exists $check pulse] || [llength [dict get $check pulse]] != 2
             || [lindex [dict get $check pulse] 0] ni $inputs || [lindex [dict get $check pulse] 1] ni {0 1}} {
-        error "characterise: the pulse width check of $cell needs a pulse {INPUT 0|1}, not            \"[expr {[dict exists $check pulse] ? [dict get $check pulse] : ""}]\""
+        error "characterise: the pulse width check of $cell needs a pulse {INPUT 0|1}, not\
+            \"[expr {[dict exists $check pulse] ? [dict get $check pulse] : ""}]\""
     }
     if {![dict exists $check output] || [dict get $check output] ni {rise fall}} {
         error "characterise: the pulse width check of $cell needs an output edge, rise or fall"
