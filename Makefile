@@ -200,7 +200,7 @@ race-check:
 	    $(wildcard build/signoff/central/spec/clock_race/*/results.txt)
 
 race-check-full:
-	tclsh benches/clock_race.tcl -compare reports/clock_race.txt -cells "$(CELLS)" \
+	tclsh benches/clock_race.tcl -compare reports/clock_race.txt -cells "$(EXTENDED)" \
 	    $(wildcard build/signoff/tspc_hs/spec/clock_race/*/results.txt)
 
 # The retention runs of the last signoff run against the committed report,
@@ -210,7 +210,7 @@ retention-check:
 	    $(wildcard build/signoff/central/spec/retention/*/results.txt)
 
 retention-check-full:
-	tclsh benches/retention.tcl -compare reports/retention.txt -cells "$(CELLS)" \
+	tclsh benches/retention.tcl -compare reports/retention.txt -cells "$(EXTENDED)" \
 	    $(wildcard build/signoff/tspc_hs/spec/retention/*/results.txt)
 
 # Case decks: run one deck from tests/cases and require its count of figure lines

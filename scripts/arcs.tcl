@@ -185,6 +185,7 @@ dict set arcs::cells tspc_hs__dffr_1 {
     outputs {Q}
     clock   CLK
     storage {ff clocked_on CLK next_state D clear !RESET_B}
+    held    {RESET_B 1}
     delays {
         {related CLK pin Q type rising_edge
          rise {{start {CLK 0 D 0 RESET_B 1} path {{CLK 1} {CLK 0} {D 1}} event {CLK 1}}}
