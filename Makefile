@@ -6,7 +6,7 @@
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS     := $(sort $(notdir $(wildcard cells/*)))
-CENTRAL   := tspc_hs__nlatch_1 tspc_hs__platch_1 tspc_hs__dff_1 tspc_hs__nand2_nlatch_1
+CENTRAL   := tspc_hs__dff_1 tspc_hs__nand2_nlatch_1 tspc_hs__nlatch_1 tspc_hs__platch_1
 EXTENDED  := $(filter-out $(CENTRAL),$(CELLS))
 FLOPS     := tspc_hs__dff_1 $(filter tspc_hs__dff%,$(EXTENDED))
 CONFIGS   := signoff/central.toml signoff/tspc_hs.toml
@@ -35,7 +35,7 @@ KIT_CLOCK_TRANSITION := 1.0
 .PHONY: pin-access block-central block-sta signoff signoff-central signoff-full
 .PHONY: max-transition race race-check race-check-full compare compare-check compare-check-full
 .PHONY: retention retention-check retention-check-full FORCE
-.PHONY: case-race case-share case-glitch case-hold case-leak case-precharged clean
+.PHONY: case-race case-share case-glitch case-hold case-leak case-precharged case-recovery clean
 
 all: lib lib-ext
 
@@ -157,9 +157,13 @@ signoff-full:
 	signoff run signoff/tspc_hs.toml
 
 # Clock race at every corner at -40 C and 125 C, JOBS points at once, and
-# its report
+# its report. The central cells and the others run apart, as in the two
+# sign-off configurations, because the configurations of one deck share its
+# time steps and a margin moves by a few ps with the deck.
 RACE_POINTS  := $(foreach corner,tt ss ff,$(foreach temp,-40 125,$(corner)_$(temp)))
-RACE_RESULTS := $(foreach point,$(RACE_POINTS),build/margins/clock_race/$(point)/results.txt)
+RACE_RESULTS := $(foreach set,central extended,$(foreach point,$(RACE_POINTS),build/margins/clock_race/$(set)/$(point)/results.txt))
+RACE_CELLS_central  := $(CENTRAL)
+RACE_CELLS_extended := $(EXTENDED)
 
 race: extract
 	$(MAKE) -j$(JOBS) $(RACE_RESULTS)
@@ -167,7 +171,8 @@ race: extract
 
 build/margins/clock_race/%/results.txt: benches/clock_race.tcl benches/common.tcl $(wildcard build/extracted/tspc_hs__*.spice)
 	mkdir -p $(@D)
-	tclsh benches/clock_race.tcl -corner $(firstword $(subst _, ,$*)) -temp $(lastword $(subst _, ,$*)) \
+	point=$(lastword $(subst /, ,$*)); \
+	tclsh benches/clock_race.tcl -corner $${point%_*} -temp $${point#*_} -cells "$(RACE_CELLS_$(firstword $(subst /, ,$*)))" \
 	    -dir $(@D) >$(@D)/bench.log 2>&1 || { tail -20 $(@D)/bench.log; exit 1; }
 	cat $(@D)/bench.log
 
@@ -260,18 +265,46 @@ case-precharged:
 	mkdir -p build
 	$(call run-case,precharged_dff,^(tt|ff) (dff_1|precharged) (slew [0-9.]+ )?[a-z0-9_]+ = [-+.0-9eE]+,80)
 
-# Retention with CLK stopped at tt, ss and ff, 125 C, two points at a time
-RETENTION := $(foreach corner,tt ss ff,build/margins/retention/$(corner)_125/results.txt)
+# Release of RESET_B of tspc_hs__dffr_1 at its recovery time and 10 ps
+# inside it, at ss and ff, 125 C
+RECOVERY_LIB_ss := lib/tspc_hs_ext__ss_100C_1v60.lib
+RECOVERY_LIB_ff := lib/tspc_hs_ext__ff_n40C_1v95.lib
+RECOVERY_VDD_ss := 1.60
+RECOVERY_VDD_ff := 1.95
+
+case-recovery:
+	signoff extract $(EXTRACT_CONFIG) tspc_hs__dffr_1
+	rm -f build/dffr_recovery.figures
+	for corner in ss ff; do \
+	    lib=$$(case $$corner in ss) echo $(RECOVERY_LIB_ss);; ff) echo $(RECOVERY_LIB_ff);; esac); \
+	    vdd=$$(case $$corner in ss) echo $(RECOVERY_VDD_ss);; ff) echo $(RECOVERY_VDD_ff);; esac); \
+	    recovery=$$(tclsh scripts/figures.tcl -first $$lib tspc_hs__dffr_1 RESET_B recovery_rising rise_constraint) || exit 1; \
+	    inside=$$(echo "puts [format %.1f [expr {$$recovery - 10}]]" | tclsh); \
+	    sed -e 's|$$PDK_ROOT|$(PDK_ROOT)|' -e "s/CORNER/$$corner/g" -e "s/VDD/$$vdd/" \
+	        -e "s/RECOVERY/$${recovery}p/g" -e "s/INSIDE/$${inside}p/" \
+	        tests/cases/dffr_recovery.sp > build/dffr_recovery_$$corner.sp; \
+	    (cd build && ngspice -b dffr_recovery_$$corner.sp > dffr_recovery_$$corner.out 2>&1) || true; \
+	    grep -E '^(ss|ff) release [0-9.]+p q_before [-+.0-9eE]+ q_first [-+.0-9eE]+ q_second [-+.0-9eE]+' \
+	        build/dffr_recovery_$$corner.out >> build/dffr_recovery.figures || true; \
+	done
+	cat build/dffr_recovery.figures
+	test "$$(wc -l < build/dffr_recovery.figures)" = 4 || { echo "case-recovery: 4 figure lines expected"; exit 1; }
+
+# Retention with CLK stopped at tt, ss and ff, 125 C, three runs at a time.
+# The central cells and the others run apart, as in the two sign-off
+# configurations.
+RETENTION := $(foreach set,central extended,$(foreach corner,tt ss ff,build/margins/retention/$(set)/$(corner)_125/results.txt))
 
 retention:
 	signoff extract $(EXTRACT_CONFIG) $(CELLS)
-	$(MAKE) -j2 $(RETENTION)
+	$(MAKE) -j3 $(RETENTION)
 	tclsh benches/retention.tcl -report reports/retention.txt $(RETENTION)
 
 build/margins/retention/%_125/results.txt: FORCE
 	mkdir -p $(@D)
-	tclsh benches/retention.tcl -corner $* -temp 125 -dir $(@D) $(CELLS) >$(@D)/bench.log 2>&1 || \
-	    { tail -20 $(@D)/bench.log; exit 1; }
+	corner=$(lastword $(subst /, ,$*)); \
+	tclsh benches/retention.tcl -corner $$corner -temp 125 -dir $(@D) $(RACE_CELLS_$(firstword $(subst /, ,$*))) \
+	    >$(@D)/bench.log 2>&1 || { tail -20 $(@D)/bench.log; exit 1; }
 	cat $(@D)/bench.log
 
 FORCE:

@@ -613,7 +613,8 @@ proc race::report {out paths} {
         lassign [read_configurations $path] part seconds helds
         set found [dict merge $found $part]
         foreach {corner temp value} $seconds {
-            dict set times [list $corner $temp] $value
+            set key [list $corner $temp]
+            dict set times $key [expr {([dict exists $times $key] ? [dict get $times $key] : 0) + $value}]
         }
         foreach {corner temp value} $helds {
             dict set phases [list $corner $temp] $value
@@ -662,7 +663,7 @@ proc race::report {out paths} {
             lappend lines [string trimright $row]
         }
     }
-    lappend lines "" "Run time of each point (s):"
+    lappend lines "" "Run time of each point, the sum over its runs (s):"
     foreach corner $corners {
         foreach temp $temperatures {
             if {![dict exists $times [list $corner $temp]]} {

@@ -57,8 +57,9 @@ sky130_fd_sc_hs__tapvpwrvgnd_1 every 14 um.
 ========
 
 The cells drawn so far are listed below with their kit neighbours. Widths and areas are those
-that the lvs check of ``signoff run signoff/central.toml`` reported for the layouts of this
-release, and the kit areas are those of the sky130hs LEF.
+that the lvs check of ``signoff run`` reported for the layouts of this release, and the kit areas
+are those of the sky130hs LEF. The first four are the central cells of signoff/central.toml;
+signoff/tspc_hs.toml holds all seven.
 
 =======================  ======================================  =====  ==========  ===========  =================================  ==========
 Cell                     Function                                Sites  Area (um2)  Transistors  Kit neighbour                      Kit area
@@ -67,6 +68,9 @@ tspc_hs__nlatch_1        latch, transparent while CLK=1          9      14.386  
 tspc_hs__platch_1        latch, transparent while CLK=0          9      14.386      10           sky130_fd_sc_hs__dlxtn_1           22.378
 tspc_hs__dff_1           flip-flop, rising CLK edge              17     27.173      26           sky130_fd_sc_hs__dfxtp_1           27.173
 tspc_hs__nand2_nlatch_1  latch of A&B, transparent while CLK=1   10     15.984      12           sky130_fd_sc_hs__nand2_1, dlxtp_1  30.370
+tspc_hs__dff_2           flip-flop for twice the load            18     28.771      29           sky130_fd_sc_hs__dfxtp_2           28.771
+tspc_hs__dff_4           flip-flop for four times the load       20     31.968      33           sky130_fd_sc_hs__dfxtp_4           31.968
+tspc_hs__dffr_1          flip-flop, reset by RESET_B=0           23     36.763      34           sky130_fd_sc_hs__dfrtp_1           36.763
 =======================  ======================================  =====  ==========  ===========  =================================  ==========
 
 The latches and the flip-flop have the pins below, in the port order of their schematics, LEF
@@ -236,7 +240,82 @@ on x, 0.45 fF on m1) and the junction and gate areas, gives 0.48 V. The estimate
 charge that the rising gate of A couples onto x and m1, and the threshold of the A device, which
 stops m1 below x, so the simulated step is the smaller.
 
-2.5 Pin access
+2.5 tspc_hs__dff_2 and tspc_hs__dff_4
+-------------------------------------
+
+The two flip-flops are tspc_hs__dff_1 with a stronger output inverter and a stronger second
+n-latch stage, for loads of two and four times. The input inverter, the p-latch, the first
+n-latch stage, the clock strap and the D and CLK pins are those of tspc_hs__dff_1, so the
+dynamic nodes, the setup and the clock race of the three cells are nearly the same. The pins are
+those of tspc_hs__dff_1.
+
+The second n-latch stage and the output inverter use a taller n-row, from y 0.36 to 1.265
+(0.905 um NMOS), with the poly contacts of x2 and y2 raised to y 1.455, and the output PMOS use
+the full p-row to 3.00 (1.14 um). The pull-up of y2 has a second full-height finger (XMP7B,
+1.14 um, L = 0.18 um), which shares the first supply column of the output stage. The sizes are
+listed below against tspc_hs__dff_1, in um of total width.
+
+==============  =====  ==========  ===========  ==============  ==============  ===========
+Cell            Sites  Area (um2)  Transistors  Output NMOS     Output PMOS     XMN7, XMP7
+==============  =====  ==========  ===========  ==============  ==============  ===========
+tspc_hs__dff_1  17     27.173      26           2 x 0.72        2 x 0.875       0.72, 1.14
+tspc_hs__dff_2  18     28.771      29           3 x 0.905       3 x 1.14        0.905, 2.28
+tspc_hs__dff_4  20     31.968      33           5 x 0.905       5 x 1.14        0.905, 2.28
+==============  =====  ==========  ===========  ==============  ==============  ===========
+
+The output of tspc_hs__dff_2 is 1.9 times that of tspc_hs__dff_1, and that of tspc_hs__dff_4 is
+3.1 times (NMOS) and 3.3 times (PMOS). A sixth output finger would need 0.24 um more than the
+20 sites of sky130_fd_sc_hs__dfxtp_4, and a second finger of the y2 pull-down stack does not fit
+beside the larger output stage, so the single 0.905 um stack drives five fingers in
+tspc_hs__dff_4. Its Liberty tables give the drive that the cell has, and its loads scale by
+four (section 4.1).
+
+2.6 tspc_hs__dffr_1
+-------------------
+
+The flip-flop with reset is tspc_hs__dff_1 with an asynchronous active-low RESET_B, which sets
+every dynamic node of both latch halves in either clock phase, and with CLK stopped. The input
+inverter becomes a NAND of D and RESET_B, so that din is high in reset and pulls x1 low. A PMOS
+gated by RESET_B holds y1 high. A local inverter makes rst, whose NMOS pulls x2 low, so that the
+pull-up of y2 holds y2 high and Q low. None of these devices fights a device that the held
+levels leave on. After RESET_B rises while CLK is high, x1 low keeps y1 high and x2 low until CLK
+falls, so Q stays 0 until the next rising edge. After it rises while CLK is low, the p-latch
+takes D and x2 low keeps y2 high until that edge.
+
+The pins are those of tspc_hs__dff_1 with RESET_B after CLK: D, CLK, RESET_B, VGND, VNB, VPB,
+VPWR, Q. The cell is 23 sites wide (36.763 um2, the area of sky130_fd_sc_hs__dfrtp_1) and holds
+34 transistors. The core of tspc_hs__dff_1 is drawn unchanged at the right. From the left lie
+the RESET_B pin, the x2 pull-down under the y1 pull-up, the reset inverter and the NAND, whose
+PMOS are 0.875 um wide because a RESET_B poly strap runs above their gates. The reset devices
+reach x2 and y1 over two met1 wires inside the cell, at y 0.56 to 0.79 and 2.66 to 2.89, which
+the LEF lists as obstructions. The dynamic nodes are as in tspc_hs__dff_1, with y1 and x2
+floating only while RESET_B is high.
+
+Its Liberty has the clear arc from RESET_B to Q, the recovery and removal of a rising RESET_B
+against the rising CLK, and the least width of a low RESET_B pulse (section 4.2). RESET_B enters
+the same NAND as D, so its recovery lies within a few ps of the setup of a rising D and its
+removal within a few ps of the hold. The case deck dffr_recovery (``make case-recovery``)
+releases RESET_B at the recovery time of the corner's Liberty and 10 ps inside it, at ss and ff
+and 125 C, with D high.
+
+The run of ``make case-recovery`` on this release gave the figures below (Q in V, 1.5 ns after
+each edge). Both captures were right in every run, so Q never stayed 0 or stopped between the
+rails, and Q stayed below 0.4 % of VDD from the release to the first edge.
+
+======  ===================  ==================  ========  =======  ========
+Corner  Supply, temperature  Release before CLK  Q before  Q first  Q second
+======  ===================  ==================  ========  =======  ========
+ss      1.60 V, 125 C        313.3 ps            0.0035    1.60     1.60
+ss      1.60 V, 125 C        303.3 ps            0.0035    1.60     1.60
+ff      1.95 V, 125 C        146.9 ps            0.0060    1.95     1.95
+ff      1.95 V, 125 C        136.9 ps            0.0056    1.95     1.95
+======  ===================  ==================  ========  =======  ========
+
+The release times are the recovery of lib/tspc_hs_ext__ss_100C_1v60.lib and
+lib/tspc_hs_ext__ff_n40C_1v95.lib at 10 ps edges, characterised at 100 C and -40 C, and 10 ps
+less.
+
+2.7 Pin access
 --------------
 
 In both latches D and CLK are vertical li1 strips from y 1.21 to 1.75, which hold mcon landings
@@ -251,9 +330,9 @@ In tspc_hs__nand2_nlatch_1, A and CLK span y 0.84 to 1.46 and hold landings on t
 N rows and on tracks 5 and 6 in FS rows. B spans y 1.21 to 3.00 and holds landings on tracks 3 to
 7 in N rows and 1 to 5 in FS rows. Q is drawn as in the latches, with landings on tracks 1 to 7.
 These counts come from the LEF coordinates. The access points that OpenROAD finds are given in
-section 2.6.
+section 2.8.
 
-2.6 Pin-access check
+2.8 Pin-access check
 --------------------
 
 ``make pin-access`` places every cell of lef/ in a block of two rows, N below and FS above, with
@@ -315,13 +394,15 @@ build/cdl/CELL.cdl                 Magic batch Tcl, an LVS netlist for users' fl
 build/ext/CELL.spice               Magic batch Tcl, extraction with capacitance        no
 build/extracted/CELL.spice         ``signoff extract``, the netlist that is simulated  no
 build/kit/CELL.spice               scripts/kit.tcl, Magic extraction of a kit cell     no
-lib/tspc_hs__CORNER.lib            scripts/characterise.tcl, compared with a rebuild   yes
+lib/tspc_hs__CORNER.lib            scripts/characterise.tcl, the central cells         yes
+lib/tspc_hs_ext__CORNER.lib        scripts/characterise.tcl, the other cells           yes
 lib/hs_subset__CORNER.lib          scripts/characterise.tcl (section 4.6), compared    yes
-verilog/tspc_hs.v                  scripts/verilog.tcl from the Liberty, compared      yes
+verilog/tspc_hs.v                  scripts/verilog.tcl from the central Liberty        yes
+verilog/tspc_hs_ext.v              scripts/verilog.tcl from the other cells' Liberty   yes
 verilog/hs_subset.v                scripts/verilog.tcl from the subset Liberty         yes
 reports/second_simulation.txt      scripts/second_simulation.tcl (section 4.5)         yes
 reports/hs_subset_compare.txt      scripts/second_simulation.tcl (section 4.6)         yes
-reports/pin_access.txt             scripts/pin_access_check.tcl (section 2.6)          yes
+reports/pin_access.txt             scripts/pin_access_check.tcl (section 2.8)          yes
 block/central/                     RTL, constraints and flow settings (section 5.1)    yes
 build/block/central/6_final.*      ``make block-central``, the routed block            no
 reports/block_sta.txt              scripts/block_sta.tcl (section 5.2)                 yes
@@ -331,36 +412,54 @@ reports/retention.txt              benches/retention.tcl, make retention (6.4)  
 reports/kit_compare.rst, .txt      benches/kit_compare.tcl, make compare (section 7)   yes
 =================================  ==================================================  =========
 
+The well pins VNB and VPB of every LEF are the pwell and nwell shapes of the layout, as Magic
+writes them. The platform's merged hs LEF gives the kit's well pins as met1 stubs at the rails
+instead, so that a block reads its cells with the platform's own technology LEF. That form was
+tried on this release by rewriting the well pins of lef/tspc_hs__nlatch_1.lef into the
+platform's stubs (0 to 0.25 um at each rail) and running the lef check of ``signoff run`` on it.
+The check refused it with "PIN VNB is off its net's met1 at (0.125, 0.125); PIN VPB is off its
+net's met1 at (0.125, 3.205)", because the stubs lie on the met1 of VGND and VPWR, which the
+layout joins to other nets. The well layers are therefore kept, and the central block keeps its
+copy of the technology LEF with the nwell and pwell layers added (section 5.1).
+
 The make targets are listed below.
 
 ================  ===================================================================================
 Target            Does
 ================  ===================================================================================
-all               the views, the Liberty at every corner and the Verilog models (the default)
+all               the views, the Liberty of every cell at every corner and the Verilog models
+                  (the default)
 draw              redraws every layout into build/mag and fails where it differs from the committed one
 redraw            writes the layouts into cells/ after a change to their Tcl sources
 views             GDS, LEF, CDL and extraction of every cell
 lef               copies the rebuilt LEF into lef/
 kit               Magic extractions of the kit flops and the hs subset into build/kit
 extract           the netlists of ``signoff extract`` for every cell
-lib               Liberty of the tspc_hs cells and the hs subset at tt, ss and ff, and their Verilog
+lib               Liberty of the central cells and the hs subset at tt, ss and ff, and their Verilog
+lib-ext           Liberty and Verilog of the other tspc_hs cells at tt, ss and ff
 take-lib          copies the rebuilt Liberty and Verilog into lib/ and verilog/
 kitlib            the kit flops characterised at tt into build/kitlib (section 4.5)
 second            both comparisons with the kit's tt Liberty (sections 4.5 and 4.6)
-pin-access        the pin-access check of section 2.6
+pin-access        the pin-access check of section 2.8
 block-central     the central block through the flow on the sky130hs platform (section 5.1)
 block-sta         parasitics and STA of the routed central block at tt, ss and ff (section 5.2)
 max-transition    the CLK max_transition of lib/tspc_hs__*.lib against the clock race report
                   (section 6.3)
 race              the clock race bench at every corner at -40 and 125 C, and its report (section 6.1)
-race-check        the clock race runs of the last ``signoff run`` against the committed report
+race-check        the clock race runs of the last central ``signoff run`` against the committed
+                  report (race-check-full: those of the full configuration)
 retention         the retention bench at every corner at 125 C, and its report (section 6.4)
-retention-check   the retention runs of the last ``signoff run`` against the committed report
+retention-check   the retention runs of the last central ``signoff run`` against the committed
+                  report (retention-check-full: those of the full configuration)
 compare           the kit comparison bench at tt, ss and ff, and its report (section 7)
-compare-check     the kit comparison runs of the last ``signoff run`` against the committed report
-test              lib and kitlib, the tcltest suite, max-transition, pin-access, block-central,
-                  block-sta, then ``signoff run`` on each configuration, race-check,
-                  retention-check and compare-check
+compare-check     the kit comparison runs of the last central ``signoff run`` against the committed
+                  report (compare-check-full: those of the full configuration)
+test              test-central, then test-full
+test-central      lib and kitlib, the tcltest suite, max-transition, pin-access, block-central,
+                  block-sta, ``signoff run signoff/central.toml``, race-check, retention-check and
+                  compare-check
+test-full         lib-ext, max-transition, ``signoff run signoff/tspc_hs.toml``, race-check-full,
+                  retention-check-full and compare-check-full
 case-race         the second-review case deck of the clock race (design review S1), on the netlists
                   of a ``signoff run``
 case-share        the charge-sharing case deck of tspc_hs__nand2_nlatch_1 (section 2.4)
@@ -368,6 +467,7 @@ case-glitch       the rising-edge dip of Q in tspc_hs__nand2_nlatch_1 (section 2
 case-hold         the case deck of a stored 1 of tspc_hs__dff_1 with CLK stopped low (design review D1)
 case-leak         on and off current of a pfet_01v8 at three lengths (section 6.6)
 case-precharged   the study of a flip-flop with a precharged middle stage (section 7)
+case-recovery     the release of RESET_B of tspc_hs__dffr_1 at its recovery time (section 2.6)
 ================  ===================================================================================
 
 
@@ -380,12 +480,17 @@ libs.tech/combined/sky130.lib.spice, and writes one Liberty file for each corner
 follow the kit's hs Liberty naming.
 
 ======  =======  =======  ===============  ==============================
-Corner  Process  VDD (V)  Temperature (C)  File
+Corner  Process  VDD (V)  Temperature (C)  File of the central cells
 ======  =======  =======  ===============  ==============================
 tt      tt       1.80     25               lib/tspc_hs__tt_025C_1v80.lib
 ss      ss       1.60     100              lib/tspc_hs__ss_100C_1v60.lib
 ff      ff       1.95     -40              lib/tspc_hs__ff_n40C_1v95.lib
 ======  =======  =======  ===============  ==============================
+
+The other cells are in lib/tspc_hs_ext__CORNER.lib with the same corner names, and their Verilog
+models in verilog/tspc_hs_ext.v. The central configuration of the sign-off reads only the
+central cells' files, because its liberty check fails a cell of a file that the configuration
+does not list, so the library is split in two files at each corner. A block reads both.
 
 Thresholds are those of the kit: delays from 50 % to 50 %, slews from 20 % to 80 %, with
 straight input ramps. The tables and their indices are listed below.
@@ -490,6 +595,14 @@ itself, by up to 0.19 V (12 % of VDD) at ss with a 10 ps clock edge and A = B = 
 comes from a throwaway run of the characteriser's hold sequence with A falling 0.2 and 1.5 ns
 after the edge; no committed deck measures it at ss.
 
+The recovery of RESET_B of tspc_hs__dffr_1 is searched as a setup of a rising RESET_B with D high,
+which passes when Q rises at the clock edge, and its removal as a hold, which passes when Q stays
+0. The least width of a low RESET_B pulse is a bisection of the width between the 50 % points of
+its two edges, at each of the three data slews, with the same steps. A run passes when Q, high
+before the pulse, ends below 10 % of VDD 2 ns after it. The largest over CLK low and CLK high is
+kept, and the result is a min_pulse_width group of RESET_B with a fall_constraint table over the
+slew of RESET_B.
+
 tspc_hs__nand2_nlatch_1 has four constraints on each of A and B. The setup_rising and hold_rising
 fall constraints bound a falling A or B around the rising CLK, and the setup_falling and
 hold_falling rise constraints bound a rising one around the closing edge. A falling A or B later
@@ -547,7 +660,10 @@ near mid-rail after the 100 ms idle run and the stage that it drives then draws 
 these states are D high with CLK low in tspc_hs__nlatch_1 (5.0 uW) and tspc_hs__dff_1 (5.0 uW),
 D low with CLK high in tspc_hs__platch_1 (0.17 uW), and every held state of
 tspc_hs__nand2_nlatch_1 (2.6 uW with CLK low, 21 and 22 uW with CLK high and A low), while the
-other states draw about 1 nW or less. The previous release, with every such pull-up at 0.15 um,
+other states draw about 1 nW or less. In tspc_hs__dff_2 and tspc_hs__dff_4 the second pull-up
+of y2 moves that balance of D high with CLK low further up, and the larger output inverter draws
+103 and 172 uW at tt (tspc_hs__dffr_1: 5.05 uW, as tspc_hs__dff_1; design review E7). The previous
+release, with every such pull-up at 0.15 um,
 gave 0.8 to 0.95 nW at tt for the latches and the flip-flop. A stopped clock loses these cells'
 state anyway (section 6.4), so a block must keep CLK running at 10 MHz or more. The kit
 comparison (section 7) gives the leakage over the first 50 ns after the clock stops, the longest
@@ -647,6 +763,18 @@ The planted fault is tests/faults/cut_dff_storage_node.patch. It deletes the pol
 joins y1, the output of the p-latch in tspc_hs__dff_1, to the gates of the first n-latch stage.
 The entry with fails = "lvs" must turn the lvs item of the flip-flop from pass to fail, and the
 entry with fails = "logic" its logic item. Both pass.
+
+``signoff run signoff/tspc_hs.toml`` is the sign-off of the whole library. It includes the
+locked limits of the full library, which add the rows of the bus recovery and coupling benches
+and the area goals of the other cells to those of the central configuration, and lists all seven
+cells with both Liberty files of each corner, both Verilog files, the hs subset and the two
+entries of the planted fault. Its clock_race and retention benches run the three cells that
+central.toml does not hold, because central.toml benches the central cells on the same netlists
+in the same CI run. Its kit_compare bench runs the four flip-flops, each at loads of 4 and 20 fF
+times its drive, and prints dff_dq_ratio as the worst of the four and dff_energy_ratio of
+tspc_hs__dff_1. CI runs it only after central.toml has passed. Its verdict is SIGNOFF OPEN while
+the latch3t_1 and precharge_inv_1 cells, the bus recovery and coupling benches and the proof
+block are not built; their rows are in signoff/pending.
 
 5.1 Central block
 -----------------

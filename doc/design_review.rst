@@ -10,11 +10,12 @@ severity, the fix or the reason for none, and the test or run that covers it. Se
 refer to the plan. The reference report is Design Techniques for High-Speed Datapaths.
 
 The project currently holds the row template and the layouts of the four central cells,
-tspc_hs__nlatch_1, tspc_hs__platch_1, tspc_hs__dff_1 and tspc_hs__nand2_nlatch_1, with the drawn
-checks of ``signoff run`` on them (drc, abutment, lvs, pex, lef and original), their Liberty at
-tt, ss and ff and Verilog models with the logic, liberty and arcs checks, the routed central
-block, and the clock race, retention and kit comparison benches, which ``signoff run`` judges at
-every corner. A cover that is not built yet is open in the pending list.
+tspc_hs__nlatch_1, tspc_hs__platch_1, tspc_hs__dff_1 and tspc_hs__nand2_nlatch_1, and of
+tspc_hs__dff_2, tspc_hs__dff_4 and tspc_hs__dffr_1, with the drawn checks of ``signoff run`` on
+them (drc, abutment, lvs, pex, lef and original), their Liberty at tt, ss and ff and Verilog
+models with the logic, liberty and arcs checks, the routed central block, and the clock race,
+retention and kit comparison benches, which ``signoff run`` judges at every corner in the central
+and the full configuration. A cover that is not built yet is open in the pending list.
 
 
 1. Findings on the Plan
@@ -357,3 +358,96 @@ findings are in the table below.
        fell to 0.24 V at 0.2 ns. The other corners (tt, ss at 100 C and 125 C, ff at -40 C)
        were run once on the extracted cell during the fix, with Q within 3.4 % of VDD for slews
        up to 0.3 ns, and are not in a committed deck.
+
+
+4. Review of the Flip-Flops of Other Drives and with Reset
+===========================================================
+
+tspc_hs__dff_2, tspc_hs__dff_4 and tspc_hs__dffr_1 were reviewed against the plan, their
+schematics and the runs of this release, in the same way as the central cells. The faults found
+are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 10 28 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - E1
+     - RESET_B of tspc_hs__dffr_1 released shortly before the rising CLK with D high leaves din
+       falling and x1 rising through the clocked p-stack when the p-latch closes. Released too
+       late, the first capture gives Q = 0; released between the two, x1 and y1 stop between
+       the rails and the first capture can leave Q at a middle level.
+     - Medium
+     - The Liberty has a recovery_rising and a removal_rising table of RESET_B, searched as a
+       setup and a hold of the NAND input (datasheet, section 4.2), which a block's STA checks.
+     - The arcs check of ``signoff run signoff/tspc_hs.toml`` re-simulates recovery and removal
+       at one grid point, with the cell working there and disturbed 30 % short of it, at every
+       corner. The case deck dffr_recovery (``make case-recovery``) releases RESET_B at the
+       recovery time and 10 ps inside it at ss and ff and 125 C (datasheet, section 2.6):
+       both captures gave Q = 1 at both release times, with Q below 0.4 % of VDD before the
+       edge, in the run of this release.
+   * - E2
+     - A low RESET_B pulse shorter than the time that the NAND, the y1 pull-up and the x2
+       pull-down need leaves some dynamic nodes set and others not, so Q can fall and rise
+       again, or stop between the rails.
+     - Medium
+     - The Liberty has a min_pulse_width of RESET_B from a bisection of the pulse width
+       (datasheet, section 4.2).
+     - The arcs check of ``signoff run signoff/tspc_hs.toml`` at every corner: the cell is
+       reset at the table's width and disturbed 30 % short of it.
+   * - E3
+     - The y1 pull-up of tspc_hs__dffr_1 adds its off current to y1 while y1 floats low with CLK
+       high. Spot transients of the extracted cell at ff, 1.95 V and 125 C, outside the
+       benches, put the 30 % move of y1 at 262.5 ns against 292.1 ns for tspc_hs__dff_1.
+     - Low
+     - The pull-up is 0.875 um wide and 0.18 um long, as the other pull-ups of nodes that float
+       low.
+     - The retention bench in the full configuration covers the cell at every corner at 125 C
+       (datasheet, section 6.4): E3_FIGURES
+   * - E4
+     - The output stage of tspc_hs__dff_4 is 3.1 to 3.3 times that of tspc_hs__dff_1, not four
+       times, and one 0.905 um pull-down stack of y2 drives its five fingers, so at its rated
+       16 fF its clock-to-Q is 30 to 44 ps slower than that of tspc_hs__dff_1 at 4 fF.
+     - Low
+     - None within the 20 sites of the area goal; the Liberty tables give the drive that the
+       cell has (datasheet, section 2.5).
+     - The kit comparison of the full configuration at 16 and 80 fF, where the row
+       dff_speed holds the worst ratio of the four flip-flops: E4_FIGURES
+   * - E5
+     - The reset devices of tspc_hs__dffr_1 reach y1 and x2 over met1 wires inside the cell, so
+       these dynamic nodes lie under the met2 of a routed block, which no check of a cell sees.
+     - Low
+     - None in the cell. The wires are listed as LEF obstructions, so no met1 route crosses
+       them, and pin access keeps two tracks for every pin.
+     - Not covered yet: the coupling check of routed dynamic nets of the proof block is open in
+       the pending list (plan:block_coupling). The coupling of a crossing met2 wire onto these
+       nodes has not been estimated.
+   * - E6
+     - A block that reads the tspc_hs LEF with the platform's own technology LEF drops the
+       well pins VNB and VPB (ODB-0176), because that technology LEF has no nwell or pwell
+       layer.
+     - Low
+     - The LEF form of the platform's merged hs LEF, met1 stubs at the rails, was tried and
+       refused by the lef check of ``signoff run`` (datasheet, section 3), so the well layers
+       stay and the central block keeps its copy of the technology LEF with the well layers
+       added.
+     - ``make block-central`` with that copy, and the lef check of both configurations.
+   * - E7
+     - With CLK stopped low and D high, y2 of tspc_hs__dff_2 and tspc_hs__dff_4 floats and, after
+       tens of ms, settles where the off current of its two pull-ups meets that of its pull-down
+       stack, near the middle of the supply, so the output inverter conducts. The tt Liberty of
+       ``make lib-ext`` on this release gives 103 uW (dff_2) and 172 uW (dff_4) for that state,
+       against 5.05 uW for tspc_hs__dff_1, and cell leakage figures of 25.8 and 43.0 uW against
+       1.26 uW.
+     - Medium, for blocks that stop the clock
+     - None in this release. A stopped clock loses the dynamic state of every tspc_hs cell, and
+       the datasheet says that the clock must not stop (section 4.1); the second pull-up of y2
+       speeds the falling Q. A narrower or longer second pull-up would lower the state's
+       current.
+     - The leakage states of the Liberty, which the arcs check of ``signoff run
+       signoff/tspc_hs.toml`` compares with ngspice within 1.35 times at every corner.
+

@@ -5,6 +5,7 @@
 
 # tclsh scripts/figures.tcl LIB [-before LIB]
 # tclsh scripts/figures.tcl -table LIB ...
+# tclsh scripts/figures.tcl -first LIB CELL PIN TIMING_TYPE TABLE
 
 source [file join [file dirname [file normalize [info script]]] liberty.tcl]
 
@@ -181,6 +182,24 @@ proc figures::table {paths} {
     return $lines
 }
 
+# Value in ps of a timing table of a pin at its first grid point
+proc figures::first {path cell_name pin type kind} {
+    if {![file exists $path]} {fail "no Liberty file $path"}
+    set library [liberty::read $path]
+    set pins [liberty::groups [liberty::cell $library $cell_name] pin $pin]
+    if {[llength $pins] != 1} {fail "$cell_name in $path has no pin $pin"}
+    set found {}
+    foreach timing [liberty::groups [lindex $pins 0] timing] {
+        if {[liberty::attribute $timing timing_type ""] eq $type} {lappend found $timing}
+    }
+    if {[llength $found] != 1} {fail "pin $pin of $cell_name has [llength $found] timing groups of type $type"}
+    set tables [liberty::groups [lindex $found 0] $kind]
+    if {[llength $tables] != 1} {fail "the $type group of pin $pin of $cell_name has no single $kind table"}
+    set value [lindex [dict get [liberty::table [lindex $tables 0] $library] values] 0 0]
+    if {![string is double -strict $value]} {fail "the $kind table of pin $pin of $cell_name starts with $value"}
+    return [format %.1f [expr {$value * [liberty::ns_factor $library] * 1e3}]]
+}
+
 proc figures::main {arguments} {
     set before ""
     set as_table 0
@@ -192,6 +211,10 @@ proc figures::main {arguments} {
             set arguments [lassign $arguments before]
         } elseif {$word eq "-table"} {
             set as_table 1
+        } elseif {$word eq "-first"} {
+            if {[llength $arguments] != 5} {fail "-first needs a Liberty file, a cell, a pin, a timing type and a table"}
+            puts [first {*}$arguments]
+            return
         } else {
             lappend paths $word
         }

@@ -342,7 +342,7 @@ namespace eval pin_access {
                 distinct [dict get $setting track_layer] tracks of [dict get $setting first] to\
                 [dict get $setting last]" \
             ""]
-        set format "%-26s %-6s %-5s %6s  %-14s %s"
+        set format "%-26s %-6s %-7s %6s  %-14s %s"
         lappend lines [format $format cell orient pin points tracks verdict]
         foreach row $rows {
             lassign $row cell orient pin count tracks verdict

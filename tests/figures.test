@@ -84,6 +84,28 @@ namespace eval figures_test {
         figures::table [list [file join $cases figures.lib]]
     } -returnCodes error -match glob -result {*no corner in its name*}
 
+    # First grid value of a constraint, as the recovery case deck reads it
+    variable reset_case [file join $root tests cases dffr_typical.lib]
+
+    test figures-3.1 {the first recovery and removal values in ps} -body {
+        list [figures::first $reset_case tspc_hs__dffr_1 RESET_B recovery_rising rise_constraint] \
+             [figures::first $reset_case tspc_hs__dffr_1 RESET_B removal_rising rise_constraint]
+    } -result {100.0 -50.0}
+
+    test figures-3.2 {a pin without that timing type fails} -body {
+        figures::first $reset_case tspc_hs__dffr_1 D recovery_rising rise_constraint
+    } -returnCodes error -match glob -result {*0 timing groups of type recovery_rising*}
+
+    test figures-3.3 {a missing cell, pin or file fails} -body {
+        list [catch {figures::first $reset_case nokit_cell RESET_B recovery_rising rise_constraint}] \
+             [catch {figures::first $reset_case tspc_hs__dffr_1 SET_B recovery_rising rise_constraint}] \
+             [catch {figures::first [file join $root tests cases none.lib] tspc_hs__dffr_1 RESET_B recovery_rising rise_constraint}]
+    } -result {1 1 1}
+
+    test figures-3.4 {a table without that kind fails} -body {
+        figures::first $reset_case tspc_hs__dffr_1 RESET_B recovery_rising fall_constraint
+    } -returnCodes error -match glob -result {*no single fall_constraint table*}
+
     cleanupTests
 }
 namespace delete figures_test
