@@ -2,14 +2,16 @@
 tspc_hs Comparison with the Kit
 ==================================
 
-Each central cell of tspc_hs is simulated beside its neighbour in sky130_fd_sc_hs, after
+Each built cell of tspc_hs is simulated beside its neighbour in sky130_fd_sc_hs, after
 extraction, with the same input edges and loads. The figures below are the ones that a block
 designer weighs when a kit flip-flop or latch is exchanged for a TSPC cell: area, the clock and
 data timing that a cycle pays, the energy per cycle, the load on the clock net and the leakage.
 Two of them are rows of the specification. dff_dq_ratio is the least D-to-Q of
 tspc_hs__dff_1 over that of sky130_fd_sc_hs__dfxtp_1, the worse data edge of each, and
 dff_energy_ratio is their energy per cycle at 10 % data activity, the supply's and the clock
-pin's together.
+pin's together. In the full configuration dff_dq_ratio is the worst of that ratio over
+tspc_hs__dff_1, dff_2, dff_4 and dffr_1 against dfxtp_1, dfxtp_2, dfxtp_4 and dfrtp_1, each at
+loads of 4 and 20 fF times its drive.
 
 
 1. Bench
@@ -17,7 +19,10 @@ pin's together.
 
 The kit_compare bench (benches/kit_compare.tcl) runs once for each corner of the specification,
 under ``signoff run`` and under ``make compare``. Each cell is driven by ideal sources with
-50 ps edges (20 to 80 %) and loads Q with 4 fF and then 20 fF. The pairs are listed below.
+50 ps edges (20 to 80 %) and loads Q with 4 fF and then 20 fF, times two for tspc_hs__dff_2 and
+four for tspc_hs__dff_4. A run takes the pairs whose tspc_hs cell its netlist holds: the four
+central pairs in central.toml, the four flip-flop pairs in tspc_hs.toml, and all seven under
+``make compare``. The pairs are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -37,6 +42,15 @@ under ``signoff run`` and under ``make compare``. Each cell is driven by ideal s
    * - tspc_hs__nand2_nlatch_1
      - sky130_fd_sc_hs__nand2_1 driving sky130_fd_sc_hs__dlxtp_1
      - latch of A and B, transparent while CLK is high
+   * - tspc_hs__dff_2
+     - sky130_fd_sc_hs__dfxtp_2
+     - flip-flop, loads 8 and 40 fF
+   * - tspc_hs__dff_4
+     - sky130_fd_sc_hs__dfxtp_4
+     - flip-flop, loads 16 and 80 fF
+   * - tspc_hs__dffr_1
+     - sky130_fd_sc_hs__dfrtp_1
+     - flip-flop with RESET_B held high on both sides
 
 Our cells are read from the extracted netlists of the sign-off, with their capacitance. The kit
 cells are extracted by Magic from the kit's GDS into build/kit (``make kit``) and read by the
@@ -96,6 +110,13 @@ at all (a sweep of the skew in steps of 10 ps at tt), so no push-out reproduces 
 are reported and do not stop the run, and the test that requires them to agree is a listed miss
 of the tcltest suite. The tests of the bench show that exchanging the rising and falling data
 edges, doubling a clock-to-Q or halving a setup fails the comparison.
+
+The kit's Liberty puts the setup of sky130_fd_sc_hs__dfxtp_2 20 ps below those of dfxtp_1 and
+dfxtp_4 (56.7 and 92.6 ps at tt, 50 ps and 8 fF), while its extracted D side equals that of
+dfxtp_1 device for device and the bench gives it the setup of dfxtp_1 within 1 ps (80.3 and
+115.4 ps against 80.9 and 117.8 ps). Its setup rows are therefore reported without stopping the
+run, and the test that requires them to agree is a listed miss. Its clock-to-Q and the setups of
+dfxtp_4 and dfrtp_1 agree within 11 % and stop the run if they do not.
 
 
 2. Results

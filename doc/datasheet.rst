@@ -924,7 +924,14 @@ dff            tspc_hs__dff_1                          falling      D changes wh
 nand2          tspc_hs__nand2_nlatch_1 with B = 1      falling,     A = B = 1 held through both edges,
                                                        rising       and A falling at the falling CLK's
                                                                     50 % point
+dff2, dff4     tspc_hs__dff_2, tspc_hs__dff_4          falling      as dff
+dffr           tspc_hs__dffr_1 with RESET_B high       falling      as dff
 =============  ======================================  ===========  ======================================
+
+A run takes the configurations whose cells its netlist holds. ``make race`` runs the central
+cells and the other three apart, as the [[bench]] entries of the two sign-off configurations do,
+because the configurations of one deck share its time steps, and a margin of a central cell moved
+by up to 0.006 ns when the deck held all seven configurations.
 
 A stimulus holds when its output never crosses VDD/2 away from the stored value, from the start
 of the racing edge until the end of the longest phase that the library allows: half a period at
@@ -946,23 +953,24 @@ a margin of 0. The bench prints max_clock_slew_ns, the least over the configurat
 locked row clock_race judges at every corner at -40 C and 125 C (at least 0.25 ns, stretch
 0.5 ns). The run of ``make race`` on this release gave the margins below, in ns.
 
-======  ========  ============  ============  ============  ============
-Corner  Temp (C)  pair_pn       pair_np       dff           nand2
-======  ========  ============  ============  ============  ============
-tt      -40       3.000 bound   3.000 bound   3.000 bound   3.000 bound
-tt      125       1.752         1.513         1.160         1.014
-ss      -40       3.000 bound   3.000 bound   3.000 bound   2.241
-ss      125       3.000 bound   3.000 bound   3.000 bound   1.476
-ff      -40       3.000 bound   2.797         2.383         2.910
-ff      125       0.778         0.599         0.523         0.823
-======  ========  ============  ============  ============  ============
+======  ========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Corner  Temp (C)  pair_pn      pair_np      dff          nand2        dff2         dff4         dffr
+======  ========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+tt      -40       3.000 bound  3.000 bound  3.000 bound  3.000 bound  3.000 bound  3.000 bound  3.000 bound
+tt      125       1.752        1.513        1.160        1.014        1.293        1.333        1.549
+ss      -40       3.000 bound  3.000 bound  3.000 bound  2.241        3.000 bound  3.000 bound  3.000 bound
+ss      125       3.000 bound  3.000 bound  3.000 bound  1.476        3.000 bound  3.000 bound  3.000 bound
+ff      -40       3.000 bound  2.797        2.383        2.910        2.682        2.716        3.000 bound
+ff      125       0.778        0.599        0.523        0.823        0.570        0.588        0.671
+======  ========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 
 Every configuration races first at ff and 125 C, and the least margin there is 0.523 ns, set by
-the flip-flop. Both the row and its stretch hold. The 17-site flip-flop of this release
+tspc_hs__dff_1. Both the row and its stretch hold in both configurations: the least of the
+three other flip-flops is 0.570 ns (tspc_hs__dff_2). The 17-site flip-flop of this release
 (section 2.3) gave up 0.092 ns against the 0.615 ns of the 12-site layout that it replaces,
 because its wider p-latch lets y1 rise sooner on a slow falling CLK edge while the foot of x2
-still conducts (section 7). The six points took 15 to 235 s each with six jobs on 8 cores shared
-with other runs.
+still conducts (section 7). The twelve runs (six points, two cell sets) took 21 to 278 s a point in
+sum with eight jobs on 8 cores.
 
 ``signoff run`` runs the bench again at the same six points and writes each run's margin lines
 beside its log. ``make race-check``, the last step of ``make test``, fails unless every one of
@@ -1062,19 +1070,29 @@ tspc_hs__nlatch_1        tt      CLK low, Q = 1 held    y     2141       0.234
 tspc_hs__platch_1        tt      CLK high, D rises      y     1209       0.414
 tspc_hs__dff_1           tt      CLK high, D rises      y1    918        0.545
 tspc_hs__nand2_nlatch_1  tt      CLK low, Q = 0 held    y     394        1.269
+tspc_hs__dff_2           tt      CLK high, D rises      y1    915        0.546
+tspc_hs__dff_4           tt      CLK high, D rises      y1    914        0.547
+tspc_hs__dffr_1          tt      CLK high, D falls      y1    883        0.566
 tspc_hs__nlatch_1        ss      none moved             x     > 5000     < 0.1
 tspc_hs__platch_1        ss      none moved             y     > 5000     < 0.1
 tspc_hs__dff_1           ss      CLK high, D falls      y1    3624       0.138
 tspc_hs__nand2_nlatch_1  ss      CLK low, Q = 0 held    y     1674       0.299
+tspc_hs__dff_2           ss      CLK high, D falls      y1    3629       0.138
+tspc_hs__dff_4           ss      CLK high, D falls      y1    3652       0.137
+tspc_hs__dffr_1          ss      CLK high, D falls      y1    3426       0.146
 tspc_hs__nlatch_1        ff      CLK low, Q = 1 held    y     375        1.335
 tspc_hs__platch_1        ff      CLK high, D rises      y     241        2.074
 tspc_hs__dff_1           ff      CLK high, D rises      y1    200        2.497
 tspc_hs__nand2_nlatch_1  ff      CLK low, Q = 0 held    y     90.1       5.552
+tspc_hs__dff_2           ff      CLK high, D rises      y1    200        2.501
+tspc_hs__dff_4           ff      CLK high, D rises      y1    200        2.496
+tspc_hs__dffr_1          ff      CLK high, D falls      y1    193        2.596
 =======================  ======  =====================  ====  =========  ==========
 
 The row holds at every corner, with 5.5 MHz at ff as the worst, set by y of
 tspc_hs__nand2_nlatch_1, whose pull-up could only be lengthened to 0.16 um (section 6.6). The
-stretch of 1 MHz is met at ss only. Each point took 65 to 70 s on a shared machine. ``make retention-check``, run by
+stretch of 1 MHz is met at ss only. The central cells took 58 to 68 s a point and the other
+three 107 to 116 s, three runs at a time on 8 cores shared with other runs. ``make retention-check``, run by
 ``make test`` after sign-off, fails unless every line of the sign-off's own runs agrees with
 reports/retention.txt within 1 % and in its state, because the clock race bench reads its held
 phase from that report. On the layouts of the previous

@@ -407,7 +407,10 @@ are listed in the table below.
      - The pull-up is 0.875 um wide and 0.18 um long, as the other pull-ups of nodes that float
        low.
      - The retention bench in the full configuration covers the cell at every corner at 125 C
-       (datasheet, section 6.4): E3_FIGURES
+       (datasheet, section 6.4). In the ``make retention`` run of this release y1 of
+       tspc_hs__dffr_1 moved by 30 % of VDD after 192.6 ns at ff and 125 C (2.596 MHz), against
+       200.2 ns for tspc_hs__dff_1 (2.497 MHz), both below the 10 MHz row, whose worst cell is
+       still tspc_hs__nand2_nlatch_1 (5.552 MHz).
    * - E4
      - The output stage of tspc_hs__dff_4 is 3.1 to 3.3 times that of tspc_hs__dff_1, not four
        times, and one 0.905 um pull-down stack of y2 drives its five fingers, so at its rated
