@@ -294,9 +294,19 @@ floating only while RESET_B is high.
 Its Liberty has the clear arc from RESET_B to Q, the recovery and removal of a rising RESET_B
 against the rising CLK, and the least width of a low RESET_B pulse (section 4.2). RESET_B enters
 the same NAND as D, so its recovery lies within a few ps of the setup of a rising D and its
-removal within a few ps of the hold. The case deck dffr_recovery (``make case-recovery``)
-releases RESET_B at the recovery time of the corner's Liberty and 10 ps inside it, at ss and ff
-and 125 C, with D high.
+removal within a few ps of the hold. The values of the committed Liberty at its first
+grid point (10 ps edges, 0.5 fF on Q) are listed below in ps.
+
+======  ==============  ========  =======  =========================
+Corner  RESET_B to Q    Recovery  Removal  Least low pulse of RESET_B
+======  ==============  ========  =======  =========================
+tt      162.1           208.6     -64.8    101.6
+ss      237.0           313.3     -103.9   140.6
+ff      117.9           146.9     -45.3    79.7
+======  ==============  ========  =======  =========================
+
+The case deck dffr_recovery (``make case-recovery``) releases RESET_B at the recovery time of the
+corner's Liberty and 10 ps inside it, at ss and ff and 125 C, with D high.
 
 The run of ``make case-recovery`` on this release gave the figures below (Q in V, 1.5 ns after
 each edge). Both captures were right in every run, so Q never stayed 0 or stopped between the
@@ -326,6 +336,11 @@ In tspc_hs__dff_1, D and CLK are drawn the same way, from y 1.21 to 1.75, D at t
 CLK in the middle of the cell. Q spans y 0.34 to 2.66, below the clock strap, with landings on
 tracks 1 to 6 in N rows and 2 to 7 in FS rows.
 
+In tspc_hs__dff_2 and tspc_hs__dff_4, D and CLK are those of tspc_hs__dff_1, and Q spans the
+output stage's contact column of the taller rows. In tspc_hs__dffr_1, RESET_B at the left edge and
+CLK are drawn as D of tspc_hs__dff_1, and D is an li1 island between the two din columns of the
+NAND, from y 1.44 to 2.16, with landings on tracks 4 and 5 in N rows and 3 and 4 in FS rows.
+
 In tspc_hs__nand2_nlatch_1, A and CLK span y 0.84 to 1.46 and hold landings on tracks 2 and 3 in
 N rows and on tracks 5 and 6 in FS rows. B spans y 1.21 to 3.00 and holds landings on tracks 3 to
 7 in N rows and 1 to 5 in FS rows. Q is drawn as in the latches, with landings on tracks 1 to 7.
@@ -349,22 +364,30 @@ orientations of one master together, and its Tcl interface cannot tell them apar
 pins VNB and VPB are dropped when the LEF is read (ODB-0176), because the hs technology LEF has
 no pwell or nwell layer, so only signal pins are judged.
 
-The run of ``make pin-access`` on this release, with OpenROAD 26Q2, passed for all 13 signal pins
-in both orientations. All 140 access points are on li1 with a via up to met1, and none is a
+The run of ``make pin-access`` on this release, with OpenROAD 26Q2, passed for all 23 signal pins
+in both orientations. All 232 access points are on li1 with a via up to met1, and none is a
 planar point. ODB's Tcl interface does not give the via itself, but mcon is the only cut between
 li1 and met1. The tracks found are listed below.
 
-=======================  ======  ============  ============
-Cell                     Pin     Tracks in N   Tracks in FS
-=======================  ======  ============  ============
-tspc_hs__nlatch_1        D, CLK  3, 4          4, 5
-tspc_hs__platch_1        D, CLK  3, 4          4, 5
-tspc_hs__dff_1           D, CLK  3, 4          4, 5
-tspc_hs__nand2_nlatch_1  A, CLK  2, 3          5, 6
-tspc_hs__nand2_nlatch_1  B       5 to 7        1 to 3
-tspc_hs__dff_1           Q       1, 2, 5, 6    2, 3, 6, 7
-the other three cells    Q       1 to 7        1 to 7
-=======================  ======  ============  ============
+=======================  =======  ============  ============
+Cell                     Pin      Tracks in N   Tracks in FS
+=======================  =======  ============  ============
+tspc_hs__nlatch_1        D, CLK   3, 4          4, 5
+tspc_hs__platch_1        D, CLK   3, 4          4, 5
+tspc_hs__dff_1           D, CLK   3, 4          4, 5
+tspc_hs__nand2_nlatch_1  A, CLK   2, 3          5, 6
+tspc_hs__nand2_nlatch_1  B        5 to 7        1 to 3
+tspc_hs__dff_1           Q        1, 2, 5, 6    2, 3, 6, 7
+tspc_hs__dff_2           D, CLK   3, 4          4, 5
+tspc_hs__dff_2           Q        1 to 7        1 to 7
+tspc_hs__dff_4           D, CLK   3, 4          4, 5
+tspc_hs__dff_4           Q        1, 2, 4 to 7  1 to 4, 6, 7
+tspc_hs__dffr_1          RESET_B  3, 4          4, 5
+tspc_hs__dffr_1          CLK      3, 4          4, 5
+tspc_hs__dffr_1          D        4, 5          3, 4
+tspc_hs__dffr_1          Q        1 to 6        2 to 7
+the latches and nand2    Q        1 to 7        1 to 7
+=======================  =======  ============  ============
 
 With the defaults, ``pin_access`` tries the cheapest kinds of point first and stops searching a
 pin once it holds three points that lie apart. B of tspc_hs__nand2_nlatch_1 therefore shows only
@@ -635,18 +658,27 @@ leakage (the cell's mean over its states) in nW.
 =======================  ======  ==========  ==========  =====  ======  ======  ======  =======
 Cell                     Corner  CLK-Q rise  CLK-Q fall  Setup  Hold    C(D)    C(CLK)  Leakage
 =======================  ======  ==========  ==========  =====  ======  ======  ======  =======
-tspc_hs__nlatch_1        tt      110         149         182    -131    2.64    1.94    1238
-tspc_hs__platch_1        tt      190         140         209    -124    2.64    2.88    42
 tspc_hs__dff_1           tt      102         135         195    -105    5.50    7.85    1263
 tspc_hs__nand2_nlatch_1  tt      225         140         134    170     0.87    5.45    6683
-tspc_hs__nlatch_1        ss      158         226         259    -173    2.60    1.88    3.97
-tspc_hs__platch_1        ss      266         199         269    -169    2.60    2.85    4.4
+tspc_hs__nlatch_1        tt      110         149         182    -131    2.64    1.94    1238
+tspc_hs__platch_1        tt      190         140         209    -124    2.64    2.88    42
+tspc_hs__dff_2           tt      104         133         202    -106    5.49    8.06    25796
+tspc_hs__dff_4           tt      124         149         199    -106    5.49    8.06    42966
+tspc_hs__dffr_1          tt      102         152         242    -125    5.03    7.88    632
 tspc_hs__dff_1           ss      151         201         258    -147    5.41    7.75    9.73
 tspc_hs__nand2_nlatch_1  ss      342         207         193    234     0.86    5.34    60.4
-tspc_hs__nlatch_1        ff      87          103         135    -103    2.68    1.99    10.5
-tspc_hs__platch_1        ff      150         105         171    -91     2.67    2.89    151
+tspc_hs__nlatch_1        ss      158         226         259    -173    2.60    1.88    3.97
+tspc_hs__platch_1        ss      266         199         269    -169    2.60    2.85    4.4
+tspc_hs__dff_2           ss      155         198         265    -147    5.41    7.95    12.5
+tspc_hs__dff_4           ss      188         222         262    -147    5.41    7.95    17.2
+tspc_hs__dffr_1          ss      150         228         321    -176    4.94    7.78    10.7
 tspc_hs__dff_1           ff      77          96          158    -77     5.58    7.94    21.2
 tspc_hs__nand2_nlatch_1  ff      164         104         97     131     0.88    5.54    10595
+tspc_hs__nlatch_1        ff      87          103         135    -103    2.68    1.99    10.5
+tspc_hs__platch_1        ff      150         105         171    -91     2.67    2.89    151
+tspc_hs__dff_2           ff      77          94          163    -77     5.58    8.15    26435
+tspc_hs__dff_4           ff      91          106         162    -77     5.58    8.15    44129
+tspc_hs__dffr_1          ff      76          106         192    -91     5.11    7.97    10.8
 =======================  ======  ==========  ==========  =====  ======  ======  ======  =======
 
 For tspc_hs__platch_1 the clock-to-Q arc is from the falling CLK, and the columns give the rise
@@ -1201,6 +1233,71 @@ lowers the race margin at ff and 125 C below the specification's stretch of 0.5 
 delays and the cost of each step are given in the tspc_hs Comparison with the Kit, section 3. At
 tt and 4 fF the flip-flop now has 2.6 times the kit's CLK capacitance (7.85 against 2.98 fF) and
 half its energy per cycle at 10 % activity (32.0 against 66.0 fJ), in the same area.
+
+In the full configuration the row dff_speed takes the worst least D-to-Q ratio of the four
+flip-flops against their kit neighbours, each at 4 and 20 fF times its drive. The ratios of
+``make compare`` on this release are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load times drive
+     - dff_1
+     - dff_2
+     - dff_4
+     - dffr_1
+     - Worst
+   * - tt
+     - 4 fF
+     - 0.875
+     - 0.893
+     - 0.946
+     - 0.991
+     - 0.991
+   * - tt
+     - 20 fF
+     - 0.852
+     - 0.860
+     - 0.953
+     - 0.933
+     - 0.953
+   * - ss
+     - 4 fF
+     - 0.795
+     - 0.817
+     - 0.865
+     - 0.911
+     - 0.911
+   * - ss
+     - 20 fF
+     - 0.783
+     - 0.807
+     - 0.904
+     - 0.872
+     - 0.904
+   * - ff
+     - 4 fF
+     - 0.898
+     - 0.905
+     - 0.967
+     - 1.016
+     - 1.016
+   * - ff
+     - 20 fF
+     - 0.867
+     - 0.866
+     - 0.921
+     - 0.917
+     - 0.921
+
+tspc_hs__dff_2 and tspc_hs__dff_4 keep the lead of tspc_hs__dff_1, and the lead of
+tspc_hs__dff_4 is the smallest because one pull-down stack of y2 drives five output fingers
+(section 2.5). tspc_hs__dffr_1 misses the row at ff and 4 fF by 1.6 %, with its falling D at
+262.9 ps against 258.7 ps for sky130_fd_sc_hs__dfrtp_1, and the item is open in the pending list.
+Its NAND has narrower PMOS than the input inverter of tspc_hs__dff_1, and the met1 wires of its
+reset devices add 1.3 fF each to y1 and x2, which lie on the path of the falling data edge.
+Energy at 10 % activity is 0.51 to 0.60 of the kit's for the three cells.
 
 The two latches have a clock-to-Q well below the kit's and a transparent D-to-Q level with it or
 below, in 56 and 64 % of the kit latches' area. The merged cell is level with its kit pair at

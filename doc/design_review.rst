@@ -419,7 +419,9 @@ are listed in the table below.
      - None within the 20 sites of the area goal; the Liberty tables give the drive that the
        cell has (datasheet, section 2.5).
      - The kit comparison of the full configuration at 16 and 80 fF, where the row
-       dff_speed holds the worst ratio of the four flip-flops: E4_FIGURES
+       dff_speed holds the worst ratio of the four flip-flops. In the ``make compare`` run of this
+       release the least D-to-Q ratio of tspc_hs__dff_4 to sky130_fd_sc_hs__dfxtp_4 was 0.865 to
+       0.967, within the row at every corner and load.
    * - E5
      - The reset devices of tspc_hs__dffr_1 reach y1 and x2 over met1 wires inside the cell, so
        these dynamic nodes lie under the met2 of a routed block, which no check of a cell sees.
