@@ -480,9 +480,6 @@ proc char::constraint_table {session cell corner constraint edge} {
 # widened from the guess, or from zero with no guess.
 proc char::constraint_point {session cell corner constraint check data_slew clock_slew guess} {
     variable far
-    variable resolution
-    variable most_steps
-    variable most_bracket
     set type [dict get $constraint type]
     dict set check sequence [dict create start [dict get $check start] path [dict get $check path]]
     set data [expr {$data_slew * 1e-9}]
@@ -492,18 +489,22 @@ proc char::constraint_point {session cell corner constraint check data_slew cloc
         error "$type fails even with the data change $far s away, at data slew $data_slew ns, clock slew $clock_slew ns"
     }
     set predicate [list char::constraint_passes $session $cell $corner $check $type $data $clock $nominal]
-    if {$guess eq ""} {
-        set start 0.0
-        set width 50e-12
-    } else {
-        set start $guess
-        set width 8e-12
-    }
+    return [search $predicate $guess 0.0 "$type at data slew $data_slew ns, clock slew $clock_slew ns"]
+}
+
+# Bracket and bisection of a predicate that passes at larger values, from
+# a guess or else from a start with a wider first step, in s
+proc char::search {predicate guess start label} {
+    variable resolution
+    variable most_steps
+    variable most_bracket
+    set width [expr {$guess eq "" ? 50e-12 : 8e-12}]
+    if {$guess ne ""} {set start $guess}
     if {[catch {
         lassign [measure::bracket $predicate $start $width 1 $most_bracket] passing failing
         measure::bisect $predicate $passing $failing $resolution $most_steps 1
     } value]} {
-        error "$type at data slew $data_slew ns, clock slew $clock_slew ns: $value"
+        error "$label: $value"
     }
     return $value
 }
@@ -545,9 +546,6 @@ proc char::pulse_passes {session cell corner check slew width} {
 # Least pulse width of one start state at one slew, in s. The bracket is
 # widened from the guess, or from 100 ps with no guess.
 proc char::pulse_point {session cell corner check slew guess} {
-    variable resolution
-    variable most_steps
-    variable most_bracket
     set inputs [dict get $arcs::cells $cell inputs]
     if {![dict exists $check pulse] || [llength [dict get $check pulse]] != 2
             || [lindex [dict get $check pulse] 0] ni $inputs || [lindex [dict get $check pulse] 1] ni {0 1}} {
@@ -558,20 +556,7 @@ proc char::pulse_point {session cell corner check slew guess} {
         error "characterise: the pulse width check of $cell needs an output edge, rise or fall"
     }
     set predicate [list char::pulse_passes $session $cell $corner $check [expr {$slew * 1e-9}]]
-    if {$guess eq ""} {
-        set start 100e-12
-        set width 50e-12
-    } else {
-        set start $guess
-        set width 8e-12
-    }
-    if {[catch {
-        lassign [measure::bracket $predicate $start $width 1 $most_bracket] passing failing
-        measure::bisect $predicate $passing $failing $resolution $most_steps 1
-    } value]} {
-        error "min_pulse_width at slew $slew ns: $value"
-    }
-    return $value
+    return [search $predicate $guess 100e-12 "min_pulse_width at slew $slew ns"]
 }
 
 # One pulse width table over the data slews, in ns: the largest over the
