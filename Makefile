@@ -335,7 +335,7 @@ block-central: views
 	    { tail -30 flow.log; echo "block-central: the flow failed, see $(BLOCK)/flow.log"; exit 1; }; \
 	echo "block-central: flow took $$(( $$(date +%s) - start )) s with NUM_CORES=$(NUM_CORES)" | tee time.log
 	tclsh scripts/block.tcl check -def $(BLOCK_RESULTS)/6_final.def -prefix $(BLOCK_PREFIX) \
-	    -allowed "$(BLOCK_SUBSET) $(BLOCK_PHYSICAL)" -own "$(CELLS)" -out $(BLOCK)/cells.txt
+	    -allowed "$(BLOCK_SUBSET) $(BLOCK_PHYSICAL)" -own "$(CENTRAL)" -out $(BLOCK)/cells.txt
 	for view in odb gds def v sdc; do \
 	    ln -sf results/sky130hs/central/base/6_final.$$view $(BLOCK)/6_final.$$view || exit 1; \
 	done
