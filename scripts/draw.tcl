@@ -5,6 +5,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tech template.tcl]
+source [file join $root tech dff.tcl]
 
 # Committed layout against a freshly drawn one; returns a list of problems
 proc drawn_differences {committed drawn} {

@@ -7,184 +7,60 @@ namespace import -force template::*
 
 frame tspc_hs__dff_1 17 {D CLK VGND VNB VPB VPWR Q}
 
-# Device rows: n-row 0.36 to 1.08, p-row from 1.86. The poly contacts sit
-# between them at 1.27. The clock strap runs along the top of the cell from
-# the first clock column to the last. PMOS under it end at 2.735, so that
-# the poly of their data gates ends 0.21 below the strap. The input inverter
-# and the pull-up of y2 lie outside it and take the full row to 3.00.
-set nbottom 0.36
-set ntop    1.08
-set pbottom 1.86
-set pshort  2.735
-set pfull   3.00
-set nrow  {0.42 0.76}
-set nlow  {0.42}
-set prow  {2.07 2.41}
-set pall  {2.07 2.41 2.75}
+dff::front
 
 #------------------------------------------------------------------------------
-# Diffusion
+# n-stage two
 #------------------------------------------------------------------------------
 
-# p-row of the input inverter, the p-latch and the pull-ups of x2. The step
-# from the full inverter row keeps 0.25 of full diffusion beside its gate
-# and sits 0.075 clear of the first clock column.
-rect pdiff 0.14  $pbottom 1.22  $pfull
-rect pdiff 1.22  $pbottom 5.625 $pshort
+# The p-row breaks for the last clock column
+rect ndiff 5.445 $dff::nbottom 6.665 $dff::ntop
+rect pdiff 5.93  $dff::pbottom 6.665 $dff::pfull
 
-# n-row: input inverter and stage-one pull-downs, then p-stage-two
-# pull-down with n-stage one
-rect ndiff 0.14  $nbottom 2.515 $ntop
-rect ndiff 3.465 $nbottom 5.175 $ntop
-
-# n-stage two, then the output stage. The p-row breaks for the last clock
-# column.
-rect ndiff 5.445 $nbottom 6.665 $ntop
-rect pdiff 5.93  $pbottom 6.665 $pfull
-rect ndiff 6.935 $nbottom 8.025 $ntop
-rect pdiff 6.935 $pbottom 8.025 $pshort
-
-#------------------------------------------------------------------------------
-# Gates
-#------------------------------------------------------------------------------
-
-# Input inverter, two fingers
-poly 0.475 0.23 3.13
-poly 0.895 0.23 3.13
-
-# p-stage one: clocked PMOS C1 and C2 and the din gates of both fingers,
-# which cross the n-row as XMN1 and XMN1B
-rect poly 1.295 1.73 1.475 3.225
-poly 1.76 0.23 2.865
-poly 2.18 0.23 2.865
-rect poly 2.465 1.73 2.645 3.225
-
-# p-stage two: clocked PMOS C4 and C3 and the x1 gates of both fingers, the
-# second over XMN3. C3 crosses the n-row as XMN6 of n-stage one.
-rect poly 2.915 1.73 3.095 3.225
-poly 3.38 1.19 2.865
-poly 3.80 0.23 2.865
-poly 4.22 0.23 3.225
-rect poly 4.115 1.73 4.145 3.225
-
-# n-stage one: y1 gate over XMP5 and XMN5, and XMP5B beyond the x2 strip
-poly 4.84 0.23 2.865
-rect poly 4.735 1.73 4.765 2.865
-rect poly 5.185 1.22 5.365 2.865
-
-# n-stage two: the clocked NMOS, which reaches the strap through the break
-# in the p-row, and the x2 gate, clear of the strap
+# The clocked NMOS reaches the strap through the break in the p-row, and the
+# x2 gate stays clear of the strap
 poly 5.78 0.23 3.225
 poly 6.295 0.23 3.13
 rect poly 6.19 1.73 6.22 3.13
 
-# Output stage, two fingers. Its PMOS are held to 0.875 um to lighten y2.
-poly 7.27 0.23 2.865
-poly 7.69 0.23 2.865
-
-# Clock strap over the p-row. The clocked pull-ups and the pull-ups of x2
-# and y2 are 0.18 um long: at 0.15 um their leakage lifts a stored low
-# within about 50 ns at ff and 125 C.
-rect poly 1.295 3.075 5.855 3.225
-
-#------------------------------------------------------------------------------
 # Supply contacts
-#------------------------------------------------------------------------------
-
-listrip 0.265 -0.085 0.67
-contacts ndiffc 0.265 $nlow
-listrip 0.265 1.99 3.415
-contacts pdiffc 0.265 $pall
-listrip 1.105 -0.085 0.67
-contacts ndiffc 1.105 $nlow
-listrip 1.105 1.99 3.415
-contacts pdiffc 1.105 $prow
-listrip 2.39 -0.085 0.67
-contacts ndiffc 2.39 $nlow
-listrip 2.78 1.99 3.415
-contacts pdiffc 2.78 $prow
-listrip 4.01 -0.085 0.67
-contacts ndiffc 4.01 $nlow
-listrip 4.43 1.99 3.415
-contacts pdiffc 4.43 $prow
-listrip 5.50 1.99 3.415
-contacts pdiffc 5.50 $prow
 listrip 5.57 -0.085 0.67
-contacts ndiffc 5.57 $nlow
+contacts ndiffc 5.57 $dff::nlow
 listrip 6.055 1.99 3.415
-contacts pdiffc 6.055 $pall
-listrip 7.06 -0.085 0.67
-contacts ndiffc 7.06 $nlow
-listrip 7.06 1.99 3.415
-contacts pdiffc 7.06 $prow
-listrip 7.90 -0.085 0.67
-contacts ndiffc 7.90 $nlow
-listrip 7.90 1.99 3.415
-contacts pdiffc 7.90 $prow
+contacts pdiffc 6.055 $dff::pall
 
-#------------------------------------------------------------------------------
-# Signals
-#------------------------------------------------------------------------------
-
-# D: pin left of the first gate, poly run under the din strip to the second
-rect poly 0.13 1.19 0.55 1.52
-rect poly 0.55 1.22 0.895 1.37
-polycontact 0.18 1.27
-li 0.10 1.27 0.43 1.44
-pin D input 0.18 1.21 0.35 1.75
-
-# din: inverter output, through the contact row to the stage-one gates,
-# the second reached by a poly run under the x1 strip
-listrip 0.685 0.34 3.00
-contacts ndiffc 0.685 $nrow
-contacts pdiffc 0.685 $pall
-li 0.60 1.27 1.65 1.44
-rect poly 1.35 1.19 1.835 1.52
-rect poly 1.835 1.22 2.18 1.37
-polycontact 1.40 1.27
-
-# x1: p-stage-one output to the stage-two gates, the second reached by a
-# poly run under the y1 strip
-listrip 1.97 0.34 2.66
-contacts ndiffc 1.97 $nrow
-contacts pdiffc 1.97 $prow
-li 1.885 1.27 3.30 1.44
-li 3.13 1.19 3.30 1.52
-rect poly 3.08 1.19 3.455 1.52
-rect poly 3.455 1.22 3.80 1.37
-polycontact 3.13 1.27
-
-# y1: p-latch output, along the top of the n-row to the n-stage-one gate,
-# then a poly run under the x2 strip to XMP5B
-listrip 3.59 0.34 2.66
-contacts ndiffc 3.59 $nrow
-contacts pdiffc 3.59 $prow
-li 3.505 0.84 4.795 1.01
-li 4.625 0.84 4.795 1.52
-rect poly 4.575 1.19 4.915 1.52
-rect poly 4.915 1.22 5.365 1.37
-polycontact 4.625 1.27
-
-# CLK: pin on the clock column that crosses both rows
-rect poly 4.085 1.19 4.365 1.52
-polycontact 4.135 1.27
-li 4.055 1.27 4.385 1.44
-pin CLK input 4.135 1.21 4.305 1.75
-
-# x2: n-stage-one output, over the last clock column to the stage-two gate
-listrip 5.05 0.34 2.66
-contacts ndiffc 5.05 $nrow
-contacts pdiffc 5.05 $prow
+# x2 over the last clock column to the stage-two gate
 li 4.965 1.27 6.285 1.44
 li 6.115 1.19 6.285 1.52
 rect poly 6.065 1.19 6.37 1.52
 polycontact 6.115 1.27
 
-# y2: n-latch output to the output-stage gates, the second reached by a
-# poly run under the Q strip
+# y2: n-latch output
 listrip 6.54 0.34 3.00
-contacts ndiffc 6.54 $nrow
-contacts pdiffc 6.54 $pall
+contacts ndiffc 6.54 $dff::nrow
+contacts pdiffc 6.54 $dff::pall
+
+#------------------------------------------------------------------------------
+# Output stage
+#------------------------------------------------------------------------------
+
+# Two fingers. The PMOS are held to 0.875 um to lighten y2.
+rect ndiff 6.935 $dff::nbottom 8.025 $dff::ntop
+rect pdiff 6.935 $dff::pbottom 8.025 $dff::pshort
+poly 7.27 0.23 2.865
+poly 7.69 0.23 2.865
+
+# Supply contacts
+listrip 7.06 -0.085 0.67
+contacts ndiffc 7.06 $dff::nlow
+listrip 7.06 1.99 3.415
+contacts pdiffc 7.06 $dff::prow
+listrip 7.90 -0.085 0.67
+contacts ndiffc 7.90 $dff::nlow
+listrip 7.90 1.99 3.415
+contacts pdiffc 7.90 $dff::prow
+
+# y2 to the gates, the second reached by a poly run under the Q strip
 li 6.455 1.27 7.225 1.44
 li 7.055 1.19 7.225 1.52
 rect poly 7.005 1.19 7.345 1.52
@@ -192,6 +68,6 @@ rect poly 7.345 1.22 7.69 1.37
 polycontact 7.055 1.27
 
 # Q
-contacts ndiffc 7.48 $nrow
-contacts pdiffc 7.48 $prow
+contacts ndiffc 7.48 $dff::nrow
+contacts pdiffc 7.48 $dff::prow
 pin Q output 7.395 0.34 7.565 2.66
