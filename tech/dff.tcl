@@ -187,4 +187,54 @@ namespace eval dff {
         contacts ndiffc 6.54 $nrow
         contacts pdiffc 6.54 $pall
     }
+
+    #--------------------------------------------------------------------------
+    # Tall output stage
+    #--------------------------------------------------------------------------
+
+    # Supply and Q columns alternate on a 0.42 pitch from 7.12, so the stage
+    # takes an odd number of fingers and ends on a Q column
+    proc tall_output {fingers} {
+        foreach name {nbottom ntall craise pbottom pfull nrow nlong pall} {
+            variable $name
+        }
+        if {![string is integer -strict $fingers] || $fingers < 1 || $fingers % 2 == 0} {
+            error "dff: tall output stage of $fingers fingers, not an odd count"
+        }
+        set pitch 0.42
+        set last  [expr {7.12 + $fingers * $pitch}]
+
+        rect ndiff 6.995 $nbottom [expr {$last + 0.125}] $ntall
+        rect pdiff 6.665 $pbottom [expr {$last + 0.125}] $pfull
+        for {set index 0} {$index < $fingers} {incr index} {
+            poly [expr {7.33 + $index * $pitch}] 0.23 3.13
+        }
+
+        # Supply contacts
+        for {set index 0} {$index <= $fingers} {incr index 2} {
+            set x [expr {7.12 + $index * $pitch}]
+            listrip $x -0.085 1.01
+            contacts ndiffc $x $nlong
+            listrip $x 1.99 3.415
+            contacts pdiffc $x $pall
+        }
+
+        # y2 to the gates, the others reached by a poly run under the Q strips
+        li 6.455 $craise 7.285 [expr {$craise + 0.17}]
+        li 7.115 1.375 7.285 1.705
+        rect poly 7.065 1.375 7.405 1.705
+        rect poly 7.405 1.375 [expr {$last - 0.21}] 1.525
+        polycontact 7.115 $craise
+
+        # Q: pin on the first column, joined to the others across the supply
+        # columns between them
+        for {set index 1} {$index <= $fingers} {incr index 2} {
+            set x [expr {7.12 + $index * $pitch}]
+            contacts ndiffc $x $nrow
+            contacts pdiffc $x $pall
+            if {$index > 1} {listrip $x 0.34 3.00}
+        }
+        li 7.625 $craise [expr {$last - 0.085}] [expr {$craise + 0.17}]
+        pin Q output 7.455 0.34 7.625 3.00
+    }
 }

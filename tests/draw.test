@@ -409,4 +409,17 @@ test draw-5.6 {subtract of a disjoint cutter keeps a} -body {
     template::subtract [list $draw_test::outer] [list $draw_test::disjoint]
 } -result {{0 0 10 10}}
 
+# Shared flip-flop drawing
+test draw-6.1 {tall output stage of an even finger count is an error} -body {
+    dff::tall_output 4
+} -returnCodes error -result {dff: tall output stage of 4 fingers, not an odd count}
+
+test draw-6.2 {tall output stage of no fingers is an error} -body {
+    dff::tall_output 0
+} -returnCodes error -result {dff: tall output stage of 0 fingers, not an odd count}
+
+test draw-6.3 {garbled finger count is an error} -body {
+    dff::tall_output five
+} -returnCodes error -result {dff: tall output stage of five fingers, not an odd count}
+
 cleanupTests
