@@ -401,11 +401,12 @@ redraw and the Magic views, of which OpenROAD takes 1.1 to 1.4 s and the checker
 3. Views and Build
 ==================
 
-Each cell has a Tcl source that draws its layout by hand coordinates with the procedures of the row
-template. The three flip-flops without reset draw their common front end, from the input inverter to
-n-stage one, with shared procedures (tech/dff.tcl). dff_2 and dff_4 also share their n-stage two and
-their output stage, which is drawn with the cell's finger count. The views are made as listed below.
-Only sources, LEF, Liberty, Verilog and short reports are committed.
+Each cell has a Tcl source that draws its layout by hand coordinates with the procedures of the
+row template. The three flip-flops without reset draw their common front end, from the input
+inverter to n-stage one, with shared procedures (tech/dff.tcl). tspc_hs__dff_2 and
+tspc_hs__dff_4 also share their n-stage two and their output stage, which is drawn with the
+cell's finger count. The views are made as listed below. Only sources, LEF, Liberty, Verilog and
+short reports are committed.
 
 =================================  ==================================================  =========
 View                               Made by                                             Committed
