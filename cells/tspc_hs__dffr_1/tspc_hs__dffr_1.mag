@@ -33,16 +33,19 @@ rect 1985 -17 2047 17
 rect 2081 -17 2143 17
 rect 2177 -17 2208 17
 rect 0 17 2208 49
-rect 73 112 1538 118
-rect 73 118 85 152
-rect 119 118 1492 152
-rect 1526 118 1538 152
-rect 73 152 1538 158
-rect 73 532 1246 538
-rect 73 538 85 572
-rect 119 538 1200 572
-rect 1234 538 1246 572
-rect 73 572 1246 578
+rect 251 112 1664 118
+rect 1618 112 1664 296
+rect 251 118 263 152
+rect 297 118 1664 152
+rect 251 152 1664 158
+rect 1618 296 1624 330
+rect 1658 296 1664 330
+rect 1618 330 1664 342
+rect 34 458 1286 464
+rect 34 464 46 498
+rect 80 464 1240 498
+rect 1274 464 1286 498
+rect 34 498 1286 504
 rect 0 617 2208 649
 rect 0 649 31 683
 rect 65 649 127 683
@@ -91,31 +94,30 @@ rect 1313 -17 1318 17
 rect 1313 -17 1375 17
 rect 1409 -17 1471 17
 rect 1505 -17 1567 17
-rect 1601 -17 1630 17
 rect 1601 -17 1663 17
+rect 1697 -17 1704 17
 rect 1697 -17 1759 17
 rect 1793 -17 1855 17
 rect 1889 -17 1951 17
-rect 1894 -17 1928 84
+rect 1985 -17 2002 17
 rect 1985 -17 2047 17
-rect 2081 -17 2096 17
 rect 2081 -17 2143 17
+rect 2136 -17 2143 17
 rect 2177 -17 2208 17
 rect 703 17 737 84
 rect 960 17 994 84
 rect 1284 17 1318 84
-rect 1596 17 1630 84
-rect 2062 17 2096 84
-rect 85 68 119 84
+rect 1670 17 1704 84
+rect 1968 17 2002 84
+rect 2136 17 2170 84
 rect 263 68 297 84
 rect 535 68 569 84
 rect 876 68 910 84
 rect 1200 68 1234 84
 rect 1492 68 1526 84
-rect 1790 68 1824 84
-rect 1978 68 2012 84
+rect 1864 68 1898 84
+rect 2052 68 2086 84
 rect 179 118 213 134
-rect 263 118 297 152
 rect 367 118 401 134
 rect 535 118 569 152
 rect 703 118 737 134
@@ -123,54 +125,55 @@ rect 876 118 910 152
 rect 960 118 994 134
 rect 1200 118 1234 152
 rect 1284 118 1318 134
-rect 1596 118 1630 134
-rect 1790 118 1824 152
-rect 1894 118 1928 134
-rect 1978 118 2012 152
-rect 2062 118 2096 134
+rect 1492 118 1526 152
+rect 1670 118 1704 134
+rect 1864 118 1898 152
+rect 1968 118 2002 134
+rect 2052 118 2086 152
+rect 2136 118 2170 134
 rect 1234 168 1458 186
 rect 1424 168 1458 254
-rect 85 186 119 202
+rect 1526 168 1830 186
+rect 1796 168 1830 254
 rect 263 186 297 414
 rect 535 186 569 254
 rect 876 186 910 414
 rect 1200 186 1234 414
 rect 1200 186 1458 202
 rect 1492 186 1526 414
-rect 1790 186 1824 414
-rect 1978 186 2012 414
+rect 1492 186 1830 202
+rect 1864 186 1898 414
+rect 2052 186 2086 414
 rect 451 220 485 414
 rect 451 220 829 254
 rect 619 220 653 414
-rect 133 238 167 254
 rect 1125 238 1159 254
-rect 1722 238 1756 254
-rect 1910 238 1944 254
+rect 1624 238 1658 254
+rect 1984 238 2018 254
 rect 36 242 70 254
 rect 1326 242 1360 254
 rect 20 254 36 288
 rect 70 254 86 288
-rect 167 254 297 288
 rect 763 254 779 288
 rect 813 254 829 288
 rect 876 254 1125 288
 rect 1310 254 1326 288
 rect 1360 254 1376 288
-rect 1492 254 1722 288
-rect 1790 254 1910 288
+rect 1864 254 1984 288
 rect 36 288 70 350
-rect 133 288 167 304
 rect 519 288 585 291
 rect 535 288 569 291
 rect 1125 288 1159 304
 rect 1326 288 1360 350
 rect 1424 288 1458 304
-rect 1722 288 1756 304
-rect 1910 288 1944 304
+rect 1624 288 1658 296
+rect 1796 288 1830 304
+rect 1984 288 2018 304
 rect 519 291 535 325
 rect 569 291 585 325
 rect 519 325 585 341
 rect 535 325 569 432
+rect 1624 330 1658 340
 rect 85 398 119 414
 rect 179 398 213 414
 rect 367 398 401 414
@@ -178,9 +181,9 @@ rect 703 398 737 414
 rect 1038 398 1072 414
 rect 1368 398 1402 414
 rect 1582 398 1616 414
-rect 1693 398 1727 414
-rect 1894 398 1928 414
-rect 2062 398 2096 414
+rect 1767 398 1801 414
+rect 1968 398 2002 414
+rect 2136 398 2170 414
 rect 85 448 119 482
 rect 179 448 213 482
 rect 263 448 297 482
@@ -194,13 +197,21 @@ rect 1200 448 1234 482
 rect 1368 448 1402 482
 rect 1492 448 1526 482
 rect 1582 448 1616 482
-rect 1693 448 1727 482
-rect 1790 448 1824 482
-rect 1894 448 1928 482
-rect 1978 448 2012 482
-rect 2062 448 2096 482
+rect 1767 448 1801 482
+rect 1864 448 1898 482
+rect 1968 448 2002 482
+rect 2052 448 2086 482
+rect 2136 448 2170 482
+rect 40 464 46 482
+rect 80 464 119 482
+rect 1200 464 1240 482
+rect 1274 464 1280 482
 rect 535 466 569 482
-rect 85 516 119 538
+rect 40 482 46 498
+rect 80 482 85 498
+rect 1234 482 1240 498
+rect 1274 482 1280 498
+rect 85 516 119 532
 rect 179 516 213 683
 rect 263 516 297 532
 rect 367 516 401 683
@@ -214,16 +225,13 @@ rect 1200 516 1234 532
 rect 1368 516 1402 649
 rect 1492 516 1526 532
 rect 1582 516 1616 649
-rect 1693 516 1727 550
-rect 1790 516 1824 550
-rect 1894 516 1928 683
-rect 1978 516 2012 532
-rect 2062 516 2096 649
-rect 1200 532 1234 538
-rect 85 572 119 588
-rect 1200 572 1234 588
-rect 1693 584 1727 649
-rect 1790 584 1824 600
+rect 1767 516 1801 550
+rect 1864 516 1898 550
+rect 1968 516 2002 649
+rect 2052 516 2086 532
+rect 2136 516 2170 649
+rect 1767 584 1801 649
+rect 1864 584 1898 600
 rect 0 649 31 683
 rect 65 649 127 683
 rect 161 649 223 683
@@ -245,13 +253,14 @@ rect 1409 649 1471 683
 rect 1505 649 1567 683
 rect 1601 649 1616 683
 rect 1601 649 1663 683
-rect 1697 649 1727 683
 rect 1697 649 1759 683
+rect 1793 649 1801 683
 rect 1793 649 1855 683
 rect 1889 649 1951 683
+rect 1985 649 2002 683
 rect 1985 649 2047 683
-rect 2081 649 2096 683
 rect 2081 649 2143 683
+rect 2136 649 2143 683
 rect 2177 649 2208 683
 << pdiff >>
 rect 77 372 132 414
@@ -272,11 +281,11 @@ rect 1274 372 1322 414
 rect 1358 372 1446 414
 rect 1482 372 1536 414
 rect 1572 372 1624 414
-rect 1685 372 1737 414
-rect 1773 372 1832 414
-rect 1886 372 1938 414
-rect 1968 372 2022 414
-rect 2052 372 2104 414
+rect 1759 372 1811 414
+rect 1847 372 1906 414
+rect 1960 372 2012 414
+rect 2042 372 2096 414
+rect 2126 372 2178 414
 rect 77 414 85 448
 rect 119 414 132 448
 rect 168 414 179 448
@@ -308,16 +317,16 @@ rect 1482 414 1492 448
 rect 1526 414 1536 448
 rect 1572 414 1582 448
 rect 1616 414 1624 448
-rect 1685 414 1693 448
-rect 1727 414 1737 448
-rect 1773 414 1790 448
-rect 1824 414 1832 448
-rect 1886 414 1894 448
-rect 1928 414 1938 448
-rect 1968 414 1978 448
-rect 2012 414 2022 448
-rect 2052 414 2062 448
-rect 2096 414 2104 448
+rect 1759 414 1767 448
+rect 1801 414 1811 448
+rect 1847 414 1864 448
+rect 1898 414 1906 448
+rect 1960 414 1968 448
+rect 2002 414 2012 448
+rect 2042 414 2052 448
+rect 2086 414 2096 448
+rect 2126 414 2136 448
+rect 2170 414 2178 448
 rect 77 448 132 482
 rect 168 448 223 482
 rect 253 448 305 482
@@ -336,11 +345,11 @@ rect 1274 448 1322 482
 rect 1358 448 1446 482
 rect 1482 448 1536 482
 rect 1572 448 1624 482
-rect 1685 448 1737 482
-rect 1773 448 1832 482
-rect 1886 448 1938 482
-rect 1968 448 2022 482
-rect 2052 448 2104 482
+rect 1759 448 1811 482
+rect 1847 448 1906 482
+rect 1960 448 2012 482
+rect 2042 448 2096 482
+rect 2126 448 2178 482
 rect 77 482 85 516
 rect 119 482 132 516
 rect 168 482 179 516
@@ -373,16 +382,16 @@ rect 1482 482 1492 516
 rect 1526 482 1536 516
 rect 1572 482 1582 516
 rect 1616 482 1624 516
-rect 1685 482 1693 516
-rect 1727 482 1737 516
-rect 1773 482 1790 516
-rect 1824 482 1832 516
-rect 1886 482 1894 516
-rect 1928 482 1938 516
-rect 1968 482 1978 516
-rect 2012 482 2022 516
-rect 2052 482 2062 516
-rect 2096 482 2104 516
+rect 1759 482 1767 516
+rect 1801 482 1811 516
+rect 1847 482 1864 516
+rect 1898 482 1906 516
+rect 1960 482 1968 516
+rect 2002 482 2012 516
+rect 2042 482 2052 516
+rect 2086 482 2096 516
+rect 2126 482 2136 516
+rect 2170 482 2178 516
 rect 77 516 132 547
 rect 168 516 223 547
 rect 253 516 305 547
@@ -401,20 +410,19 @@ rect 1274 516 1322 547
 rect 1358 516 1446 547
 rect 1482 516 1536 547
 rect 1572 516 1624 547
-rect 1685 516 1737 550
-rect 1773 516 1832 550
-rect 1886 516 1938 547
-rect 1968 516 2022 547
-rect 2052 516 2104 547
-rect 1685 550 1693 584
-rect 1727 550 1737 584
-rect 1773 550 1790 584
-rect 1824 550 1832 584
-rect 1685 584 1737 600
-rect 1773 584 1832 600
+rect 1759 516 1811 550
+rect 1847 516 1906 550
+rect 1960 516 2012 547
+rect 2042 516 2096 547
+rect 2126 516 2178 547
+rect 1759 550 1767 584
+rect 1801 550 1811 584
+rect 1847 550 1864 584
+rect 1898 550 1906 584
+rect 1759 584 1811 600
+rect 1847 584 1906 600
 << ndiff >>
-rect 77 72 135 84
-rect 165 72 223 84
+rect 167 72 223 84
 rect 253 72 305 84
 rect 359 72 411 84
 rect 441 72 495 84
@@ -427,15 +435,15 @@ rect 1192 72 1244 84
 rect 1274 72 1328 84
 rect 1358 72 1452 84
 rect 1482 72 1534 84
-rect 1588 72 1640 84
-rect 1670 72 1743 84
-rect 1773 72 1832 84
-rect 1886 72 1938 84
-rect 1968 72 2022 84
-rect 2052 72 2104 84
-rect 77 84 85 118
-rect 119 84 135 118
-rect 165 84 179 118
+rect 1534 72 1617 156
+rect 1647 72 1662 156
+rect 1662 72 1714 84
+rect 1744 72 1817 84
+rect 1847 72 1906 84
+rect 1960 72 2012 84
+rect 2042 72 2096 84
+rect 2126 72 2178 84
+rect 167 84 179 118
 rect 213 84 223 118
 rect 253 84 263 118
 rect 297 84 305 118
@@ -458,19 +466,18 @@ rect 1318 84 1328 118
 rect 1358 84 1452 118
 rect 1482 84 1492 118
 rect 1526 84 1534 118
-rect 1588 84 1596 118
-rect 1630 84 1640 118
-rect 1670 84 1743 118
-rect 1773 84 1790 118
-rect 1824 84 1832 118
-rect 1886 84 1894 118
-rect 1928 84 1938 118
-rect 1968 84 1978 118
-rect 2012 84 2022 118
-rect 2052 84 2062 118
-rect 2096 84 2104 118
-rect 77 118 135 152
-rect 165 118 223 152
+rect 1662 84 1670 118
+rect 1704 84 1714 118
+rect 1744 84 1817 118
+rect 1847 84 1864 118
+rect 1898 84 1906 118
+rect 1960 84 1968 118
+rect 2002 84 2012 118
+rect 2042 84 2052 118
+rect 2086 84 2096 118
+rect 2126 84 2136 118
+rect 2170 84 2178 118
+rect 167 118 223 152
 rect 253 118 305 152
 rect 359 118 411 152
 rect 441 118 495 152
@@ -483,15 +490,13 @@ rect 1192 118 1244 152
 rect 1274 118 1328 152
 rect 1358 118 1452 152
 rect 1482 118 1534 152
-rect 1588 118 1640 152
-rect 1670 118 1743 152
-rect 1773 118 1832 152
-rect 1886 118 1938 152
-rect 1968 118 2022 152
-rect 2052 118 2104 152
-rect 77 152 85 186
-rect 119 152 135 186
-rect 165 152 223 186
+rect 1662 118 1714 152
+rect 1744 118 1817 152
+rect 1847 118 1906 152
+rect 1960 118 2012 152
+rect 2042 118 2096 152
+rect 2126 118 2178 152
+rect 167 152 223 186
 rect 253 152 263 186
 rect 297 152 305 186
 rect 359 152 411 186
@@ -509,16 +514,15 @@ rect 1274 152 1328 186
 rect 1358 152 1452 186
 rect 1482 152 1492 186
 rect 1526 152 1534 186
-rect 1588 152 1640 186
-rect 1670 152 1743 186
-rect 1773 152 1790 186
-rect 1824 152 1832 186
-rect 1886 152 1938 186
-rect 1968 152 1978 186
-rect 2012 152 2022 186
-rect 2052 152 2104 186
-rect 77 186 135 216
-rect 165 186 223 216
+rect 1662 152 1714 186
+rect 1744 152 1817 186
+rect 1847 152 1864 186
+rect 1898 152 1906 186
+rect 1960 152 2012 186
+rect 2042 152 2052 186
+rect 2086 152 2096 186
+rect 2126 152 2178 186
+rect 167 186 223 216
 rect 253 186 305 216
 rect 359 186 411 216
 rect 441 186 495 216
@@ -531,14 +535,13 @@ rect 1192 186 1244 216
 rect 1274 186 1328 216
 rect 1358 186 1452 216
 rect 1482 186 1534 216
-rect 1588 186 1640 216
-rect 1670 186 1743 216
-rect 1773 186 1832 216
-rect 1886 186 1938 216
-rect 1968 186 2022 216
-rect 2052 186 2104 216
+rect 1662 186 1714 216
+rect 1744 186 1817 216
+rect 1847 186 1906 216
+rect 1960 186 2012 216
+rect 2042 186 2096 216
+rect 2126 186 2178 216
 << poly >>
-rect 135 46 165 72
 rect 223 46 253 72
 rect 411 46 441 72
 rect 495 46 525 72
@@ -549,11 +552,12 @@ rect 920 46 950 72
 rect 1244 46 1274 72
 rect 1328 46 1358 72
 rect 1452 46 1482 72
-rect 1640 46 1670 72
-rect 1743 46 1773 72
-rect 1938 46 1968 72
-rect 2022 46 2052 72
-rect 135 216 165 238
+rect 1617 46 1647 72
+rect 1714 46 1744 72
+rect 1817 46 1847 72
+rect 2012 46 2042 72
+rect 2096 46 2126 72
+rect 1617 156 1647 238
 rect 223 216 253 372
 rect 411 216 441 372
 rect 495 216 525 372
@@ -564,29 +568,27 @@ rect 920 216 950 372
 rect 1244 216 1274 372
 rect 1328 216 1358 254
 rect 1452 216 1482 254
-rect 1640 216 1670 645
-rect 1743 216 1773 254
-rect 1938 216 1968 254
-rect 2022 216 2052 372
+rect 1714 216 1744 645
+rect 1817 216 1847 254
+rect 2012 216 2042 254
+rect 2096 216 2126 372
 rect 26 238 56 254
 rect 26 238 80 254
-rect 123 238 177 254
 rect 769 238 866 254
 rect 1115 238 1190 254
 rect 1160 238 1190 372
 rect 1316 238 1372 254
 rect 1414 238 1482 254
-rect 1712 238 1773 254
-rect 1900 238 1968 254
+rect 1614 238 1668 254
+rect 1786 238 1847 254
+rect 1974 238 2042 254
 rect 866 244 935 274
 rect 1190 244 1259 274
 rect 1482 244 1572 274
 rect 1536 244 1572 372
-rect 1968 244 2037 274
+rect 2042 244 2111 274
 rect 26 254 36 288
 rect 70 254 80 288
-rect 123 254 133 288
-rect 167 254 177 288
 rect 769 254 779 288
 rect 813 254 866 288
 rect 1115 254 1125 288
@@ -595,24 +597,26 @@ rect 1316 254 1326 288
 rect 1360 254 1372 288
 rect 1414 254 1424 288
 rect 1458 254 1482 288
-rect 1712 254 1722 288
-rect 1756 254 1773 288
-rect 1900 254 1910 288
-rect 1944 254 1968 288
+rect 1614 254 1624 288
+rect 1658 254 1668 288
+rect 1786 254 1796 288
+rect 1830 254 1847 288
+rect 1974 254 1984 288
+rect 2018 254 2042 288
 rect 495 281 609 291
 rect 26 288 56 645
 rect 26 288 80 304
-rect 123 288 177 304
 rect 769 288 866 304
 rect 1115 288 1190 304
 rect 1316 288 1372 304
 rect 1328 288 1358 372
 rect 1414 288 1482 304
 rect 1452 288 1482 372
-rect 1712 288 1773 304
-rect 1743 288 1773 372
-rect 1900 288 1968 304
-rect 1938 288 1968 372
+rect 1614 288 1668 304
+rect 1786 288 1847 304
+rect 1817 288 1847 372
+rect 1974 288 2042 304
+rect 2012 288 2042 372
 rect 495 291 535 325
 rect 569 291 609 325
 rect 495 325 609 335
@@ -622,7 +626,7 @@ rect 992 346 1028 372
 rect 1082 346 1118 372
 rect 1322 346 1328 372
 rect 1446 346 1452 372
-rect 1737 346 1743 372
+rect 1811 346 1817 372
 rect 132 547 168 645
 rect 223 547 253 645
 rect 411 547 441 645
@@ -641,12 +645,12 @@ rect 1328 547 1358 645
 rect 1446 547 1452 573
 rect 1452 547 1482 573
 rect 1536 547 1572 573
-rect 1938 547 1968 573
-rect 2022 547 2052 573
-rect 1737 600 1743 626
-rect 1743 600 1773 626
+rect 2012 547 2042 573
+rect 2096 547 2126 573
+rect 1811 600 1817 626
+rect 1817 600 1847 626
 rect 26 615 693 645
-rect 758 615 1670 645
+rect 758 615 1744 645
 << scpmos >>
 rect 132 372 168 547
 rect 223 372 253 547
@@ -666,12 +670,11 @@ rect 1328 372 1358 547
 rect 1446 372 1452 547
 rect 1452 372 1482 547
 rect 1536 372 1572 547
-rect 1737 372 1743 600
-rect 1743 372 1773 600
-rect 1938 372 1968 547
-rect 2022 372 2052 547
+rect 1811 372 1817 600
+rect 1817 372 1847 600
+rect 2012 372 2042 547
+rect 2096 372 2126 547
 << scnmos >>
-rect 135 72 165 216
 rect 223 72 253 216
 rect 411 72 441 216
 rect 495 72 525 216
@@ -682,10 +685,11 @@ rect 920 72 950 216
 rect 1244 72 1274 216
 rect 1328 72 1358 216
 rect 1452 72 1482 216
-rect 1640 72 1670 216
-rect 1743 72 1773 216
-rect 1938 72 1968 216
-rect 2022 72 2052 216
+rect 1617 72 1647 156
+rect 1714 72 1744 216
+rect 1817 72 1847 216
+rect 2012 72 2042 216
+rect 2096 72 2126 216
 << viali >>
 rect 31 -17 65 17
 rect 127 -17 161 17
@@ -710,10 +714,10 @@ rect 1855 -17 1889 17
 rect 1951 -17 1985 17
 rect 2047 -17 2081 17
 rect 2143 -17 2177 17
-rect 85 118 119 152
-rect 1492 118 1526 152
-rect 85 538 119 572
-rect 1200 538 1234 572
+rect 263 118 297 152
+rect 1624 296 1658 330
+rect 46 464 80 498
+rect 1240 464 1274 498
 rect 31 649 65 683
 rect 127 649 161 683
 rect 223 649 257 683
@@ -751,11 +755,11 @@ rect 1200 414 1234 448
 rect 1368 414 1402 448
 rect 1492 414 1526 448
 rect 1582 414 1616 448
-rect 1693 414 1727 448
-rect 1790 414 1824 448
-rect 1894 414 1928 448
-rect 1978 414 2012 448
-rect 2062 414 2096 448
+rect 1767 414 1801 448
+rect 1864 414 1898 448
+rect 1968 414 2002 448
+rect 2052 414 2086 448
+rect 2136 414 2170 448
 rect 85 482 119 516
 rect 179 482 213 516
 rect 263 482 297 516
@@ -770,15 +774,14 @@ rect 1200 482 1234 516
 rect 1368 482 1402 516
 rect 1492 482 1526 516
 rect 1582 482 1616 516
-rect 1693 482 1727 516
-rect 1790 482 1824 516
-rect 1894 482 1928 516
-rect 1978 482 2012 516
-rect 2062 482 2096 516
-rect 1693 550 1727 584
-rect 1790 550 1824 584
+rect 1767 482 1801 516
+rect 1864 482 1898 516
+rect 1968 482 2002 516
+rect 2052 482 2086 516
+rect 2136 482 2170 516
+rect 1767 550 1801 584
+rect 1864 550 1898 584
 << ndiffc >>
-rect 85 84 119 118
 rect 179 84 213 118
 rect 263 84 297 118
 rect 367 84 401 118
@@ -789,28 +792,27 @@ rect 960 84 994 118
 rect 1200 84 1234 118
 rect 1284 84 1318 118
 rect 1492 84 1526 118
-rect 1596 84 1630 118
-rect 1790 84 1824 118
-rect 1894 84 1928 118
-rect 1978 84 2012 118
-rect 2062 84 2096 118
-rect 85 152 119 186
+rect 1670 84 1704 118
+rect 1864 84 1898 118
+rect 1968 84 2002 118
+rect 2052 84 2086 118
+rect 2136 84 2170 118
 rect 263 152 297 186
 rect 535 152 569 186
 rect 876 152 910 186
 rect 1200 152 1234 186
 rect 1492 152 1526 186
-rect 1790 152 1824 186
-rect 1978 152 2012 186
+rect 1864 152 1898 186
+rect 2052 152 2086 186
 << polycont >>
 rect 36 254 70 288
-rect 133 254 167 288
 rect 779 254 813 288
 rect 1125 254 1159 288
 rect 1326 254 1360 288
 rect 1424 254 1458 288
-rect 1722 254 1756 288
-rect 1910 254 1944 288
+rect 1624 254 1658 288
+rect 1796 254 1830 288
+rect 1984 254 2018 288
 rect 535 291 569 325
 << labels >>
 flabel metal1 s 0 -49 2208 49 0 FreeSans 80 0 0 0 VGND
@@ -827,7 +829,7 @@ flabel locali s 535 288 569 432 0 FreeSans 80 0 0 0 D
 port 1 nsew signal input
 flabel locali s 1326 242 1360 350 0 FreeSans 80 0 0 0 CLK
 port 2 nsew signal input
-flabel locali s 1978 68 2012 532 0 FreeSans 80 0 0 0 Q
+flabel locali s 2052 68 2086 532 0 FreeSans 80 0 0 0 Q
 port 8 nsew signal output
 << properties >>
 string MASKHINTS_NSDM 0 -38 2208 332

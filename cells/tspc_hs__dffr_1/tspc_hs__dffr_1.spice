@@ -20,6 +20,8 @@
 * are the reset's. The NAND PMOS are 0.875 um, not the 1.14 um of the
 * dff_1 inverter, because the D gates end below the RESET_B strap of the
 * layout, and the RESET_B pull-up of din has a second finger (XMPR0B).
+* XMNR2 is 0.42 um and shares the x2 diffusion of the core, so that it
+* adds little load to x2, which lies in the falling D-to-Q path.
 
 * input NAND of D and RESET_B
 XMN0  din  D       r0   VNB sky130_fd_pr__nfet_01v8 w=0.72 l=0.15
@@ -56,7 +58,7 @@ XMP5  x2 y1  VPWR VPB sky130_fd_pr__pfet_01v8 w=0.875 l=0.18
 XMP5B x2 y1  VPWR VPB sky130_fd_pr__pfet_01v8 w=0.875 l=0.18
 XMN5  x2 y1  n1   VNB sky130_fd_pr__nfet_01v8 w=0.72  l=0.15
 XMN6  n1 CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.72  l=0.15
-XMNR2 x2 rst VGND VNB sky130_fd_pr__nfet_01v8 w=0.72  l=0.15
+XMNR2 x2 rst VGND VNB sky130_fd_pr__nfet_01v8 w=0.42  l=0.15
 
 * n-latch stage two
 XMP7 y2 x2  VPWR VPB sky130_fd_pr__pfet_01v8 w=1.14  l=0.18

@@ -7,12 +7,15 @@ namespace import -force template::*
 
 frame tspc_hs__dffr_1 23 {D CLK RESET_B VGND VNB VPB VPWR Q}
 
-# Device rows as in tspc_hs__dff_1. The reset devices and the input NAND
-# sit left of the flip-flop core, under a RESET_B strap along the top of the
-# cell. The D gates of the NAND lie under that strap, so its PMOS are short
-# rows too. The reset devices of y1 and x2 reach their nodes over two met1
-# wires, at y 0.675 between the first two tracks and on the track at 2.775.
-# No pin needs the tracks that they block.
+# Device rows as in tspc_hs__dff_1. The pull-up of y1, the reset inverter
+# and the input NAND sit left of the flip-flop core, under a RESET_B strap
+# along the top of the cell. The D gates of the NAND lie under that strap,
+# so its PMOS are short rows too. The pull-down of x2 shares the x2
+# diffusion inside the core, and n-stage two and the output stage sit 0.37
+# right of their dff_1 places to make room for it. The pull-up of y1
+# reaches y1 over a met1 wire on the track at 2.405, and rst reaches the
+# pull-down of x2 over a met1 wire at y 0.675, between the first two
+# tracks. No pin needs the tracks that they block.
 set nbottom 0.36
 set ntop    1.08
 set pbottom 1.86
@@ -27,21 +30,24 @@ set pall  {2.07 2.41 2.75}
 # Diffusion
 #------------------------------------------------------------------------------
 
-# Reset devices: XMNR2 and XMPR1, then the reset inverter
-rect ndiff 0.385 $nbottom 1.525 $ntop
+# Reset inverter, with XMPR1 left of it on the p-row
+rect ndiff 0.835 $nbottom 1.525 $ntop
 rect pdiff 0.385 $pbottom 1.525 $pshort
 
-# Input NAND, p-stage one and p-stage two, with n-stage one on the n-row
+# Input NAND, p-stage one and p-stage two, with n-stage one on the n-row.
+# XMNR2 is 0.42 wide, on a narrow strip of diffusion between x2 and the
+# ground contact of n-stage two.
 rect ndiff 1.795 $nbottom 5.01  $ntop
 rect ndiff 5.96  $nbottom 7.67  $ntop
+rect ndiff 7.67  $nbottom 8.31  0.78
 rect pdiff 1.795 $pbottom 8.12  $pshort
 
 # n-stage two, then the output stage. The p-row breaks for the last clock
 # column.
-rect ndiff 7.94 $nbottom 9.16 $ntop
-rect pdiff 8.425 $pbottom 9.16 $pfull
-rect ndiff 9.43 $nbottom 10.52 $ntop
-rect pdiff 9.43 $pbottom 10.52 $pshort
+rect ndiff 8.31 $nbottom 9.53 $ntop
+rect pdiff 8.795 $pbottom 9.53 $pfull
+rect ndiff 9.80 $nbottom 10.89 $ntop
+rect pdiff 9.80 $pbottom 10.89 $pshort
 
 #------------------------------------------------------------------------------
 # Gates
@@ -52,8 +58,7 @@ rect pdiff 9.43 $pbottom 10.52 $pshort
 rect poly 0.13 1.19 0.28 3.225
 rect poly 0.13 3.075 3.465 3.225
 
-# XMNR2 takes rst from below; XMPR1 above it takes RESET_B from the strap
-poly 0.75 0.23 1.19
+# XMPR1 takes RESET_B from the strap
 rect poly 0.66 1.73 0.84 3.225
 
 # Reset inverter
@@ -86,20 +91,25 @@ poly 7.335 0.23 2.865
 rect poly 7.23 1.73 7.26 2.865
 rect poly 7.68 1.22 7.86 2.865
 
+# XMNR2, with its rst contact in the contact row clear of XMP5B
+poly 8.16 0.23 1.19
+rect poly 8.07 1.19 8.34 1.52
+polycontact 8.12 1.27
+
 # n-stage two: the clocked NMOS, which reaches the strap through the break
 # in the p-row, and the x2 gate, clear of the strap
-poly 8.275 0.23 3.225
-poly 8.79 0.23 3.13
-rect poly 8.685 1.73 8.715 3.13
+poly 8.645 0.23 3.225
+poly 9.16 0.23 3.13
+rect poly 9.055 1.73 9.085 3.13
 
 # Output stage, two fingers. Its PMOS are held to 0.875 um to lighten y2.
-poly 9.765 0.23 2.865
-poly 10.185 0.23 2.865
+poly 10.135 0.23 2.865
+poly 10.555 0.23 2.865
 
 # Clock strap over the p-row. The clocked pull-ups and the pull-ups of x2
 # and y2 are 0.18 um long: at 0.15 um their leakage lifts a stored low
 # within about 50 ns at ff and 125 C.
-rect poly 3.79 3.075 8.35 3.225
+rect poly 3.79 3.075 8.72 3.225
 
 #------------------------------------------------------------------------------
 # Supply contacts
@@ -129,18 +139,18 @@ listrip 6.925 1.99 3.415
 contacts pdiffc 6.925 $prow
 listrip 7.995 1.99 3.415
 contacts pdiffc 7.995 $prow
-listrip 8.065 -0.085 0.67
-contacts ndiffc 8.065 $nlow
-listrip 8.55 1.99 3.415
-contacts pdiffc 8.55 $pall
-listrip 9.555 -0.085 0.67
-contacts ndiffc 9.555 $nlow
-listrip 9.555 1.99 3.415
-contacts pdiffc 9.555 $prow
-listrip 10.395 -0.085 0.67
-contacts ndiffc 10.395 $nlow
-listrip 10.395 1.99 3.415
-contacts pdiffc 10.395 $prow
+listrip 8.435 -0.085 0.67
+contacts ndiffc 8.435 $nlow
+listrip 8.92 1.99 3.415
+contacts pdiffc 8.92 $pall
+listrip 9.925 -0.085 0.67
+contacts ndiffc 9.925 $nlow
+listrip 9.925 1.99 3.415
+contacts pdiffc 9.925 $prow
+listrip 10.765 -0.085 0.67
+contacts ndiffc 10.765 $nlow
+listrip 10.765 1.99 3.415
+contacts pdiffc 10.765 $prow
 
 #------------------------------------------------------------------------------
 # Signals
@@ -152,14 +162,15 @@ polycontact 0.18 1.27
 li 0.10 1.27 0.43 1.44
 pin RESET_B input 0.18 1.21 0.35 1.75
 
-# rst: inverter output to the XMNR2 gate
+# rst: inverter output, over met1 to the XMNR2 gate in the core
 listrip 1.40 0.34 2.66
 contacts ndiffc 1.40 $nrow
 contacts pdiffc 1.40 $prow
-rect poly 0.615 1.19 0.885 1.52
-polycontact 0.665 1.27
-li 0.665 1.19 0.835 1.52
-li 0.665 1.27 1.485 1.44
+rect viali 1.315 0.59 1.485 0.76
+rect metal1 1.255 0.56 8.32 0.79
+rect metal1 8.09 0.56 8.32 1.71
+li 8.12 1.19 8.29 1.70
+rect viali 8.12 1.48 8.29 1.65
 
 # D: pin between the din columns of the NAND, on a poly bridge over both
 # D gates
@@ -209,40 +220,38 @@ polycontact 6.63 1.27
 li 6.55 1.27 6.88 1.44
 pin CLK input 6.63 1.21 6.8 1.75
 
-# x2: n-stage-one output, over the last clock column to the stage-two gate
+# x2: n-stage-one output, along the top of the n-row under the rst contact
+# and over the last clock column to the stage-two gate
 listrip 7.545 0.34 2.66
 contacts ndiffc 7.545 $nrow
 contacts pdiffc 7.545 $prow
-li 7.46 1.27 8.78 1.44
-li 8.61 1.19 8.78 1.52
-rect poly 8.56 1.19 8.865 1.52
-polycontact 8.61 1.27
+li 7.46 0.84 9.15 1.01
+li 8.98 0.84 9.15 1.52
+rect poly 8.93 1.19 9.235 1.52
+polycontact 8.98 1.27
 
 # y2: n-latch output to the output-stage gates, the second reached by a
 # poly run under the Q strip
-listrip 9.035 0.34 3.00
-contacts ndiffc 9.035 $nrow
-contacts pdiffc 9.035 $pall
-li 8.95 1.27 9.72 1.44
-li 9.55 1.19 9.72 1.52
-rect poly 9.5 1.19 9.84 1.52
-rect poly 9.84 1.22 10.185 1.37
-polycontact 9.55 1.27
+listrip 9.405 0.34 3.00
+contacts ndiffc 9.405 $nrow
+contacts pdiffc 9.405 $pall
+li 9.32 1.27 10.09 1.44
+li 9.92 1.19 10.09 1.52
+rect poly 9.87 1.19 10.21 1.52
+rect poly 10.21 1.22 10.555 1.37
+polycontact 9.92 1.27
 
 # Q
-contacts ndiffc 9.975 $nrow
-contacts pdiffc 9.975 $prow
-pin Q output 9.89 0.34 10.06 2.66
+contacts ndiffc 10.345 $nrow
+contacts pdiffc 10.345 $prow
+pin Q output 10.26 0.34 10.43 2.66
 
-# Reset pull-down of x2 and pull-up of y1, joined to their nodes over met1
-listrip 0.51 0.34 1.01
-contacts ndiffc 0.51 $nrow
-listrip 0.51 1.99 2.94
+# Reset pull-up of y1, joined to y1 over met1. The wire keeps a track
+# clear of the VPWR rail, which it would otherwise load y1 with.
+listrip 0.51 1.99 2.66
 contacts pdiffc 0.51 $prow
-listrip 6.085 2.66 2.94
-rect viali 0.425 0.59 0.595 0.76
-rect viali 7.46 0.59 7.63 0.76
-rect metal1 0.365 0.56 7.69 0.79
-rect viali 0.425 2.69 0.595 2.86
-rect viali 6.0 2.69 6.17 2.86
-rect metal1 0.365 2.66 6.23 2.89
+li 0.20 2.32 0.595 2.49
+li 6.0 2.32 6.40 2.49
+rect viali 0.23 2.32 0.40 2.49
+rect viali 6.20 2.32 6.37 2.49
+rect metal1 0.17 2.29 6.43 2.52
