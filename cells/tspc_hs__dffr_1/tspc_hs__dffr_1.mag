@@ -33,19 +33,25 @@ rect 1985 -17 2047 17
 rect 2081 -17 2143 17
 rect 2177 -17 2208 17
 rect 0 17 2208 49
-rect 251 112 1664 118
-rect 1618 112 1664 296
-rect 251 118 263 152
-rect 297 118 1664 152
-rect 251 152 1664 158
+rect 251 77 1664 83
+rect 1618 77 1664 296
+rect 251 83 263 117
+rect 297 83 1664 117
+rect 251 117 1664 123
 rect 1618 296 1624 330
 rect 1658 296 1664 330
 rect 1618 330 1664 342
-rect 34 458 1286 464
+rect 34 458 92 464
+rect 1228 458 1286 464
 rect 34 464 46 498
-rect 80 464 1240 498
+rect 80 464 92 498
+rect 1228 464 1240 498
 rect 1274 464 1286 498
-rect 34 498 1286 504
+rect 34 467 46 495
+rect 80 467 1240 495
+rect 1274 467 1286 495
+rect 34 498 92 504
+rect 1228 498 1286 504
 rect 0 617 2208 649
 rect 0 649 31 683
 rect 65 649 127 683
@@ -110,13 +116,14 @@ rect 1284 17 1318 84
 rect 1670 17 1704 84
 rect 1968 17 2002 84
 rect 2136 17 2170 84
-rect 263 68 297 84
+rect 263 68 297 83
 rect 535 68 569 84
 rect 876 68 910 84
 rect 1200 68 1234 84
 rect 1492 68 1526 84
 rect 1864 68 1898 84
 rect 2052 68 2086 84
+rect 263 117 297 152
 rect 179 118 213 134
 rect 367 118 401 134
 rect 535 118 569 152
@@ -445,8 +452,7 @@ rect 2042 72 2096 84
 rect 2126 72 2178 84
 rect 167 84 179 118
 rect 213 84 223 118
-rect 253 84 263 118
-rect 297 84 305 118
+rect 253 84 305 118
 rect 359 84 367 118
 rect 401 84 411 118
 rect 441 84 495 118
@@ -714,7 +720,7 @@ rect 1855 -17 1889 17
 rect 1951 -17 1985 17
 rect 2047 -17 2081 17
 rect 2143 -17 2177 17
-rect 263 118 297 152
+rect 263 83 297 117
 rect 1624 296 1658 330
 rect 46 464 80 498
 rect 1240 464 1274 498
@@ -783,7 +789,6 @@ rect 1767 550 1801 584
 rect 1864 550 1898 584
 << ndiffc >>
 rect 179 84 213 118
-rect 263 84 297 118
 rect 367 84 401 118
 rect 535 84 569 118
 rect 703 84 737 118

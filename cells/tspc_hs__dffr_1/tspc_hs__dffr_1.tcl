@@ -14,8 +14,8 @@ frame tspc_hs__dffr_1 23 {D CLK RESET_B VGND VNB VPB VPWR Q}
 # diffusion inside the core, and n-stage two and the output stage sit 0.37
 # right of their dff_1 places to make room for it. The pull-up of y1
 # reaches y1 over a met1 wire on the track at 2.405, and rst reaches the
-# pull-down of x2 over a met1 wire at y 0.675, between the first two
-# tracks. No pin needs the tracks that they block.
+# pull-down of x2 over a met1 wire on the track at 0.555. No pin needs the
+# tracks that they block.
 set nbottom 0.36
 set ntop    1.08
 set pbottom 1.86
@@ -164,11 +164,11 @@ pin RESET_B input 0.18 1.21 0.35 1.75
 
 # rst: inverter output, over met1 to the XMNR2 gate in the core
 listrip 1.40 0.34 2.66
-contacts ndiffc 1.40 $nrow
+contacts ndiffc 1.40 {0.76}
 contacts pdiffc 1.40 $prow
-rect viali 1.315 0.59 1.485 0.76
-rect metal1 1.255 0.56 8.32 0.79
-rect metal1 8.09 0.56 8.32 1.71
+rect viali 1.315 0.415 1.485 0.585
+rect metal1 1.255 0.385 8.32 0.615
+rect metal1 8.09 0.385 8.32 1.71
 li 8.12 1.19 8.29 1.70
 rect viali 8.12 1.48 8.29 1.65
 
@@ -246,12 +246,14 @@ contacts ndiffc 10.345 $nrow
 contacts pdiffc 10.345 $prow
 pin Q output 10.26 0.34 10.43 2.66
 
-# Reset pull-up of y1, joined to y1 over met1. The wire keeps a track
-# clear of the VPWR rail, which it would otherwise load y1 with.
+# Reset pull-up of y1, joined to y1 over met1. The wire is of least width
+# and keeps a track clear of the VPWR rail, to load y1 little.
 listrip 0.51 1.99 2.66
 contacts pdiffc 0.51 $prow
 li 0.20 2.32 0.595 2.49
 li 6.0 2.32 6.40 2.49
 rect viali 0.23 2.32 0.40 2.49
 rect viali 6.20 2.32 6.37 2.49
-rect metal1 0.17 2.29 6.43 2.52
+rect metal1 0.17 2.29 0.46 2.52
+rect metal1 6.14 2.29 6.43 2.52
+rect metal1 0.17 2.335 6.43 2.475
