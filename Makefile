@@ -21,7 +21,7 @@ JOBS      ?= $(shell nproc)
 corner_temp = $(word 2,$(subst :, ,$(filter $(1):%,tt:25 ss:100 ff:-40)))
 CORNERS   := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIBS      := $(foreach corner,$(CORNERS),build/lib/tspc_hs__$(corner).lib)
-EXT_LIBS  := $(foreach corner,$(CORNERS),build/lib/tspc_hs_ext__$(corner).lib)
+EXT_LIBS  := $(foreach corner,$(CORNERS),build/lib/ext/tspc_hs_ext__$(corner).lib)
 SUBSET_LIBS := $(foreach corner,$(CORNERS),build/lib/hs_subset__$(corner).lib)
 KIT       := sky130
 PLATFORM  := sky130hs
@@ -85,7 +85,7 @@ lib: extract
 
 # Liberty and Verilog of the cells outside the central configuration
 lib-ext: extract
-	tclsh scripts/characterise.tcl -jobs $(JOBS) -out build/lib -library tspc_hs_ext \
+	tclsh scripts/characterise.tcl -jobs $(JOBS) -out build/lib/ext -library tspc_hs_ext \
 	    -max-transition $(MAX_TRANSITION) $(EXTENDED)
 	mkdir -p build/verilog
 	tclsh scripts/verilog.tcl $(foreach lib,$(EXT_LIBS),-lib $(lib)) -out build/verilog/tspc_hs_ext.v
@@ -104,8 +104,9 @@ second: kitlib lib
 
 # Take the rebuilt Liberty and Verilog into lib/ and verilog/
 take-lib:
-	mkdir -p lib verilog
-	cp $(LIBS) $(SUBSET_LIBS) $(EXT_LIBS) lib/
+	mkdir -p lib/ext verilog
+	cp $(LIBS) $(SUBSET_LIBS) lib/
+	cp $(EXT_LIBS) lib/ext/
 	cp build/verilog/tspc_hs.v build/verilog/hs_subset.v build/verilog/tspc_hs_ext.v verilog/
 
 # The central configuration first; the rest of the library only after it
@@ -132,7 +133,7 @@ test-full: test-central lib-ext
 
 # CLK max_transition of the committed Liberty against the clock race margins
 max-transition:
-	tclsh scripts/max_transition.tcl -report $(MAX_TRANSITION) $(wildcard lib/tspc_hs__*.lib lib/tspc_hs_ext__*.lib)
+	tclsh scripts/max_transition.tcl -report $(MAX_TRANSITION) $(wildcard lib/tspc_hs__*.lib lib/ext/tspc_hs_ext__*.lib)
 
 # Access points of OpenROAD pin_access on the committed LEF, then their tracks
 pin-access: views
@@ -267,8 +268,8 @@ case-precharged:
 
 # Release of RESET_B of tspc_hs__dffr_1 at its recovery time and 10 ps
 # inside it, at ss and ff, 125 C
-RECOVERY_LIB_ss := lib/tspc_hs_ext__ss_100C_1v60.lib
-RECOVERY_LIB_ff := lib/tspc_hs_ext__ff_n40C_1v95.lib
+RECOVERY_LIB_ss := lib/ext/tspc_hs_ext__ss_100C_1v60.lib
+RECOVERY_LIB_ff := lib/ext/tspc_hs_ext__ff_n40C_1v95.lib
 RECOVERY_VDD_ss := 1.60
 RECOVERY_VDD_ff := 1.95
 

@@ -28,7 +28,7 @@ namespace eval retention {
 
     variable load 4e-15
     variable liberty [list [file join $bench::root lib tspc_hs__tt_025C_1v80.lib] \
-                          [file join $bench::root lib tspc_hs_ext__tt_025C_1v80.lib]]
+                          [file join $bench::root lib ext tspc_hs_ext__tt_025C_1v80.lib]]
     variable phases {clk_low clk_high}
     variable libraries [dict create]
 

@@ -284,12 +284,14 @@ takes D and x2 low keeps y2 high until that edge.
 
 The pins are those of tspc_hs__dff_1 with RESET_B after CLK: D, CLK, RESET_B, VGND, VNB, VPB,
 VPWR, Q. The cell is 23 sites wide (36.763 um2, the area of sky130_fd_sc_hs__dfrtp_1) and holds
-34 transistors. The core of tspc_hs__dff_1 is drawn unchanged at the right. From the left lie
-the RESET_B pin, the x2 pull-down under the y1 pull-up, the reset inverter and the NAND, whose
-PMOS are 0.875 um wide because a RESET_B poly strap runs above their gates. The reset devices
-reach x2 and y1 over two met1 wires inside the cell, at y 0.56 to 0.79 and 2.66 to 2.89, which
-the LEF lists as obstructions. The dynamic nodes are as in tspc_hs__dff_1, with y1 and x2
-floating only while RESET_B is high.
+34 transistors. The core of tspc_hs__dff_1 is drawn at the right, with its second n-latch stage
+and output moved 0.37 um right. From the left lie the RESET_B pin, the y1 pull-up, the reset
+inverter and the NAND, whose PMOS are 0.875 um wide because a RESET_B poly strap runs above their
+gates. The x2 pull-down is 0.42 um wide and shares the x2 diffusion inside the core, so that it
+adds little load to x2, which lies on the path of the falling data edge. Two met1 wires inside
+the cell carry rst to the x2 pull-down (y 0.385 to 0.615) and join the y1 pull-up to y1 (0.14 um
+wide at y 2.405); the LEF lists them as obstructions. The dynamic nodes are as in tspc_hs__dff_1,
+with y1 and x2 floating only while RESET_B is high.
 
 Its Liberty has the clear arc from RESET_B to Q, the recovery and removal of a rising RESET_B
 against the rising CLK, and the least width of a low RESET_B pulse (section 4.2). RESET_B enters
@@ -300,9 +302,9 @@ grid point (10 ps edges, 0.5 fF on Q) are listed below in ps.
 ======  ==============  ========  =======  =========================
 Corner  RESET_B to Q    Recovery  Removal  Least low pulse of RESET_B
 ======  ==============  ========  =======  =========================
-tt      162.1           208.6     -64.8    101.6
-ss      237.0           313.3     -103.9   140.6
-ff      117.9           146.9     -45.3    79.7
+tt      188.9           192.2     -64.1    105.5
+ss      282.8           289.8     -103.1   146.1
+ff      136.8           135.2     -45.3    82.0
 ======  ==============  ========  =======  =========================
 
 The case deck dffr_recovery (``make case-recovery``) releases RESET_B at the recovery time of the
@@ -315,14 +317,14 @@ rails, and Q stayed below 0.4 % of VDD from the release to the first edge.
 ======  ===================  ==================  ========  =======  ========
 Corner  Supply, temperature  Release before CLK  Q before  Q first  Q second
 ======  ===================  ==================  ========  =======  ========
-ss      1.60 V, 125 C        313.3 ps            0.0035    1.60     1.60
-ss      1.60 V, 125 C        303.3 ps            0.0035    1.60     1.60
-ff      1.95 V, 125 C        146.9 ps            0.0060    1.95     1.95
-ff      1.95 V, 125 C        136.9 ps            0.0056    1.95     1.95
+ss      1.60 V, 125 C        289.8 ps            0.0047    1.60     1.60
+ss      1.60 V, 125 C        279.8 ps            0.0050    1.60     1.60
+ff      1.95 V, 125 C        135.2 ps            0.0071    1.95     1.95
+ff      1.95 V, 125 C        125.2 ps            0.0045    1.95     1.95
 ======  ===================  ==================  ========  =======  ========
 
-The release times are the recovery of lib/tspc_hs_ext__ss_100C_1v60.lib and
-lib/tspc_hs_ext__ff_n40C_1v95.lib at 10 ps edges, characterised at 100 C and -40 C, and 10 ps
+The release times are the recovery of lib/ext/tspc_hs_ext__ss_100C_1v60.lib and
+lib/ext/tspc_hs_ext__ff_n40C_1v95.lib at 10 ps edges, characterised at 100 C and -40 C, and 10 ps
 less.
 
 2.7 Pin access
@@ -365,7 +367,7 @@ pins VNB and VPB are dropped when the LEF is read (ODB-0176), because the hs tec
 no pwell or nwell layer, so only signal pins are judged.
 
 The run of ``make pin-access`` on this release, with OpenROAD 26Q2, passed for all 23 signal pins
-in both orientations. All 232 access points are on li1 with a via up to met1, and none is a
+in both orientations. All 228 access points are on li1 with a via up to met1, and none is a
 planar point. ODB's Tcl interface does not give the via itself, but mcon is the only cut between
 li1 and met1. The tracks found are listed below.
 
@@ -385,7 +387,7 @@ tspc_hs__dff_4           Q        1, 2, 4 to 7  1 to 4, 6, 7
 tspc_hs__dffr_1          RESET_B  3, 4          4, 5
 tspc_hs__dffr_1          CLK      3, 4          4, 5
 tspc_hs__dffr_1          D        4, 5          3, 4
-tspc_hs__dffr_1          Q        1 to 6        2 to 7
+tspc_hs__dffr_1          Q        1, 2, 5, 6    2, 3, 6, 7
 the latches and nand2    Q        1 to 7        1 to 7
 =======================  =======  ============  ============
 
@@ -421,7 +423,7 @@ build/ext/CELL.spice               Magic batch Tcl, extraction with capacitance 
 build/extracted/CELL.spice         ``signoff extract``, the netlist that is simulated  no
 build/kit/CELL.spice               scripts/kit.tcl, Magic extraction of a kit cell     no
 lib/tspc_hs__CORNER.lib            scripts/characterise.tcl, the central cells         yes
-lib/tspc_hs_ext__CORNER.lib        scripts/characterise.tcl, the other cells           yes
+lib/ext/tspc_hs_ext__CORNER.lib    scripts/characterise.tcl, the other cells           yes
 lib/hs_subset__CORNER.lib          scripts/characterise.tcl (section 4.6), compared    yes
 verilog/tspc_hs.v                  scripts/verilog.tcl from the central Liberty        yes
 verilog/tspc_hs_ext.v              scripts/verilog.tcl from the other cells' Liberty   yes
@@ -513,10 +515,12 @@ ss      ss       1.60     100              lib/tspc_hs__ss_100C_1v60.lib
 ff      ff       1.95     -40              lib/tspc_hs__ff_n40C_1v95.lib
 ======  =======  =======  ===============  ==============================
 
-The other cells are in lib/tspc_hs_ext__CORNER.lib with the same corner names, and their Verilog
-models in verilog/tspc_hs_ext.v. The central configuration of the sign-off reads only the
+The other cells are in lib/ext/tspc_hs_ext__CORNER.lib with the same corner names, and their
+Verilog models in verilog/tspc_hs_ext.v. The central configuration of the sign-off reads only the
 central cells' files, because its liberty check fails a cell of a file that the configuration
-does not list, so the library is split in two files at each corner. A block reads both.
+does not list, so the library is split in two files at each corner. The second file lies in a
+folder of its own, because the central configuration compares every ``lib/*.lib`` with its rebuilt
+copy before CI has characterised the other cells. A block reads both files.
 
 Thresholds are those of the kit: delays from 50 % to 50 %, slews from 20 % to 80 %, with
 straight input ramps. The tables and their indices are listed below.
@@ -667,21 +671,21 @@ tspc_hs__nlatch_1        tt      110         149         182    -131    2.64    
 tspc_hs__platch_1        tt      190         140         209    -124    2.64    2.88    42
 tspc_hs__dff_2           tt      104         133         202    -106    5.49    8.06    25796
 tspc_hs__dff_4           tt      124         149         199    -106    5.49    8.06    42966
-tspc_hs__dffr_1          tt      102         152         242    -125    5.03    7.88    632
+tspc_hs__dffr_1          tt      102         140         232    -125    5.04    7.94    632
 tspc_hs__dff_1           ss      151         201         258    -147    5.41    7.75    9.73
 tspc_hs__nand2_nlatch_1  ss      342         207         193    234     0.86    5.34    60.4
 tspc_hs__nlatch_1        ss      158         226         259    -173    2.60    1.88    3.97
 tspc_hs__platch_1        ss      266         199         269    -169    2.60    2.85    4.4
 tspc_hs__dff_2           ss      155         198         265    -147    5.41    7.95    12.5
 tspc_hs__dff_4           ss      188         222         262    -147    5.41    7.95    17.2
-tspc_hs__dffr_1          ss      150         228         321    -176    4.94    7.78    10.7
+tspc_hs__dffr_1          ss      151         209         310    -175    4.95    7.84    10.7
 tspc_hs__dff_1           ff      77          96          158    -77     5.58    7.94    21.2
 tspc_hs__nand2_nlatch_1  ff      164         104         97     131     0.88    5.54    10595
 tspc_hs__nlatch_1        ff      87          103         135    -103    2.68    1.99    10.5
 tspc_hs__platch_1        ff      150         105         171    -91     2.67    2.89    151
 tspc_hs__dff_2           ff      77          94          163    -77     5.58    8.15    26435
 tspc_hs__dff_4           ff      91          106         162    -77     5.58    8.15    44129
-tspc_hs__dffr_1          ff      76          106         192    -91     5.11    7.97    10.8
+tspc_hs__dffr_1          ff      77          98          186    -91     5.11    8.02    10.8
 =======================  ======  ==========  ==========  =====  ======  ======  ======  =======
 
 For tspc_hs__platch_1 the clock-to-Q arc is from the falling CLK, and the columns give the rise
@@ -992,11 +996,11 @@ locked row clock_race judges at every corner at -40 C and 125 C (at least 0.25 n
 Corner  Temp (C)  pair_pn      pair_np      dff          nand2        dff2         dff4         dffr
 ======  ========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 tt      -40       3.000 bound  3.000 bound  3.000 bound  3.000 bound  3.000 bound  3.000 bound  3.000 bound
-tt      125       1.752        1.513        1.160        1.014        1.293        1.333        1.549
+tt      125       1.752        1.513        1.160        1.014        1.296        1.335        1.374
 ss      -40       3.000 bound  3.000 bound  3.000 bound  2.241        3.000 bound  3.000 bound  3.000 bound
 ss      125       3.000 bound  3.000 bound  3.000 bound  1.476        3.000 bound  3.000 bound  3.000 bound
-ff      -40       3.000 bound  2.797        2.383        2.910        2.682        2.716        3.000 bound
-ff      125       0.778        0.599        0.523        0.823        0.570        0.588        0.671
+ff      -40       3.000 bound  2.797        2.383        2.910        2.688        2.722        2.836
+ff      125       0.778        0.599        0.523        0.823        0.570        0.588        0.608
 ======  ========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 
 Every configuration races first at ff and 125 C, and the least margin there is 0.523 ns, set by
@@ -1004,7 +1008,7 @@ tspc_hs__dff_1. Both the row and its stretch hold in both configurations: the le
 three other flip-flops is 0.570 ns (tspc_hs__dff_2). The 17-site flip-flop of this release
 (section 2.3) gave up 0.092 ns against the 0.615 ns of the 12-site layout that it replaces,
 because its wider p-latch lets y1 rise sooner on a slow falling CLK edge while the foot of x2
-still conducts (section 7). The twelve runs (six points, two cell sets) took 21 to 278 s a point in
+still conducts (section 7). The twelve runs (six points, two cell sets) took 29 to 338 s a point in
 sum with eight jobs on 8 cores.
 
 ``signoff run`` runs the bench again at the same six points and writes each run's margin lines
@@ -1107,21 +1111,21 @@ tspc_hs__dff_1           tt      CLK high, D rises      y1    918        0.545
 tspc_hs__nand2_nlatch_1  tt      CLK low, Q = 0 held    y     394        1.269
 tspc_hs__dff_2           tt      CLK high, D rises      y1    915        0.546
 tspc_hs__dff_4           tt      CLK high, D rises      y1    914        0.547
-tspc_hs__dffr_1          tt      CLK high, D falls      y1    883        0.566
+tspc_hs__dffr_1          tt      CLK high, D falls      y1    849        0.589
 tspc_hs__nlatch_1        ss      none moved             x     > 5000     < 0.1
 tspc_hs__platch_1        ss      none moved             y     > 5000     < 0.1
 tspc_hs__dff_1           ss      CLK high, D falls      y1    3624       0.138
 tspc_hs__nand2_nlatch_1  ss      CLK low, Q = 0 held    y     1674       0.299
 tspc_hs__dff_2           ss      CLK high, D falls      y1    3629       0.138
 tspc_hs__dff_4           ss      CLK high, D falls      y1    3652       0.137
-tspc_hs__dffr_1          ss      CLK high, D falls      y1    3426       0.146
+tspc_hs__dffr_1          ss      CLK high, D falls      y1    3288       0.152
 tspc_hs__nlatch_1        ff      CLK low, Q = 1 held    y     375        1.335
 tspc_hs__platch_1        ff      CLK high, D rises      y     241        2.074
 tspc_hs__dff_1           ff      CLK high, D rises      y1    200        2.497
 tspc_hs__nand2_nlatch_1  ff      CLK low, Q = 0 held    y     90.1       5.552
 tspc_hs__dff_2           ff      CLK high, D rises      y1    200        2.501
 tspc_hs__dff_4           ff      CLK high, D rises      y1    200        2.496
-tspc_hs__dffr_1          ff      CLK high, D falls      y1    193        2.596
+tspc_hs__dffr_1          ff      CLK high, D falls      y1    186        2.693
 =======================  ======  =====================  ====  =========  ==========
 
 The row holds at every corner, with 5.5 MHz at ff as the worst, set by y of
@@ -1256,51 +1260,52 @@ flip-flops against their kit neighbours, each at 4 and 20 fF times its drive. Th
      - 0.875
      - 0.893
      - 0.946
-     - 0.991
-     - 0.991
+     - 0.930
+     - 0.946
    * - tt
      - 20 fF
      - 0.852
-     - 0.860
+     - 0.861
      - 0.953
-     - 0.933
+     - 0.880
      - 0.953
    * - ss
      - 4 fF
      - 0.795
      - 0.817
      - 0.865
-     - 0.911
-     - 0.911
+     - 0.850
+     - 0.865
    * - ss
      - 20 fF
      - 0.783
      - 0.807
      - 0.904
-     - 0.872
+     - 0.819
      - 0.904
    * - ff
      - 4 fF
      - 0.898
      - 0.905
      - 0.967
-     - 1.016
-     - 1.016
+     - 0.955
+     - 0.967
    * - ff
      - 20 fF
      - 0.867
      - 0.866
      - 0.921
-     - 0.917
+     - 0.866
      - 0.921
 
 tspc_hs__dff_2 and tspc_hs__dff_4 keep the lead of tspc_hs__dff_1, and the lead of
 tspc_hs__dff_4 is the smallest because one pull-down stack of y2 drives five output fingers
-(section 2.5). tspc_hs__dffr_1 misses the row at ff and 4 fF by 1.6 %, with its falling D at
-262.9 ps against 258.7 ps for sky130_fd_sc_hs__dfrtp_1, and the item is open in the pending list.
-Its NAND has narrower PMOS than the input inverter of tspc_hs__dff_1, and the met1 wires of its
-reset devices add 1.3 fF each to y1 and x2, which lie on the path of the falling data edge.
-Energy at 10 % activity is 0.51 to 0.60 of the kit's for the three cells.
+(section 2.5). tspc_hs__dffr_1 is the slowest of the four against its neighbour at ff and 4 fF,
+0.955, with its falling D at 247.1 ps against 258.7 ps for sky130_fd_sc_hs__dfrtp_1. Its NAND
+has narrower PMOS than the input inverter of tspc_hs__dff_1, and the pull-up of y1 and its met1
+wire load y1. A first layout, whose reset devices reached x2 and y1 over met1 wires across the
+cell, gave 1.016 there and missed the row (design review, E5). Energy at 10 % activity is 0.51
+to 0.60 of the kit's for the three cells.
 
 The two latches have a clock-to-Q well below the kit's and a transparent D-to-Q level with it or
 below, in 56 and 64 % of the kit latches' area. The merged cell is level with its kit pair at

@@ -408,7 +408,7 @@ are listed in the table below.
        low.
      - The retention bench in the full configuration covers the cell at every corner at 125 C
        (datasheet, section 6.4). In the ``make retention`` run of this release y1 of
-       tspc_hs__dffr_1 moved by 30 % of VDD after 192.6 ns at ff and 125 C (2.596 MHz), against
+       tspc_hs__dffr_1 moved by 30 % of VDD after 185.7 ns at ff and 125 C (2.693 MHz), against
        200.2 ns for tspc_hs__dff_1 (2.497 MHz), both below the 10 MHz row, whose worst cell is
        still tspc_hs__nand2_nlatch_1 (5.552 MHz).
    * - E4
@@ -423,14 +423,23 @@ are listed in the table below.
        release the least D-to-Q ratio of tspc_hs__dff_4 to sky130_fd_sc_hs__dfxtp_4 was 0.865 to
        0.967, within the row at every corner and load.
    * - E5
-     - The reset devices of tspc_hs__dffr_1 reach y1 and x2 over met1 wires inside the cell, so
-       these dynamic nodes lie under the met2 of a routed block, which no check of a cell sees.
-     - Low
-     - None in the cell. The wires are listed as LEF obstructions, so no met1 route crosses
-       them, and pin access keeps two tracks for every pin.
-     - Not covered yet: the coupling check of routed dynamic nets of the proof block is open in
-       the pending list (plan:block_coupling). The coupling of a crossing met2 wire onto these
-       nodes has not been estimated.
+     - The first layout of tspc_hs__dffr_1 joined its reset devices at the left edge to y1 and
+       x2 over met1 wires across the cell, which added 1.3 fF of wiring to each of these nodes.
+       Both lie on the path of the falling data edge, and the least D-to-Q ratio against
+       sky130_fd_sc_hs__dfrtp_1 was 1.016 at ff and 4 fF, over the row dff_speed. The y1 wire
+       also left a dynamic node under the met2 of a routed block.
+     - High for the row, low for coupling
+     - The x2 pull-down is 0.42 um and shares the x2 diffusion inside the core, and met1 now
+       carries rst, a static net, to it; the y1 wire is 0.14 um wide on an inner track. The
+       wiring of x2 fell from 2.05 to 0.93 fF and that of y1 to 2.00 fF (tspc_hs__dff_1: 0.75
+       and 0.96 fF). The y1 wire is still a dynamic node under routed met2; a pull-up beside y1
+       would need most of the cell placed again. The wires are LEF obstructions, so no met1
+       route crosses them.
+     - The kit comparison of the full configuration (datasheet, section 7): in the ``make compare`` run of
+       this release the ratio of tspc_hs__dffr_1 is 0.850 to 0.955, the largest at ff and 4 fF
+       (falling D 247.1 ps against 258.7 ps). The
+       coupling of a routed met2 wire onto y1 is not covered yet: the coupling check of routed
+       dynamic nets of the proof block is open in the pending list (plan:block_coupling).
    * - E6
      - A block that reads the tspc_hs LEF with the platform's own technology LEF drops the
        well pins VNB and VPB (ODB-0176), because that technology LEF has no nwell or pwell

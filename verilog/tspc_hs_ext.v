@@ -166,11 +166,11 @@ module tspc_hs__dffr_1 (
     assign Q = IQ;
 
     specify
-        (CLK => Q)     = (0.155, 0.188453);  // fall: raised to the minimum of tspc_hs_ext__ss_100C_1v60
-        (RESET_B => Q) = (0.237023, 0.237023);  // fall: raised to the minimum of tspc_hs_ext__ss_100C_1v60; rise: fall value, no cell_rise table
-        $setuphold(posedge CLK, D, 0.252344, -0.125, notifier);  // setup: raised to the minimum of tspc_hs_ext__ss_100C_1v60
-        $recrem(posedge RESET_B, posedge CLK, 0.213, -0.127, notifier);  // recovery: ranges of the libraries do not overlap
-        $width(negedge RESET_B, 0.218, 0, notifier);
+        (CLK => Q)     = (0.156, 0.171);
+        (RESET_B => Q) = (0.283, 0.283);  // fall: raised to the minimum of tspc_hs_ext__ss_100C_1v60; rise: fall value, no cell_rise table
+        $setuphold(posedge CLK, D, 0.241, -0.125, notifier);  // setup: raised to the minimum of tspc_hs_ext__ss_100C_1v60
+        $recrem(posedge RESET_B, posedge CLK, 0.200, -0.127, notifier);  // recovery: ranges of the libraries do not overlap
+        $width(negedge RESET_B, 0.222, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
