@@ -9,7 +9,6 @@ CELLS     := $(sort $(notdir $(wildcard cells/*)))
 CENTRAL   := tspc_hs__dff_1 tspc_hs__nand2_nlatch_1 tspc_hs__nlatch_1 tspc_hs__platch_1
 EXTENDED  := $(filter-out $(CENTRAL),$(CELLS))
 FLOPS     := tspc_hs__dff_1 $(filter tspc_hs__dff%,$(EXTENDED))
-CONFIGS   := signoff/central.toml signoff/tspc_hs.toml
 EXTRACT_CONFIG := signoff/tspc_hs.toml
 SUBSET    := $(addprefix sky130_fd_sc_hs__,inv_1 inv_2 nand2_1 nor2_1 xor2_1 a21oi_1 buf_2 buf_4 clkbuf_4 clkbuf_8 conb_1)
 KIT_FLOPS := sky130_fd_sc_hs__dfxtp_1 sky130_fd_sc_hs__dlxtp_1
