@@ -711,7 +711,9 @@ phase that a cell holds at 10 MHz, which is 0.6 to 4.2 nW at tt.
 ``make lib`` characterises the four cells at the three corners in 21 jobs, and the hs subset in
 33 jobs. In one run of ``make lib JOBS=8`` on this release, on the build machine's 8 cores, the
 central cells took 43 s, the subset 9 s and the whole target 60 s, with the kit extraction and
-``signoff extract`` of the fifteen netlists. The runs on two cores are given in section 5.3.
+``signoff extract`` of the fifteen netlists. ``make lib-ext`` characterises the other three
+cells in the same way into lib/ext; tspc_hs__dffr_1 adds the clear arc, recovery, removal and
+the pulse width of RESET_B. The runs on two cores are given in section 5.3.
 
 4.5 Second simulation
 ---------------------
@@ -933,7 +935,7 @@ plan gives that step.
 6. Margins
 ==========
 
-Two benches judge the dynamic nodes of the central cells. The clock race bench finds the largest
+Two benches judge the dynamic nodes of every cell. The clock race bench finds the largest
 CLK slew at which the cells still hold, and the retention bench finds the lowest clock frequency
 at which every dynamic node still holds its value. Both are commands of the sign-off
 configuration (``[[bench]]`` entries clock_race and retention), so ``signoff run`` runs them on
