@@ -899,37 +899,33 @@ OpenSTA reports 0.102 ns at the pin.
 5.3 CI run time
 ---------------
 
-``.ci/run`` was run on a fresh clone of an earlier commit of this release (the kit comparison
-bench in place, the flip-flop still in 12 sites) in an empty folder, with an empty HOME, under
+``.ci/run`` was run on a fresh clone of commit bae07b0 of this release, with an empty HOME, under
 ``taskset -c 0,1``, so that every job count follows the two cores (JOBS = 2, NUM_CORES = 2).
-Other runs went on at the same time on the machine's other cores. It took 32 min 36 s, and ran
-every step: its last step, the comparison of the sign-off's kit_compare runs with the report,
-stopped on the skew of a least D-to-Q, which the check has left out since (tspc_hs Comparison
-with the Kit, section 2). In it the sign-off's slowest checks ran in parallel: logic (852 s),
-arcs (901 s) and spec (1081 s), which now runs the kit_compare bench at three corners besides the
-clock race at six points and the retention bench at three, and the central block took 136 s.
-The kit_compare bench alone takes 280 to 300 s a corner on one core. The steps of the release
-before, timed one by one in the same way, are listed below against the plan's budget for two
-cores. The plan's later steps (the other cells, the proof block and the full configuration) are
-not built yet.
+Another CI run used the machine's other six cores at the same time. It passed in 4197 s (69 min
+57 s), which is 10 minutes over the 60 minutes that the plan gives CI on two cores. The steps,
+read from the times at which each wrote its last file, are listed below against the plan's
+budget.
 
-===============================================  =======  =========================
-Step                                             Run (s)  Budget (min)
-===============================================  =======  =========================
-views, kit netlists and ``signoff extract``      7        3, with the installs
-characterisation, central cells, three corners   134      9, with the hs subset
-characterisation, hs subset, three corners       24
-kit flops at tt (``make kitlib``)                36
-tcltest suite, 470 tests                         63       2
-pin access, CLK max_transition, race-check       1
-central block, one routing run                   54       3
-block STA at three corners                       0.4
-``signoff run signoff/central.toml``             158      8
-===============================================  =======  =========================
+===============================================  =========  =========================
+Step                                             Run (s)    Budget (min)
+===============================================  =========  =========================
+installs, views, kit netlists, extraction        23         3
+characterisation, central cells, three corners   429        9, with the hs subset
+characterisation, hs subset, three corners       70
+kit flops at tt (``make kitlib``)                85
+tcltest suite, max-transition, pin access        229        2
+central block and its STA                        120        3
+``signoff run signoff/central.toml`` and checks  1037       8
+characterisation, other cells (``lib-ext``)      716        6
+``signoff run signoff/tspc_hs.toml`` and checks  1488       20
+proof block                                      not built  5
+===============================================  =========  =========================
 
-The run of this release stays inside the 60 minutes of CI on two cores, with 27 minutes to
-spare, but its sign-off, about 18 minutes with the kit comparison, is over the 8 minutes that the
-plan gives that step.
+Both sign-off runs spend most of their time in logic, arcs and spec, which ran in parallel on the
+two cores: 770, 808 and 991 s in central.toml, and 1037, 1128 and 1433 s in tspc_hs.toml. The
+kit comparison bench of the full configuration alone takes 518 to 567 s a corner on one core,
+for its four flip-flop pairs. The same commit passed ``.ci/run`` in 2113 s on the six other cores
+(``taskset -c 2-7``). The budget of two cores is open in the pending list (plan:ci_budget).
 
 
 6. Margins
