@@ -25,6 +25,11 @@ SUBSET_LIBS := $(foreach corner,$(CORNERS),build/lib/hs_subset__$(corner).lib)
 KIT       := sky130
 PLATFORM  := sky130hs
 MAX_TRANSITION ?= reports/clock_race.txt
+RETENTION_REPORT ?= reports/retention.txt
+
+# Longest held phase of the library, in ns, which every constraint run
+# holds after its clock edge
+HELD_PHASE = held=$$(tclsh benches/retention.tcl -held-phase $(RETENTION_REPORT)) &&
 
 # The kit flops of the second simulation have no clock race, so their CLK
 # takes the max_transition of the kit's own Liberty
@@ -74,7 +79,8 @@ extract: views kit
 # Liberty at every corner, and the Verilog models from it, of the central
 # cells and of the hs subset that the blocks use
 lib: extract
-	tclsh scripts/characterise.tcl -jobs $(JOBS) -out build/lib -max-transition $(MAX_TRANSITION) $(CENTRAL)
+	$(HELD_PHASE) tclsh scripts/characterise.tcl -jobs $(JOBS) -out build/lib -max-transition $(MAX_TRANSITION) \
+	    -held-phase $$held $(CENTRAL)
 	tclsh scripts/characterise.tcl -jobs $(JOBS) -netlist build/kit/{cell}.spice -lef $(KIT_LEF) \
 	    -out build/lib -library hs_subset -folder build/char/subset \
 	    -source "netlists that scripts/kit.tcl extracted from the kit's GDS" $(SUBSET)
@@ -84,16 +90,17 @@ lib: extract
 
 # Liberty and Verilog of the cells outside the central configuration
 lib-ext: extract
-	tclsh scripts/characterise.tcl -jobs $(JOBS) -out build/lib/ext -library tspc_hs_ext \
-	    -max-transition $(MAX_TRANSITION) $(EXTENDED)
+	$(HELD_PHASE) tclsh scripts/characterise.tcl -jobs $(JOBS) -out build/lib/ext -library tspc_hs_ext \
+	    -max-transition $(MAX_TRANSITION) -held-phase $$held $(EXTENDED)
 	mkdir -p build/verilog
 	tclsh scripts/verilog.tcl $(foreach lib,$(EXT_LIBS),-lib $(lib)) -out build/verilog/tspc_hs_ext.v
 
 # Second simulation: the kit flops characterised here at tt, and the hs
 # subset against the kit's tt Liberty
 kitlib: kit
-	tclsh scripts/characterise.tcl -corners tt -jobs $(JOBS) -netlist build/kit/{cell}.spice -lef $(KIT_LEF) \
-	    -out build/kitlib -library kit -folder build/char/kit -clock-transition $(KIT_CLOCK_TRANSITION) $(KIT_FLOPS)
+	$(HELD_PHASE) tclsh scripts/characterise.tcl -corners tt -jobs $(JOBS) -netlist build/kit/{cell}.spice -lef $(KIT_LEF) \
+	    -out build/kitlib -library kit -folder build/char/kit -clock-transition $(KIT_CLOCK_TRANSITION) \
+	    -held-phase $$held $(KIT_FLOPS)
 
 second: kitlib lib
 	tclsh scripts/second_simulation.tcl -ours build/kitlib/kit__tt_025C_1v80.lib -kit $(KIT_LIB) \

@@ -44,11 +44,9 @@ namespace eval race {
     variable resolution 0.001
     variable most_steps 12
 
-    # Held phase after the racing edge: half a period at the lowest clock
-    # frequency of the retention report, and at least half a period at
-    # 10 MHz, the limit of the retention row. A run sets it from the report.
+    # Held phase after the racing edge, the library's longest, which a run
+    # sets from the retention report
     variable held 50e-9
-    variable rated_mhz 10.0
     variable retention_report [file join $bench::root reports retention.txt]
 
     # Stimulus
@@ -445,13 +443,6 @@ proc race::write_results {folder corner temp results seconds} {
 # Run
 #------------------------------------------------------------------------------
 
-# Held phase in s from a retention report
-proc race::held_phase {report} {
-    variable rated_mhz
-    set lowest [retention::lowest_clock $report]
-    return [expr {0.5e-6 / min($lowest, $rated_mhz)}]
-}
-
 proc race::run {arguments} {
     variable cells
     variable held
@@ -462,7 +453,7 @@ proc race::run {arguments} {
         set retention_report [lindex $arguments $index+1]
         set arguments [lreplace $arguments $index $index+1]
     }
-    set held [held_phase $retention_report]
+    set held [retention::held_phase $retention_report]
     puts [format "clock_race: held phase %.1f ns, from the lowest clock of %s" [expr {$held * 1e9}] $retention_report]
     set index [lsearch -exact $arguments -cells]
     set present $cells

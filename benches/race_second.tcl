@@ -493,7 +493,7 @@ proc second::main {arguments} {
         }
     }
     set start [clock milliseconds]
-    set second::held [race::held_phase $race::retention_report]
+    set second::held [retention::held_phase $race::retention_report]
     set model [dict get [models $rest $polarity] $polarity]
     lassign [dict get $model capacitances] edge held
     foreach node $second::nodes {

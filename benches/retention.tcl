@@ -6,6 +6,7 @@
 # tclsh benches/retention.tcl [-corner C -temp T -dir FOLDER] [-liberty LIB] [CELL ...]
 # tclsh benches/retention.tcl -report OUT RESULTS ...
 # tclsh benches/retention.tcl -compare reports/retention.txt [-cells LIST] RESULTS ...
+# tclsh benches/retention.tcl -held-phase reports/retention.txt
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $bench::root scripts liberty.tcl]
@@ -34,6 +35,10 @@ namespace eval retention {
 
     # Largest move of a time between a run and the committed report
     variable tolerance 0.01
+
+    # A held phase is never shorter than half a period at 10 MHz, the limit
+    # of the retention row
+    variable rated_mhz 10.0
 }
 
 #------------------------------------------------------------------------------
@@ -542,6 +547,13 @@ proc retention::lowest_clock {report} {
     return [min_clock_mhz [lindex [worst [report_lines $report]] 1]]
 }
 
+# Longest held phase of the library in s: half a period at the lowest clock
+# of a report
+proc retention::held_phase {report} {
+    variable rated_mhz
+    return [expr {0.5e-6 / min([lowest_clock $report], $rated_mhz)}]
+}
+
 # Description of a time that moved by more than the tolerance or changed
 # its state, or ""
 proc retention::time_moved {committed later} {
@@ -646,6 +658,11 @@ proc retention::report {paths target} {
 
 proc retention::main {arguments} {
     variable liberty
+    if {[lindex $arguments 0] eq "-held-phase"} {
+        if {[llength $arguments] != 2} {error "retention: -held-phase needs one report"}
+        puts [format %.6g [expr {[held_phase [lindex $arguments 1]] * 1e9}]]
+        return
+    }
     if {[lindex $arguments 0] eq "-compare"} {
         compare [lindex $arguments 1] [lrange $arguments 2 end]
         return

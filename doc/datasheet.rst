@@ -302,9 +302,9 @@ grid point (10 ps edges, 0.5 fF on Q) are listed below in ps.
 ======  ==============  ========  =======  =========================
 Corner  RESET_B to Q    Recovery  Removal  Least low pulse of RESET_B
 ======  ==============  ========  =======  =========================
-tt      188.9           192.2     -64.1    105.5
-ss      282.8           289.8     -103.1   146.1
-ff      136.8           135.2     -45.3    82.0
+tt      188.9           192.2     -55.1    105.5
+ss      282.8           289.8     -83.6    146.1
+ff      136.8           135.2     -40.3    82.0
 ======  ==============  ========  =======  =========================
 
 The case deck dffr_recovery (``make case-recovery``) releases RESET_B at the recovery time of the
@@ -601,7 +601,8 @@ allows.
 
 A constraint is found by bisection of the time between the data change and the clock change,
 from a bracket that is widened from the value of the neighbouring table point. The search stops
-at 1 ps, with at most 8 widenings and 12 bisection steps. The pass criteria are listed below.
+at 1 ps, with at most 8 widenings and 12 bisection steps. The pass criteria at the end of the
+run, 2 ns after its last edge, are listed below.
 
 ==============================  ========================================================================
 Constraint                      Pass criterion
@@ -625,11 +626,45 @@ itself, by up to 0.19 V (12 % of VDD) at ss with a 10 ps clock edge and A = B = 
 comes from a throwaway run of the characteriser's hold sequence with A falling 0.2 and 1.5 ns
 after the edge; no committed deck measures it at ss.
 
+A data edge that meets these criteria can still leave a storage node between the rails. No TSPC
+stage regenerates, so leakage carries that node across the threshold of the next stage later in
+the phase, and Q flips. With a rising D 44.5 ps before the rising CLK of tspc_hs__dff_1 at tt,
+10 ps edges and 4 fF on Q, x1 is left at 0.75 V and Q rises about 4 ns after the edge. Every
+setup, hold, recovery and removal is therefore also run with the clock held after its edge for
+the longest phase that the library allows, half a period at the lowest clock of
+reports/retention.txt and never less than 50 ns (90.05 ns in this release, section 6.4). A
+flip-flop is held through the following phase as well, and so is tspc_hs__nand2_nlatch_1 after
+its opening edge, so that Q is judged up to the next edge at which the cell takes new data. Q
+must lie within 10 % of VDD of its level at the end of each phase. Where it does not, the value
+is moved up from the one that met the criteria above, by a bracket widened from 8 ps and a
+bisection to 1 ps. ``make lib`` and ``make lib-ext`` read the phase from the retention report,
+so the Liberty is built again whenever that report changes.
+
+The held runs take steps of up to 1 ns, because only leakage moves the nodes over most of the
+phase. In throwaway bisections of the held-phase edge to 0.25 ps at four table points
+(tspc_hs__dff_1 at tt with 10 ps edges and at ss with 0.15 ns of data and 0.1 ns of clock slew,
+tspc_hs__nlatch_1 at tt and tspc_hs__platch_1 at ss), steps of 1 ns and of 40 ps gave the same
+edge. tests/held_phase.test holds the committed hold of a rising D of tspc_hs__dff_1 at tt to it:
+with 40 ps steps it keeps Q through both phases and 1 ps earlier it does not. The same file runs
+each kind of table that lost Q before, at the committed value moved by the 5 % or 2 ps that the
+Liberty may be off, with 40 ps steps and 4 fF on Q. A throwaway run of every start state of every
+setup, hold, recovery and removal table of the seven cells in the same way, at three grid points
+(10 ps data and clock slew, 0.15 and 0.1 ns, 1.5 and 0.5 ns) at tt, ss and ff, kept Q through
+every held phase in all 396 runs.
+
+In this release the held phases moved the holds of the flip-flops and latches up by up to 38 ps,
+most at ss and with slow edges, the removal of RESET_B by 5 to 36 ps, and the setups of a falling
+A or B of tspc_hs__nand2_nlatch_1 by up to 16 ps, most at 1.5 ns of data slew. The setups of the
+flip-flops and of the latches' closing edges, the recovery of RESET_B and its pulse width did not
+move. Other table points moved by up to 1 ps either way, within the search's resolution, because
+each search now starts from its neighbour's value after the held phase.
+
 The recovery of RESET_B of tspc_hs__dffr_1 is searched as a setup of a rising RESET_B with D high,
 which passes when Q rises at the clock edge, and its removal as a hold, which passes when Q stays
 0. The least width of a low RESET_B pulse is a bisection of the width between the 50 % points of
 its two edges, at each of the three data slews, with the same steps. A run passes when Q, high
-before the pulse, ends below 10 % of VDD 2 ns after it. The largest over CLK low and CLK high is
+before the pulse, ends below 10 % of VDD 2 ns after it and still lies there a held phase after
+it, with the clock held. The largest over CLK low and CLK high is
 kept, and the result is a min_pulse_width group of RESET_B with a fall_constraint table over the
 slew of RESET_B.
 
@@ -646,12 +681,13 @@ behavioural latch or register with the function of its Liberty, and its specify 
 delay and limit from the middle grid point of the tt table, moved into the range that the tt, ss
 and ff tables share where it lies outside. Where the three ranges share no part, the tt value is
 kept, because it lies inside all of them together, and its line says so. In this release that
-holds for three limits of tspc_hs__nand2_nlatch_1: the setup of a falling A against the rising
-CLK and the holds of a rising A and B against the falling CLK, whose ff tables lie above those
-of ss. At 1.5 ns of data slew the setup of a falling A is +27 to +44 ps at ff and -100 to -379
-ps at tt and ss. The liberty check of ``signoff run`` accepts these lines. In
-tspc_hs__nand2_nlatch_1, which names A and B in the Liberty attribute evaluation_inputs, a fall
-of A or B while CLK is high makes Q unknown until the latch opens again.
+holds for four limits of tspc_hs__nand2_nlatch_1: the setups of a falling A and B against the
+rising CLK and the holds of a rising A and B against the falling CLK, whose ff tables lie above
+those of ss. At 1.5 ns of data slew the setup of a falling A is +38 to +45 ps at ff and -104 to
+-375 ps at tt and ss, and that of a falling B +4 to +31 ps and -137 to -371 ps. The liberty check
+of ``signoff run`` accepts these lines. In tspc_hs__nand2_nlatch_1, which names A and B in the
+Liberty attribute evaluation_inputs, a fall of A or B while CLK is high makes Q unknown until the
+latch opens again.
 
 4.4 Figures and run time
 ------------------------
@@ -665,27 +701,27 @@ leakage (the cell's mean over its states) in nW.
 =======================  ======  ==========  ==========  =====  ======  ======  ======  =======
 Cell                     Corner  CLK-Q rise  CLK-Q fall  Setup  Hold    C(D)    C(CLK)  Leakage
 =======================  ======  ==========  ==========  =====  ======  ======  ======  =======
-tspc_hs__dff_1           tt      102         135         195    -105    5.50    7.85    1263
+tspc_hs__dff_1           tt      102         135         195    -96     5.50    7.85    1263
 tspc_hs__nand2_nlatch_1  tt      225         140         134    170     0.87    5.45    6683
-tspc_hs__nlatch_1        tt      110         149         182    -131    2.64    1.94    1238
-tspc_hs__platch_1        tt      190         140         209    -124    2.64    2.88    42
-tspc_hs__dff_2           tt      104         133         202    -106    5.49    8.06    25796
-tspc_hs__dff_4           tt      124         149         199    -106    5.49    8.06    42966
-tspc_hs__dffr_1          tt      102         140         232    -125    5.04    7.94    632
-tspc_hs__dff_1           ss      151         201         258    -147    5.41    7.75    9.73
+tspc_hs__nlatch_1        tt      110         149         182    -121    2.64    1.94    1238
+tspc_hs__platch_1        tt      190         140         209    -113    2.64    2.88    42
+tspc_hs__dff_2           tt      104         133         202    -96     5.49    8.06    25796
+tspc_hs__dff_4           tt      124         149         199    -96     5.49    8.06    42966
+tspc_hs__dffr_1          tt      102         140         232    -114    5.04    7.94    632
+tspc_hs__dff_1           ss      151         201         258    -128    5.41    7.75    9.73
 tspc_hs__nand2_nlatch_1  ss      342         207         193    234     0.86    5.34    60.4
-tspc_hs__nlatch_1        ss      158         226         259    -173    2.60    1.88    3.97
-tspc_hs__platch_1        ss      266         199         269    -169    2.60    2.85    4.4
-tspc_hs__dff_2           ss      155         198         265    -147    5.41    7.95    12.5
-tspc_hs__dff_4           ss      188         222         262    -147    5.41    7.95    17.2
-tspc_hs__dffr_1          ss      151         209         310    -175    4.95    7.84    10.7
-tspc_hs__dff_1           ff      77          96          158    -77     5.58    7.94    21.2
+tspc_hs__nlatch_1        ss      158         226         259    -153    2.60    1.88    3.97
+tspc_hs__platch_1        ss      266         199         269    -149    2.60    2.85    4.4
+tspc_hs__dff_2           ss      155         198         265    -128    5.41    7.95    12.5
+tspc_hs__dff_4           ss      188         222         262    -128    5.41    7.95    17.2
+tspc_hs__dffr_1          ss      151         209         310    -154    4.95    7.84    10.7
+tspc_hs__dff_1           ff      77          96          158    -71     5.58    7.94    21.2
 tspc_hs__nand2_nlatch_1  ff      164         104         97     131     0.88    5.54    10595
-tspc_hs__nlatch_1        ff      87          103         135    -103    2.68    1.99    10.5
-tspc_hs__platch_1        ff      150         105         171    -91     2.67    2.89    151
-tspc_hs__dff_2           ff      77          94          163    -77     5.58    8.15    26435
-tspc_hs__dff_4           ff      91          106         162    -77     5.58    8.15    44129
-tspc_hs__dffr_1          ff      77          98          186    -91     5.11    8.02    10.8
+tspc_hs__nlatch_1        ff      87          103         135    -96     2.68    1.99    10.5
+tspc_hs__platch_1        ff      150         105         171    -84     2.67    2.89    151
+tspc_hs__dff_2           ff      77          94          163    -71     5.58    8.15    26435
+tspc_hs__dff_4           ff      91          106         162    -70     5.58    8.15    44129
+tspc_hs__dffr_1          ff      77          98          186    -84     5.11    8.02    10.8
 =======================  ======  ==========  ==========  =====  ======  ======  ======  =======
 
 For tspc_hs__platch_1 the clock-to-Q arc is from the falling CLK, and the columns give the rise
@@ -708,10 +744,11 @@ state anyway (section 6.4), so a block must keep CLK running at 10 MHz or more. 
 comparison (section 7) gives the leakage over the first 50 ns after the clock stops, the longest
 phase that a cell holds at 10 MHz, which is 0.6 to 4.2 nW at tt.
 
-``make lib`` characterises the four cells at the three corners in 21 jobs, and the hs subset in
-33 jobs. In one run of ``make lib JOBS=8`` on this release, on the build machine's 8 cores, the
-central cells took 43 s, the subset 9 s and the whole target 60 s, with the kit extraction and
-``signoff extract`` of the fifteen netlists. ``make lib-ext`` characterises the other three
+``make lib`` characterises the four cells at the three corners in 27 jobs, and the hs subset in
+33 jobs. In one run of ``make lib lib-ext kitlib JOBS=8`` on this release, on the build machine's
+8 cores, the central cells took 138 s, the subset 18 s, the other three cells 300 s and the two
+kit flops 75 s. The held runs of section 4.2 add about a third: without them the central cells
+took 105 s on the same machine. ``make lib-ext`` characterises the other three
 cells in the same way into lib/ext; tspc_hs__dffr_1 adds the clear arc, recovery, removal and
 the pulse width of RESET_B. The runs on two cores are given in section 5.3.
 
@@ -722,6 +759,8 @@ The same characteriser runs at tt on Magic's extractions of sky130_fd_sc_hs__dfx
 sky130_fd_sc_hs__dlxtp_1 from the kit GDS (``make kitlib``), and scripts/second_simulation.tcl
 compares clock-to-Q, setup and hold with the kit's own tt Liberty at three points of each table
 (reports/second_simulation.txt). On 2 cores (``taskset -c 0,1``) the two kit flops take 76 s.
+Their constraint runs hold the phase of section 4.2 as well. Both flops are static, and the held
+runs left every value of reports/second_simulation.txt as it was.
 
 Clock-to-Q agrees within 11 % at all twelve points, most within 4 %, and the setup of dfxtp_1
 within 13 % at five of its six points. The holds of both cells and the setup of dlxtp_1 do not
@@ -876,9 +915,9 @@ has RC rules for one corner only. The figures of the run of this release are lis
 ======  ===========  ===========  ==========  ==============  =================
 Corner  Setup slack  Hold slack   Borrowing   Borrow margin   CLK transition
 ======  ===========  ===========  ==========  ==============  =================
-tt      0.000 ns     0.199 ns     8 inputs    4.89 ns         0.134 ns (0.823)
-ss      0.000 ns     0.298 ns     8 inputs    4.86 ns         0.179 ns (0.823)
-ff      0.000 ns     0.147 ns     8 inputs    4.91 ns         0.119 ns (0.823)
+tt      0.000 ns     0.189 ns     8 inputs    4.89 ns         0.134 ns (0.823)
+ss      0.000 ns     0.278 ns     8 inputs    4.86 ns         0.179 ns (0.823)
+ff      0.000 ns     0.141 ns     8 inputs    4.91 ns         0.119 ns (0.823)
 ======  ===========  ===========  ==========  ==============  =================
 
 OpenSTA takes tspc_hs__nand2_nlatch_1 for a latch that is open while CLK is low and closes at
@@ -980,7 +1019,8 @@ judged at the end of the longest phase and not right after the edge (design revi
 retention bench in turn starts from an edge at each cell's CLK max_transition, which the race
 sets, so the two reports are rebuilt in turn until the phase stops moving: ``make race``, ``make
 lib take-lib``, then ``make retention``. In this release the second round left the lowest clock
-at 5.552 MHz, and so the phase at 90.05 ns. The nand2 stimuli also take the rising-edge dip of Q with A = B = 1 (design review,
+at 5.552 MHz, and so the phase at 90.05 ns. The constraint runs of the characteriser hold the
+same phase (section 4.2), so the Liberty is built once more after the last retention run. The nand2 stimuli also take the rising-edge dip of Q with A = B = 1 (design review,
 D2), which falls through on slow edges.
 
 The search is a bisection between 0.02 and 3 ns of slew, after checking both ends, with at most

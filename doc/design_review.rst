@@ -465,3 +465,25 @@ are listed in the table below.
      - The leakage states of the Liberty, which the arcs check of ``signoff run
        signoff/tspc_hs.toml`` compares with ngspice within 1.35 times at every corner.
 
+
+
+5. Findings on the Characterisation
+===================================
+
+The finding below was made on the Liberty of a release, after its sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 10 28 21
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F1
+     - Holds and latch setups were judged 2 ns after the edge. Closer data edges left nodes
+       mid-rail, and Q flipped within the 90 ns phase.
+     - High
+     - Q is also judged through the held phases (datasheet, section 4.2).
+     - tests/held_phase.test

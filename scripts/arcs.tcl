@@ -21,12 +21,18 @@
 #   keeps         the output keeps its level and moves by no more than 10 %
 #                 of VDD beyond its move when the data change lies far away
 # A recovery is searched as a setup and a removal as a hold, with the
-# released pin as the data.
+# released pin as the data. From the value that meets its criterion the
+# search moves on to larger values until the output also holds its level at
+# the end of the held phase after the clock change, the longest that the
+# library allows. A flip-flop is held through the phase after that as well,
+# and so is a latch after its opening edge, so that Q is judged up to the
+# next edge at which the cell takes new data.
 #
 # A pulse width has a pulse of one input instead of the data and clock
 # changes, measured between the middle crossings of its edges. Longer pulses
 # pass, and the output must have made its edge (output) by the end of the
-# run and stay there. The table keeps the largest over the start states.
+# run and still lie there a held phase after the pulse. The table keeps the
+# largest over the start states.
 
 namespace eval arcs {
     variable cells [dict create]

@@ -5,7 +5,8 @@
 
 # tclsh scripts/characterise.tcl [-corners "tt ss ff"] [-out build/lib] [-jobs N]
 #     [-netlist build/extracted/{cell}.spice] [-library NAME]
-#     [-max-transition reports/clock_race.txt | -clock-transition NS] CELL ...
+#     [-max-transition reports/clock_race.txt | -clock-transition NS]
+#     [-held-phase NS] CELL ...
 # tclsh scripts/characterise.tcl -worker JOB
 
 set script_folder [file dirname [file normalize [info script]]]
@@ -47,6 +48,12 @@ namespace eval char {
     variable push_out     0.10
     variable glitch       0.10
     variable far          1.5e-9
+
+    # Held phase after a constraint's clock edge, in s, from the run's
+    # -held-phase. Over a held phase only leakage moves the nodes, so its
+    # runs take steps of up to 1 ns.
+    variable held_phase {}
+    variable held_step  1.0e-9
 
     # Largest internal time step; finer steps moved no delay by 1 ps
     variable max_step 40e-12
@@ -488,8 +495,11 @@ proc char::constraint_point {session cell corner constraint check data_slew cloc
     if {$nominal eq "0" && [lindex [dict get $check criterion] 0] eq "arrives"} {
         error "$type fails even with the data change $far s away, at data slew $data_slew ns, clock slew $clock_slew ns"
     }
+    set label "$type at data slew $data_slew ns, clock slew $clock_slew ns"
     set predicate [list char::constraint_passes $session $cell $corner $check $type $data $clock $nominal]
-    return [search $predicate $guess 0.0 "$type at data slew $data_slew ns, clock slew $clock_slew ns"]
+    set value [search $predicate $guess 0.0 $label]
+    set holds [list char::constraint_holds $session $cell $corner $check $type $data $clock]
+    return [held_search $holds $value $label]
 }
 
 # Bracket and bisection of a predicate that passes at larger values, from
@@ -507,6 +517,114 @@ proc char::search {predicate guess start label} {
         error "$label: $value"
     }
     return $value
+}
+
+# Least value, from one that meets the criteria of the run's end, at which
+# the output also holds through the held phases: the value itself where it
+# holds, else a bracket widened upward from it and a bisection, in s
+proc char::held_search {predicate value label} {
+    variable resolution
+    variable most_steps
+    variable most_bracket
+    if {[{*}$predicate $value]} {return $value}
+    set failing $value
+    set width 8e-12
+    set used 1
+    while 1 {
+        set passing [expr {$failing + $width}]
+        if {[{*}$predicate $passing]} break
+        if {[incr used] > $most_bracket} {
+            error "$label: the output does not hold through the held phase even at $passing s"
+        }
+        set failing $passing
+        set width [expr {2 * $width}]
+    }
+    if {[catch {measure::bisect $predicate $passing $failing $resolution $most_steps 1} found]} {
+        error "$label: $found"
+    }
+    return $found
+}
+
+#------------------------------------------------------------------------------
+# Held phases
+#------------------------------------------------------------------------------
+
+# Held phases that follow a constraint's clock change before the cell takes
+# new data. A flip-flop holds through the phase after its edge and the one
+# after that. A latch holds through the phase after its closing edge, and
+# after its opening edge through the open phase and the closed one.
+proc char::held_phases {spec check} {
+    if {![dict exists $spec storage]} {
+        error "characterise: a cell with constraints needs a storage group"
+    }
+    set storage [dict get $spec storage]
+    switch -- [lindex $storage 0] {
+        ff {return 2}
+        latch {}
+        default {error "characterise: unknown storage [lindex $storage 0]"}
+    }
+    set enable [dict get [lrange $storage 1 end] enable]
+    lassign [dict get $check clock] pin level
+    if {$enable eq $pin} {
+        return [expr {$level == 1 ? 2 : 1}]
+    } elseif {$enable eq "!$pin"} {
+        return [expr {$level == 0 ? 2 : 1}]
+    }
+    error "characterise: the latch enable $enable is not the clock pin $pin"
+}
+
+# Whether an output lies within the glitch share of VDD of a level at each
+# of the given times
+proc char::holds_at {wave times expected vdd} {
+    variable glitch
+    if {![llength $times]} {error "characterise: no time to judge the output at"}
+    foreach time $times {
+        if {abs([measure::value_at $wave $time] - $expected) > $glitch * $vdd} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc char::held_length {} {
+    variable held_phase
+    if {![string is double -strict $held_phase] || $held_phase <= 0.0} {
+        error "characterise: no held phase is set for the constraint runs"
+    }
+    return $held_phase
+}
+
+# Pass or fail of one constraint run that lasts through the held phases
+# after the clock change: the output must keep its old level, or hold the
+# new one, at the end of each phase, where the next clock edge would start
+proc char::constraint_holds {session cell corner check type data_slew clock_slew value} {
+    variable corners
+    variable held_step
+    variable light_load
+    set held [held_length]
+    set vdd [dict get $corners $corner vdd]
+    set spec [dict get $arcs::cells $cell]
+    set pin [lindex [dict get $spec outputs] 0]
+    set changes [constraint_changes $check $type $value $data_slew $clock_slew]
+    lassign [lindex $changes 1] clock_pin clock_level clock_time
+    set phases [held_phases $spec $check]
+    if {$phases == 2} {
+        lappend changes [list $clock_pin [expr {!$clock_level}] [expr {$clock_time + $held}] $clock_slew]
+    }
+    set waves [transient $session $cell $corner [dict get $check sequence] $changes $light_load $held $held_step]
+    set origin [dict get $waves origin]
+    set wave [dict get $waves v:$pin]
+    set times {}
+    for {set phase 1} {$phase <= $phases} {incr phase} {
+        lappend times [expr {$origin + $clock_time + $phase * $held - [ramp $clock_slew] / 2.0}]
+    }
+    if {[lindex [dict get $check criterion] 0] eq "keeps"} {
+        set reference [expr {$origin - [ramp [expr {max($data_slew, $clock_slew)}]] / 2.0 - 10e-12}]
+        set expected [measure::value_at $wave $reference]
+    } else {
+        set expected [expr {[dict get $check output] eq "rise" ? $vdd : 0.0}]
+    }
+    return [holds_at $wave $times $expected $vdd]
 }
 
 #------------------------------------------------------------------------------
@@ -555,8 +673,28 @@ proc char::pulse_point {session cell corner check slew guess} {
     if {![dict exists $check output] || [dict get $check output] ni {rise fall}} {
         error "characterise: the pulse width check of $cell needs an output edge, rise or fall"
     }
+    set label "min_pulse_width at slew $slew ns"
     set predicate [list char::pulse_passes $session $cell $corner $check [expr {$slew * 1e-9}]]
-    return [search $predicate $guess 100e-12 "min_pulse_width at slew $slew ns"]
+    set width [search $predicate $guess 100e-12 $label]
+    set holds [list char::pulse_holds $session $cell $corner $check [expr {$slew * 1e-9}]]
+    return [held_search $holds $width $label]
+}
+
+# Pass or fail of one pulse with the clock held for a held phase after it:
+# the output must still lie at its new level at the end
+proc char::pulse_holds {session cell corner check slew width} {
+    variable corners
+    variable held_step
+    variable light_load
+    set held [held_length]
+    set vdd [dict get $corners $corner vdd]
+    set pin [lindex [dict get $arcs::cells $cell outputs] 0]
+    lassign [dict get $check pulse] input level
+    set changes [list [list $input $level 0.0 $slew] [list $input [expr {!$level}] $width $slew]]
+    set sequence [dict create start [dict get $check start] path [dict get $check path] pulse 1]
+    set waves [transient $session $cell $corner $sequence $changes $light_load $held $held_step]
+    set expected [expr {[dict get $check output] eq "rise" ? $vdd : 0.0}]
+    return [holds_at [dict get $waves v:$pin] [list [expr {[dict get $waves origin] + $width + $held}]] $expected $vdd]
 }
 
 # One pulse width table over the data slews, in ns: the largest over the
@@ -718,6 +856,7 @@ proc char::work {job_file} {
     set cell [dict get $job cell]
     set corner [dict get $job corner]
     set spec [dict get $arcs::cells $cell]
+    set char::held_phase [dict get $job held]
     set session [ngspice::start [dict get $job folder] [deck $cell [dict get $job netlist] $corner]]
     set results [dict create]
     try {
@@ -787,7 +926,7 @@ proc char::tasks {cell} {
         foreach edge {rise fall} {
             if {[dict exists $constraint $edge]} {
                 set count [expr {[dict get $constraint type] eq "min_pulse_width" ? 1 : [llength $clock_slews]}]
-                set weight [expr {[llength $data_slews] * $count * 11 * [llength [dict get $constraint $edge]]}]
+                set weight [expr {[llength $data_slews] * $count * 13 * [llength [dict get $constraint $edge]]}]
                 lappend tasks [list [list constraint $index $edge] $weight]
             }
         }
@@ -807,7 +946,7 @@ proc char::tasks {cell} {
 }
 
 # Split each cell's tasks into parts of about the same count of transients
-proc char::jobs {cells corner netlist_pattern folder part_size} {
+proc char::jobs {cells corner netlist_pattern folder part_size {held {}}} {
     set jobs {}
     foreach cell $cells {
         set netlist [string map [list \{cell\} $cell] $netlist_pattern]
@@ -831,7 +970,7 @@ proc char::jobs {cells corner netlist_pattern folder part_size} {
         set number 0
         foreach part $parts {
             lassign $part tasks weight
-            lappend jobs [dict create cell $cell corner $corner netlist $netlist weight $weight \
+            lappend jobs [dict create cell $cell corner $corner netlist $netlist weight $weight held $held \
                 tasks $tasks folder [file normalize [file join $folder $corner $cell $number]]]
             incr number
         }
@@ -982,6 +1121,25 @@ proc char::clock_limits {cells report figure} {
         error "characterise: no -max-transition report names the CLK limit of [join $clocked {, }]"
     }
     return $limits
+}
+
+# Held phase in s from the -held-phase value in ns, which every cell with
+# constraints needs
+proc char::held_option {cells value} {
+    set constrained {}
+    foreach cell $cells {
+        if {[llength [dict get $arcs::cells $cell constraints]]} {lappend constrained $cell}
+    }
+    if {$value eq ""} {
+        if {[llength $constrained]} {
+            error "characterise: no -held-phase gives the held phase of [join $constrained {, }]"
+        }
+        return {}
+    }
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value <= 0} {
+        error "characterise: -held-phase \"$value\" is not a positive number of ns"
+    }
+    return [expr {$value * 1e-9}]
 }
 
 proc char::liberty {library corner cells results lef_pattern clock_limits} {
@@ -1237,7 +1395,7 @@ proc char::main {arguments} {
     }
     set options [dict create -corners {tt ss ff} -out build/lib -jobs 2 -library tspc_hs \
         -netlist build/extracted/{cell}.spice -lef lef/{cell}.lef -folder build/char -part 600 -source $char::source \
-        -max-transition "" -clock-transition ""]
+        -max-transition "" -clock-transition "" -held-phase ""]
     set cells {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
@@ -1257,10 +1415,12 @@ proc char::main {arguments} {
         if {![dict exists $arcs::cells $cell]} {error "characterise: no sequences for $cell"}
     }
     set clock_limits [clock_limits $cells [dict get $options -max-transition] [dict get $options -clock-transition]]
+    set held [held_option $cells [dict get $options -held-phase]]
     set jobs {}
     foreach corner [dict get $options -corners] {
         if {![dict exists $corners $corner]} {error "characterise: unknown corner $corner"}
-        lappend jobs {*}[jobs $cells $corner [dict get $options -netlist] [dict get $options -folder] [dict get $options -part]]
+        lappend jobs {*}[jobs $cells $corner [dict get $options -netlist] [dict get $options -folder] \
+            [dict get $options -part] $held]
     }
     set start [clock milliseconds]
     set results [run_jobs [lsort -decreasing -command {apply {{a b} {

@@ -129,7 +129,7 @@ namespace eval characterise_test {
     } -returnCodes error -match glob -result {*no sequences for sky130_fd_sc_nokit__dfxtp_1*}
 
     test cells-1.2 {an unknown corner fails} -body {
-        char::main {-corners nocorner -clock-transition 0.3 tspc_hs__dff_1}
+        char::main {-corners nocorner -clock-transition 0.3 -held-phase 90 tspc_hs__dff_1}
     } -returnCodes error -match glob -result {*unknown corner nocorner*}
 
     test cells-1.3 {a missing netlist fails} -body {
@@ -622,29 +622,43 @@ namespace eval characterise_test {
 
     # Pulse width search on made-up waveforms: the output falls from VDD and
     # ends at level when the pulse is at least as wide as the limit of the
-    # start state, set here by the count of its path changes
+    # start state, set here by the count of its path changes. A run through
+    # the held phase also needs the held limit, where one is set.
     variable limits {2 120e-12 3 90e-12}
+    variable held_limit 0.0
     variable runs 0
+    variable held_runs 0
 
     proc made_up_transient {before low high session cell corner sequence measured load settle {max_step {}}} {
         variable limits
+        variable held_limit
         variable runs
+        variable held_runs
         incr runs
         set width [lindex $measured 1 2]
         set limit [dict get $limits [llength [dict get $sequence path]]]
         set origin 5e-9
-        set final [expr {$width >= $limit ? $low : $high}]
-        return [dict create origin $origin v:Q [list [list 0 $origin 8e-9] [list $before $before $final]]]
+        set held [expr {$settle >= $char::held_phase}]
+        if {$held} {incr held_runs}
+        set final [expr {$width >= $limit && (!$held || $width >= $held_limit) ? $low : $high}]
+        set end [expr {$origin + $width + $settle + 1e-9}]
+        return [dict create origin $origin v:Q [list [list 0 $origin $end] [list $before $before $final]]]
     }
 
-    proc with_waves {levels script} {
+    proc with_waves {levels script {held_limit 0.0}} {
         variable runs
+        variable held_runs
         set runs 0
+        set held_runs 0
+        set [namespace current]::held_limit $held_limit
         rename ::char::transient ::char::simulated_transient
         proc ::char::transient args "[namespace current]::made_up_transient $levels {*}\$args"
+        set kept $char::held_phase
+        set char::held_phase 90e-9
         try {
             uplevel 1 $script
         } finally {
+            set char::held_phase $kept
             rename ::char::transient {}
             rename ::char::simulated_transient ::char::transient
         }
@@ -654,12 +668,26 @@ namespace eval characterise_test {
         return [dict create start {CLK 0 D 1 RESET_B 1} path [lrepeat $changes {CLK 1}] pulse {RESET_B 0} output fall]
     }
 
-    test pulse-1.1 {the search closes within 1 ps above the limit in at most 8 plus 12 runs} -body {
+    test pulse-1.1 {the search closes within 1 ps above the limit in at most 8 plus 12 runs and one held run} -body {
         with_waves {1.8 0.0 1.8} {
             set value [char::pulse_point {} tspc_hs__dffr_1 tt [pulse_check 2] 0.01 {}]
         }
-        list [expr {$value >= 120e-12 && $value - 120e-12 <= 1e-12}] [expr {$runs <= 20}]
+        list [expr {$value >= 120e-12 && $value - 120e-12 <= 1e-12}] [expr {$runs <= 21}] $held_runs
+    } -result {1 1 1}
+
+    test pulse-1.9 {a pulse that clears Q but loses it in the held phase widens to the held limit} -body {
+        with_waves {1.8 0.0 1.8} {
+            set value [char::pulse_point {} tspc_hs__dffr_1 tt [pulse_check 2] 0.01 {}]
+        } 135.5e-12
+        list [expr {$value >= 135.5e-12 && $value - 135.5e-12 <= 1e-12}] [expr {$held_runs > 1}]
     } -result {1 1}
+
+    test pulse-1.10 {the held run judges Q a held phase after the pulse} -body {
+        with_waves {1.8 0.0 1.8} {
+            list [char::pulse_holds {} tspc_hs__dffr_1 tt [pulse_check 2] 1e-11 130e-12] \
+                [char::pulse_holds {} tspc_hs__dffr_1 tt [pulse_check 2] 1e-11 140e-12]
+        } 135.5e-12
+    } -result {0 1}
 
     test pulse-1.2 {a width 1 ps short of the limit fails and one at it passes} -body {
         with_waves {1.8 0.0 1.8} {

@@ -422,7 +422,7 @@ margin tspc_hs__dffr_1 ff 125 0.430 raced}
     proc held_ns {text} {
         set folder [temporary_folder]
         try {
-            return [format %.2f [expr {[race::held_phase [write_file [file join $folder retention.txt] $text]] * 1e9}]]
+            return [format %.2f [expr {[retention::held_phase [write_file [file join $folder retention.txt] $text]] * 1e9}]]
         } finally {
             file delete -force $folder
         }
@@ -437,7 +437,7 @@ margin tspc_hs__dffr_1 ff 125 0.430 raced}
     }
 
     test race_held-1.1 {half a period at the lowest clock of the committed case} -body {
-        format %.2f [expr {[race::held_phase [file join $root tests cases retention_report.txt]] * 1e9}]
+        format %.2f [expr {[retention::held_phase [file join $root tests cases retention_report.txt]] * 1e9}]
     } -result 90.15
 
     test race_held-1.2 {the worst time first or last gives the same phase} -body {
@@ -453,7 +453,7 @@ margin tspc_hs__dffr_1 ff 125 0.430 raced}
     } -result 50.00
 
     test race_held-1.5 {a missing retention report fails} -body {
-        race::held_phase /nonexistent/retention.txt
+        retention::held_phase /nonexistent/retention.txt
     } -returnCodes error -match glob -result {*no report*}
 
     test race_held-1.6 {a report with no result line fails} -body {

@@ -29,7 +29,7 @@ namespace eval race_second_test {
             return $found
         }
         set folder [temporary_folder]
-        set race::held [race::held_phase $race::retention_report]
+        set race::held [retention::held_phase $race::retention_report]
         set second::held $race::held
         try {
             set settings [bench::settings [list {*}$point -dir [file join $folder bench]] $race::cells]

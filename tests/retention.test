@@ -524,6 +524,14 @@ namespace eval retention_test {
         format %.3f [retention::lowest_clock [case retention_report.txt]]
     } -result 5.546
 
+    test phase-1.1 {the held phase of the report in ns, for the characteriser} -body {
+        retention::main [list -held-phase [case retention_report.txt]]
+    } -output "90.15\n"
+
+    test phase-1.2 {the held phase needs exactly one report} -body {
+        retention::main {-held-phase}
+    } -returnCodes error -match glob -result {*-held-phase needs one report*}
+
     cleanupTests
 }
 namespace delete retention_test

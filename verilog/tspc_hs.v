@@ -64,7 +64,7 @@ module tspc_hs__dff_1 (
 
     specify
         (CLK => Q) = (0.156, 0.166);
-        $setuphold(posedge CLK, D, 0.195, -0.105, notifier);
+        $setuphold(posedge CLK, D, 0.195, -0.096, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -128,7 +128,7 @@ module tspc_hs__nand2_nlatch_1 (
         (B => Q)   = (0.258, 0.258);  // rise: raised to the minimum of tspc_hs__ss_100C_1v60; fall: rise value, no cell_fall table
         $setuphold(posedge CLK, negedge A, -0.118, 0.170, notifier);  // setup: ranges of the libraries do not overlap
         $setuphold(negedge CLK, posedge A, 0.109, -0.092, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60; hold: ranges of the libraries do not overlap
-        $setuphold(posedge CLK, negedge B, -0.0697813, 0.156, notifier);  // setup: raised to the minimum of tspc_hs__ff_n40C_1v95
+        $setuphold(posedge CLK, negedge B, -0.104, 0.156, notifier);  // setup: ranges of the libraries do not overlap
         $setuphold(negedge CLK, posedge B, 0.142313, -0.122, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60; hold: ranges of the libraries do not overlap
     endspecify
 endmodule
@@ -180,7 +180,7 @@ module tspc_hs__nlatch_1 (
     specify
         (CLK => Q) = (0.157, 0.177);
         (D => Q)   = (0.218, 0.228);
-        $setuphold(negedge CLK, D, 0.182, -0.131, notifier);
+        $setuphold(negedge CLK, D, 0.182, -0.121, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -231,7 +231,7 @@ module tspc_hs__platch_1 (
     specify
         (CLK => Q) = (0.232, 0.181);
         (D => Q)   = (0.231156, 0.240);  // rise: raised to the minimum of tspc_hs__ss_100C_1v60
-        $setuphold(posedge CLK, D, 0.209, -0.124, notifier);
+        $setuphold(posedge CLK, D, 0.209, -0.113, notifier);
     endspecify
 endmodule
 `endcelldefine

@@ -64,7 +64,7 @@ module tspc_hs__dff_2 (
 
     specify
         (CLK => Q) = (0.177, 0.174);
-        $setuphold(posedge CLK, D, 0.202, -0.106, notifier);
+        $setuphold(posedge CLK, D, 0.202, -0.096, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -112,7 +112,7 @@ module tspc_hs__dff_4 (
 
     specify
         (CLK => Q) = (0.185, 0.200326);  // fall: raised to the minimum of tspc_hs_ext__ss_100C_1v60
-        $setuphold(posedge CLK, D, 0.199, -0.106, notifier);
+        $setuphold(posedge CLK, D, 0.199, -0.096, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -168,8 +168,8 @@ module tspc_hs__dffr_1 (
     specify
         (CLK => Q)     = (0.156, 0.171);
         (RESET_B => Q) = (0.283, 0.283);  // fall: raised to the minimum of tspc_hs_ext__ss_100C_1v60; rise: fall value, no cell_rise table
-        $setuphold(posedge CLK, D, 0.241, -0.125, notifier);  // setup: raised to the minimum of tspc_hs_ext__ss_100C_1v60
-        $recrem(posedge RESET_B, posedge CLK, 0.200, -0.127, notifier);  // recovery: ranges of the libraries do not overlap
+        $setuphold(posedge CLK, D, 0.241, -0.114, notifier);  // setup: raised to the minimum of tspc_hs_ext__ss_100C_1v60
+        $recrem(posedge RESET_B, posedge CLK, 0.200, -0.116, notifier);  // recovery: ranges of the libraries do not overlap
         $width(negedge RESET_B, 0.222, 0, notifier);
     endspecify
 endmodule

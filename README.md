@@ -47,15 +47,18 @@ On a fresh machine, from the project's root:
                   # other cells' Liberty and the signoff of the whole library
 
 `make lib` characterises the central cells and `make lib-ext` the others, with one job for each
-core (`JOBS=2` sets the count) and takes each cell's CLK max_transition from
-reports/clock_race.txt, the clock race bench's report (`MAX_TRANSITION=FILE` names another).
+core (`JOBS=2` sets the count). It takes each cell's CLK max_transition from
+reports/clock_race.txt, the clock race bench's report (`MAX_TRANSITION=FILE` names another), and
+the held phase through which every setup, hold, recovery and removal must keep Q from
+reports/retention.txt (`RETENTION_REPORT=FILE` names another).
 `make take-lib` copies the rebuilt Liberty and Verilog into lib/ and verilog/, and `make
 max-transition` checks the CLK max_transition of the committed Liberty against that report.
 `make block-central` routes the central block, `make block-sta` runs its STA at tt, ss and ff,
 and `make pin-access` checks the access points of every cell. `make race` and `make retention`
 run the two margin benches outside sign-off and write reports/clock_race.txt and
 reports/retention.txt; after a layout change `make race` comes first, then `make lib lib-ext take-lib`,
-then `make retention`, which starts each held phase at the cell's CLK max_transition. `make
+then `make retention`, which starts each held phase at the cell's CLK max_transition, and `make
+lib lib-ext take-lib` once more if the lowest clock of the retention report moved. `make
 compare` runs the kit comparison at tt, ss and ff and writes reports/kit_compare.rst and .txt.
 The datasheet, section 3, lists every target.
 
