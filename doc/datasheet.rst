@@ -758,7 +758,8 @@ the pulse width of RESET_B. The runs on two cores are given in section 5.3.
 The same characteriser runs at tt on Magic's extractions of sky130_fd_sc_hs__dfxtp_1 and
 sky130_fd_sc_hs__dlxtp_1 from the kit GDS (``make kitlib``), and scripts/second_simulation.tcl
 compares clock-to-Q, setup and hold with the kit's own tt Liberty at three points of each table
-(reports/second_simulation.txt). On 2 cores (``taskset -c 0,1``) the two kit flops take 76 s.
+(reports/second_simulation.txt). In the two-core CI run of section 5.3 the two kit flops took
+103 s.
 Their constraint runs hold the phase of section 4.2 as well. Both flops are static, and the held
 runs left every value of reports/second_simulation.txt as it was.
 
@@ -938,33 +939,36 @@ OpenSTA reports 0.102 ns at the pin.
 5.3 CI run time
 ---------------
 
-``.ci/run`` was run on a fresh clone of commit bae07b0 of this release, with an empty HOME, under
-``taskset -c 0,1``, so that every job count follows the two cores (JOBS = 2, NUM_CORES = 2).
-Another CI run used the machine's other six cores at the same time. It passed in 4197 s (69 min
-57 s), which is 10 minutes over the 60 minutes that the plan gives CI on two cores. The steps,
-read from the times at which each wrote its last file, are listed below against the plan's
-budget.
+``.ci/run`` was run on a fresh clone of commit a24d73b of this release, in an empty folder with an
+empty HOME, under ``taskset -c 0,1``, so that every job count follows the two cores (JOBS = 2,
+NUM_CORES = 2). For its first 33 minutes another CI run used the machine's other six cores. It
+passed in 5052 s (84 min 12 s), which is 24 minutes over the 60 minutes that the plan gives CI on
+two cores. The steps, read from the times at which each wrote its last file, are listed below
+against the plan's budget.
 
 ===============================================  =========  =========================
 Step                                             Run (s)    Budget (min)
 ===============================================  =========  =========================
-installs, views, kit netlists, extraction        23         3
-characterisation, central cells, three corners   429        9, with the hs subset
-characterisation, hs subset, three corners       70
-kit flops at tt (``make kitlib``)                85
-tcltest suite, max-transition, pin access        229        2
-central block and its STA                        120        3
-``signoff run signoff/central.toml`` and checks  1037       8
-characterisation, other cells (``lib-ext``)      716        6
-``signoff run signoff/tspc_hs.toml`` and checks  1488       20
+installs, views, kit netlists, extraction        19         3
+characterisation, central cells, three corners   661        9, with the hs subset
+characterisation, hs subset, three corners       73
+kit flops at tt (``make kitlib``)                103
+tcltest suite, max-transition, pin access        302        2
+central block and its STA                        160        3
+``signoff run signoff/central.toml`` and checks  1096       8
+characterisation, other cells (``lib-ext``)      1100       6
+``signoff run signoff/tspc_hs.toml`` and checks  1537       20
 proof block                                      not built  5
 ===============================================  =========  =========================
 
 Both sign-off runs spend most of their time in logic, arcs and spec, which ran in parallel on the
-two cores: 770, 808 and 991 s in central.toml, and 1037, 1128 and 1433 s in tspc_hs.toml. The
-kit comparison bench of the full configuration alone takes 518 to 567 s a corner on one core,
-for its four flip-flop pairs. The same commit passed ``.ci/run`` in 2113 s on the six other cores
-(``taskset -c 2-7``). The budget of two cores is open in the pending list (plan:ci_budget).
+two cores: 829, 876 and 1051 s in central.toml, and 995, 1092 and 1469 s in tspc_hs.toml. The
+kit comparison bench of the full configuration takes about 9 minutes a corner on one core, for
+its four flip-flop pairs. The held runs of the constraint searches (section 4.2) made the two
+characterisations of the tspc_hs cells about half as long again as in the previous release's
+run of this kind (429 and 716 s). The same commit passed ``.ci/run`` in 43 min on the six other
+cores (``taskset -c 2-7``). The budget of two cores is open in the pending list
+(plan:ci_budget).
 
 
 6. Margins
