@@ -628,8 +628,10 @@ after the edge; no committed deck measures it at ss.
 
 A data edge that meets these criteria can still leave a storage node between the rails. No TSPC
 stage regenerates, so leakage carries that node across the threshold of the next stage later in
-the phase, and Q flips. With a rising D 44.5 ps before the rising CLK of tspc_hs__dff_1 at tt,
-10 ps edges and 4 fF on Q, x1 is left at 0.75 V and Q rises about 4 ns after the edge. Every
+the phase, and Q flips. In a throwaway run of the characteriser's hold sequence of
+tspc_hs__dff_1 at tt, with D rising 44.5 ps before the rising CLK (the previous release's hold
+moved by its 5 % allowance), 10 ps edges and 4 fF on Q, x1 stood at 0.71 V 0.5 ns after the edge
+and Q crossed VDD/2 6.3 ns after it. Every
 setup, hold, recovery and removal is therefore also run with the clock held after its edge for
 the longest phase that the library allows, half a period at the lowest clock of
 reports/retention.txt and never less than 50 ns (90.05 ns in this release, section 6.4). A
@@ -652,11 +654,11 @@ setup, hold, recovery and removal table of the seven cells in the same way, at t
 (10 ps data and clock slew, 0.15 and 0.1 ns, 1.5 and 0.5 ns) at tt, ss and ff, kept Q through
 every held phase in all 396 runs.
 
-In this release the held phases moved the holds of the flip-flops and latches up by up to 38 ps,
-most at ss and with slow edges, the removal of RESET_B by 5 to 36 ps, and the setups of a falling
-A or B of tspc_hs__nand2_nlatch_1 by up to 16 ps, most at 1.5 ns of data slew. The setups of the
-flip-flops and of the latches' closing edges, the recovery of RESET_B and its pulse width did not
-move. Other table points moved by up to 1 ps either way, within the search's resolution, because
+Against the Liberty of the previous release, the held phases moved the holds of the flip-flops
+and latches up by up to 38 ps, most at ss and with slow edges, the removal of RESET_B by 5 to
+36 ps, and the setups of a falling A or B of tspc_hs__nand2_nlatch_1 by up to 16 ps, most at
+1.5 ns of data slew. The setups of the flip-flops and of the latches' closing edges, the recovery
+of RESET_B and its pulse width did not move. Other table points moved by up to 1 ps either way, within the search's resolution, because
 each search now starts from its neighbour's value after the held phase.
 
 The recovery of RESET_B of tspc_hs__dffr_1 is searched as a setup of a rising RESET_B with D high,
@@ -747,10 +749,10 @@ phase that a cell holds at 10 MHz, which is 0.6 to 4.2 nW at tt.
 ``make lib`` characterises the four cells at the three corners in 27 jobs, and the hs subset in
 33 jobs. In one run of ``make lib lib-ext kitlib JOBS=8`` on this release, on the build machine's
 8 cores, the central cells took 138 s, the subset 18 s, the other three cells 300 s and the two
-kit flops 75 s. The held runs of section 4.2 add about a third: without them the central cells
-took 105 s on the same machine. ``make lib-ext`` characterises the other three
-cells in the same way into lib/ext; tspc_hs__dffr_1 adds the clear arc, recovery, removal and
-the pulse width of RESET_B. The runs on two cores are given in section 5.3.
+kit flops 75 s. The held runs of section 4.2 add about a third: a throwaway run of the previous
+characteriser took 105 s for the central cells on the same machine. ``make lib-ext``
+characterises the other three cells in the same way into lib/ext; tspc_hs__dffr_1 adds the clear
+arc, recovery, removal and the pulse width of RESET_B. The runs on two cores are given in section 5.3.
 
 4.5 Second simulation
 ---------------------

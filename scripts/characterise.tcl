@@ -417,6 +417,12 @@ proc char::constraint_changes {check type value data_slew clock_slew} {
         [list $clock_pin $clock_level $offset $clock_slew]]
 }
 
+# Time just before the measured changes begin, where the output still has
+# the level that it started the measurement with
+proc char::reference_time {origin slew} {
+    return [expr {$origin - [ramp $slew] / 2.0 - 10e-12}]
+}
+
 # Pass or fail of one constraint run
 proc char::constraint_passes {session cell corner check type data_slew clock_slew nominal value} {
     variable corners
@@ -434,7 +440,7 @@ proc char::constraint_passes {session cell corner check type data_slew clock_sle
     set origin [dict get $waves origin]
     set wave [dict get $waves v:$pin]
     set criterion [dict get $check criterion]
-    set reference [expr {$origin - [ramp [expr {max($data_slew, $clock_slew)}]] / 2.0 - 10e-12}]
+    set reference [reference_time $origin [expr {max($data_slew, $clock_slew)}]]
     if {[lindex $criterion 0] eq "keeps"} {
         set before [measure::value_at $wave $reference]
         lassign [measure::extremes $wave $reference] low high
@@ -619,8 +625,7 @@ proc char::constraint_holds {session cell corner check type data_slew clock_slew
         lappend times [expr {$origin + $clock_time + $phase * $held - [ramp $clock_slew] / 2.0}]
     }
     if {[lindex [dict get $check criterion] 0] eq "keeps"} {
-        set reference [expr {$origin - [ramp [expr {max($data_slew, $clock_slew)}]] / 2.0 - 10e-12}]
-        set expected [measure::value_at $wave $reference]
+        set expected [measure::value_at $wave [reference_time $origin [expr {max($data_slew, $clock_slew)}]]]
     } else {
         set expected [expr {[dict get $check output] eq "rise" ? $vdd : 0.0}]
     }
@@ -637,17 +642,13 @@ proc char::constraint_holds {session cell corner check type data_slew clock_slew
 proc char::pulse_passes {session cell corner check slew width} {
     variable corners
     variable resolve
-    variable light_load
     variable glitch
     if {$width <= 0.0} {return 0}
     set vdd [dict get $corners $corner vdd]
     set pin [lindex [dict get $arcs::cells $cell outputs] 0]
-    lassign [dict get $check pulse] input level
-    set changes [list [list $input $level 0.0 $slew] [list $input [expr {!$level}] $width $slew]]
-    set sequence [dict create start [dict get $check start] path [dict get $check path] pulse 1]
-    set waves [transient $session $cell $corner $sequence $changes $light_load [expr {$resolve + [ramp $slew]}]]
+    set waves [pulse_run $session $cell $corner $check $slew $width [expr {$resolve + [ramp $slew]}]]
     set wave [dict get $waves v:$pin]
-    set before [measure::value_at $wave [expr {[dict get $waves origin] - [ramp $slew] / 2.0 - 10e-12}]]
+    set before [measure::value_at $wave [reference_time [dict get $waves origin] $slew]]
     set after [lindex $wave 1 end]
     if {[dict get $check output] eq "fall"} {
         if {$before < (1.0 - $glitch) * $vdd} {
@@ -659,6 +660,15 @@ proc char::pulse_passes {session cell corner check slew width} {
         error "characterise: $pin of $cell is at $before V, not low, before the pulse"
     }
     return [expr {$after > (1.0 - $glitch) * $vdd}]
+}
+
+# One run of a pulse of the given width, lasting settle after its last edge
+proc char::pulse_run {session cell corner check slew width settle {max_step {}}} {
+    variable light_load
+    lassign [dict get $check pulse] input level
+    set changes [list [list $input $level 0.0 $slew] [list $input [expr {!$level}] $width $slew]]
+    set sequence [dict create start [dict get $check start] path [dict get $check path] pulse 1]
+    return [transient $session $cell $corner $sequence $changes $light_load $settle $max_step]
 }
 
 # Least pulse width of one start state at one slew, in s. The bracket is
@@ -685,14 +695,10 @@ proc char::pulse_point {session cell corner check slew guess} {
 proc char::pulse_holds {session cell corner check slew width} {
     variable corners
     variable held_step
-    variable light_load
     set held [held_length]
     set vdd [dict get $corners $corner vdd]
     set pin [lindex [dict get $arcs::cells $cell outputs] 0]
-    lassign [dict get $check pulse] input level
-    set changes [list [list $input $level 0.0 $slew] [list $input [expr {!$level}] $width $slew]]
-    set sequence [dict create start [dict get $check start] path [dict get $check path] pulse 1]
-    set waves [transient $session $cell $corner $sequence $changes $light_load $held $held_step]
+    set waves [pulse_run $session $cell $corner $check $slew $width $held $held_step]
     set expected [expr {[dict get $check output] eq "rise" ? $vdd : 0.0}]
     return [holds_at [dict get $waves v:$pin] [list [expr {[dict get $waves origin] + $width + $held}]] $expected $vdd]
 }

@@ -182,8 +182,9 @@ proc figures::table {paths} {
     return $lines
 }
 
-# Value in ps of a timing table of a pin at its first grid point
-proc figures::first {path cell_name pin type kind} {
+# One timing table of a pin, read with liberty::table, and the library's
+# factor from its time unit to ns
+proc figures::pin_table {path cell_name pin type kind} {
     if {![file exists $path]} {fail "no Liberty file $path"}
     set library [liberty::read $path]
     set pins [liberty::groups [liberty::cell $library $cell_name] pin $pin]
@@ -195,9 +196,15 @@ proc figures::first {path cell_name pin type kind} {
     if {[llength $found] != 1} {fail "pin $pin of $cell_name has [llength $found] timing groups of type $type"}
     set tables [liberty::groups [lindex $found 0] $kind]
     if {[llength $tables] != 1} {fail "the $type group of pin $pin of $cell_name has no single $kind table"}
-    set value [lindex [dict get [liberty::table [lindex $tables 0] $library] values] 0 0]
+    return [list [liberty::table [lindex $tables 0] $library] [liberty::ns_factor $library]]
+}
+
+# Value in ps of a timing table of a pin at its first grid point
+proc figures::first {path cell_name pin type kind} {
+    lassign [pin_table $path $cell_name $pin $type $kind] table factor
+    set value [lindex [dict get $table values] 0 0]
     if {![string is double -strict $value]} {fail "the $kind table of pin $pin of $cell_name starts with $value"}
-    return [format %.1f [expr {$value * [liberty::ns_factor $library] * 1e3}]]
+    return [format %.1f [expr {$value * $factor * 1e3}]]
 }
 
 proc figures::main {arguments} {

@@ -9,23 +9,14 @@ namespace import ::tcltest::*
 namespace eval held_phase_test {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     uplevel #0 [list source [file join $root scripts characterise.tcl]]
-    uplevel #0 [list source [file join $root scripts liberty.tcl]]
+    uplevel #0 [list source [file join $root scripts figures.tcl]]
     source [file join [file dirname [file normalize [info script]]] common.tcl]
 
     # One constraint table of a committed Liberty at a data and clock slew,
     # in s
     proc constraint_at {path cell_name pin type kind data_slew clock_slew} {
-        set library [liberty::read $path]
-        set pins [liberty::groups [liberty::cell $library $cell_name] pin $pin]
-        set found {}
-        foreach timing [liberty::groups [lindex $pins 0] timing] {
-            if {[liberty::attribute $timing timing_type ""] eq $type} {lappend found $timing}
-        }
-        if {[llength $found] != 1} {
-            error "pin $pin of $cell_name in $path has [llength $found] $type groups"
-        }
-        set table [liberty::table [lindex [liberty::groups [lindex $found 0] $kind] 0] $library]
-        return [expr {[liberty::lookup $table $data_slew $clock_slew] * [liberty::ns_factor $library] * 1e-9}]
+        lassign [figures::pin_table $path $cell_name $pin $type $kind] table factor
+        return [expr {[liberty::lookup $table $data_slew $clock_slew] * $factor * 1e-9}]
     }
 
     # Q at the end of each held phase of 90 ns after the clock change, with
@@ -33,6 +24,7 @@ namespace eval held_phase_test {
     # phases CLK returns after the first.
     proc held_levels {cell corner check type value data_slew clock_slew load phases} {
         variable root
+        if {$phases ni {1 2}} {error "a case holds one or two phases, not $phases"}
         set netlist [file join $root build extracted $cell.spice]
         if {![file exists $netlist]} {error "no extracted netlist $netlist"}
         set held 90e-9
@@ -78,27 +70,6 @@ namespace eval held_phase_test {
     }
 
     variable central {lib tspc_hs__tt_025C_1v80.lib}
-
-    # Q of one constraint run, a time after the clock change; the run lasts
-    # that long after its last input edge
-    proc output_after {cell corner check type value data_slew clock_slew load after} {
-        variable root
-        set netlist [file join $root build extracted $cell.spice]
-        if {![file exists $netlist]} {error "no extracted netlist $netlist"}
-        set folder [temporary_folder]
-        set session [ngspice::start $folder [char::deck $cell $netlist $corner]]
-        try {
-            set changes [char::constraint_changes $check $type $value $data_slew $clock_slew]
-            set sequence [dict create start [dict get $check start] path [dict get $check path]]
-            set waves [char::transient $session $cell $corner $sequence $changes $load $after]
-            set clock_time [expr {[dict get $waves origin] + [lindex $changes 1 2]}]
-            set level [measure::value_at [dict get $waves v:Q] [expr {$clock_time + $after}]]
-        } finally {
-            ngspice::stop $session
-            file delete -force $folder
-        }
-        return $level
-    }
 
     # Held phases after the clock change of a check
     proc phases_of {cell clock} {
@@ -271,7 +242,7 @@ namespace eval held_phase_test {
             tspc_hs__dff_1 D hold_rising rise_constraint 0.01 0.01]
         set data_time [expr {$hold + max(0.05 * abs($hold), 2e-12)}]
         set check {start {CLK 0 D 0} path {{CLK 1} {CLK 0}} data {D 1} clock {CLK 1}}
-        set level [output_after tspc_hs__dff_1 tt $check hold_rising $data_time 10e-12 10e-12 0.004 90e-9]
+        set level [held_levels tspc_hs__dff_1 tt $check hold_rising $data_time 10e-12 10e-12 0.004 1]
         puts [format "held-1.1: D rises %.1f ps before the rising CLK, Q %.3f V after 90 ns" \
             [expr {-$data_time * 1e12}] $level]
         expr {$level < 0.18}
