@@ -52,16 +52,17 @@ namespace eval held_phase_test {
 
     # A case of the committed Liberty: the data change at the table's value
     # moved to the safe side by the 5 % or 2 ps that the Liberty may be off,
-    # 4 fF on Q, and Q judged against the level that it must hold
-    proc liberty_case {library cell corner pin type kind data_slew clock_slew check phases stored} {
+    # 4 fF on Q unless given in pF, and Q judged against the level that it
+    # must hold
+    proc liberty_case {library cell corner pin type kind data_slew clock_slew check phases stored {load 0.004}} {
         variable root
         set value [constraint_at [file join $root {*}$library] $cell $pin $type $kind $data_slew $clock_slew]
         set data_time [expr {$value + max(0.05 * abs($value), 2e-12)}]
         set levels [held_levels $cell $corner $check $type $data_time [expr {$data_slew * 1e-9}] \
-            [expr {$clock_slew * 1e-9}] 0.004 $phases]
+            [expr {$clock_slew * 1e-9}] $load $phases]
         set vdd [dict get $char::corners $corner vdd]
-        puts [format "%s %s %s %s of %s at %.1f ps (Liberty %.1f ps): Q %s V" $cell $corner $type $kind $pin \
-            [expr {$data_time * 1e12}] [expr {$value * 1e12}] $levels]
+        puts [format "%s %s %s %s of %s at %.1f ps (Liberty %.1f ps), %g pF: Q %s V" $cell $corner $type $kind $pin \
+            [expr {$data_time * 1e12}] [expr {$value * 1e12}] $load $levels]
         set wrong 0
         foreach level $levels {
             if {abs($level - $stored * $vdd) > 0.1 * $vdd} {incr wrong}
@@ -288,6 +289,31 @@ namespace eval held_phase_test {
              [liberty_case $extended tspc_hs__dffr_1 tt D hold_rising rise_constraint 0.01 0.01 \
                  {start {CLK 0 D 0 RESET_B 1} path {{CLK 1} {CLK 0}} data {D 1} clock {CLK 1}} 2 0]
     } -result {0 0 0}
+
+    # Steady clocking before the measured phase: CLK runs one full cycle
+    # with the start state before the high phase in which A or B of
+    # tspc_hs__nand2_nlatch_1 rises at its setup to the falling CLK, with B
+    # or A at 1, at ss with 10 ps edges. Q must hold A&B = 1 at the end of the
+    # low phase, with 0.5 fF and with 4 fF on Q. A count of the loads at
+    # which Q is wrong.
+    proc steady_setup {pin other} {
+        set start [dict create CLK 0 $pin 0 $other 1]
+        set check [dict create start $start path {{CLK 1} {CLK 0} {CLK 1}} data [list $pin 1] clock {CLK 0}]
+        set wrong 0
+        foreach load {0.0005 0.004} {
+            incr wrong [liberty_case {lib tspc_hs__ss_100C_1v60.lib} tspc_hs__nand2_nlatch_1 ss $pin \
+                setup_falling rise_constraint 0.01 0.01 $check 1 1 $load]
+        }
+        return $wrong
+    }
+
+    test steady-1.1 {tspc_hs__nand2_nlatch_1 at ss stores a rising A at its setup after a full clock cycle with A at 0} -body {
+        steady_setup A B
+    } -result 0
+
+    test steady-1.2 {tspc_hs__nand2_nlatch_1 at ss stores a rising B at its setup after a full clock cycle with B at 0} -body {
+        steady_setup B A
+    } -result 0
 
     # The characteriser runs the held phase with steps of up to 1 ns. With
     # 40 ps steps the committed hold of a rising D of tspc_hs__dff_1 at tt
