@@ -601,8 +601,11 @@ allows.
 
 A constraint is found by bisection of the time between the data change and the clock change,
 from a bracket that is widened from the value of the neighbouring table point. The search stops
-at 1 ps, with at most 8 widenings and 12 bisection steps. The pass criteria at the end of the
-run, 2 ns after its last edge, are listed below.
+at 1 ps, with at most 8 widenings and 12 bisection steps. Each run starts with one full clock
+cycle in the start state of its sequence, so that every dynamic node has its level of steady
+clocking when the measured phase begins, and the characteriser fails a constraint sequence that
+lacks that cycle. The pass criteria at the end of the run, 2 ns after its last edge, are listed
+below.
 
 ==============================  ========================================================================
 Constraint                      Pass criterion
@@ -619,7 +622,11 @@ hold, Q switching at the edge   Q reaches the level taken at the edge, with a cl
 
 Each hold is the largest over both start states. The state in which Q switches at the edge was
 added after the arcs check of ``signoff run`` found that the hold of tspc_hs__dff_1 at ss,
-measured with Q unchanged only, let the flip-flop capture the wrong value from Q = 1. Each run
+measured with Q unchanged only, let the flip-flop capture the wrong value from Q = 1. The hold
+of a rising A or B of tspc_hs__nand2_nlatch_1 at the closing edge is likewise the larger of two
+start states: after a cycle that stored 0, and after one that stored A&B = 1 with the pin falling
+while CLK is low. In the second, y falls at the rising CLK and pulls the precharged x down, so the
+NAND stack takes a rising pin earlier. Each run
 lasts 2 ns after its last edge, because a stage near its limit resolves slowly. The move beyond
 the undisturbed one is counted because Q of tspc_hs__nand2_nlatch_1 dips at every rising CLK by
 itself, by up to 0.19 V (12 % of VDD) at ss with a 10 ps clock edge and A = B = 1. That figure
@@ -652,14 +659,16 @@ each kind of table that lost Q before, at the committed value moved by the 5 % o
 Liberty may be off, with 40 ps steps and 4 fF on Q. A throwaway run of every start state of every
 setup, hold, recovery and removal table of the seven cells in the same way, at three grid points
 (10 ps data and clock slew, 0.15 and 0.1 ns, 1.5 and 0.5 ns) at tt, ss and ff, kept Q through
-every held phase in all 396 runs.
+every held phase in all 414 runs with the Liberty of this release.
 
-Against the Liberty of the previous release, the held phases moved the holds of the flip-flops
-and latches up by up to 38 ps, most at ss and with slow edges, the removal of RESET_B by 5 to
-36 ps, and the setups of a falling A or B of tspc_hs__nand2_nlatch_1 by up to 16 ps, most at
-1.5 ns of data slew. The setups of the flip-flops and of the latches' closing edges, the recovery
-of RESET_B and its pulse width did not move. Other table points moved by up to 1 ps either way, within the search's resolution, because
-each search now starts from its neighbour's value after the held phase.
+Against the Liberty of the previous release, the full clock cycle moved the setups of a rising
+A or B of tspc_hs__nand2_nlatch_1 up by 3 to 19 ps at ff, 9 to 48 ps at tt and 19 to 68 ps at
+ss, most at 1.5 ns of data slew: in steady clocking the rising CLK lifts the floating x of that
+cell, so the NAND stack takes longer to pull it down before the closing edge. Its holds of a
+rising A or B, now the larger over the two start states above, moved by +5 to +27 ps at ff, +2
+to +8 ps at tt and -4 to 0 ps at ss. The tables of tspc_hs__nlatch_1 and tspc_hs__platch_1
+moved by up to 1 ps either way, within the search's resolution, and those of the flip-flops,
+whose runs already started with a full cycle, did not move.
 
 The recovery of RESET_B of tspc_hs__dffr_1 is searched as a setup of a rising RESET_B with D high,
 which passes when Q rises at the clock edge, and its removal as a hold, which passes when Q stays
@@ -704,21 +713,21 @@ leakage (the cell's mean over its states) in nW.
 Cell                     Corner  CLK-Q rise  CLK-Q fall  Setup  Hold    C(D)    C(CLK)  Leakage
 =======================  ======  ==========  ==========  =====  ======  ======  ======  =======
 tspc_hs__dff_1           tt      102         135         195    -96     5.50    7.85    1263
-tspc_hs__nand2_nlatch_1  tt      225         140         134    170     0.87    5.45    6683
+tspc_hs__nand2_nlatch_1  tt      225         140         145    170     0.87    5.45    6683
 tspc_hs__nlatch_1        tt      110         149         182    -121    2.64    1.94    1238
 tspc_hs__platch_1        tt      190         140         209    -113    2.64    2.88    42
 tspc_hs__dff_2           tt      104         133         202    -96     5.49    8.06    25796
 tspc_hs__dff_4           tt      124         149         199    -96     5.49    8.06    42966
 tspc_hs__dffr_1          tt      102         140         232    -114    5.04    7.94    632
 tspc_hs__dff_1           ss      151         201         258    -128    5.41    7.75    9.73
-tspc_hs__nand2_nlatch_1  ss      342         207         193    234     0.86    5.34    60.4
+tspc_hs__nand2_nlatch_1  ss      342         207         214    234     0.86    5.34    60.4
 tspc_hs__nlatch_1        ss      158         226         259    -153    2.60    1.88    3.97
 tspc_hs__platch_1        ss      266         199         269    -149    2.60    2.85    4.4
 tspc_hs__dff_2           ss      155         198         265    -128    5.41    7.95    12.5
 tspc_hs__dff_4           ss      188         222         262    -128    5.41    7.95    17.2
 tspc_hs__dffr_1          ss      151         209         310    -154    4.95    7.84    10.7
 tspc_hs__dff_1           ff      77          96          158    -71     5.58    7.94    21.2
-tspc_hs__nand2_nlatch_1  ff      164         104         97     131     0.88    5.54    10595
+tspc_hs__nand2_nlatch_1  ff      164         104         102    131     0.88    5.54    10595
 tspc_hs__nlatch_1        ff      87          103         135    -96     2.68    1.99    10.5
 tspc_hs__platch_1        ff      150         105         171    -84     2.67    2.89    151
 tspc_hs__dff_2           ff      77          94          163    -71     5.58    8.15    26435
@@ -748,9 +757,11 @@ phase that a cell holds at 10 MHz, which is 0.6 to 4.2 nW at tt.
 
 ``make lib`` characterises the four cells at the three corners in 27 jobs, and the hs subset in
 33 jobs. In one run of ``make lib lib-ext kitlib JOBS=8`` on this release, on the build machine's
-8 cores, the central cells took 138 s, the subset 18 s, the other three cells 300 s and the two
-kit flops 75 s. The held runs of section 4.2 add about a third: a throwaway run of the previous
-characteriser took 105 s for the central cells on the same machine. ``make lib-ext``
+8 cores, the central cells took 215 s, the subset 30 s, the other three cells 383 s and the two
+kit flops 86 s. A throwaway run of the characteriser of two releases ago, without the held runs
+and the second start state of the holds of tspc_hs__nand2_nlatch_1 (section 4.2), took 105 s for
+the central cells on the same machine. Runs there vary: the other three cells, whose runs did not
+change, took 300 s in the run of the previous release. ``make lib-ext``
 characterises the other three cells in the same way into lib/ext; tspc_hs__dffr_1 adds the clear
 arc, recovery, removal and the pulse width of RESET_B. The runs on two cores are given in section 5.3.
 
@@ -763,12 +774,13 @@ compares clock-to-Q, setup and hold with the kit's own tt Liberty at three point
 (reports/second_simulation.txt). In the two-core CI run of section 5.3 the two kit flops took
 103 s.
 Their constraint runs hold the phase of section 4.2 as well. Both flops are static, and the held
-runs left every value of reports/second_simulation.txt as it was.
+runs left every value of reports/second_simulation.txt as it was. The full clock cycle at the
+start of each constraint run (section 4.2) moved the setups and holds of dlxtp_1 by up to 1.6 ps.
 
 Clock-to-Q agrees within 11 % at all twelve points, most within 4 %, and the setup of dfxtp_1
 within 13 % at five of its six points. The holds of both cells and the setup of dlxtp_1 do not
-agree within 15 %. The kit's latch setup is 48 to 112 ps longer at five of its six points, and
-its holds differ from this characteriser's by 16 to 126 ps, at eight of the twelve points on
+agree within 15 %. The kit's latch setup is 46 to 112 ps longer at five of its six points, and
+its holds differ from this characteriser's by 16 to 127 ps, at eight of the twelve points on
 the safe side. This characteriser finds the edge of function, which the arcs check of
 ``signoff run`` confirms on the central cells, while the kit's constraints carry margin or
 another definition. These comparisons stay in the tcltest suite as listed misses.

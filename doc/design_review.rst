@@ -470,7 +470,7 @@ are listed in the table below.
 5. Findings on the Characterisation
 ===================================
 
-The finding below was made on the Liberty of a release, after its sign-off.
+The findings below were made on the Liberty of a release, after its sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -487,3 +487,9 @@ The finding below was made on the Liberty of a release, after its sign-off.
      - High
      - Q is also judged through the held phases (datasheet, section 4.2).
      - tests/held_phase.test
+   * - F2
+     - Runs began from DC one edge early. In steady clocking tspc_hs__nand2_nlatch_1 lost a rising
+       A at its setup.
+     - High
+     - A full clock cycle starts each run; nand2 holds also follow a stored 1 (datasheet, 4.2).
+     - tests/held_phase.test steady-1.1 to 1.4

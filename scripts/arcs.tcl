@@ -11,6 +11,13 @@
 # the rails: at ff, Q of tspc_hs__nlatch_1 started at 0.81 V with CLK low and
 # drew 27 uA, which the input energy of D then counted.
 #
+# A constraint sequence starts with one full clock cycle in its start state,
+# so that every dynamic node has the level of steady clocking when the
+# measured phase begins. From the DC operating point, y of
+# tspc_hs__nand2_nlatch_1 falls at the first rising CLK and pulls the
+# floating x down through the latch stage's gate, so that a rising A is
+# captured earlier than in steady clocking.
+#
 # A constraint moves the data and clock changes apart by the searched value:
 # for a setup the data change comes that long before the clock change, for a
 # hold that long after. Larger values pass, and the table keeps the largest
@@ -57,11 +64,11 @@ dict set arcs::cells tspc_hs__nlatch_1 {
     }
     constraints {
         {pin D related CLK type setup_falling
-         rise {{start {CLK 1 D 0} path {} data {D 1} clock {CLK 0} output rise criterion {arrives data}}}
-         fall {{start {CLK 1 D 1} path {} data {D 0} clock {CLK 0} output fall criterion {arrives data}}}}
+         rise {{start {CLK 1 D 0} path {{CLK 0} {CLK 1}} data {D 1} clock {CLK 0} output rise criterion {arrives data}}}
+         fall {{start {CLK 1 D 1} path {{CLK 0} {CLK 1}} data {D 0} clock {CLK 0} output fall criterion {arrives data}}}}
         {pin D related CLK type hold_falling
-         rise {{start {CLK 1 D 0} path {} data {D 1} clock {CLK 0} criterion keeps}}
-         fall {{start {CLK 1 D 1} path {} data {D 0} clock {CLK 0} criterion keeps}}}
+         rise {{start {CLK 1 D 0} path {{CLK 0} {CLK 1}} data {D 1} clock {CLK 0} criterion keeps}}
+         fall {{start {CLK 1 D 1} path {{CLK 0} {CLK 1}} data {D 0} clock {CLK 0} criterion keeps}}}
     }
     quiet {
         D   {rise {{start {CLK 1 D 0} path {{CLK 0}} event {D 1}}}
@@ -100,11 +107,11 @@ dict set arcs::cells tspc_hs__platch_1 {
     }
     constraints {
         {pin D related CLK type setup_rising
-         rise {{start {CLK 0 D 0} path {} data {D 1} clock {CLK 1} output rise criterion {arrives data}}}
-         fall {{start {CLK 0 D 1} path {} data {D 0} clock {CLK 1} output fall criterion {arrives data}}}}
+         rise {{start {CLK 0 D 0} path {{CLK 1} {CLK 0}} data {D 1} clock {CLK 1} output rise criterion {arrives data}}}
+         fall {{start {CLK 0 D 1} path {{CLK 1} {CLK 0}} data {D 0} clock {CLK 1} output fall criterion {arrives data}}}}
         {pin D related CLK type hold_rising
-         rise {{start {CLK 0 D 0} path {} data {D 1} clock {CLK 1} criterion keeps}}
-         fall {{start {CLK 0 D 1} path {} data {D 0} clock {CLK 1} criterion keeps}}}
+         rise {{start {CLK 0 D 0} path {{CLK 1} {CLK 0}} data {D 1} clock {CLK 1} criterion keeps}}
+         fall {{start {CLK 0 D 1} path {{CLK 1} {CLK 0}} data {D 0} clock {CLK 1} criterion keeps}}}
     }
     quiet {
         D   {rise {{start {CLK 0 D 0} path {{CLK 1}} event {D 1}}}
@@ -256,7 +263,11 @@ dict set arcs::cells tspc_hs__dffr_1 {
 # A and B may only rise while CLK is high, so every sequence changes them
 # while CLK is low or lets them rise. The falling A or B is constrained
 # against both CLK edges: before the rise by the setup, and not before the
-# fall by the hold of the previous cycle.
+# fall by the hold of the previous cycle. The hold of a rising A or B at the
+# closing edge also starts from a cycle that stored A&B = 1, with the pin
+# falling while CLK is low: y then falls at the rising CLK and pulls x down,
+# so the NAND stack takes a rising pin earlier than after a cycle that
+# stored 0.
 dict set arcs::cells tspc_hs__nand2_nlatch_1 {
     inputs  {A B CLK}
     outputs {Q}
@@ -282,18 +293,20 @@ dict set arcs::cells tspc_hs__nand2_nlatch_1 {
          fall {{start {CLK 0 A 1 B 1} path {{CLK 1} {CLK 0}} data {A 0} clock {CLK 1} criterion keeps}
                {start {CLK 0 A 0 B 1} path {{CLK 1} {CLK 0} {A 1}} data {A 0} clock {CLK 1} output rise criterion {arrives clock}}}}
         {pin A related CLK type setup_falling
-         rise {{start {CLK 0 A 0 B 1} path {{CLK 1}} data {A 1} clock {CLK 0} output rise criterion {arrives data}}}}
+         rise {{start {CLK 0 A 0 B 1} path {{CLK 1} {CLK 0} {CLK 1}} data {A 1} clock {CLK 0} output rise criterion {arrives data}}}}
         {pin A related CLK type hold_falling
-         rise {{start {CLK 0 A 0 B 1} path {{CLK 1}} data {A 1} clock {CLK 0} criterion keeps}}}
+         rise {{start {CLK 0 A 0 B 1} path {{CLK 1} {CLK 0} {CLK 1}} data {A 1} clock {CLK 0} criterion keeps}
+               {start {CLK 0 A 1 B 1} path {{CLK 1} {CLK 0} {A 0} {CLK 1}} data {A 1} clock {CLK 0} criterion keeps}}}
         {pin B related CLK type setup_rising
          fall {{start {CLK 0 A 1 B 1} path {{CLK 1} {CLK 0}} data {B 0} clock {CLK 1} output fall criterion {arrives clock}}}}
         {pin B related CLK type hold_rising
          fall {{start {CLK 0 A 1 B 1} path {{CLK 1} {CLK 0}} data {B 0} clock {CLK 1} criterion keeps}
                {start {CLK 0 A 1 B 0} path {{CLK 1} {CLK 0} {B 1}} data {B 0} clock {CLK 1} output rise criterion {arrives clock}}}}
         {pin B related CLK type setup_falling
-         rise {{start {CLK 0 A 1 B 0} path {{CLK 1}} data {B 1} clock {CLK 0} output rise criterion {arrives data}}}}
+         rise {{start {CLK 0 A 1 B 0} path {{CLK 1} {CLK 0} {CLK 1}} data {B 1} clock {CLK 0} output rise criterion {arrives data}}}}
         {pin B related CLK type hold_falling
-         rise {{start {CLK 0 A 1 B 0} path {{CLK 1}} data {B 1} clock {CLK 0} criterion keeps}}}
+         rise {{start {CLK 0 A 1 B 0} path {{CLK 1} {CLK 0} {CLK 1}} data {B 1} clock {CLK 0} criterion keeps}
+               {start {CLK 0 A 1 B 1} path {{CLK 1} {CLK 0} {B 0} {CLK 1}} data {B 1} clock {CLK 0} criterion keeps}}}
     }
     quiet {
         A   {rise {{start {CLK 0 A 0 B 0} path {{CLK 1} {CLK 0}} event {A 1}}

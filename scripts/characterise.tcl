@@ -551,6 +551,23 @@ proc char::held_search {predicate value label} {
     return $found
 }
 
+# Fails unless a constraint sequence starts with one full clock cycle in its
+# start state: two changes of the clock alone, away from its start level and
+# back
+proc char::steady_start {cell spec check} {
+    if {![dict exists $spec clock]} {
+        error "characterise: $cell has constraints but names no clock pin"
+    }
+    set clock [dict get $spec clock]
+    set level [dict get $check start $clock]
+    set path [dict get $check path]
+    set cycle [list [dict create $clock [expr {!$level}]] [dict create $clock $level]]
+    if {[llength $path] < 2 || [lindex $path 0] ne [lindex $cycle 0] || [lindex $path 1] ne [lindex $cycle 1]} {
+        error "characterise: a constraint sequence of $cell starts with \"[lrange $path 0 1]\",\
+            not a full cycle of $clock in its start state"
+    }
+}
+
 #------------------------------------------------------------------------------
 # Held phases
 #------------------------------------------------------------------------------
@@ -889,6 +906,9 @@ proc char::run_task {session cell corner spec task} {
         }
         constraint {
             set constraint [lindex [dict get $spec constraints] $index]
+            foreach check [dict get $constraint $edge] {
+                steady_start $cell $spec $check
+            }
             if {[dict get $constraint type] eq "min_pulse_width"} {
                 return [pulse_table $session $cell $corner $constraint $edge]
             }

@@ -509,6 +509,57 @@ namespace eval characterise_test {
         }
     } -result {{start {CLK 0 D 0} path {} event {D 1}}}
 
+    # Constraint sequences of every cell, each checked for a full clock cycle
+    # in its start state; a count of those that pass
+    test steady-1.1 {every constraint sequence of every cell starts with a full clock cycle} -body {
+        set checked 0
+        dict for {cell spec} $arcs::cells {
+            foreach constraint [dict get $spec constraints] {
+                foreach edge {rise fall} {
+                    if {![dict exists $constraint $edge]} continue
+                    foreach check [dict get $constraint $edge] {
+                        char::steady_start $cell $spec $check
+                        incr checked
+                    }
+                }
+            }
+        }
+        expr {$checked >= 40}
+    } -result 1
+
+    test steady-1.2 {the nand2 setup of a rising A runs CLK high, low and high before A rises} -body {
+        foreach constraint [dict get $arcs::cells tspc_hs__nand2_nlatch_1 constraints] {
+            if {[dict get $constraint pin] eq "A" && [dict get $constraint type] eq "setup_falling"} {
+                return [dict get [lindex [dict get $constraint rise] 0] path]
+            }
+        }
+    } -result {{CLK 1} {CLK 0} {CLK 1}}
+
+    # Made-up checks of a latch whose CLK starts low
+    proc steady_of {path} {
+        char::steady_start tspc_test__latch_1 {clock CLK} [dict create start {CLK 0 D 0} path $path]
+    }
+
+    test steady-1.3 {one clock edge before the measured one fails} -body {
+        steady_of {{CLK 1}}
+    } -returnCodes error -match glob -result {*tspc_test__latch_1 starts with "{CLK 1}", not a full cycle of CLK*}
+
+    test steady-1.4 {a cycle that moves another pin with the clock fails} -body {
+        steady_of {{CLK 1 D 1} {CLK 0}}
+    } -returnCodes error -match glob -result {*not a full cycle of CLK*}
+
+    test steady-1.5 {a data change inside the cycle fails, and so does an empty path} -body {
+        list [catch {steady_of {{CLK 1} {D 1} {CLK 0}}}] [catch {steady_of {}}]
+    } -result {1 1}
+
+    test steady-1.6 {a full cycle passes, with or without changes after it} -body {
+        list [steady_of {{CLK 1} {CLK 0}}] [steady_of {{CLK 1} {CLK 0} {D 1} {CLK 1}}]
+    } -result {{} {}}
+
+    test steady-1.7 {a cell with constraints and no clock pin fails} -body {
+        char::steady_start tspc_test__latch_1 {} {start {CLK 0 D 0} path {{CLK 1} {CLK 0}}}
+    } -returnCodes error -match glob -result {*names no clock pin*}
+
     # Sequences of the flip-flop with reset
     proc dffr {} {
         return [dict get $arcs::cells tspc_hs__dffr_1]

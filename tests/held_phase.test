@@ -315,6 +315,32 @@ namespace eval held_phase_test {
         steady_setup B A
     } -result 0
 
+    # The hold of a rising A or B at the closing edge after a cycle that
+    # stored A&B = 1, with the pin falling while CLK is low, at 10 ps edges:
+    # Q must keep the 0 of the high phase to the end of the low phase, with
+    # 0.5 fF and 4 fF on Q, at ss and at ff. A count of the runs in which Q
+    # is wrong.
+    proc stored_one_hold {pin} {
+        set check [dict create start {CLK 0 A 1 B 1} path [list {CLK 1} {CLK 0} [list $pin 0] {CLK 1}] \
+            data [list $pin 1] clock {CLK 0}]
+        set wrong 0
+        foreach corner {ss ff} library {tspc_hs__ss_100C_1v60.lib tspc_hs__ff_n40C_1v95.lib} {
+            foreach load {0.0005 0.004} {
+                incr wrong [liberty_case [list lib $library] tspc_hs__nand2_nlatch_1 $corner $pin \
+                    hold_falling rise_constraint 0.01 0.01 $check 1 0 $load]
+            }
+        }
+        return $wrong
+    }
+
+    test steady-1.3 {tspc_hs__nand2_nlatch_1 keeps Q at 0 for a rising A at its hold after a cycle that stored 1} -body {
+        stored_one_hold A
+    } -result 0
+
+    test steady-1.4 {tspc_hs__nand2_nlatch_1 keeps Q at 0 for a rising B at its hold after a cycle that stored 1} -body {
+        stored_one_hold B
+    } -result 0
+
     # The characteriser runs the held phase with steps of up to 1 ns. With
     # 40 ps steps the committed hold of a rising D of tspc_hs__dff_1 at tt
     # (10 ps edges, 0.5 fF) still keeps Q at 0, and 1 ps less loses it.

@@ -127,9 +127,9 @@ module tspc_hs__nand2_nlatch_1 (
         (A => Q)   = (0.225, 0.225);  // fall: rise value, no cell_fall table
         (B => Q)   = (0.258, 0.258);  // rise: raised to the minimum of tspc_hs__ss_100C_1v60; fall: rise value, no cell_fall table
         $setuphold(posedge CLK, negedge A, -0.118, 0.170, notifier);  // setup: ranges of the libraries do not overlap
-        $setuphold(negedge CLK, posedge A, 0.109, -0.092, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60; hold: ranges of the libraries do not overlap
+        $setuphold(negedge CLK, posedge A, 0.12825, -0.089, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60; hold: ranges of the libraries do not overlap
         $setuphold(posedge CLK, negedge B, -0.104, 0.156, notifier);  // setup: ranges of the libraries do not overlap
-        $setuphold(negedge CLK, posedge B, 0.142313, -0.122, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60; hold: ranges of the libraries do not overlap
+        $setuphold(negedge CLK, posedge B, 0.163, -0.119, notifier);  // setup: raised to the minimum of tspc_hs__ss_100C_1v60; hold: ranges of the libraries do not overlap
     endspecify
 endmodule
 `endcelldefine
