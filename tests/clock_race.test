@@ -477,6 +477,57 @@ margin tspc_hs__dffr_1 ff 125 0.430 raced}
     } -cleanup {
         file delete -force $folder
     } -returnCodes error -match glob -result {*do not share one held phase*}
+
+    # tspc_hs__nand2_nlatch_1 at ff, 1.95 V and 125 C, with A = B = 1 from
+    # ideal sources and 4 fF on Q. CLK falls, rests low for the given time
+    # between its ramps, and rises, both edges straight ramps at the CLK
+    # max_transition of the committed ff Liberty. Q must stay above VDD/2
+    # from the start of the rising edge to the end of the held phase after
+    # it. Returns {holds least_q}.
+    proc short_low_phase {low} {
+        variable root
+        set library [liberty::read [file join $root lib tspc_hs__ff_n40C_1v95.lib]]
+        set slew {}
+        foreach pin [max_transition::clock_pins $library] {
+            if {[lindex $pin 0] eq "tspc_hs__nand2_nlatch_1"} {set slew [expr {[lindex $pin 2] * 1e-9}]}
+        }
+        if {$slew eq ""} {error "the ff Liberty gives tspc_hs__nand2_nlatch_1 no CLK max_transition"}
+        set folder [temporary_folder]
+        set held [retention::held_phase $race::retention_report]
+        try {
+            set settings [bench::settings [list -corner ff -temp 125 -dir $folder] $race::cells]
+            set vdd [dict get $settings vdd]
+            set lines [race::circuit [dict get $settings netlist] nand2]
+            lappend lines "vvpwr vpwr 0 $vdd"
+            set session [ngspice::start $folder [bench::deck $settings short_low_phase $lines]]
+            try {
+                set ramp [char::ramp $slew]
+                set falling [expr {1e-9 + $ramp / 2.0}]
+                set rising [expr {$falling + $ramp + $low}]
+                set stop [expr {$rising + $held + 0.1e-9}]
+                set clock [char::pwl 1 [list [list $falling 0 $slew] [list $rising 1 $slew]] $vdd]
+                ngspice::command $session [join [list \
+                    "alter @vnand2_held_clk\[pwl\] = \[ $clock \]" \
+                    "alter @vnand2_held_a\[pwl\] = \[ [char::pwl 1 {} $vdd] \]" \
+                    "tran 1p $stop 0 $race::max_step" "wrdata wave.txt v(nand2_held_q)" "destroy all"] \n]
+                set wave [lrange [race::read_wave [file join $folder wave.txt] 1 $stop] 0 1]
+            } finally {
+                ngspice::stop $session
+            }
+        } finally {
+            file delete -force $folder
+        }
+        set from [expr {$rising - $ramp / 2.0}]
+        set to [expr {$rising + $held}]
+        lassign [measure::extremes $wave $from] least
+        puts [format "race_short: nand2 at ff and 125 C, %.1f ns low, %.3f ns edges: least Q %.3f V" \
+            [expr {$low * 1e9}] [expr {$slew * 1e9}] $least]
+        return [list [race::holds $wave 1 $vdd $from $to] [format %.2f $least]]
+    }
+
+    test race_short-1.1 {tspc_hs__nand2_nlatch_1 holds A&B = 1 through a rising CLK at its max_transition after 2.5 ns low} -body {
+        lindex [short_low_phase 2.5e-9] 0
+    } -result 1
 }
 
 cleanupTests
