@@ -49,11 +49,13 @@ namespace eval race {
     variable held 50e-9
     variable retention_report [file join $bench::root reports retention.txt]
 
-    # Stimulus
+    # Stimulus. short_low is the time that CLK rests low between its ramps
+    # before the rising edge of nand2_short.
     variable load      4e-15
     variable data_slew 0.02
     variable lead      1e-9
     variable settle    2e-9
+    variable short_low 1e-9
     variable max_step  50e-12
 
     # Points that every report covers, and the largest move between runs
@@ -82,7 +84,7 @@ proc race::stimuli {configuration} {
                          [list ${configuration}_0 ${configuration}_0_q 0]]
         }
         nand2 {
-            return {{nand2_held nand2_held_q 1} {nand2_falls nand2_falls_q 1}}
+            return {{nand2_held nand2_held_q 1} {nand2_falls nand2_falls_q 1} {nand2_short nand2_short_q 1}}
         }
     }
     error "clock_race: unknown configuration $configuration"
@@ -144,15 +146,26 @@ proc race::stimulus {configuration name slew vdd} {
 
     if {$configuration eq "nand2"} {
         # Evaluated with A = B = 1 at the start, then the falling and the
-        # rising edge, each followed by a held phase. One stimulus holds A
-        # high, the other lets A fall with CLK.
+        # rising edge. nand2_held holds A high through a held phase after
+        # each edge. nand2_short holds A high too, but raises CLK after it
+        # has rested low for short_low only: n2 below the latch pull-down
+        # then has had less time to charge from y, and the clocked foot takes
+        # more charge from y at the rising edge. nand2_falls lets A fall
+        # with CLK.
+        variable short_low
         set falling [expr {$lead + $ramp / 2.0}]
         set rising [expr {$falling + $held + $ramp / 2.0}]
+        if {$name eq "nand2_short"} {
+            set rising [expr {$falling + $ramp + $short_low}]
+        }
         set clock_edges [list [list $falling 0 $clock_slew] [list $rising 1 $clock_slew]]
         set data_edges {}
         set windows [list [list $output 1 [expr {$falling - $ramp / 2.0}] [expr {$falling + $held}]]]
         if {$name eq "nand2_held"} {
             lappend windows [list $output 1 [expr {$rising - $ramp / 2.0}] [expr {$rising + $held}]]
+            set stop [expr {$rising + $held + 0.1e-9}]
+        } elseif {$name eq "nand2_short"} {
+            set windows [list [list $output 1 [expr {$falling - $ramp / 2.0}] [expr {$rising + $held}]]]
             set stop [expr {$rising + $held + 0.1e-9}]
         } else {
             set data_edges [list [list $falling 0 $quick]]

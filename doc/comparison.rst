@@ -297,7 +297,7 @@ The cost is listed below at tt and 4 fF, from the same runs.
    * - Clock race at ff, 125 C (ns)
      - 0.615
      - 0.595
-     - 0.523
+     - 0.524
      - n/a
    * - Lowest clock at ff, 125 C (MHz)
      - 1.721

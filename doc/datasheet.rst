@@ -213,10 +213,14 @@ Slew (ns)   Q min (V)   y min (V)
 1.0         -0.018      0.540
 ==========  ==========  ==========
 
-Q stays within 3 % of VDD up to 0.5 ns and falls through at 1 ns. The clock race bench takes
-this dip as one of the cell's stimuli, and it sets the cell's CLK max_transition of 0.822 ns
-(section 6.3). With the sizes of the first layout, all at L = 0.15 um and a 1.0 um m1 precharge
-device, Q fell below VDD / 2 from 0.2 ns of slew at this corner (design review, D2).
+Q stays within 3 % of VDD up to 0.5 ns and falls through at 1 ns. The clock race bench takes this
+dip as one of the cell's stimuli, both after a held phase with CLK low and after CLK has rested low
+for 1 ns only, and the short low phase sets the cell's CLK max_transition of 0.758 ns (section 6.3).
+The node n2 between the latch pull-down and its clocked foot charges from y only slowly through the
+pull-down while CLK is low, and the lower it sits at the rising edge, the more charge the foot takes
+from y before the NAND stack has pulled x down. With the sizes of the first layout, all at L = 0.15
+um and a 1.0 um m1 precharge device, Q fell below VDD / 2 from 0.2 ns of slew at this corner (design
+review, D2).
 
 The case deck ``make case-share`` runs the extracted cell at ss, 1.60 V and 100 C. A first cycle
 with A = B = 1 discharges x, m1 and m2, and A and B fall with the falling CLK. In the next high
@@ -641,7 +645,7 @@ moved by its 5 % allowance), 10 ps edges and 4 fF on Q, x1 stood at 0.71 V 0.5 n
 and Q crossed VDD/2 6.3 ns after it. Every
 setup, hold, recovery and removal is therefore also run with the clock held after its edge for
 the longest phase that the library allows, half a period at the lowest clock of
-reports/retention.txt and never less than 50 ns (90.05 ns in this release, section 6.4). A
+reports/retention.txt and never less than 50 ns (90.08 ns in this release, section 6.4). A
 flip-flop is held through the following phase as well, and so is tspc_hs__nand2_nlatch_1 after
 its opening edge, so that Q is judged up to the next edge at which the cell takes new data. Q
 must lie within 10 % of VDD of its level at the end of each phase. Where it does not, the value
@@ -930,9 +934,9 @@ has RC rules for one corner only. The figures of the run of this release are lis
 ======  ===========  ===========  ==========  ==============  =================
 Corner  Setup slack  Hold slack   Borrowing   Borrow margin   CLK transition
 ======  ===========  ===========  ==========  ==============  =================
-tt      0.000 ns     0.189 ns     8 inputs    4.89 ns         0.134 ns (0.823)
-ss      0.000 ns     0.278 ns     8 inputs    4.86 ns         0.179 ns (0.823)
-ff      0.000 ns     0.141 ns     8 inputs    4.91 ns         0.119 ns (0.823)
+tt      0.000 ns     0.189 ns     8 inputs    4.89 ns         0.134 ns (0.758)
+ss      0.000 ns     0.278 ns     8 inputs    4.86 ns         0.179 ns (0.758)
+ff      0.000 ns     0.141 ns     8 inputs    4.91 ns         0.119 ns (0.758)
 ======  ===========  ===========  ==========  ==============  =================
 
 OpenSTA takes tspc_hs__nand2_nlatch_1 for a latch that is open while CLK is low and closes at
@@ -1016,8 +1020,10 @@ pair_np        tspc_hs__nlatch_1 driving               rising       D changes wh
 dff            tspc_hs__dff_1                          falling      D changes while CLK is high, once to
                                                                     each level
 nand2          tspc_hs__nand2_nlatch_1 with B = 1      falling,     A = B = 1 held through both edges,
-                                                       rising       and A falling at the falling CLK's
-                                                                    50 % point
+                                                       rising       with a held phase after each, or
+                                                                    with CLK resting low for 1 ns
+                                                                    between them, and A falling at the
+                                                                    falling CLK's 50 % point
 dff2, dff4     tspc_hs__dff_2, tspc_hs__dff_4          falling      as dff
 dffr           tspc_hs__dffr_1 with RESET_B high       falling      as dff
 =============  ======================================  ===========  ======================================
@@ -1030,16 +1036,20 @@ by up to 0.006 ns when the deck held all seven configurations.
 A stimulus holds when its output never crosses VDD/2 away from the stored value, from the start
 of the racing edge until the end of the longest phase that the library allows: half a period at
 the lowest clock frequency of reports/retention.txt (section 6.4), and at least half a period at
-10 MHz, the limit of the retention row. With the 5.552 MHz of this release the phase lasts
-90.05 ns after the edge's 50 % point. A race that leaves a floating node just short of the
+10 MHz, the limit of the retention row. With the 5.551 MHz of this release the phase lasts
+90.08 ns after the edge's 50 % point. A race that leaves a floating node just short of the
 threshold of the next stage is lost later in the phase, when leakage completes the move, so Q is
 judged at the end of the longest phase and not right after the edge (design review, S1). The
 retention bench in turn starts from an edge at each cell's CLK max_transition, which the race
 sets, so the two reports are rebuilt in turn until the phase stops moving: ``make race``, ``make
-lib take-lib``, then ``make retention``. In this release the second round left the lowest clock
-at 5.552 MHz, and so the phase at 90.05 ns. The constraint runs of the characteriser hold the
-same phase (section 4.2), so the Liberty is built once more after the last retention run. The nand2 stimuli also take the rising-edge dip of Q with A = B = 1 (design review,
-D2), which falls through on slow edges.
+lib take-lib``, then ``make retention``. In this release the second round left the lowest clock at
+5.551 MHz, and so the phase at 90.08 ns. The constraint runs of the characteriser hold the same
+phase (section 4.2), so the Liberty is built once more after the last retention run. The nand2
+stimuli also take the rising-edge dip of Q with A = B = 1 (design review, D2), which falls through
+on slow edges. The dip is deepest when CLK has been low only briefly (section 2.4), so one stimulus
+raises CLK after it has rested low for 1 ns between the ramps, and the margin is the least over the
+three stimuli. In throwaway runs of that stimulus alone at ff and 125 C, rests of 0.1 to 2 ns gave
+0.762 ns, 2.5 ns 0.763 ns, 5 ns 0.765 ns, 10 ns 0.768 ns, 30 ns 0.781 ns and 90 ns 0.824 ns.
 
 The search is a bisection between 0.02 and 3 ns of slew, after checking both ends, with at most
 12 steps, which closes to 1 ps. A configuration that holds at 3 ns has the state bound and the
@@ -1052,20 +1062,20 @@ locked row clock_race judges at every corner at -40 C and 125 C (at least 0.25 n
 Corner  Temp (C)  pair_pn      pair_np      dff          nand2        dff2         dff4         dffr
 ======  ========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 tt      -40       3.000 bound  3.000 bound  3.000 bound  3.000 bound  3.000 bound  3.000 bound  3.000 bound
-tt      125       1.752        1.513        1.160        1.014        1.296        1.335        1.374
+tt      125       1.752        1.512        1.160        0.988        1.293        1.334        1.374
 ss      -40       3.000 bound  3.000 bound  3.000 bound  2.241        3.000 bound  3.000 bound  3.000 bound
 ss      125       3.000 bound  3.000 bound  3.000 bound  1.476        3.000 bound  3.000 bound  3.000 bound
 ff      -40       3.000 bound  2.797        2.383        2.910        2.688        2.722        2.836
-ff      125       0.778        0.599        0.523        0.823        0.570        0.588        0.608
+ff      125       0.778        0.598        0.524        0.758        0.570        0.588        0.608
 ======  ========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 
-Every configuration races first at ff and 125 C, and the least margin there is 0.523 ns, set by
+Every configuration races first at ff and 125 C, and the least margin there is 0.524 ns, set by
 tspc_hs__dff_1. Both the row and its stretch hold in both configurations: the least of the
 three other flip-flops is 0.570 ns (tspc_hs__dff_2). The 17-site flip-flop of this release
-(section 2.3) gave up 0.092 ns against the 0.615 ns of the 12-site layout that it replaces,
+(section 2.3) gave up 0.091 ns against the 0.615 ns of the 12-site layout that it replaces,
 because its wider p-latch lets y1 rise sooner on a slow falling CLK edge while the foot of x2
-still conducts (section 7). The twelve runs (six points, two cell sets) took 29 to 338 s a point in
-sum with eight jobs on 8 cores.
+still conducts (section 7). The twelve runs (six points, two cell sets) took 88 to 1054 s a point in
+sum with eight jobs on 8 cores, which a CI run shared.
 
 ``signoff run`` runs the bench again at the same six points and writes each run's margin lines
 beside its log. ``make race-check``, the last step of ``make test``, fails unless every one of
@@ -1099,8 +1109,8 @@ Stored value       Bench  Second simulation  Ratio
 0                  1.162  0.972              0.84
 =================  =====  =================  ======
 
-Both take the held phase of the bench (90.05 ns). The bench's figure for the flip-flop alone
-(0.521 ns) differs from that of the full run (0.523 ns) by the numerical noise of sharing a
+Both take the held phase of the bench (90.08 ns). The bench's figure for the flip-flop alone
+(0.521 ns) differs from that of the full run (0.524 ns) by the numerical noise of sharing a
 transient with the other configurations, under 1 %. The form of the model, a constant capacitance through the edge and the full matrix while
 held, was chosen by comparing variants with the stored-1 figure of the previous layouts, so the
 stored-0 row is the more independent check.
@@ -1114,14 +1124,14 @@ margin of the file's own corner (design review, S5). Both latches take the lesse
 orders, because either may be built in a block. The values of this release are listed below.
 Each is set at ff and 125 C.
 
-=======================  ===================  ==============
+=======================  ===================  =======================
 Cell                     max_transition (ns)  Set by
-=======================  ===================  ==============
-tspc_hs__nlatch_1        0.599                pair_np
-tspc_hs__platch_1        0.599                pair_np
-tspc_hs__dff_1           0.523                dff
-tspc_hs__nand2_nlatch_1  0.823                nand2
-=======================  ===================  ==============
+=======================  ===================  =======================
+tspc_hs__nlatch_1        0.598                pair_np
+tspc_hs__platch_1        0.598                pair_np
+tspc_hs__dff_1           0.524                dff
+tspc_hs__nand2_nlatch_1  0.758                nand2, CLK low for 1 ns
+=======================  ===================  =======================
 
 ``make lib`` passes the report to scripts/characterise.tcl (option -max-transition), which stops
 when the report is missing or lacks a clocked cell. scripts/max_transition.tcl (``make
@@ -1162,32 +1172,32 @@ cell listed below.
 Cell                     Corner  Phase and case         Node  Time (ns)  Clock (MHz)
 =======================  ======  =====================  ====  =========  ==========
 tspc_hs__nlatch_1        tt      CLK low, Q = 1 held    y     2141       0.234
-tspc_hs__platch_1        tt      CLK high, D rises      y     1209       0.414
-tspc_hs__dff_1           tt      CLK high, D rises      y1    918        0.545
-tspc_hs__nand2_nlatch_1  tt      CLK low, Q = 0 held    y     394        1.269
-tspc_hs__dff_2           tt      CLK high, D rises      y1    915        0.546
+tspc_hs__platch_1        tt      CLK high, D rises      y     1213       0.412
+tspc_hs__dff_1           tt      CLK high, D rises      y1    913        0.547
+tspc_hs__nand2_nlatch_1  tt      CLK low, Q = 0 held    y     394        1.271
+tspc_hs__dff_2           tt      CLK high, D rises      y1    910        0.549
 tspc_hs__dff_4           tt      CLK high, D rises      y1    914        0.547
 tspc_hs__dffr_1          tt      CLK high, D falls      y1    849        0.589
 tspc_hs__nlatch_1        ss      none moved             x     > 5000     < 0.1
 tspc_hs__platch_1        ss      none moved             y     > 5000     < 0.1
 tspc_hs__dff_1           ss      CLK high, D falls      y1    3624       0.138
-tspc_hs__nand2_nlatch_1  ss      CLK low, Q = 0 held    y     1674       0.299
-tspc_hs__dff_2           ss      CLK high, D falls      y1    3629       0.138
-tspc_hs__dff_4           ss      CLK high, D falls      y1    3652       0.137
+tspc_hs__nand2_nlatch_1  ss      CLK low, Q = 0 held    y     1673       0.299
+tspc_hs__dff_2           ss      CLK high, D falls      y1    3627       0.138
+tspc_hs__dff_4           ss      CLK high, D falls      y1    3635       0.138
 tspc_hs__dffr_1          ss      CLK high, D falls      y1    3288       0.152
 tspc_hs__nlatch_1        ff      CLK low, Q = 1 held    y     375        1.335
 tspc_hs__platch_1        ff      CLK high, D rises      y     241        2.074
-tspc_hs__dff_1           ff      CLK high, D rises      y1    200        2.497
-tspc_hs__nand2_nlatch_1  ff      CLK low, Q = 0 held    y     90.1       5.552
-tspc_hs__dff_2           ff      CLK high, D rises      y1    200        2.501
-tspc_hs__dff_4           ff      CLK high, D rises      y1    200        2.496
+tspc_hs__dff_1           ff      CLK high, D rises      y1    200        2.500
+tspc_hs__nand2_nlatch_1  ff      CLK low, Q = 0 held    y     90.1       5.551
+tspc_hs__dff_2           ff      CLK high, D rises      y1    199        2.511
+tspc_hs__dff_4           ff      CLK high, D rises      y1    200        2.494
 tspc_hs__dffr_1          ff      CLK high, D falls      y1    186        2.693
 =======================  ======  =====================  ====  =========  ==========
 
 The row holds at every corner, with 5.5 MHz at ff as the worst, set by y of
 tspc_hs__nand2_nlatch_1, whose pull-up could only be lengthened to 0.16 um (section 6.6). The
-stretch of 1 MHz is met at ss only. The central cells took 58 to 68 s a point and the other
-three 107 to 116 s, three runs at a time on 8 cores shared with other runs. ``make retention-check``, run by
+stretch of 1 MHz is met at ss only. The central cells took 72 to 75 s a point and the other
+three 142 to 145 s, three runs at a time on 8 cores shared with other runs. ``make retention-check``, run by
 ``make test`` after sign-off, fails unless every line of the sign-off's own runs agrees with
 reports/retention.txt within 1 % and in its state, because the clock race bench reads its held
 phase from that report. On the layouts of the previous

@@ -96,7 +96,7 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
        orders, tspc_hs__dff_1 and tspc_hs__nand2_nlatch_1 (its falling-edge race and the
        rising-edge dip of D2); latch3t_1 is not built yet. The binding row now holds at every
        corner at -40 and 125 C (see R8). In the ``signoff run`` of this release the least
-       margin was 0.523 ns, set by tspc_hs__dff_1 at ff and 125 C (datasheet, section 6.1).
+       margin was 0.524 ns, set by tspc_hs__dff_1 at ff and 125 C (datasheet, section 6.1).
    * - R5
      - 32 constraint tables of 9 points at 16 steps and 400 delay points make about 10,000
        transients for two corners. A fresh ngspice process takes about 10 s on this machine to
@@ -145,7 +145,7 @@ stand-ins (minimum latch cores, 1 fF a node, no extraction) will move with the r
      - Built. The locked row clock_race binds at tt, ss and ff, each at -40 and 125 C, and the
        bench runs all six points. Every configuration races first at ff and 125 C. Each cell's
        CLK max_transition in all three Liberty files is its least margin over the six points
-       (0.523 to 0.823 ns), and scripts/max_transition.tcl checks it (see S5).
+       (0.524 to 0.758 ns), and scripts/max_transition.tcl checks it (see S5).
    * - R9
      - The window formula predicted 0.35 ns of full ramp at tt against 3 to 4 ns in the
        stand-ins, 0.61 ns against 6 to 8 ns at ss and 0.13 ns against 0.5 to 0.75 ns at ff and
@@ -240,7 +240,7 @@ list.
        clock frequency allows. The retention bench runs with the CLK slew at max_transition.
      - Built. The clock race bench judges every output from the racing edge to the end of a
        held phase of half a period at the lowest clock frequency that the retention bench
-       reports (90.05 ns for the 5.552 MHz of this release, at least 50 ns), and the retention
+       reports (90.08 ns for the 5.551 MHz of this release, at least 50 ns), and the retention
        bench starts each held phase from a clock edge at the cell's CLK max_transition
        (datasheet, sections 6.1 and 6.4). The longer phase cost the flip-flop 4 % and the
        n-latch into p-latch pair 8 % of their margins against a 50 ns phase.
@@ -409,8 +409,8 @@ are listed in the table below.
      - The retention bench in the full configuration covers the cell at every corner at 125 C
        (datasheet, section 6.4). In the ``make retention`` run of this release y1 of
        tspc_hs__dffr_1 moved by 30 % of VDD after 185.7 ns at ff and 125 C (2.693 MHz), against
-       200.2 ns for tspc_hs__dff_1 (2.497 MHz), both below the 10 MHz row, whose worst cell is
-       still tspc_hs__nand2_nlatch_1 (5.552 MHz).
+       200.0 ns for tspc_hs__dff_1 (2.500 MHz), both below the 10 MHz row, whose worst cell is
+       still tspc_hs__nand2_nlatch_1 (5.551 MHz).
    * - E4
      - The output stage of tspc_hs__dff_4 is 3.1 to 3.3 times that of tspc_hs__dff_1, not four
        times, and one 0.905 um pull-down stack of y2 drives its five fingers, so at its rated
@@ -493,3 +493,9 @@ The findings below were made on the Liberty of a release, after its sign-off.
      - High
      - A full clock cycle starts each run; nand2 holds also follow a stored 1 (datasheet, 4.2).
      - tests/held_phase.test steady-1.1 to 1.4
+   * - F3
+     - The nand2 race raised CLK only after 90 ns low; after 2.5 ns, Q fell below VDD/2 at the
+       0.823 ns max_transition (ff, 125 C).
+     - Medium
+     - A stimulus raises CLK after 1 ns low (datasheet, 6.1).
+     - tests/clock_race.test race_short-1.1, 1.2

@@ -166,6 +166,21 @@ namespace eval clock_race_test {
         llength $windows
     } -result 2
 
+    test race_stimulus-1.6 {nand2_short raises CLK after it has rested low for 1 ns between the ramps} -body {
+        lassign [race::stimulus nand2 nand2_short 0.3 1.95] sources
+        lassign [dict get $sources vnand2_short_clk] - high - - finish - begin
+        list $high [format %.4g [expr {$begin - $finish}]] [dict get $sources vnand2_short_a]
+    } -result {1.95 1e-09 {0 1.95}}
+
+    test race_stimulus-1.7 {nand2_short is judged from the falling edge to a held phase after the rising one} -body {
+        lassign [race::stimulus nand2 nand2_short 0.3 1.95] sources windows stop
+        lassign [dict get $sources vnand2_short_clk] - - falling_begin - - - - - rising_finish
+        lassign [lindex $windows 0] output expected from to
+        set rising [expr {$rising_finish - [char::ramp 0.3e-9] / 2.0}]
+        list [llength $windows] $output $expected [format %.4g [expr {$from - $falling_begin}]] \
+            [format %.4g [expr {$to - $rising - $race::held}]] [expr {$stop > $to}]
+    } -result {1 nand2_short_q 1 0 0 1}
+
     # Least over configurations
     test race_least-1.1 {the least figure, smaller value last} -body {
         lindex [race::summary {pair_pn {0.5 raced} pair_np {0.6 raced} dff {0.7 raced} nand2 {0.4 raced}}] 0
@@ -528,6 +543,39 @@ margin tspc_hs__dffr_1 ff 125 0.430 raced}
     test race_short-1.1 {tspc_hs__nand2_nlatch_1 holds A&B = 1 through a rising CLK at its max_transition after 2.5 ns low} -body {
         lindex [short_low_phase 2.5e-9] 0
     } -result 1
+
+    # The nand2 margin of the bench at ff and 125 C is the least over its
+    # stimuli: each searched alone, then all three as one search, as the
+    # bench runs them. Returns the stimulus with the least margin alone and
+    # whether the joint margin lies within 6 ps of it, the move that sharing
+    # a transient's time steps gives (datasheet, section 6.1); the other two
+    # stimuli lie over 50 ps above it.
+    test race_short-1.2 {the nand2 margin is the least over the held, falling and short low phases, within 6 ps} -body {
+        set folder [temporary_folder]
+        set race::held [retention::held_phase $race::retention_report]
+        try {
+            set settings [bench::settings [list -corner ff -temp 125 -dir $folder] $race::cells]
+            set vdd [dict get $settings vdd]
+            set lines [race::circuit [dict get $settings netlist] nand2]
+            lappend lines "vvpwr vpwr 0 $vdd"
+            set session [ngspice::start $folder [bench::deck $settings race_short $lines]]
+            try {
+                set deck {nand2 {nand2_held nand2_falls nand2_short}}
+                set alone [race::search_all $session $vdd $deck \
+                    {held {nand2_held} falls {nand2_falls} short {nand2_short}}]
+                set joint [race::search_all $session $vdd $deck $deck]
+            } finally {
+                ngspice::stop $session
+            }
+        } finally {
+            file delete -force $folder
+        }
+        set least [measure::worst [lmap {name result} $alone {list $name [lindex $result 0]}] min]
+        set together [lindex [dict get $joint nand2] 0]
+        puts [format "race_short: alone %s, together %.3f ns" \
+            [lmap {name result} $alone {format "%s %.3f" $name [lindex $result 0]}] $together]
+        list [lindex $least 0] [expr {abs($together - [lindex $least 1]) <= 0.006}]
+    } -result {short 1}
 }
 
 cleanupTests
