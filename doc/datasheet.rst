@@ -633,9 +633,8 @@ while CLK is low. In the second, y falls at the rising CLK and pulls the prechar
 NAND stack takes a rising pin earlier. Each run
 lasts 2 ns after its last edge, because a stage near its limit resolves slowly. The move beyond
 the undisturbed one is counted because Q of tspc_hs__nand2_nlatch_1 dips at every rising CLK by
-itself, by up to 0.19 V (12 % of VDD) at ss with a 10 ps clock edge and A = B = 1. That figure
-comes from a throwaway run of the characteriser's hold sequence with A falling 0.2 and 1.5 ns
-after the edge; no committed deck measures it at ss.
+itself, with A = B = 1, most at ss with 10 ps clock edges, where it falls below VDD/2 with
+0.5 fF on Q. No committed deck measures the dip at ss.
 
 A data edge that meets these criteria can still leave a storage node between the rails. No TSPC
 stage regenerates, so leakage carries that node across the threshold of the next stage later in
@@ -1119,10 +1118,10 @@ stored-0 row is the more independent check.
 ----------------------
 
 The CLK max_transition of each cell, in every Liberty file, is its least clock-race margin over
-every corner and temperature of reports/clock_race.txt, rounded down to the ps, and never the
-margin of the file's own corner (design review, S5). Both latches take the lesser of the two pair
-orders, because either may be built in a block. The values of this release are listed below.
-Each is set at ff and 125 C.
+every corner and temperature of reports/clock_race.txt, rounded down to the ps, and never the margin
+of the file's own corner (design review, S5). It is the nominal margin and carries no guard band for
+device mismatch. Both latches take the lesser of the two pair orders, because either may be built in
+a block. The values of this release are listed below. Each is set at ff and 125 C.
 
 =======================  ===================  =======================
 Cell                     max_transition (ns)  Set by
