@@ -634,7 +634,9 @@ NAND stack takes a rising pin earlier. Each run
 lasts 2 ns after its last edge, because a stage near its limit resolves slowly. The move beyond
 the undisturbed one is counted because Q of tspc_hs__nand2_nlatch_1 dips at every rising CLK by
 itself, with A = B = 1, most at ss with 10 ps clock edges, where it falls below VDD/2 with
-0.5 fF on Q. No committed deck measures the dip at ss.
+0.5 fF on Q. No committed deck measures the dip at ss. In a throwaway run of the characteriser's
+sequences at ss, after a cycle with A = B = 1 and with both CLK edges of 10 ps, Q fell to 0.67 to
+0.73 V with 0.5 fF and to 1.20 to 1.23 V with 4 fF, for low phases of 0.5 to 5 ns.
 
 A data edge that meets these criteria can still leave a storage node between the rails. No TSPC
 stage regenerates, so leakage carries that node across the threshold of the next stage later in
@@ -670,8 +672,10 @@ ss, most at 1.5 ns of data slew: in steady clocking the rising CLK lifts the flo
 cell, so the NAND stack takes longer to pull it down before the closing edge. Its holds of a
 rising A or B, now the larger over the two start states above, moved by +5 to +27 ps at ff, +2
 to +8 ps at tt and -4 to 0 ps at ss. The tables of tspc_hs__nlatch_1 and tspc_hs__platch_1
-moved by up to 1 ps either way, within the search's resolution, and those of the flip-flops,
-whose runs already started with a full cycle, did not move.
+moved by up to 1 ps either way, within the search's resolution. The runs of the flip-flops
+already started with a full cycle, and their tables moved only with the held phase of 90.08 ns
+(section 6.1), by 1 ps at one point: the hold of a falling D of tspc_hs__dff_1 at tt with 10 ps of
+data and 0.5 ns of clock slew.
 
 The recovery of RESET_B of tspc_hs__dffr_1 is searched as a setup of a rising RESET_B with D high,
 which passes when Q rises at the clock edge, and its removal as a hold, which passes when Q stays
@@ -985,7 +989,11 @@ its four flip-flop pairs. The held runs of the constraint searches (section 4.2)
 characterisations of the tspc_hs cells about half as long again as in the previous release's
 run of this kind (429 and 716 s). The same commit passed ``.ci/run`` in 43 min on the six other
 cores (``taskset -c 2-7``). The budget of two cores is open in the pending list
-(plan:ci_budget).
+(plan:ci_budget). The two-core run was not repeated after the full clock cycle and the second
+start state of the constraint runs (section 4.2) and the third nand2 race stimulus (section 6.1).
+On all 8 cores, with another CI run beside it, ``make test`` of commit 1c458ce took 2834 s,
+against 2175 s for commit 03eb683 before those changes, so the two-core run is likely longer than
+84 min now.
 
 
 6. Margins

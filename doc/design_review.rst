@@ -501,7 +501,7 @@ The findings below were made on the Liberty of a release, after its sign-off.
      - tests/clock_race.test race_short-1.1, 1.2
    * - F4
      - Datasheet 4.2 put the nand2 rising-edge dip at 12 % of VDD; at ss with 0.5 fF it crosses
-       VDD/2. 6.3 omitted that max_transition has no guard band.
+       VDD/2 (4.2). 6.3 omitted that max_transition has no guard band.
      - Low
      - Both statements corrected (datasheet, 4.2, 6.3).
      - None: documents only.

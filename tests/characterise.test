@@ -510,22 +510,22 @@ namespace eval characterise_test {
     } -result {{start {CLK 0 D 0} path {} event {D 1}}}
 
     # Constraint sequences of every cell, each checked for a full clock cycle
-    # in its start state; a count of those that pass
+    # in its start state; the count checked of each cell that has any
     test steady-1.1 {every constraint sequence of every cell starts with a full clock cycle} -body {
-        set checked 0
+        set checked [dict create]
         dict for {cell spec} $arcs::cells {
             foreach constraint [dict get $spec constraints] {
                 foreach edge {rise fall} {
                     if {![dict exists $constraint $edge]} continue
                     foreach check [dict get $constraint $edge] {
                         char::steady_start $cell $spec $check
-                        incr checked
+                        dict incr checked $cell
                     }
                 }
             }
         }
-        expr {$checked >= 40}
-    } -result 1
+        lsort -stride 2 $checked
+    } -result {sky130_fd_sc_hs__dfrtp_1 10 sky130_fd_sc_hs__dfxtp_1 6 sky130_fd_sc_hs__dlxtp_1 4 tspc_hs__dff_1 6 tspc_hs__dff_2 6 tspc_hs__dff_4 6 tspc_hs__dffr_1 10 tspc_hs__nand2_nlatch_1 12 tspc_hs__nlatch_1 4 tspc_hs__platch_1 4}
 
     test steady-1.2 {the nand2 setup of a rising A runs CLK high, low and high before A rises} -body {
         foreach constraint [dict get $arcs::cells tspc_hs__nand2_nlatch_1 constraints] {

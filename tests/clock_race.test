@@ -493,28 +493,30 @@ margin tspc_hs__dffr_1 ff 125 0.430 raced}
         file delete -force $folder
     } -returnCodes error -match glob -result {*do not share one held phase*}
 
+    # ngspice session of the nand2 configuration of the bench at ff, 1.95 V
+    # and 125 C in folder; returns {session vdd}
+    proc nand2_session {folder title} {
+        set settings [bench::settings [list -corner ff -temp 125 -dir $folder] $race::cells]
+        set vdd [dict get $settings vdd]
+        set lines [race::circuit [dict get $settings netlist] nand2]
+        lappend lines "vvpwr vpwr 0 $vdd"
+        return [list [ngspice::start $folder [bench::deck $settings $title $lines]] $vdd]
+    }
+
     # tspc_hs__nand2_nlatch_1 at ff, 1.95 V and 125 C, with A = B = 1 from
     # ideal sources and 4 fF on Q. CLK falls, rests low for the given time
     # between its ramps, and rises, both edges straight ramps at the CLK
-    # max_transition of the committed ff Liberty. Q must stay above VDD/2
-    # from the start of the rising edge to the end of the held phase after
-    # it. Returns {holds least_q}.
+    # max_transition of the committed ff Liberty. Whether Q stays above
+    # VDD/2 from the start of the rising edge to the end of the held phase
+    # after it.
     proc short_low_phase {low} {
         variable root
-        set library [liberty::read [file join $root lib tspc_hs__ff_n40C_1v95.lib]]
-        set slew {}
-        foreach pin [max_transition::clock_pins $library] {
-            if {[lindex $pin 0] eq "tspc_hs__nand2_nlatch_1"} {set slew [expr {[lindex $pin 2] * 1e-9}]}
-        }
-        if {$slew eq ""} {error "the ff Liberty gives tspc_hs__nand2_nlatch_1 no CLK max_transition"}
+        set slew [expr {[retention::clock_slew [list [file join $root lib tspc_hs__ff_n40C_1v95.lib]] \
+            tspc_hs__nand2_nlatch_1] * 1e-9}]
         set folder [temporary_folder]
         set held [retention::held_phase $race::retention_report]
         try {
-            set settings [bench::settings [list -corner ff -temp 125 -dir $folder] $race::cells]
-            set vdd [dict get $settings vdd]
-            set lines [race::circuit [dict get $settings netlist] nand2]
-            lappend lines "vvpwr vpwr 0 $vdd"
-            set session [ngspice::start $folder [bench::deck $settings short_low_phase $lines]]
+            lassign [nand2_session $folder short_low_phase] session vdd
             try {
                 set ramp [char::ramp $slew]
                 set falling [expr {1e-9 + $ramp / 2.0}]
@@ -533,15 +535,14 @@ margin tspc_hs__dffr_1 ff 125 0.430 raced}
             file delete -force $folder
         }
         set from [expr {$rising - $ramp / 2.0}]
-        set to [expr {$rising + $held}]
         lassign [measure::extremes $wave $from] least
         puts [format "race_short: nand2 at ff and 125 C, %.1f ns low, %.3f ns edges: least Q %.3f V" \
             [expr {$low * 1e9}] [expr {$slew * 1e9}] $least]
-        return [list [race::holds $wave 1 $vdd $from $to] [format %.2f $least]]
+        return [race::holds $wave 1 $vdd $from [expr {$rising + $held}]]
     }
 
     test race_short-1.1 {tspc_hs__nand2_nlatch_1 holds A&B = 1 through a rising CLK at its max_transition after 2.5 ns low} -body {
-        lindex [short_low_phase 2.5e-9] 0
+        short_low_phase 2.5e-9
     } -result 1
 
     # The nand2 margin of the bench at ff and 125 C is the least over its
@@ -554,11 +555,7 @@ margin tspc_hs__dffr_1 ff 125 0.430 raced}
         set folder [temporary_folder]
         set race::held [retention::held_phase $race::retention_report]
         try {
-            set settings [bench::settings [list -corner ff -temp 125 -dir $folder] $race::cells]
-            set vdd [dict get $settings vdd]
-            set lines [race::circuit [dict get $settings netlist] nand2]
-            lappend lines "vvpwr vpwr 0 $vdd"
-            set session [ngspice::start $folder [bench::deck $settings race_short $lines]]
+            lassign [nand2_session $folder race_short] session vdd
             try {
                 set deck {nand2 {nand2_held nand2_falls nand2_short}}
                 set alone [race::search_all $session $vdd $deck \

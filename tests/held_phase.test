@@ -290,21 +290,30 @@ namespace eval held_phase_test {
                  {start {CLK 0 D 0 RESET_B 1} path {{CLK 1} {CLK 0}} data {D 1} clock {CLK 1}} 2 0]
     } -result {0 0 0}
 
-    # Steady clocking before the measured phase: CLK runs one full cycle
-    # with the start state before the high phase in which A or B of
-    # tspc_hs__nand2_nlatch_1 rises at its setup to the falling CLK, with B
-    # or A at 1, at ss with 10 ps edges. Q must hold A&B = 1 at the end of the
-    # low phase, with 0.5 fF and with 4 fF on Q. A count of the loads at
-    # which Q is wrong.
-    proc steady_setup {pin other} {
-        set start [dict create CLK 0 $pin 0 $other 1]
-        set check [dict create start $start path {{CLK 1} {CLK 0} {CLK 1}} data [list $pin 1] clock {CLK 0}]
+    # Cases of tspc_hs__nand2_nlatch_1 at 10 ps edges, each at the given
+    # corners with 0.5 fF and with 4 fF on Q: a count of the runs in which Q
+    # is wrong at the end of the low phase
+    variable nand2_libraries {ss tspc_hs__ss_100C_1v60.lib ff tspc_hs__ff_n40C_1v95.lib}
+    proc nand2_cases {corners pin type check stored} {
+        variable nand2_libraries
         set wrong 0
-        foreach load {0.0005 0.004} {
-            incr wrong [liberty_case {lib tspc_hs__ss_100C_1v60.lib} tspc_hs__nand2_nlatch_1 ss $pin \
-                setup_falling rise_constraint 0.01 0.01 $check 1 1 $load]
+        foreach corner $corners {
+            foreach load {0.0005 0.004} {
+                incr wrong [liberty_case [list lib [dict get $nand2_libraries $corner]] tspc_hs__nand2_nlatch_1 \
+                    $corner $pin $type rise_constraint 0.01 0.01 $check 1 $stored $load]
+            }
         }
         return $wrong
+    }
+
+    # Steady clocking before the measured phase: CLK runs one full cycle
+    # with the start state before the high phase in which A or B rises at
+    # its setup to the falling CLK, with the other pin at 1, at ss. Q must
+    # hold A&B = 1 at the end of the low phase.
+    proc steady_setup {pin other} {
+        set check [dict create start [dict create CLK 0 $pin 0 $other 1] path {{CLK 1} {CLK 0} {CLK 1}} \
+            data [list $pin 1] clock {CLK 0}]
+        nand2_cases ss $pin setup_falling $check 1
     }
 
     test steady-1.1 {tspc_hs__nand2_nlatch_1 at ss stores a rising A at its setup after a full clock cycle with A at 0} -body {
@@ -316,21 +325,12 @@ namespace eval held_phase_test {
     } -result 0
 
     # The hold of a rising A or B at the closing edge after a cycle that
-    # stored A&B = 1, with the pin falling while CLK is low, at 10 ps edges:
-    # Q must keep the 0 of the high phase to the end of the low phase, with
-    # 0.5 fF and 4 fF on Q, at ss and at ff. A count of the runs in which Q
-    # is wrong.
+    # stored A&B = 1, with the pin falling while CLK is low, at ss and ff:
+    # Q must keep the 0 of the high phase to the end of the low phase.
     proc stored_one_hold {pin} {
         set check [dict create start {CLK 0 A 1 B 1} path [list {CLK 1} {CLK 0} [list $pin 0] {CLK 1}] \
             data [list $pin 1] clock {CLK 0}]
-        set wrong 0
-        foreach corner {ss ff} library {tspc_hs__ss_100C_1v60.lib tspc_hs__ff_n40C_1v95.lib} {
-            foreach load {0.0005 0.004} {
-                incr wrong [liberty_case [list lib $library] tspc_hs__nand2_nlatch_1 $corner $pin \
-                    hold_falling rise_constraint 0.01 0.01 $check 1 0 $load]
-            }
-        }
-        return $wrong
+        nand2_cases {ss ff} $pin hold_falling $check 0
     }
 
     test steady-1.3 {tspc_hs__nand2_nlatch_1 keeps Q at 0 for a rising A at its hold after a cycle that stored 1} -body {
